@@ -1,0 +1,176 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root measure wave.tcl]
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "lock: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+set header  [require_env SIGNOFF_HEADER]
+set netlist [require_env SIGNOFF_NETLIST]
+set rundir  [require_env SIGNOFF_DIR]
+set vdd     [require_env SIGNOFF_VDD]
+set corner  [require_env SIGNOFF_CORNER]
+
+# PRESETS
+# Band, tail code and vctrl come from the osc and peak benches at typical.
+array set preset {
+    band       7
+    tail       18
+    vctrl      0.90
+    phase_ns   1.0
+    stop_ns    1500
+    step_ps    5
+    anchor_ns  24
+}
+foreach arg $argv {
+    if {[regexp {^(\w+)=(.+)$} $arg -> key value] && [info exists preset($key)]} {
+        set preset($key) $value
+    } else {
+        error "lock: unknown argument $arg"
+    }
+}
+
+set period_ns 8.0
+
+proc bits {value count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {($value >> $i) & 1}]
+    }
+    return $result
+}
+
+# DECK
+proc write_deck {path stop_ns ref_delay_ns enable_ns} {
+    global header netlist root vdd preset
+    set out [open $path w]
+    puts $out "rosewood-tank lock run"
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    foreach level {vco divider pll} {
+        puts $out ".include [file join $root circuits $level.spice]"
+    }
+    puts $out "vdd vdd 0 $vdd"
+    puts $out "iiref vdd iref 20u"
+
+    # code lines through kit buffers, from sources with real edges
+    set lines {}
+    foreach bit [bits $preset(band) 4] index {0 1 2 3} { lappend lines b$index $bit }
+    foreach bit [bits $preset(tail) 5] index {0 1 2 3 4} { lappend lines t$index $bit }
+    lappend lines vc_hold 0 pd_clk 0
+    foreach {name bit} $lines {
+        puts $out "v_$name src_$name 0 [expr {$bit * $vdd}]"
+        puts $out "x_$name src_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+    }
+    puts $out "v_cp_en src_cp_en 0 pwl(0 0 ${enable_ns}n 0 [expr {$enable_ns + 0.1}]n $vdd)"
+    puts $out "x_cp_en src_cp_en 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2"
+
+    # reference clock: 100 ps edges through 50 ohm into a kit buffer
+    set high [expr {$::period_ns / 2 - 0.1}]
+    puts $out "v_ref ref_src 0 pulse(0 $vdd ${ref_delay_ns}n 100p 100p ${high}n ${::period_ns}n)"
+    puts $out "r_ref ref_src ref_in 50"
+    puts $out "x_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4"
+
+    puts $out "xpll ref iref b0 b1 b2 b3 t0 t1 t2 t3 t4 cp_en vc_hold pd_clk fb pd_out phase_bad phase_early outp outn vdd 0 pll"
+    puts $out "c_outp outp 0 100f"
+    puts $out "c_outn outn 0 100f"
+    puts $out "c_fb_logic fb 0 10f"
+
+    # preset state: filter at the trimmed vctrl, tank kicked
+    set v $preset(vctrl)
+    puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v v(xpll.xfilter.c1)=$v"
+    puts $out ".ic v(xpll.p)=[expr {$vdd/2 + 0.05}] v(xpll.n)=[expr {$vdd/2 - 0.05}]"
+    puts $out ".options method=trap reltol=1e-4"
+    puts $out ".tran $preset(step_ps)p ${stop_ns}n 0 $preset(step_ps)p"
+    puts $out ".control"
+    puts $out "set wr_singlescale"
+    puts $out "set wr_vecnames"
+    puts $out "run"
+    puts $out "wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.p) v(xpll.n) i(vdd)"
+    puts $out ".endc"
+    puts $out ".end"
+    close $out
+}
+
+proc run_deck {name} {
+    global rundir
+    set spiceinit [open [file join $rundir .spiceinit] w]
+    puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $spiceinit
+    set log [file join $rundir $name.log]
+    if {[catch {exec sh -c "cd '$rundir' && ngspice -b $name.sp > '$log' 2>&1"} message]} {
+        error "lock: ngspice failed on $name ($message); see $log"
+    }
+    set text [read [set f [open $log]]][close $f]
+    if {[regexp -nocase {(^|\n)\s*error[^\n]*} $text match]} {
+        error "lock: ngspice reported [string trim $match] in $log"
+    }
+    file rename -force [file join $rundir waves.txt] [file join $rundir $name.txt]
+    return [wave::read [file join $rundir $name.txt]]
+}
+
+# FIRST RUN: pump off, find where fb settles in time
+write_deck [file join $rundir anchor.sp] [expr {$preset(anchor_ns) + 3 * $period_ns}] 0 1e6
+set waves [run_deck anchor]
+set fb_edges [wave::crossings [dict get $waves time] [dict get $waves v(fb)] [expr {$vdd / 2}] rise]
+set anchor {}
+foreach edge $fb_edges {
+    if {$edge > $preset(anchor_ns) * 1e-9} { set anchor $edge; break }
+}
+if {$anchor eq ""} {
+    error "lock: fb shows no rising edge after $preset(anchor_ns) ns in the first run"
+}
+
+# SECOND RUN: ref leads fb by the phase error, pump enabled before that edge
+set lead_ns [expr {$anchor * 1e9 - $preset(phase_ns)}]
+set ref_delay_ns [expr {fmod($lead_ns, $period_ns) - 0.3}]
+if {$ref_delay_ns < 0.2} { set ref_delay_ns [expr {$ref_delay_ns + $period_ns}] }
+set enable_ns [expr {$lead_ns - 4.0}]
+write_deck [file join $rundir lock.sp] $preset(stop_ns) $ref_delay_ns $enable_ns
+set waves [run_deck lock]
+
+# FIGURES over the last ten reference cycles
+set t [dict get $waves time]
+set stop [expr {[lindex $t end]}]
+set from [expr {$stop - 10 * $period_ns * 1e-9 - 0.5e-9}]
+set tank {}
+foreach p [dict get $waves v(xpll.p)] n [dict get $waves v(xpll.n)] { lappend tank [expr {$p - $n}] }
+set frequency [wave::frequency $t $tank 0.0 $from $stop]
+set offsets [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $waves v(fb)] [expr {$vdd / 2}] $from $stop]
+if {[llength $offsets] < 9} {
+    error "lock: only [llength $offsets] reference edges in the last ten cycles"
+}
+set worst 0.0
+set sum 0.0
+foreach offset $offsets {
+    set sum [expr {$sum + $offset}]
+    if {abs($offset) > $worst} { set worst [expr {abs($offset)}] }
+}
+set mean [expr {$sum / [llength $offsets]}]
+set spread 0.0
+foreach offset $offsets {
+    if {abs($offset - $mean) > $spread} { set spread [expr {abs($offset - $mean)}] }
+}
+set supply {}
+foreach current [dict get $waves i(vdd)] { lappend supply [expr {-$current}] }
+set vctrl [dict get $waves v(xpll.vctrl)]
+
+puts "frequency_mhz = [format %.4f [expr {$frequency / 1e6}]]"
+puts "phase_error_ps = [format %.2f [expr {$worst * 1e12}]]"
+puts "phase_mean_ps = [format %.2f [expr {$mean * 1e12}]]"
+puts "phase_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
+puts "vctrl_final_v = [format %.4f [lindex $vctrl end]]"
+
+# per-cycle phase for the plot
+set plot [open [file join $rundir lock_phase.txt] w]
+foreach offset [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $waves v(fb)] [expr {$vdd / 2}] 0 $stop] \
+        edge [wave::crossings $t [dict get $waves v(ref)] [expr {$vdd / 2}] rise] {
+    if {$offset eq "" || $edge eq ""} break
+    puts $plot "$edge $offset"
+}
+close $plot
