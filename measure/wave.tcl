@@ -15,7 +15,6 @@ proc wave::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-
     if {[string trim $text] eq ""} {
         return -code error "wave::read: $path is empty"
     }
@@ -42,31 +41,20 @@ proc wave::read {path} {
     }
 
     # DATA ROWS
-    set row_pattern "^\\s*(?:$number\\s+){[expr {$columns - 1}]}$number\\s*\$"
-    set data [lrepeat $columns {}]
-    set line_number $header_index
+    set indices [lsearch -all $keys *]
     set rows 0
-    foreach line [lrange $lines [expr {$header_index + 1}] end] {
+    set line_number [expr {$header_index + 1}]
+    foreach line [lrange $lines $header_index+1 end] {
         incr line_number
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns} {
-            return -code error "wave::read: $path line [expr {$line_number + 1}] has [llength $fields] values, the header names $columns"
+        if {[catch {llength $line} count] || ($count != $columns && $count != 0)} {
+            Garbled $path $line_number $line $columns
         }
-        if {![regexp $row_pattern $line]} {
-            foreach field $fields {
-                if {![regexp "^$number\$" $field]} break
+        if {$count == 0} continue
+        foreach field $line index $indices {
+            if {![string is double -strict $field]} {
+                Garbled $path $line_number $line $columns
             }
-            return -code error "wave::read: $path line [expr {$line_number + 1}] has a value that is not a number: \"$field\""
-        }
-        set column 0
-        foreach field $fields {
-            set value [scan $field %g]
-            if {abs($value) > 1.7976931348623157e308} {
-                return -code error "wave::read: $path line [expr {$line_number + 1}] has a value out of range: \"$field\""
-            }
-            lset data $column end+1 $value
-            incr column
+            lappend values($index) $field
         }
         incr rows
     }
@@ -74,11 +62,45 @@ proc wave::read {path} {
         return -code error "wave::read: $path has a header but no data"
     }
 
+    # Tcl also reads nan, inf, hexadecimal and octal as numbers, and ngspice
+    # never writes them, so the rows are scanned again for such tokens.
+    set body [join [lrange $lines $header_index+1 end] \n]
+    if {[regexp -indices {[^-+.0-9eE\s]|(?:^|\s)[-+]?0[0-9]+(?:\s|$)} $body where]} {
+        set offset [lindex $where 0]
+        set line_number [expr {$header_index + 2 + [regexp -all \n [string range $body 0 $offset]]}]
+        Garbled $path $line_number [lindex $lines $line_number-1] $columns
+    }
+
     set result [dict create]
-    foreach key $keys values $data {
-        dict set result $key $values
+    foreach key $keys index $indices {
+        set column $values($index)
+        set largest 1.7976931348623157e308
+        if {[tcl::mathfunc::max {*}$column] > $largest || [tcl::mathfunc::min {*}$column] < -$largest} {
+            set line_number [expr {$header_index + 1}]
+            foreach line [lrange $lines $header_index+1 end] {
+                incr line_number
+                if {[llength $line] && abs([lindex $line $index]) > $largest} break
+            }
+            return -code error "wave::read: $path line $line_number has a value out of range: \"[lindex $line $index]\""
+        }
+        dict set result $key $column
     }
     return $result
+}
+
+# Names the fault in a row that failed the quick checks.
+proc wave::Garbled {path line_number line columns} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != $columns} {
+        return -level 2 -code error "wave::read: $path line $line_number has [llength $fields] values, the header names $columns"
+    }
+    foreach field $fields {
+        if {![regexp {^[-+]?(?:[0-9]+\.[0-9]*|\.[0-9]+|[0-9]+)(?:[eE][-+]?[0-9]+)?$} $field]
+                || [regexp {^[-+]?0[0-9]+$} $field]} {
+            return -level 2 -code error "wave::read: $path line $line_number has a value that is not a number: \"$field\""
+        }
+    }
+    return -level 2 -code error "wave::read: $path line $line_number cannot be read"
 }
 
 # CHECKS
@@ -128,7 +150,7 @@ proc wave::Value {t v x} {
     set v0 [lindex $v $low]
     set v1 [lindex $v $high]
     if {$t1 == $t0} {return $v1}
-    expr {$v0 + ($x - $t0) * ($v1 - $v0) / ($t1 - $t0)}
+    expr {$v0 + ($x - $t0) * double($v1 - $v0) / ($t1 - $t0)}
 }
 
 # Samples strictly inside the window plus interpolated end points.
@@ -170,7 +192,7 @@ proc wave::crossings {t v level edge} {
         }
         if {$crossed} {
             lappend result [expr {$previous_time + ($level - $previous_value)
-                * ($time - $previous_time) / ($value - $previous_value)}]
+                * double($time - $previous_time) / ($value - $previous_value)}]
         }
         set previous_time $time
         set previous_value $value
@@ -185,7 +207,7 @@ proc wave::frequency {t v level from to} {
     if {[llength $rises] < 2} {
         return -code error "wave::frequency: [llength $rises] rising crossings of $level in \[$from, $to\], two are needed"
     }
-    expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}
+    expr {([llength $rises] - 1) / double([lindex $rises end] - [lindex $rises 0])}
 }
 
 proc wave::edge_offsets {tref vref tfb vfb level from to} {
@@ -247,8 +269,8 @@ proc wave::amplitude {t v from to} {
     expr {([lindex $sorted end] - [lindex $sorted 0]) / 2.0}
 }
 
-# The mean is removed before the transform because the trapezoid rule on an
-# uneven grid leaks a large DC level into a small tone.
+# The mean is removed first because the trapezoid rule on a coarse uneven
+# grid leaks the DC level into a small tone.
 proc wave::tone {t v freq from to} {
     Pair wave::tone $t $v
     Window wave::tone $t $from $to
@@ -293,7 +315,8 @@ proc wave::tone {t v freq from to} {
     expr {2.0 * hypot($in_phase, $quadrature) / $span}
 }
 
-# Sideband of narrowband FM, relative to the carrier.
+# Sideband of narrowband FM relative to the carrier. The gain must be passed
+# as a magnitude, although band::gain returns it with its (negative) sign.
 proc wave::spur_dbc {amplitude gain fref} {
     foreach {name value} [list amplitude $amplitude gain $gain fref $fref] {
         if {![string is double -strict $value] || $value <= 0} {
