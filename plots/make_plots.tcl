@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Generator of the committed plots in plots/. Runs the benches it needs at typical, then gnuplot.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source measure/wave.tcl
+
+proc bench_dir {bench} {
+    return [file join build signoff pll.sim.$bench spec $bench tt]
+}
+
+proc gnuplot {script} {
+    set pipe [open "|gnuplot 2>@stderr" w]
+    puts $pipe $script
+    close $pipe
+}
+
+# TUNING CURVES
+if {![file exists [file join [bench_dir osc] curves.txt]] || "fresh" in $argv} {
+    exec signoff sim signoff/pll.toml osc --corner tt >@stdout 2>@stderr
+}
+set curves [file join [bench_dir osc] curves.txt]
+set plot "set terminal pngcairo size 800,560 font ',10'
+set output 'plots/tuning_curves_tt.png'
+set title 'Tuning curves of the 16 bands, schematic, osc bench at tt'
+set xlabel 'vctrl (V)'
+set ylabel 'frequency (GHz)'
+set grid
+set key off
+set object 1 rect from 0.45, graph 0 to 1.35, graph 1 fc rgb '#eeeeee' behind fs solid noborder
+set arrow 1 from graph 0, first 3.9 to graph 1, first 3.9 nohead dt 2 lc rgb 'red'
+set arrow 2 from graph 0, first 4.1 to graph 1, first 4.1 nohead dt 2 lc rgb 'red'
+plot for \[code=0:15\] '$curves' using 2:(\$1==code ? \$3/1000 : NaN) with linespoints pt 7 ps 0.4 lw 1.2"
+gnuplot $plot
+
+# LOCK TRANSIENT
+if {![file exists [file join [bench_dir lock] lock.txt]] || "fresh" in $argv} {
+    exec signoff sim signoff/pll.toml lock --corner tt >@stdout 2>@stderr
+}
+set waves [wave::read [file join [bench_dir lock] lock.txt]]
+set out [open build/lock_vctrl.txt w]
+set last -1
+foreach t [dict get $waves time] v [dict get $waves v(xpll.vctrl)] {
+    if {$t - $last >= 1e-9} {
+        puts $out "[expr {$t * 1e9}] $v"
+        set last $t
+    }
+}
+close $out
+set phase [file join [bench_dir lock] lock_phase.txt]
+set plot "set terminal pngcairo size 800,640 font ',10'
+set output 'plots/lock_tt.png'
+set multiplot layout 2,1 title 'Whole transistor loop at tt from a 1 ns phase error, schematic, lock bench'
+set grid
+set key off
+set ylabel 'vctrl (V)'
+plot 'build/lock_vctrl.txt' using 1:2 with lines lw 1.2
+set xlabel 'time (ns)'
+set ylabel 'fb - ref at the PFD (ps)'
+plot '$phase' using (\$1*1e9):(\$2*1e12) with linespoints pt 7 ps 0.4 lw 1.2
+unset multiplot"
+gnuplot $plot
+puts "plots written: plots/tuning_curves_tt.png plots/lock_tt.png"
