@@ -1,0 +1,38 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and fix, block by block.
+Figures are from schematic runs.
+
+Output buffer
+-------------
+
+- The input pair tied straight to the tank left the tail in triode (0.055 V across it) and gave 1.16 mA instead of 2.5 mA.
+  The cause is a threshold near 0.7 V at L = 0.15 µm against the tank's 0.9 V common mode.
+  The inputs are now AC-coupled through cap_mim_m3_1 and biased from the feed through 18 kΩ of res_high_po.
+- A mirror with 2 µm diode fingers and 5 µm tail fingers gave 2.17 mA, because the model bins by finger width.
+  Both now use 2 µm fingers, 136 of them in the tail.
+- At slow_hot the tail's saturation voltage (0.23 V at L = 0.5 µm) met the 0.24 V dip of its drain at the crossings.
+  L is now 0.35 µm and the bias resistor 18 kΩ.
+- A ``.param tail`` in the testbench collided with the subcircuit ``tail``.
+  The parameters are now ``band_code`` and ``tail_code``.
+- The duty cycle read 49.84 % in the first cycles while the coupling capacitors lost the charge left by start-up (3.4 ns time constant).
+  The measurement starts at 12 ns, and the post script refuses a swing that still moves by more than 5 % between the two halves of its window.
+
+Measurements
+------------
+
+- Interpolation gave whole-number crossing times when every input was an integer, because Tcl divides integers as integers.
+  Every division in interpolation and slope goes through ``double()``.
+- ``wave::tone`` read 3.08 mV for a 3 mV tone on coarse uneven samples, because the DC level leaked through the trapezoid rule.
+  The window mean is removed first, which gives 3.0001 mV.
+
+TSPC divider and divide-by-4
+----------------------------
+
+- ``fb`` showed a 0.44 V glitch when the run started from preset states.
+  A kit buffer on ``fb`` has an internal node that starts at 0 V and turned its output PMOS on briefly.
+  ``fb`` is now driven from ``q2_n`` through ``sky130_fd_sc_hd__inv_4``, so every node that holds state has a name that a preset can reach, and the edges are sharper too (104 ps instead of 190 ps at slow_hot).
+- A preset state was lost when the clock started high.
+  Each flip-flop's master had been preset to its D input, which is right only while the clock is low.
+  Master and slave are now both preset to Q, which is right at either clock level.
