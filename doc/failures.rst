@@ -36,3 +36,20 @@ TSPC divider and divide-by-4
 - A preset state was lost when the clock started high.
   Each flip-flop's master had been preset to its D input, which is right only while the clock is low.
   Master and slave are now both preset to Q, which is right at either clock level.
+
+CML dividers and converter
+--------------------------
+
+- The first CML stage took its clock pair straight from the tank at 0.86 V.
+  At slow_hot the NMOS threshold is 0.70 to 0.76 V, so the tail mirror sat in triode and the latches never left balance, even at tt.
+  Both CML stages now take their clock through MIM coupling capacitors, with the gates biased from ``ib`` through 21 kΩ.
+- With 750 Ω loads and W = 3 µm latch pairs the loop gain gm·R fell below 1 at slow_hot, so the latch was not bistable and failed at 1 GHz.
+  The pairs are 6 µm wide and the loads 1 kΩ.
+- With 1.3 kΩ loads and W = 4 µm data pairs the clock pair had only 0.13 to 0.15 V across it and did not divide.
+  Wider data pairs (lower VGS) and 1 kΩ loads fixed it.
+- The second stage with W = 3 µm clock pairs and 35 fF coupling steered its tail only in part, so the latches leaked while holding and it failed at 1.7 GHz at slow_hot.
+  The clock pairs are 6 µm wide and the coupling 76 fF.
+- The converter's duty cycle was 53 to 55 % from the slow rise of its mirror load.
+  The first inverter's PMOS went from 2 to 3 µm, which gives 49.7 to 52.3 %.
+- The first ``fb`` periods were 3.5 ps short while the bias nodes (21 kΩ with 200 fF) settled.
+  The div bench waits 12 ns before its window opens.
