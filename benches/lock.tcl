@@ -85,7 +85,13 @@ proc write_deck {path stop_ns ref_delay_ns enable_ns} {
     set v $preset(vctrl)
     puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v v(xpll.xfilter.c1)=$v"
     puts $out ".ic v(xpll.p)=[expr {$vdd/2 + 0.05}] v(xpll.n)=[expr {$vdd/2 - 0.05}]"
-    puts $out ".options method=trap reltol=1e-4"
+
+    # a balanced CML stage stays balanced in a noiseless run, so each gets a state
+    puts $out ".ic v(xpll.xdivider.xcml4g.masterp)=$vdd v(xpll.xdivider.xcml4g.mastern)=[expr {$vdd - 0.6}]"
+    puts $out ".ic v(xpll.xdivider.xcml2g.masterp)=$vdd v(xpll.xdivider.xcml2g.mastern)=[expr {$vdd - 0.5}]"
+
+    # KLU takes about a third off the run, and the run has no noise analysis
+    puts $out ".options method=trap reltol=1e-3 klu"
     puts $out ".tran $preset(step_ps)p ${stop_ns}n 0 $preset(step_ps)p"
     puts $out ".control"
     puts $out "set wr_singlescale"

@@ -53,3 +53,12 @@ CML dividers and converter
   The first inverter's PMOS went from 2 to 3 µm, which gives 49.7 to 52.3 %.
 - The first ``fb`` periods were 3.5 ps short while the bias nodes (21 kΩ with 200 fF) settled.
   The div bench waits 12 ns before its window opens.
+
+PFD
+---
+
+- The lock window was only 80 to 100 ps at tt with ``sky130_fd_sc_hd__clkdlybuf4s15_1``, because the sampling flop's setup time (about 60 ps) comes off the delay, so a 100 ps error read bad.
+  ``clkdlybuf4s25_1`` gave 150 ps at tt but only 115 ps at fast_cold.
+  A 3.6 fF MIM trim on the delay cell now gives 141, 178 and 230 ps at fast_cold, tt and slow_hot. A 5 fF trim pushed slow_hot to 245 ps, too close to the 300 ps case.
+- The bench's waveform files were overwritten case after case, because ngspice expands ``name_$var.txt`` to ``name_``.
+  The file names are written ``name_{$var}.txt``.
