@@ -25,7 +25,6 @@ array set preset {
     phase_ns   1.0
     stop_ns    1500
     step_ps    5
-    anchor_ns  24
 }
 foreach arg $argv {
     if {[regexp {^(\w+)=(.+)$} $arg -> key value] && [info exists preset($key)]} {
@@ -45,8 +44,52 @@ proc bits {value count} {
     return $result
 }
 
+# BRING-UP
+# LOCK_MODEL names blocks that the behavioural models of model/blocks.spice replace
+# (pfd pump filter osc divider), as used while the loop was first closed.
+set swapped {}
+if {[info exists env(LOCK_MODEL)]} {
+    set swapped $env(LOCK_MODEL)
+    foreach block $swapped {
+        if {$block ni {pfd pump filter osc divider}} { error "lock: LOCK_MODEL names an unknown block $block" }
+    }
+    if {"divider" in $swapped && "osc" ni $swapped} { error "lock: the model divider needs the model oscillator" }
+}
+if {[info exists env(LOCK_STOP_NS)]} { set preset(stop_ns) $env(LOCK_STOP_NS) }
+set osc_model "gain=-160e6 v0=0.9"
+if {[info exists env(LOCK_OSC)]} { set osc_model $env(LOCK_OSC) }
+
+proc write_mixed_top {out} {
+    global root swapped osc_model
+    puts $out ".include [file join $root model blocks.spice]"
+    set text [read [set f [open [file join $root circuits pll.spice]]]][close $f]
+    set lines {}
+    foreach line [split $text \n] {
+        set words [split [string trim $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt { set line [regsub {^\.subckt pll } $line ".subckt pll_mixed "] }
+            xpfd - xpump - xfilter {
+                set block [string range [lindex $words 0] 1 end]
+                if {$block in $swapped} { set line "$line\_model" }
+            }
+            xvco {
+                if {"osc" in $swapped} {
+                    set fb [expr {"divider" in $swapped ? "fb" : "fb_model"}]
+                    set line "xvco p n $fb vctrl vdd vss osc_model $osc_model"
+                }
+            }
+            xdivider {
+                if {"divider" in $swapped} { set line "* divider replaced by the model oscillator's fb" }
+            }
+        }
+        lappend lines $line
+    }
+    puts $out [join $lines \n]
+    return pll_mixed
+}
+
 # DECK
-proc write_deck {path stop_ns ref_delay_ns enable_ns} {
+proc write_deck {path stop_ns ref_delay_ns} {
     global header netlist root vdd preset
     set out [open $path w]
     puts $out "rosewood-tank lock run"
@@ -62,13 +105,11 @@ proc write_deck {path stop_ns ref_delay_ns enable_ns} {
     set lines {}
     foreach bit [bits $preset(band) 4] index {0 1 2 3} { lappend lines b$index $bit }
     foreach bit [bits $preset(tail) 5] index {0 1 2 3 4} { lappend lines t$index $bit }
-    lappend lines vc_hold 0 pd_clk 0
+    lappend lines vc_hold 0 pd_clk 0 cp_en 1
     foreach {name bit} $lines {
         puts $out "v_$name src_$name 0 [expr {$bit * $vdd}]"
         puts $out "x_$name src_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
     }
-    puts $out "v_cp_en src_cp_en 0 pwl(0 0 ${enable_ns}n 0 [expr {$enable_ns + 0.1}]n $vdd)"
-    puts $out "x_cp_en src_cp_en 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2"
 
     # reference clock: 100 ps edges through 50 ohm into a kit buffer
     set high [expr {$::period_ns / 2 - 0.1}]
@@ -76,7 +117,11 @@ proc write_deck {path stop_ns ref_delay_ns enable_ns} {
     puts $out "r_ref ref_src ref_in 50"
     puts $out "x_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4"
 
-    puts $out "xpll ref iref b0 b1 b2 b3 t0 t1 t2 t3 t4 cp_en vc_hold pd_clk fb pd_out phase_bad phase_early outp outn vdd 0 pll"
+    set top pll
+    if {[llength $::swapped]} {
+        set top [write_mixed_top $out]
+    }
+    puts $out "xpll ref iref b0 b1 b2 b3 t0 t1 t2 t3 t4 cp_en vc_hold pd_clk fb pd_out phase_bad phase_early outp outn vdd 0 $top"
     puts $out "c_outp outp 0 100f"
     puts $out "c_outn outn 0 100f"
     puts $out "c_fb_logic fb 0 10f"
@@ -84,14 +129,25 @@ proc write_deck {path stop_ns ref_delay_ns enable_ns} {
     # preset state: filter at the trimmed vctrl, tank kicked
     set v $preset(vctrl)
     puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v v(xpll.xfilter.c1)=$v"
-    puts $out ".ic v(xpll.p)=[expr {$vdd/2 + 0.05}] v(xpll.n)=[expr {$vdd/2 - 0.05}]"
+    if {"osc" ni $::swapped} {
+        puts $out ".ic v(xpll.p)=[expr {$vdd/2 + 0.05}] v(xpll.n)=[expr {$vdd/2 - 0.05}]"
+    }
+
+    # the PFD starts idle: its reset is held at the operating point and released at once
+    if {"pfd" ni $::swapped} {
+        puts $out ".ic v(xpll.xpfd.reset_n)=0"
+    }
 
     # a balanced CML stage stays balanced in a noiseless run, so each gets a state
-    puts $out ".ic v(xpll.xdivider.xcml4g.masterp)=$vdd v(xpll.xdivider.xcml4g.mastern)=[expr {$vdd - 0.6}]"
-    puts $out ".ic v(xpll.xdivider.xcml2g.masterp)=$vdd v(xpll.xdivider.xcml2g.mastern)=[expr {$vdd - 0.5}]"
+    if {"divider" ni $::swapped} {
+        puts $out ".ic v(xpll.xdivider.xcml4g.masterp)=$vdd v(xpll.xdivider.xcml4g.mastern)=[expr {$vdd - 0.6}]"
+        puts $out ".ic v(xpll.xdivider.xcml2g.masterp)=$vdd v(xpll.xdivider.xcml2g.mastern)=[expr {$vdd - 0.5}]"
+    }
 
-    # KLU takes about a third off the run, and the run has no noise analysis
-    puts $out ".options method=trap reltol=1e-3 klu"
+    # KLU takes about a third off the run, and the run has no noise analysis.
+    # The behavioural oscillator stalls the time step near 300 ns at reltol 1e-3, so model runs are tighter.
+    set reltol [expr {"osc" in $::swapped ? "1e-4" : "1e-3"}]
+    puts $out ".options method=trap reltol=$reltol klu"
     puts $out ".tran $preset(step_ps)p ${stop_ns}n 0 $preset(step_ps)p"
     puts $out ".control"
     puts $out "set wr_singlescale"
@@ -120,24 +176,24 @@ proc run_deck {name} {
     return [wave::read [file join $rundir $name.txt]]
 }
 
-# FIRST RUN: pump off, find where fb settles in time
-write_deck [file join $rundir anchor.sp] [expr {$preset(anchor_ns) + 3 * $period_ns}] 0 1e6
+# FIRST RUN: find the first fb edge
+# A tri-state PFD keeps whichever order of edges it saw first, so the run must show it a ref edge
+# before any fb edge. The first run finds that fb edge, and ref is placed the phase error ahead of it.
+write_deck [file join $rundir anchor.sp] 8 100
 set waves [run_deck anchor]
 set fb_edges [wave::crossings [dict get $waves time] [dict get $waves v(fb)] [expr {$vdd / 2}] rise]
-set anchor {}
-foreach edge $fb_edges {
-    if {$edge > $preset(anchor_ns) * 1e-9} { set anchor $edge; break }
+if {![llength $fb_edges]} {
+    error "lock: fb shows no rising edge in the first 8 ns"
 }
-if {$anchor eq ""} {
-    error "lock: fb shows no rising edge after $preset(anchor_ns) ns in the first run"
-}
+set anchor [expr {[lindex $fb_edges 0] * 1e9}]
 
-# SECOND RUN: ref leads fb by the phase error, pump enabled before that edge
-set lead_ns [expr {$anchor * 1e9 - $preset(phase_ns)}]
-set ref_delay_ns [expr {fmod($lead_ns, $period_ns) - 0.3}]
-if {$ref_delay_ns < 0.2} { set ref_delay_ns [expr {$ref_delay_ns + $period_ns}] }
-set enable_ns [expr {$lead_ns - 4.0}]
-write_deck [file join $rundir lock.sp] $preset(stop_ns) $ref_delay_ns $enable_ns
+# SECOND RUN: ref leads fb by the phase error
+# 0.3 ns is the kit buffer's delay on ref, rounded to 1 ps because breakpoints at odd times stall the step
+set ref_delay_ns [format %.3f [expr {$anchor - $preset(phase_ns) - 0.3}]]
+if {$ref_delay_ns < 0.2} {
+    error "lock: the first fb edge at $anchor ns leaves no room for a ref edge $preset(phase_ns) ns ahead"
+}
+write_deck [file join $rundir lock.sp] $preset(stop_ns) $ref_delay_ns
 set waves [run_deck lock]
 
 # FIGURES over the last ten reference cycles

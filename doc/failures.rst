@@ -62,3 +62,33 @@ PFD
   A 3.6 fF MIM trim on the delay cell now gives 141, 178 and 230 ps at fast_cold, tt and slow_hot. A 5 fF trim pushed slow_hot to 245 ps, too close to the 300 ps case.
 - The bench's waveform files were overwritten case after case, because ngspice expands ``name_$var.txt`` to ``name_``.
   The file names are written ``name_{$var}.txt``.
+
+Charge pump and filter
+----------------------
+
+- Switches on the drains gave 119 ps of static phase error.
+  With |Vtp| near 1 V the PMOS steering switch worked as a cascode, both switches of a pair were off during each edge, and the shared node dumped charge into cp.
+  The switches now sit at the sources of the current sources and are driven rail to rail.
+- The pump current fell to 290 µA, because the leg switch's drop degenerated the sink units.
+  The bias diode has a switch of the same drop in its source.
+- A +55 ps offset came from the PMOS units' channel charge (four times the NMOS's) draining into cp after each pulse.
+  The PMOS units are now 0.25 µm long with the same gate area as the NMOS units.
+- Each edge kicked the bias lines (+44 mV on vbp, −11 mV on vbn), which slowed the current's rise.
+  Each bias line carries 1.8 pF.
+- The sink conducted about 20 ps longer than the source, because the NMOS switch turns on near 0.5 V and the PMOS switch near VDD − 1 V.
+  The inverter that drives the sink is ratioed to take that back.
+- Unequal loads on up and dn gave 15 ps of skew. Both now drive identical NAND gates with ``cp_en``.
+- The bench's bisection ran once only, because vectors made after an analysis vanish at the next one.
+  Every vector is made before the first analysis.
+- At reltol 1e-3 the zero-charge point moved by about 5 ps. The pump bench runs at reltol 1e-4.
+- ``vc_hold`` held cp 39 mV short of VDD/2 after 1.2 µs through a 2 kΩ divider.
+  The divider now has a 1 kΩ source resistance and a larger transmission gate.
+
+Loop bring-up
+-------------
+
+- The first closed loops slipped a cycle before they locked, although ref led fb by 1 ns.
+  A tri-state PFD keeps whichever order of edges it saw first, and its flip-flops came out of the operating point with ``dn`` set, so the detector read fb as leading by 7 ns.
+  The lock bench now holds the PFD's reset at the operating point, and places the first ref edge the phase error ahead of the first fb edge, which a short first run finds.
+- The behavioural oscillator's B sources stalled the time step near 300 ns at reltol 1e-3.
+  Runs with the behavioural oscillator use reltol 1e-4.

@@ -25,11 +25,21 @@ bpump vss cp i={icp}*(v(dn)-v(up))/1.8*(v(cp_en) > 0.9 ? 1 : 0)
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * The phase is kept as a deviation from 2*pi*f0*t, so its node stays small.
-.subckt osc_model p n fb vctrl vdd vss f0=4e9 gain=-160e6 v0=0.9 amp=0.6 ratio=32 delay=0
+.subckt osc_model p n fb vctrl vdd vss f0=4e9 gain=-160e6 v0=0.9 amp=0.6 ratio=32 delay=0 start=2.83
 bphase vss phase i=6.283185307*{gain}*(v(vctrl)-{v0})
 cphase phase vss 1
 rphase phase vss 1e15
 bp p vss v=0.9+{amp}*sin(6.283185307*{f0}*time+v(phase))
 bn n vss v=0.9-{amp}*sin(6.283185307*{f0}*time+v(phase))
-bfb fb vss v=0.9+0.9*tanh(20*sin((6.283185307*{f0}*(time-{delay})+v(phase))/{ratio}))
+* start (rad of fb) keeps fb low at first, so its first rising edge comes near 3.6 ns
+bfb fb vss v=0.9+0.9*tanh(20*sin((6.283185307*{f0}*(time-{delay})+v(phase))/{ratio}-{start}))
+.ends
+
+* IDEAL FILTER
+.subckt filter_model cp vctrl vss
+r1 cp c1 8k
+c1 c1 vss 50p
+c2 cp vss 0.8p
+r3 cp vctrl 2k
+c3 vctrl vss 0.2p
 .ends

@@ -1,0 +1,108 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure pump_post.tcl]
+
+# HELPERS
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+# vctrl at 0.9 V with sine and cosine parts at 125 and 250 MHz, on a 5 ps grid
+# from 21 ns, as the bench writes it.
+proc ripple_file {name periods sine cosine second} {
+    set pi [expr {acos(-1.0)}]
+    set lines [list "time v(vctrl)"]
+    set count [expr {int(round($periods * 8e-9 / 5e-12))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set t [expr {21e-9 + $index * 5e-12}]
+        set phase [expr {2.0 * $pi * 125e6 * $t}]
+        set v [expr {0.9 + $sine * sin($phase) + $cosine * cos($phase) + $second * sin(2.0 * $phase)}]
+        lappend lines [format "%.10e %.10e" $t $v]
+    }
+    makeFile [join $lines \n] $name
+}
+
+# TONE AND SPUR
+
+test tone-1 {1 mV at the reference beside 3 mV at its harmonic} -setup {
+    set path [ripple_file pump_tone1.txt 3 1e-3 0 3e-3]
+} -body {
+    set figures [pump::figures $path]
+    list [within [dict get $figures ripple_tone_mv] 1.0 0.005] \
+        [within [dict get $figures spur_dbc] [expr {20.0 * log10(220e6 * 1e-3 / 250e6)}] 0.05]
+} -cleanup {
+    removeFile pump_tone1.txt
+} -result {ok ok}
+
+test tone-2 {twice the ripple gives 6 dB more spur} -setup {
+    set path [ripple_file pump_tone2.txt 3 2e-3 0 0]
+} -body {
+    set figures [pump::figures $path]
+    list [within [dict get $figures ripple_tone_mv] 2.0 0.01] \
+        [within [dict get $figures spur_dbc] -55.09 0.05]
+} -cleanup {
+    removeFile pump_tone2.txt
+} -result {ok ok}
+
+test tone-3 {phase does not matter} -setup {
+    set path [ripple_file pump_tone3.txt 3 0.3e-3 0.4e-3 0]
+} -body {
+    within [dict get [pump::figures $path] ripple_tone_mv] 0.5 0.003
+} -cleanup {
+    removeFile pump_tone3.txt
+} -result ok
+
+test tone-4 {the harmonic alone reads no tone} -setup {
+    set path [ripple_file pump_tone4.txt 3 0 0 3e-3]
+} -body {
+    expr {[dict get [pump::figures $path] ripple_tone_mv] < 0.005}
+} -cleanup {
+    removeFile pump_tone4.txt
+} -result 1
+
+test gain-1 {the figure names its gain} -setup {
+    set path [ripple_file pump_gain.txt 3 1e-3 0 0]
+} -body {
+    dict get [pump::figures $path] kvco_mhz_per_v
+} -cleanup {
+    removeFile pump_gain.txt
+} -result 220.0
+
+# BAD INPUT
+
+test input-1 {a missing file must fail} -body {
+    pump::figures [file join [temporaryDirectory] pump_missing.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test input-2 {a file without vctrl must fail} -setup {
+    set path [makeFile "time v(cp)\n0 0.9\n24e-9 0.9\n" pump_column.txt]
+} -body {
+    pump::figures $path
+} -cleanup {
+    removeFile pump_column.txt
+} -returnCodes error -match glob -result {*no v(vctrl) column}
+
+test input-3 {less than two periods must fail} -setup {
+    set path [ripple_file pump_short.txt 1.5 1e-3 0 0]
+} -body {
+    pump::figures $path
+} -cleanup {
+    removeFile pump_short.txt
+} -returnCodes error -match glob -result {*spans 1.50 reference periods*}
+
+test input-4 {a garbled value must fail} -setup {
+    set path [makeFile "time v(vctrl)\n0 0.9\n8e-9 0.9x\n24e-9 0.9\n" pump_garbled.txt]
+} -body {
+    pump::figures $path
+} -cleanup {
+    removeFile pump_garbled.txt
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
