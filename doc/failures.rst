@@ -92,3 +92,20 @@ Loop bring-up
   The lock bench now holds the PFD's reset at the operating point, and places the first ref edge the phase error ahead of the first fb edge, which a short first run finds.
 - The behavioural oscillator's B sources stalled the time step near 300 ns at reltol 1e-3.
   Runs with the behavioural oscillator use reltol 1e-4.
+
+Peak detector and comparator
+----------------------------
+
+- A StrongARM with NMOS inputs never resolved, because the followers' outputs near 0.55 V left its input pair almost off, and ``pd_out`` kept its power-up state.
+  The comparator has PMOS inputs, outputs that reset low, and a NOR latch that holds on both-low.
+- A DC-coupled detector saw the top peak clamped near VDD and the tank common mode moving with code and corner, so its threshold moved by ±0.23 V over corners.
+  Each tank side is now coupled through 100 fF with 22 kΩ to a bias tap.
+- A divider of about 100 kΩ held the bias tap 20 mV high for more than 20 ns after start-up, so the detector read 3 % high.
+  The divider is a 16 kΩ string of wide units.
+- Running the reference follower at twice the current density cancelled the drift of the rectification loss with small followers, but over-corrected (−1.0 % and +1.2 %) once they were upsized.
+  The followers run at equal currents (+0.9 % and −0.1 %).
+- One tank side's peak exceeds half the differential swing by 0.5 % at slow_hot and 2 to 3.5 % at fast_cold, so a divider set with a sine would be 2 to 3 % off.
+  The divider was set on the oscillator.
+- The first sizes gave about 2.3 % sigma of threshold. Longer inputs and larger followers bring it to about 1 %.
+- A comparator tail of W = 1 µm and L = 0.5 µm never resolved within the pulse at fast_cold. The tail is W = 4 µm, L = 0.15 µm.
+- At fast_cold, codes 27 to 31 passed the threshold before the bench's clearing pulse, which now comes before the kick.
