@@ -109,3 +109,17 @@ Peak detector and comparator
 - The first sizes gave about 2.3 % sigma of threshold. Longer inputs and larger followers bring it to about 1 %.
 - A comparator tail of W = 1 µm and L = 0.5 µm never resolved within the pulse at fast_cold. The tail is W = 4 µm, L = 0.15 µm.
 - At fast_cold, codes 27 to 31 passed the threshold before the bench's clearing pulse, which now comes before the kick.
+
+PFD, second cut
+---------------
+
+The first PFD, made of kit flip-flops, missed the static phase error under mismatch at slow_hot (52.75 ps in one of ten samples), because the up and dn pulse widths differed by −61 to +28 ps.
+Its minimum-size devices have 20 to 55 mV of threshold mismatch and about ten stages between input and output.
+The second cut has its own flip-flops with a two-stage set path and a three-stage clear path of 4 to 8 µm devices, one NAND and one inverter that clear both sides, and symmetric output inverters.
+The worst of ten samples is now 10.25 ps.
+
+- With keepers on both flip-flop nodes, the operating point parked dn high and up at 0.79 V, because a static PFD has several resting states with both clocks low.
+  A weak bleed (a 0.42/20 µm PMOS behind a switch gated by the clock) now pulls the nodes high while the clock is low, so idle is the only resting state.
+- A bleed of 0.42/4 µm made up droop at fast_cold and put 14 fF on ref. The bleed is 20 µm long behind a minimum switch.
+- Two inverters of L = 0.35 µm in the reset path cost about 130 ps each and gave 454 ps of overlap. The reset is one NAND and one inverter.
+- With the NAND at L = 0.3 µm the overlap fell to 156.5 ps at fast_cold, too close to 150 ps. The NAND is at L = 0.4 µm (170.7 ps).
