@@ -21,7 +21,7 @@ set corner  [require_env SIGNOFF_CORNER]
 array set preset {
     band       7
     tail       18
-    vctrl      0.90
+    vctrl      0.74
     phase_ns   1.0
     stop_ns    1500
     step_ps    5
@@ -148,6 +148,8 @@ proc write_deck {path stop_ns ref_delay_ns} {
     # The behavioural oscillator stalls the time step near 300 ns at reltol 1e-3, so model runs are tighter.
     set reltol [expr {"osc" in $::swapped ? "1e-4" : "1e-3"}]
     puts $out ".options method=trap reltol=$reltol klu"
+    # keeping every node of 300k time points takes 6 GB, so only what is measured is saved
+    puts $out ".save v(ref) v(fb) v(xpll.vctrl) v(xpll.p) v(xpll.n) i(vdd)"
     puts $out ".tran $preset(step_ps)p ${stop_ns}n 0 $preset(step_ps)p"
     puts $out ".control"
     puts $out "set wr_singlescale"
@@ -179,11 +181,11 @@ proc run_deck {name} {
 # FIRST RUN: find the first fb edge
 # A tri-state PFD keeps whichever order of edges it saw first, so the run must show it a ref edge
 # before any fb edge. The first run finds that fb edge, and ref is placed the phase error ahead of it.
-write_deck [file join $rundir anchor.sp] 8 100
+write_deck [file join $rundir anchor.sp] 20 100
 set waves [run_deck anchor]
 set fb_edges [wave::crossings [dict get $waves time] [dict get $waves v(fb)] [expr {$vdd / 2}] rise]
 if {![llength $fb_edges]} {
-    error "lock: fb shows no rising edge in the first 8 ns"
+    error "lock: fb shows no rising edge in the first 20 ns"
 }
 set anchor [expr {[lindex $fb_edges 0] * 1e9}]
 

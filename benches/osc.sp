@@ -1,9 +1,87 @@
-osc bench placeholder
+osc bench: LC oscillator with its loads, one vctrl ramp in each of the 16 bands
+
+.include circuits/vco.spice
+
+* Tail code 17 (2.9 mA) is the calibrated code at typical: in a sweep of
+* band 7 at 4.0 GHz it is the lowest code whose swing reaches 90 % of the
+* saturated swing (code 31) at slow_hot, the calibration target.
+.param band=0 tcode=17
+.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
+.param t0={tcode-2*floor(tcode/2)} t1={floor(tcode/2)-2*floor(tcode/4)} t2={floor(tcode/4)-2*floor(tcode/8)}
+.param t3={floor(tcode/8)-2*floor(tcode/16)} t4={floor(tcode/16)}
+
+* SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-r1 vdd 0 1k
-.op
+iref vdd iref 20u
+xbias iref ib_tail ib_div1 ib_div2 ib_c2c ib_peak ib_buf vdd 0 bias
+xc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ diode of cml2cmos, which is not in this bench
+
+* CODE LINES
+vb0 b0_src 0 {b0*vdd}
+vb1 b1_src 0 {b1*vdd}
+vb2 b2_src 0 {b2*vdd}
+vb3 b3_src 0 {b3*vdd}
+vt0 t0_src 0 {t0*vdd}
+vt1 t1_src 0 {t1*vdd}
+vt2 t2_src 0 {t2*vdd}
+vt3 t3_src 0 {t3*vdd}
+vt4 t4_src 0 {t4*vdd}
+xbb0 b0_src 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbb1 b1_src 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbb2 b2_src 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbb3 b3_src 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbt0 t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xbt1 t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xbt2 t2_src 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xbt3 t3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+xbt4 t4_src 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+
+* CONTROL VOLTAGE
+* The ramp drives the loop filter at cp, so vctrl sees R3 and C3 as in the
+* loop. The varactor gates lag the ramp by up to 0.15 V, and the readings are
+* moved back by that offset, so the ramp runs from -0.05 to 2.0 V to give
+* every point from 0 to 1.8 V a full 50 mV window.
+vramp cp 0 pwl(0 -0.05 10n -0.05 67n 2.0 72n 2.0)
+xfilter cp vctrl 0 filter
+
+* OSCILLATOR
+xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco
+
+* A noiseless transient does not leave the balanced point, so a 0.4 pC pulse
+* across the tank starts the oscillator. The ramp waits 10 ns for the swing
+* and the tail to settle, the slowest start being band 15 at slow_hot.
+ikick p n pulse(0 2m 0.1n 0.05n 0.05n 0.2n 1)
+
+* TANK LOADS
+xdiv p n div_p div_n ib_div1 vdd 0 cml_div2_4g
+xdiv2 div_p div_n div2_p div2_n ib_div2 vdd 0 cml_div2_2g
+cdiv2p div2_p 0 10f       $ input of cml2cmos, which is not in this bench
+cdiv2n div2_n 0 10f
+xpeak p n pd_clk pd_out ib_peak vdd 0 peak
+vclk clk_src 0 0
+xbclk clk_src 0 0 vdd vdd pd_clk sky130_fd_sc_hd__buf_2
+cpd pd_out 0 2f           $ synchroniser input
+xbuf p n out_p out_n ib_buf vdd 0 outbuf
+coutp out_p 0 100f
+coutn out_n 0 100f
+
+* RUNS
+* The gates settle through 21 kohm in about 40 ns, slower than the ramp, so
+* gate_offset (their mean offset from the bias) is written with vctrl. The
+* varactors see the same voltages when settled at vctrl - gate_offset.
+.options method=trap
 .control
-run
-echo "placeholder = 1"
+set wr_singlescale
+set wr_vecnames
+set numdgt=8
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam band=$code
+  reset
+  tran 4p 72n 9n 4p
+  let vd = v(p) - v(n)
+  let gate_offset = (v(xvco.xbank.gp) + v(xvco.xbank.gn)) / 2 - v(xvco.xbank.vg)
+  wrdata osc_band{$code}.txt vd v(vctrl) gate_offset
+  destroy all
+end
 .endc
 .end

@@ -123,3 +123,21 @@ The worst of ten samples is now 10.25 ps.
 - A bleed of 0.42/4 µm made up droop at fast_cold and put 14 fF on ref. The bleed is 20 µm long behind a minimum switch.
 - Two inverters of L = 0.35 µm in the reset path cost about 130 ps each and gave 454 ps of overlap. The reset is one NAND and one inverter.
 - With the NAND at L = 0.3 µm the overlap fell to 156.5 ps at fast_cold, too close to 150 ps. The NAND is at L = 0.4 µm (170.7 ps).
+
+Oscillator
+----------
+
+- A PMOS pair of W = 32 µm let the core carry only 1.4 mA at code 18, with the tail node at 0.04 V, because pfet_01v8 needs about 1 V of VSG.
+  The PMOS pair is 100 µm wide and the NMOS pair 40 µm.
+- The middle of the varactors' C(V) curve sat near vctrl = 1.25 V, because pfet_01v8 with its n-well at VDD has |Vt| near 0.85 V.
+  The varactors are 0.15 µm long and their gates are biased at 66 mV instead of 0.3 V.
+- Band 0 came out at 7.7 GHz, because the core, coil, loads and wires add only 0.21 pF.
+  A fixed MIM pair of 0.48 pF in the bank puts band 0 at 4.45 GHz.
+- vctrl carries about 100 mV of ripple at twice the tank frequency from the varactor channels, so its crossings were useless.
+  The osc bench reads vctrl as a mean over whole oscillator cycles.
+- The bench's curves were misplaced by up to 0.1 V, because the varactor gates settle through their bias resistors in 40 to 90 ns, far slower than the ramp.
+  The bias resistors are at the 20 kΩ minimum, and each reading is placed at vctrl less the gates' offset, checked against runs with vctrl held for 300 to 400 ns.
+- The swing was 10 % high for about 30 ns after start-up while a 3 pF mirror gate line at L = 0.5 µm recovered. The tail units are 0.25 µm long.
+- Band 15 at slow_hot started slowly after a 60 fC kick on one side. The bench kicks 0.4 pC differentially and waits 10 ns.
+- vctrl did not reach 1.8 V at slow_hot through R3 and the varactor load. The ramp runs to 2.0 V and holds.
+- A 16 µm bank switch gave the unit a Q of 24 and 20 % more tank loss at code 15. The switch is 24 µm wide (Q of 35).

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Generator of the committed plots in plots/. Runs the benches it needs at typical, then gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source measure/wave.tcl
+source measure/osc_post.tcl
 
 proc bench_dir {bench} {
     return [file join build signoff pll.sim.$bench spec $bench tt]
@@ -16,10 +16,18 @@ proc gnuplot {script} {
 }
 
 # TUNING CURVES
-if {![file exists [file join [bench_dir osc] curves.txt]] || "fresh" in $argv} {
+if {![file exists [file join [bench_dir osc] osc_band15.txt]] || "fresh" in $argv} {
     exec signoff sim signoff/pll.toml osc --corner tt >@stdout 2>@stderr
 }
-set curves [file join [bench_dir osc] curves.txt]
+file mkdir build
+set curves build/tuning_curves.txt
+set out [open $curves w]
+dict for {code points} [osc::read_curves [bench_dir osc]] {
+    foreach point $points {
+        puts $out "$code [lindex $point 0] [expr {[lindex $point 1] / 1e6}]"
+    }
+}
+close $out
 set plot "set terminal pngcairo size 800,560 font ',10'
 set output 'plots/tuning_curves_tt.png'
 set title 'Tuning curves of the 16 bands, schematic, osc bench at tt'
