@@ -2,7 +2,7 @@ buffer testbench: oscillator in the 4.0 GHz band, tank loads and output buffer i
 .include circuits/vco.spice
 .include circuits/divider.spice
 
-.param band_code=7 tail_code=18 vctrl=0.9
+.param band_code=7 tail_code=15 vctrl=0.9
 .param settle=12n stop=20n
 
 * SUPPLY AND REFERENCE

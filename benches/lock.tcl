@@ -20,8 +20,8 @@ set corner  [require_env SIGNOFF_CORNER]
 # Band, tail code and vctrl come from the osc and peak benches at typical.
 array set preset {
     band       7
-    tail       18
-    vctrl      0.74
+    tail       15
+    vctrl      0.88
     phase_ns   1.0
     stop_ns    1500
     step_ps    5

@@ -2,10 +2,8 @@ osc bench: LC oscillator with its loads, one vctrl ramp in each of the 16 bands
 
 .include circuits/vco.spice
 
-* Tail code 17 (2.9 mA) is the calibrated code at typical: in a sweep of
-* band 7 at 4.0 GHz it is the lowest code whose swing reaches 90 % of the
-* saturated swing (code 31) at slow_hot, the calibration target.
-.param band=0 tcode=17
+* Tail code 15 is the code that the peak bench's calibration chooses at typical.
+.param band=0 tcode=15
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param t0={tcode-2*floor(tcode/2)} t1={floor(tcode/2)-2*floor(tcode/4)} t2={floor(tcode/4)-2*floor(tcode/8)}
 .param t3={floor(tcode/8)-2*floor(tcode/16)} t4={floor(tcode/16)}
