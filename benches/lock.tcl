@@ -88,6 +88,25 @@ proc write_mixed_top {out} {
     return pll_mixed
 }
 
+# KIT CELLS OF THE BENCH
+# signoff's netlist holds the kit cells that the blocks use; the bench's own buffers are copied here.
+proc write_kit_cells {path names} {
+    if {![info exists ::env(PDK_ROOT)]} { error "lock: PDK_ROOT is not set" }
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set text [read [set f [open $library]]][close $f]
+    set out [open $path w]
+    foreach name $names {
+        set start [string first "\n.subckt $name " $text]
+        set stop [string first "\n.ends" $text $start]
+        if {$start < 0 || $stop < 0} {
+            error "lock: $name is not in $library"
+        }
+        puts $out [string range $text [expr {$start + 1}] [expr {$stop + 5}]]
+    }
+    close $out
+}
+write_kit_cells [file join $rundir bench_cells.spice] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+
 # DECK
 proc write_deck {path stop_ns ref_delay_ns} {
     global header netlist root vdd preset
@@ -95,6 +114,7 @@ proc write_deck {path stop_ns ref_delay_ns} {
     puts $out "rosewood-tank lock run"
     puts $out ".include $header"
     puts $out ".include $netlist"
+    puts $out ".include [file join $::rundir bench_cells.spice]"
     foreach level {vco divider pll} {
         puts $out ".include [file join $root circuits $level.spice]"
     }
