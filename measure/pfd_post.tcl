@@ -20,49 +20,6 @@ proc pfd::load {path columns} {
     return $data
 }
 
-# Linear interpolation on a rising time axis.
-proc pfd::At {t v x} {
-    set low 0
-    set high [expr {[llength $t] - 1}]
-    if {$x < [lindex $t 0] || $x > [lindex $t end]} {
-        return -code error "pfd: time $x is outside the data"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $t $middle] <= $x} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $t $low]
-    set t1 [lindex $t $high]
-    if {$t1 == $t0} {return [lindex $v $high]}
-    expr {[lindex $v $low] + ($x - $t0) * double([lindex $v $high] - [lindex $v $low]) / ($t1 - $t0)}
-}
-
-# Mean over [from, to] by the trapezoid rule.
-proc pfd::mean {t v from to} {
-    if {$from >= $to} {
-        return -code error "pfd::mean: empty span \[$from, $to\]"
-    }
-    set times [list $from]
-    set values [list [At $t $v $from]]
-    foreach time $t value $v {
-        if {$time > $from && $time < $to} {
-            lappend times $time
-            lappend values $value
-        }
-    }
-    lappend times $to
-    lappend values [At $t $v $to]
-    set area 0.0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-    }
-    expr {$area / ($to - $from)}
-}
-
 # Reference edges, level and period. A cycle is used only when the half period
 # before its rising edge lies inside the data, so the nearest fb edge is known.
 proc pfd::Clock {t ref} {
@@ -127,7 +84,7 @@ proc pfd::readings {t ref fb bad early} {
         }
         set sample [expr {$fall + $period / 4.0}]
         lappend result [list [expr {$edge - $rise}] \
-            [expr {[At $t $bad $sample] > $level}] [expr {[At $t $early $sample] > $level}]]
+            [expr {[wave::value $t $bad $sample] > $level}] [expr {[wave::value $t $early $sample] > $level}]]
         if {$first eq ""} {set first $rise}
         set last $sample
     }
@@ -261,7 +218,7 @@ proc pfd::figures {folder} {
         set result [pulses $t [dict get $data v(ref)] [dict get $data v(up)] [dict get $data v(dn)]]
         if {$offset == 0} {
             dict set figures reset_pulse_ps [expr {1e12 * [dict get $result overlap]}]
-            set current [mean $t [dict get $data i(vpfd)] [dict get $result from] [dict get $result to]]
+            set current [wave::mean $t [dict get $data i(vpfd)] [dict get $result from] [dict get $result to]]
             dict set figures supply_ua [expr {-1e6 * $current}]
         } else {
             set name [expr {$offset < 0 ? "lead" : "lag"}][expr {abs($offset)}]

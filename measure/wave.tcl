@@ -269,6 +269,25 @@ proc wave::amplitude {t v from to} {
     expr {([lindex $sorted end] - [lindex $sorted 0]) / 2.0}
 }
 
+proc wave::mean {t v from to} {
+    Pair wave::mean $t $v
+    Window wave::mean $t $from $to
+    lassign [Clip $t $v $from $to] times values
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    expr {$area / ($to - $from)}
+}
+
+proc wave::value {t v x} {
+    Pair wave::value $t $v
+    if {![string is double -strict $x] || $x < [lindex $t 0] || $x > [lindex $t end]} {
+        return -code error "wave::value: time $x is outside the data \[[lindex $t 0], [lindex $t end]\]"
+    }
+    Value $t $v $x
+}
+
 # The mean is removed first because the trapezoid rule on a coarse uneven
 # grid leaks the DC level into a small tone.
 proc wave::tone {t v freq from to} {

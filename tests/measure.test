@@ -476,6 +476,29 @@ test gain-6 {target reached twice must fail} -body {
     band::gain [dict create 0 {{0.0 4.0e9} {0.9 4.1e9} {1.8 4.0e9}}] 0 4.05e9
 } -returnCodes error -match glob -result {*reaches 4.05e9 Hz at vctrl 0.45, 1.35}
 
+test mean-1 {a ramp averages to its middle} -body {
+    set t [uneven 1e-9 3e-12 7]
+    within [wave::mean $t $t 0.2e-9 0.6e-9] 0.4e-9 1e-15
+} -result ok
+
+test mean-2 {a pulse over a quarter of the window averages to a quarter of its height} -body {
+    set t {0 0.999e-9 1e-9 4e-9}
+    set v {1.0 1.0 0.0 0.0}
+    format %.4f [wave::mean $t $v 0 4e-9]
+} -result 0.2499
+
+test mean-3 {a reversed window must fail} -body {
+    wave::mean {0 1} {0 1} 0.6 0.2
+} -returnCodes error -match glob -result {*bad window*}
+
+test value-1 {interpolated value, rising and falling} -body {
+    list [wave::value {0 1 2} {0 2 0} 0.25] [wave::value {0 1 2} {0 2 0} 1.5]
+} -result {0.5 1.0}
+
+test value-2 {a time outside the data must fail} -body {
+    wave::value {0 1 2} {0 2 0} 2.5
+} -returnCodes error -match glob -result {*outside the data*}
+
 test choose-1 {nearest midpoint from above and from below} -body {
     set curves [bands {4.20e9 4.14e9 4.05e9 3.98e9}]
     list [band::choose $curves 0.9 4.0e9] [band::choose $curves 0.9 4.03e9] [band::choose $curves 0.9 4.19e9]

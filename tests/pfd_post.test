@@ -50,7 +50,7 @@ proc steps {times changes levels} {
     lappend points [lindex $times end] [expr {1.8 * $previous}]
     set t [dict keys $points]
     set v [dict values $points]
-    lmap time $times {pfd::At $t $v $time}
+    lmap time $times {wave::value $t $v $time}
 }
 
 # Ref at 8 ns from 1 ns, fb offset by the given time, and outputs registered
@@ -245,16 +245,7 @@ test pulses-4 {a pulse that never ends must fail} -body {
     pfd::pulses $t $ref [steps $t {9.075e-9 14e-9} {0 1 0}] $dn
 } -returnCodes error -match glob -result {*up pulse*does not end*}
 
-# MEAN AND FILES
-
-test mean-1 {ramp averages to its middle} -body {
-    set t [grid 1e-9 3e-12]
-    within [pfd::mean $t $t 0.2e-9 0.6e-9] 0.4e-9 1e-15
-} -result ok
-
-test mean-2 {reversed span must fail} -body {
-    pfd::mean {0 1} {0 1} 0.6 0.2
-} -returnCodes error -match glob -result {*empty span*}
+# FILES
 
 test load-1 {a missing column must fail} -setup {
     set path [makeFile "time v(ref)\n0 0\n1e-9 1.8\n" pfd_columns.txt]
