@@ -14,7 +14,6 @@ set header  [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 set rundir  [require_env SIGNOFF_DIR]
 set vdd     [require_env SIGNOFF_VDD]
-set corner  [require_env SIGNOFF_CORNER]
 
 # PRESETS
 # Band, tail code and vctrl come from the osc and peak benches at typical.
@@ -146,7 +145,8 @@ proc write_deck {path stop_ns ref_delay_ns} {
     puts $out "c_outn outn 0 100f"
     puts $out "c_fb_logic fb 0 10f"
 
-    # preset state: filter at the trimmed vctrl, tank kicked
+    # preset state: the filter at the preset vctrl, and a 100 mV differential kick on the tank,
+    # because a noiseless run does not leave the balanced point
     set v $preset(vctrl)
     puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v v(xpll.xfilter.c1)=$v"
     if {"osc" ni $::swapped} {
@@ -240,15 +240,16 @@ set spread 0.0
 foreach offset $offsets {
     if {abs($offset - $mean) > $spread} { set spread [expr {abs($offset - $mean)}] }
 }
-set supply {}
-foreach current [dict get $waves i(vdd)] { lappend supply [expr {-$current}] }
-set vctrl [dict get $waves v(xpll.vctrl)]
+set supply [lmap current [dict get $waves i(vdd)] { expr {-$current} }]
+set power [expr {$vdd * [wave::mean $t $supply $from $stop]}]
+set vctrl [wave::mean $t [dict get $waves v(xpll.vctrl)] $from $stop]
 
 puts "frequency_mhz = [format %.4f [expr {$frequency / 1e6}]]"
 puts "phase_error_ps = [format %.2f [expr {$worst * 1e12}]]"
 puts "phase_mean_ps = [format %.2f [expr {$mean * 1e12}]]"
 puts "phase_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
-puts "vctrl_final_v = [format %.4f [lindex $vctrl end]]"
+puts "vctrl_v = [format %.4f $vctrl]"
+puts "power_mw = [format %.2f [expr {$power * 1e3}]]"
 
 # per-cycle phase for the plot
 set plot [open [file join $rundir lock_phase.txt] w]

@@ -41,17 +41,17 @@ Figures are taken over the last ten reference cycles, and the phase error is tha
      - −20.8
    * - 5
      - oscillator
-     - STEP5_F
-     - STEP5_P
-     - STEP5_M
+     - 3999.95
+     - 14.1
+     - −13.6
    * - 6
      - none
-     - STEP6_F
-     - STEP6_P
-     - STEP6_M
+     - 3999.99
+     - 9.1
+     - −9.0
 
 Steps 1 to 5 are mixed runs of behavioural models and schematics, and step 6 is the whole loop on schematics, the lock bench as signoff runs it.
 The phase error after the first overshoot (about −140 ps near 300 ns) decays with a time constant near 400 ns, set by the filter zero at 0.4 MHz.
-The static part of about −21 ps comes with the transistor PFD, whose ref and fb paths differ slightly, and it is inside the lock bench's 50 ps limit.
+The static part (about −21 ps with the first PFD, −9 ps with the second) comes from small differences between the ref and fb paths, and it is inside the lock bench's 50 ps limit.
 
 Two failures met on the way are in the design-failure notes (the PFD's power-up state, and the behavioural oscillator's time step).

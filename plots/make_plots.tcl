@@ -31,7 +31,8 @@ close $out
 set plot "set terminal pngcairo size 800,560 font ',10'
 set output 'plots/tuning_curves_tt.png'
 set title 'Tuning curves of the 16 bands, schematic, osc bench at tt'
-set xlabel 'vctrl (V)'
+set xlabel 'vctrl (V), pump window shaded'
+set xrange \[0:1.8\]
 set ylabel 'frequency (GHz)'
 set grid
 set key off
@@ -42,17 +43,17 @@ plot for \[code=0:15\] '$curves' using 2:(\$1==code ? \$3/1000 : NaN) with lines
 gnuplot $plot
 
 # LOCK TRANSIENT
+if {"curves" ni $argv} {
 if {![file exists [file join [bench_dir lock] lock.txt]] || "fresh" in $argv} {
     exec signoff sim signoff/pll.toml lock --corner tt >@stdout 2>@stderr
 }
 set waves [wave::read [file join [bench_dir lock] lock.txt]]
+# vctrl carries the varactors' ripple at twice the tank frequency, so it is plotted as a mean over each reference cycle
+set t [dict get $waves time]
 set out [open build/lock_vctrl.txt w]
-set last -1
-foreach t [dict get $waves time] v [dict get $waves v(xpll.vctrl)] {
-    if {$t - $last >= 1e-9} {
-        puts $out "[expr {$t * 1e9}] $v"
-        set last $t
-    }
+set edges [wave::crossings $t [dict get $waves v(ref)] 0.9 rise]
+foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+    puts $out "[expr {$start * 1e9}] [wave::mean $t [dict get $waves v(xpll.vctrl)] $start $stop]"
 }
 close $out
 set phase [file join [bench_dir lock] lock_phase.txt]
@@ -61,11 +62,12 @@ set output 'plots/lock_tt.png'
 set multiplot layout 2,1 title 'Whole transistor loop at tt from a 1 ns phase error, schematic, lock bench'
 set grid
 set key off
-set ylabel 'vctrl (V)'
-plot 'build/lock_vctrl.txt' using 1:2 with lines lw 1.2
+set ylabel 'vctrl, mean over each cycle (V)'
+plot 'build/lock_vctrl.txt' using 1:2 with linespoints pt 7 ps 0.4 lw 1.2
 set xlabel 'time (ns)'
 set ylabel 'fb - ref at the PFD (ps)'
 plot '$phase' using (\$1*1e9):(\$2*1e12) with linespoints pt 7 ps 0.4 lw 1.2
 unset multiplot"
 gnuplot $plot
+}
 puts "plots written: plots/tuning_curves_tt.png plots/lock_tt.png"

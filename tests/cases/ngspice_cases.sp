@@ -1,4 +1,5 @@
 wrdata cases for the measurement tests
+* Generator of ngspice_tran.txt and ngspice_dc.txt beside it: run ngspice -b ngspice_cases.sp in this folder.
 vp p 0 sin(0.9 0.5 1g)
 vn n 0 sin(0.9 -0.5 1g)
 vs s 0 0.5
