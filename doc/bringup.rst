@@ -51,6 +51,7 @@ Figures are taken over the last ten reference cycles, and the phase error is tha
      - −9.0
 
 Steps 1 to 5 are mixed runs of behavioural models and schematics, and step 6 is the whole loop on schematics, the lock bench as signoff runs it.
+Steps 2 to 5 ran with the first cut of the PFD (kit flip-flops), and step 6 with the second (see the design-failure notes).
 The phase error after the first overshoot (about −140 ps near 300 ns) decays with a time constant near 400 ns, set by the filter zero at 0.4 MHz.
 The static part (about −21 ps with the first PFD, −9 ps with the second) comes from small differences between the ref and fb paths, and it is inside the lock bench's 50 ps limit.
 
