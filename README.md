@@ -41,7 +41,35 @@ The oscillator's gain is negative (a higher vctrl adds varactor capacitance), so
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic runs of `signoff run signoff/pll.toml` in CI on a clean clone, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+Where a row takes mismatch samples, the worst of ten samples at each corner is given.
+No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3767.4 MHz | fast_cold | osc |
+| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4337.9 MHz | slow_hot | osc |
+| Least overlap of adjacent bands | ≥ 30 % | 52.9 % | slow_hot | osc |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 155.6 to 191.5 MHz/V | all | osc |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.52 step | slow_hot | osc |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −65.7 dBc | fast_cold | pump |
+| Static phase error before trim, mismatch | ≤ 50 ps | 10.25 ps | slow_hot | pump |
+| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.83 % | slow_hot | buffer |
+| Divide ratio, top band input | 32 | 32 | all | div |
+| Calibration decision against measured swing | ≤ 1 code | 1 code | slow_hot | peak |
+| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 3999.99 MHz | tt | lock |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 9.09 ps | tt | lock |
+
+The lock bench starts the whole loop on transistors from band 7, tail code 15 (the code that the peak bench's calibration chooses at tt), vctrl at 0.88 V and a 1 ns phase error, and runs 1.5 µs at 5 ps steps.
+In lock, vctrl settles at 0.882 V and the analog part draws 15.1 mW from the supply (schematic, lock bench at tt, with the bench's reference buffer). The power row of the specification is judged by the loop bench, which is not built yet.
+The rows of the benches not built yet (gain, model, loop, logic and flow) are open and listed in `signoff/pending`, with every other open item.
+
+![Tuning curves at tt](plots/tuning_curves_tt.png)
+
+![Lock transient at tt](plots/lock_tt.png)
+
+The plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic).
 
 ## Set-up
 
@@ -58,7 +86,7 @@ make test    # measurement tests, then signoff run signoff/pll.toml
 
 `make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, and `make plots` remakes the plots in `plots/`.
 CI (`.ci/run`) installs its Debian packages, prints `signoff/pending` and runs `make test`.
-CI_TIME
+One run of `.ci/run` on a clean clone took 41 minutes (2452 s) on 8 cores, above the 30 minutes we aim at, because the lock bench alone runs about 38 minutes on one core. On two cores we expect about 100 minutes, from the benches' CPU times; that was not measured.
 
 ## Documents
 
