@@ -43,7 +43,7 @@ The oscillator's gain is negative (a higher vctrl adds varactor capacitance), so
 
 All figures are from schematic runs of `signoff run signoff/pll.toml` in CI on a clean clone, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
-No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+No block is drawn yet, so no figure comes from an extracted layout, and the fitted model is not built yet (the behavioural blocks in `model/` served only to close the loop first).
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
