@@ -92,6 +92,14 @@ Loop bring-up
   The lock bench now holds the PFD's reset at the operating point, and places the first ref edge the phase error ahead of the first fb edge, which a short first run finds.
 - The behavioural oscillator's B sources stalled the time step near 300 ns at reltol 1e-3.
   Runs with the behavioural oscillator use reltol 1e-4.
+- The time step stalled at about 320 ns where a ref edge placed at an odd time (many decimals) met another breakpoint.
+  The lock bench rounds the ref delay to 1 ps.
+- The first fb edge can come after 8 ns when the divider starts with fb high, so a first run of 8 ns found no edge.
+  The first run lasts 20 ns.
+- Under signoff the lock run stopped at once with an unknown subcircuit, because signoff's netlist holds only the kit cells that the blocks use, not the bench's own buffers.
+  The bench copies its two buffers from the PDK's standard-cell netlist into the run folder.
+- The whole transistor run took 6 GB, because ngspice kept every node at 300,000 time points.
+  The bench saves only the six vectors that it measures.
 
 Peak detector and comparator
 ----------------------------

@@ -62,32 +62,6 @@ proc div::trace_delay {feedback_edge stage_edges tank_rises} {
     expr {$feedback_edge - $start}
 }
 
-proc div::Interpolate {t0 v0 t1 v1 x} {
-    if {$t1 == $t0} {return $v1}
-    expr {$v0 + ($x - $t0) * double($v1 - $v0) / ($t1 - $t0)}
-}
-
-# Trapezoidal mean over [from, to], with interpolated end points.
-proc div::mean {t v from to} {
-    if {[llength $t] != [llength $v] || [llength $t] < 2} {
-        return -code error "div::mean: [llength $t] times and [llength $v] values"
-    }
-    if {!($from < $to) || $from < [lindex $t 0] || $to > [lindex $t end]} {
-        return -code error "div::mean: window \[$from, $to\] is not inside the data"
-    }
-    set area 0.0
-    foreach t0 [lrange $t 0 end-1] t1 [lrange $t 1 end] \
-            v0 [lrange $v 0 end-1] v1 [lrange $v 1 end] {
-        if {$t1 <= $from || $t0 >= $to} continue
-        set start [expr {max($t0, $from)}]
-        set stop [expr {min($t1, $to)}]
-        set first [Interpolate $t0 $v0 $t1 $v1 $start]
-        set last [Interpolate $t0 $v0 $t1 $v1 $stop]
-        set area [expr {$area + 0.5 * ($first + $last) * ($stop - $start)}]
-    }
-    expr {$area / ($to - $from)}
-}
-
 proc div::both_edges {t v level} {
     lsort -real [concat [wave::crossings $t $v $level rise] [wave::crossings $t $v $level fall]]
 }
@@ -136,7 +110,7 @@ proc div::figures {directory vdd} {
     }
     set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 
-    set current [mean $t [dict get $data current] $first $last]
+    set current [wave::mean $t [dict get $data current] $first $last]
 
     dict create tank_mhz [expr {$tank_hz / 1e6}] counts $counts \
         fb_mhz [expr {$fb_hz / 1e6}] ratio [worst_count $counts 32] \

@@ -47,10 +47,10 @@ proc peak::code_result {data vdd} {
     set difference [lmap p [dict get $data v(p)] n [dict get $data v(n)] {expr {$p - $n}}]
     set swing [wave::amplitude $t $difference [expr {$launch - $window}] $launch]
 
-    set level [Value $t $out $read]
+    set level [wave::value $t $out $read]
     set decision [expr {$level > $half}]
     set valid [expr {$level > 0.9 * $vdd || $level < 0.1 * $vdd}]
-    set cleared [expr {[Value $t $out $launch] < 0.1 * $vdd}]
+    set cleared [expr {[wave::value $t $out $launch] < 0.1 * $vdd}]
     set moves 0
     foreach edge {rise fall} {
         foreach time [wave::crossings $t $out $half $edge] {
@@ -59,20 +59,6 @@ proc peak::code_result {data vdd} {
     }
     set stable [expr {$valid && $cleared && $moves == 0}]
     dict create swing $swing decision $decision stable $stable
-}
-
-# Linear interpolation at one time inside the data.
-proc peak::Value {t v x} {
-    set index [lsearch -real -sorted -bisect $t $x]
-    if {$index < 0 || $index >= [llength $t] - 1} {
-        return [lindex $v [expr {$index < 0 ? 0 : "end"}]]
-    }
-    set t0 [lindex $t $index]
-    set t1 [lindex $t $index+1]
-    set v0 [lindex $v $index]
-    set v1 [lindex $v $index+1]
-    if {$t1 == $t0} {return $v1}
-    expr {$v0 + ($x - $t0) * double($v1 - $v0) / ($t1 - $t0)}
 }
 
 # ALL CODES

@@ -157,24 +157,6 @@ test trace-4 {no tank crossing before the first stage must fail} -body {
     div::trace_delay 50 [list {40} {30}] {35 45}
 } -returnCodes error -match glob -result {*no tank rising crossing*}
 
-# MEAN
-
-test mean-1 {ramp averages to its middle} -body {
-    within [div::mean {0 1 2 3 4} {0 1 2 3 4} 0.5 3.5] 2.0 1e-12
-} -result ok
-
-test mean-2 {step inside the window weighs by time} -body {
-    within [div::mean {0 1 1 4} {0 0 3 3} 0 4] 2.25 1e-12
-} -result ok
-
-test mean-3 {window outside the data must fail} -body {
-    div::mean {0 1 2} {1 1 1} 0.5 3
-} -returnCodes error -match glob -result {*not inside the data}
-
-test mean-4 {unequal lengths must fail} -body {
-    div::mean {0 1 2} {1 1} 0 1
-} -returnCodes error -match glob -result {*3 times and 2 values}
-
 # WHOLE FILE
 
 test figures-1 {ideal chain gives f/32, 32, the summed delay and the mean current} -body {

@@ -491,6 +491,15 @@ test mean-3 {a reversed window must fail} -body {
     wave::mean {0 1} {0 1} 0.6 0.2
 } -returnCodes error -match glob -result {*bad window*}
 
+test mean-4 {a step between two samples at one time weighs by time} -body {
+    format %.4f [wave::mean {0 1 1 4} {0 0 3 3} 0 4]
+} -result 2.2500
+
+test mean-5 {a window outside the data and unequal lengths must fail} -body {
+    list [catch {wave::mean {0 1 2} {1 1 1} 0.5 3} a] [string match *outside* $a] \
+         [catch {wave::mean {0 1 2} {1 1} 0 1} b] [string match {*3 times but 2 values*} $b]
+} -result {1 1 1 1}
+
 test value-1 {interpolated value, rising and falling} -body {
     list [wave::value {0 1 2} {0 2 0} 0.25] [wave::value {0 1 2} {0 2 0} 1.5]
 } -result {0.5 1.0}
