@@ -33,10 +33,10 @@ x_bad_load phase_bad 0 0 vdd vdd bad_load sky130_fd_sc_hd__inv_1
 x_early_load phase_early 0 0 vdd vdd early_load sky130_fd_sc_hd__inv_1
 
 * VARACTORS ON VCTRL
-* The bank is not designed yet, so its input devices stand in: one inversion-mode pfet_01v8 a
-* side, gate coupled to the tank and biased at 0.3 V through 20 kohm. With the tank held still at
-* its common mode they load vctrl with about 20 fF, not the 0.2 to 0.33 pF they give while it
-* swings, so the ripple here errs high.
+* The bank's varactors stand in as one inversion-mode pfet_01v8 a side, gate coupled to a still
+* tank and biased through 20 kohm, because a swinging tank would cost thousands of oscillator
+* cycles in every bisection step. They load vctrl with about 20 fF, where the bank on a swinging
+* tank gives 0.5 to 1.3 pF, so the ripple and the spur here err high.
 v_tank tank 0 {vdd/2}
 v_var_bias var_bias 0 0.3
 xvar_p vctrl gate_p vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
