@@ -14,8 +14,8 @@ xbias iref 0 ib1 ib2 ib3 0 0 vdd 0 bias     $ feeds for other blocks go to groun
 * TANK STAND-IN
 * A differential sine at the top band, at the tank's common mode and the low
 * end of its swing (1.0 V peak differential), drives the chain through half
-* the tank's 350 ohm parallel resistance on each side. The oscillator will
-* replace this source once the vco level lands.
+* the tank's 350 ohm parallel resistance on each side. It stands in for the
+* oscillator's top band, and is listed as open until the oscillator drives it.
 vtankp tank_p 0 sin({vdd/2} {swing/2} {fin} 0 0 0)
 vtankn tank_n 0 sin({vdd/2} {swing/2} {fin} 0 0 180)
 rtankp tank_p p 175
