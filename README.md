@@ -86,7 +86,7 @@ make test    # measurement tests, then signoff run signoff/pll.toml
 
 `make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, and `make plots` remakes the plots in `plots/`.
 CI (`.ci/run`) installs its Debian packages, prints `signoff/pending` and runs `make test`.
-One run of `.ci/run` on a clean clone took 34 minutes (2028 s) on 8 cores, above the 30 minutes we aim at, because the lock bench alone runs about 32 minutes on one core. On two cores we expect about 100 minutes, from the benches' CPU times; that was not measured.
+One run of `.ci/run` on a clean clone took 37 minutes (2216 s) on 8 cores, above the 30 minutes we aim at, because the lock bench alone runs about 32 minutes on one core. On two cores we expect about 100 minutes, from the benches' CPU times; that was not measured.
 
 ## Documents
 
