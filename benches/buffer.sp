@@ -1,4 +1,4 @@
-buffer testbench: oscillator in the 4.0 GHz band, tank loads and output buffer into 100 fF per side
+buffer testbench
 .include circuits/vco.spice
 .include circuits/divider.spice
 

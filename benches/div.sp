@@ -1,4 +1,4 @@
-div: divider chain from the tank to fb at the top band
+div testbench
 
 .include circuits/divider.spice
 

@@ -16,10 +16,10 @@ set rundir  [require_env SIGNOFF_DIR]
 set vdd     [require_env SIGNOFF_VDD]
 
 # PRESETS
-# Band, tail code and vctrl come from the osc and peak benches at typical.
+# Band code, tail code and vctrl come from the osc and peak benches at typical.
 array set preset {
-    band       7
-    tail       15
+    band_code  7
+    tail_code  15
     vctrl      0.88
     phase_ns   1.0
     stop_ns    1500
@@ -110,7 +110,7 @@ write_kit_cells [file join $rundir bench_cells.spice] {sky130_fd_sc_hd__buf_2 sk
 proc write_deck {path stop_ns ref_delay_ns} {
     global header netlist root vdd preset
     set out [open $path w]
-    puts $out "rosewood-tank lock run"
+    puts $out "lock testbench"
     puts $out ".include $header"
     puts $out ".include $netlist"
     puts $out ".include [file join $::rundir bench_cells.spice]"
@@ -122,18 +122,18 @@ proc write_deck {path stop_ns ref_delay_ns} {
 
     # code lines through kit buffers, from sources with real edges
     set lines {}
-    foreach bit [bits $preset(band) 4] index {0 1 2 3} { lappend lines b$index $bit }
-    foreach bit [bits $preset(tail) 5] index {0 1 2 3 4} { lappend lines t$index $bit }
+    foreach bit [bits $preset(band_code) 4] index {0 1 2 3} { lappend lines b$index $bit }
+    foreach bit [bits $preset(tail_code) 5] index {0 1 2 3 4} { lappend lines t$index $bit }
     lappend lines vc_hold 0 pd_clk 0 cp_en 1
     foreach {name bit} $lines {
-        puts $out "v_$name src_$name 0 [expr {$bit * $vdd}]"
-        puts $out "x_$name src_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+        puts $out "v_$name ${name}_drive 0 [expr {$bit * $vdd}]"
+        puts $out "x_$name ${name}_drive 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
     }
 
     # reference clock: 100 ps edges through 50 ohm into a kit buffer
     set high [expr {$::period_ns / 2 - 0.1}]
-    puts $out "v_ref ref_src 0 pulse(0 $vdd ${ref_delay_ns}n 100p 100p ${high}n ${::period_ns}n)"
-    puts $out "r_ref ref_src ref_in 50"
+    puts $out "v_ref ref_drive 0 pulse(0 $vdd ${ref_delay_ns}n 100p 100p ${high}n ${::period_ns}n)"
+    puts $out "r_ref ref_drive ref_in 50"
     puts $out "x_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4"
 
     set top pll

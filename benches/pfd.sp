@@ -1,4 +1,4 @@
-pfd testbench: detector and lock window at 125 MHz, ref and fb through kit buffers, up and dn into the pump's switch inputs
+pfd testbench
 
 .param offset=0 fb_period=8n    $ offset in ps, positive when fb lags
 

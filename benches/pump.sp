@@ -1,4 +1,4 @@
-rosewood-tank pump bench: PFD, pump and filter in lock
+pump testbench
 
 .param tau=0 ref_on=1 fb_on=1 vstart=0.9 rforce=1e12
 
@@ -8,18 +8,18 @@ vdd_pump vdd_pump 0 {vdd}
 
 * CLOCKS
 * fb is ref delayed by tau. Either clock can be held low to park the PFD with one output high.
-v_ref ref_src 0 pulse(0 {vdd*ref_on} 1e-9 100p 100p 3.9n 8n)
-r_ref ref_src ref_in 50
+v_ref ref_drive 0 pulse(0 {vdd*ref_on} 1e-9 100p 100p 3.9n 8n)
+r_ref ref_drive ref_in 50
 x_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
-v_fb fb_src 0 pulse(0 {vdd*fb_on} {1e-9+tau} 100p 100p 3.9n 8n)
-r_fb fb_src fb_in 50
+v_fb fb_drive 0 pulse(0 {vdd*fb_on} {1e-9+tau} 100p 100p 3.9n 8n)
+r_fb fb_drive fb_in 50
 x_fb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
 
 * CONTROL LINES
-v_cp_en cp_en_src 0 {vdd}
-x_cp_en cp_en_src 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
-v_vc_hold vc_hold_src 0 0
-x_vc_hold vc_hold_src 0 0 vdd vdd vc_hold sky130_fd_sc_hd__buf_2
+v_cp_en cp_en_drive 0 {vdd}
+x_cp_en cp_en_drive 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+v_vc_hold vc_hold_drive 0 0
+x_vc_hold vc_hold_drive 0 0 vdd vdd vc_hold sky130_fd_sc_hd__buf_2
 
 * PFD, PUMP AND FILTER
 xpfd ref fb up dn phase_bad phase_early vdd 0 pfd
