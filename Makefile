@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: test unit lock bench crossings plots clean
+.PHONY: test unit lock bench crossings plots model rtl reset-test clean
 
 # tests, then the whole sign-off
 test: unit
@@ -20,6 +20,30 @@ bench:
 
 plots:
 	tclsh plots/make_plots.tcl
+
+# behavioural model: the Verilog-A oscillator and pll_ctrl for d_cosim
+MODEL_LOGIC = model/cosim/pll_ctrl_cosim.sv model/cosim/register_driver.sv $(wildcard rtl/*.sv)
+
+model: build/model/oscillator.osdi build/model/pll_ctrl_cosim.so
+
+build/model/oscillator.osdi: model/oscillator.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# vlnggen names its library after the first .v source, and with .sv sources alone writes .so
+build/model/pll_ctrl_cosim.so: $(MODEL_LOGIC)
+	rm -rf build/model/cosim
+	mkdir -p build/model/cosim
+	cd build/model/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim $(abspath $(MODEL_LOGIC)) > build.log 2>&1
+	mv build/model/cosim/.so $@
+
+# logic synthesis with Yosys, and the Icarus reset test
+rtl:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log rtl/synth.ys
+
+reset-test:
+	tclsh tests/reset/run.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,219 @@
+Behavioural model
+=================
+
+The model is the whole loop in ngspice at behavioural level, closed by the control logic itself.
+A Verilog-A oscillator (``model/oscillator.va``, compiled by OpenVAF) gives the divided clock ``fb``, the swing and the phase.
+An XSPICE detector with the two-sided lock window (``model/pfd.spice``), a behavioural pump (``model/pump.spice``), the kit netlist of the filter (``circuits/filter.spice``) and a latched comparator (``model/comparator.spice``) close the loop around it.
+``pll_ctrl`` runs in Verilator through ``d_cosim``, and ``model/loop.spice`` connects the parts.
+Every parameter is set in ``model/params_tt.spice``, which names the run that each value was taken from.
+
+Building
+--------
+
+``make model`` compiles the oscillator into ``build/model/oscillator.osdi`` and builds ``pll_ctrl`` with its register driver into ``build/model/pll_ctrl_cosim.so`` with ``ngspice vlnggen``.
+The library is rebuilt whenever a file in ``rtl/`` or ``model/cosim/`` changes.
+
+Because ``vlnggen`` reorders ports, ``d_cosim`` sees one wrapper (``model/cosim/pll_ctrl_cosim.sv``) with one input and one output vector.
+Element 0 of a vector is its most significant bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector
+     - Bits, first element first
+   * - ``from_spice[5:0]``
+     - ``ref``, ``rst_n``, ``fb``, ``pd_out``, ``phase_bad``, ``phase_early``
+   * - ``to_spice[25:0]``
+     - ``band[3:0]``, ``tail[4:0]``, ``cp_en``, ``vc_hold``, ``pd_clk``, ``locked``, ``lost_lock``, ``cal_failed``, ``reg_ready``, ``reg_write``, ``push``, ``reg_rdata[7:0]``
+
+The wrapper also holds a register driver (``model/cosim/register_driver.sv``), which plays the host on the register port.
+It reads its script from ``register_script.hex`` in the run folder and prints each write that the port takes and each value it reads.
+Writes follow the port's handshake: address and data are held until ``reg_ready`` is high at a rising edge of ``ref``, and a following write is requested on the very next cycle.
+The driver can also wait for ``locked`` to rise or fall, wait for the loop to close, and raise the ``push`` line that disturbs the oscillator in test cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operation
+     - Code
+     - Action
+   * - end
+     - 0
+     - idle for the rest of the run
+   * - write
+     - 1
+     - write data to address, held until taken
+   * - read
+     - 2
+     - wait for ``reg_ready``, set the address, print ``reg_rdata`` after the count of ``ref`` cycles
+   * - wait
+     - 3
+     - wait the count of ``ref`` cycles
+   * - locked, unlocked
+     - 4, 5
+     - wait until ``locked`` is high, or low
+   * - push
+     - 6
+     - set ``push`` to bit 0 of the data
+   * - closed
+     - 7
+     - wait until ``vc_hold`` is low
+
+Each script word holds the operation in bits 31 to 28, the address in bits 26 to 24, the data in bits 23 to 16 and the count in bits 15 to 0.
+
+Equations
+---------
+
+The oscillator reads its band code ``band_code`` and tail code ``tail_code`` from the code lines, each bit high above ``supply``/2.
+With p = V(push)/``supply``, its frequency in band b is
+
+.. math::
+
+   f = f\_centre_b - f\_span_b \tanh\left(\frac{v_{ctrl} - v\_shift - v\_push \cdot p - v\_centre}{v\_width}\right) + f\_push \cdot p
+
+so a higher vctrl lowers the frequency, as the varactors add capacitance.
+``v_shift``, ``v_push`` and ``f_push`` are zero except in test cases.
+
+The phase is kept as its deviation φ from 2π·``f_reference``·t, with ``f_reference`` = 4.0 GHz:
+
+.. math::
+
+   \frac{d\varphi}{dt} = 2\pi\,(f - f\_reference), \qquad \varphi(0) = 0
+
+The divided clock is a smooth square wave of the phase at the output of the divider chain:
+
+.. math::
+
+   \theta = \frac{2\pi\, f\_reference\, t + \varphi - 2\pi f \cdot divider\_delay}{divider\_ratio}, \qquad
+   fb = \frac{supply}{2}\left(1 + \tanh\left(edge\_sharpness \cdot \sin(\theta - divider\_start)\right)\right)
+
+The last term of θ takes the chain's delay back off the present phase at the present frequency, which is exact to first order in the change of frequency over one delay.
+``divider_start`` keeps ``fb`` low for its first 3.6 ns, so the detector sees a ``ref`` edge first.
+
+The swing (differential amplitude) follows its settled value ``goal`` with one time constant:
+
+.. math::
+
+   swing\_time \cdot \frac{d\,swing}{dt} = goal - swing, \qquad
+   goal = \frac{swing\_ceiling \cdot L}{\left(L^{k} + swing\_ceiling^{k}\right)^{1/k}}, \qquad
+   L = swing\_slope\,(tail\_code - swing\_offset)
+
+with k = ``swing_knee``, and ``goal`` = 0 below ``tail_start`` or where L ≤ 0.
+L is the current-limited line and ``swing_ceiling`` the voltage-limited ceiling.
+
+The comparator's ``pd_out`` is set to swing ≥ ``swing_target`` ``comparator_delay`` after each rising edge of ``pd_clk``, and holds between pulses.
+
+The detector is a tri-state PFD whose reset follows both outputs by ``pfd_reset_delay``.
+Its window samples ``fb`` on ``ref`` delayed by ``pfd_window`` and ``ref`` on ``fb`` delayed by ``pfd_window``.
+On the falling edge of ``ref``, ``phase_bad`` takes the inverse of both samples high, and ``phase_early`` the inverse of the ``ref`` sample, so it is high only when ``fb`` leads by more than the window.
+
+The pump sources ``pump_current`` into cp on dn and sinks it on up, gated by ``cp_en``.
+Each current rolls off over 20 mV as cp passes ``pump_low`` or ``pump_high``.
+While ``vc_hold`` is high, cp is pulled to ``supply``/2 through ``hold_resistance``.
+``varactor_load`` adds the varactors' capacitance on vctrl beside the filter.
+
+The model decks run at reltol 1e-6 with trapezoidal integration and a time step of at most 25 ps, which bounds the lag that a bridge adds to an edge of ``ref`` or ``fb``.
+They report the largest phase deviation, because a deviation of 10³ rad is good to about 10⁻³ rad at that tolerance, and the deviation can't be wrapped in a continuous-time model.
+
+What the model leaves out
+-------------------------
+
+- Noise of every kind. A run of the model says nothing about jitter.
+- The tail code's pull on the frequency. The tuning curve is fitted at the osc bench's tail code 15, and the tail moves band 7 by tens of MHz between codes 15 and 31.
+- Start-up behaviour beyond a first-order settling, including the time a stopped oscillator takes to start.
+- The dividers' behaviour while the oscillator is stopped or starting. The model's ``fb`` runs from the phase at every tail code, whereas the CML dividers can free-run and the TSPC stage loses its state.
+- The dependence of the varactors' load on vctrl, which is one fixed capacitor.
+- Charge injection, mismatch and finite output resistance in the pump, and the detector's own delays beyond its reset and sampling delays.
+- Supply, temperature and process. The parameters are those of the typical corner.
+
+Logic bench
+-----------
+
+The logic bench (``benches/logic.tcl``) runs ``pll_ctrl`` against the model at the typical parameters, one ngspice run per case, and checks each case itself.
+It prints ``failures`` (failed checks over all cases), ``reset_unknowns`` (from the reset test in ``tests/reset/``), ``lock_time_us`` for the normal cold start and ``phase_max_rad``, and writes the normal cold start to ``cold_start_tt.txt`` in its run folder for plots (columns ``time_us``, ``band_code``, ``tail_code``, ``vctrl_v``, ``locked``, ``frequency_mhz``, at 1 ns steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Checks
+   * - normal
+     - enable written through the register port
+     - lock within 20 µs, the band nearest 4.0 GHz at VDD/2, the lowest tail code whose swing reaches the target, no ``cal_failed``, 3996 to 4004 MHz in lock, STATUS read back
+   * - no_target
+     - target at 1.05 times ``swing_ceiling``
+     - ``cal_failed`` set, FALLBACK_TAIL used, lock
+   * - shifted_curve
+     - tuning curve shifted by 0.2 V
+     - lock within 20 µs in a band that holds 4.0 GHz
+   * - band_retry
+     - curve stepped by 0.5 V as the loop first closes
+     - the searched band is left by one step, lock within 20 µs
+   * - lost_lock
+     - auto_restart set, frequency pushed up by two band steps after lock
+     - ``locked`` falls, ``lost_lock`` sets and reads back, a new cold start relocks within 20 µs, the clear write clears ``lost_lock``
+   * - registers
+     - three groups of three writes on successive ``ref`` cycles, the first on the first ``ref`` edge after reset, the waits between groups one cycle apart
+     - every write taken and read back, writes taken in both phases of the logic clock, ``reg_ready`` back within 16 ``ref`` cycles, no cold start
+   * - late_decision
+     - target between the swings of codes 20 and 21
+     - the first calibration keeps code 21
+   * - fallback_mode
+     - FALLBACK_TAIL 26, then enable with the mode bit
+     - no ``pd_clk`` pulse, tail code 26, lock, no ``cal_failed``
+
+Every case but the register case reads STATUS (reset value 0) before its first write, so that its own writes come after the port has left reset.
+
+A 0.2 V shift of the tuning curve does not take 4.0 GHz out of the band that the search chooses at VDD/2, because the search sees the shifted curve and adjacent bands overlap by more than half.
+The retry is therefore forced by stepping the curve after the search, and the bench reports for the shifted case whether a retry was needed.
+
+Results at typical
+------------------
+
+The figures below come from the model with the RTL of ``rtl/``, in one run of ``signoff sim signoff/pll.toml logic``.
+The eight runs took 484 s of CPU time in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Lock (µs)
+     - Largest phase deviation (rad)
+   * - normal
+     - pass, band 7, tail code 15, 3999.98 MHz in lock
+     - 13.06
+     - 2390
+   * - no_target
+     - pass, ``cal_failed`` set, FALLBACK_TAIL 24 used
+     - 12.42
+     - 2382
+   * - shifted_curve
+     - pass, band 8 searched and kept, no retry needed
+     - 13.06
+     - 4688
+   * - band_retry
+     - pass, curve stepped by −0.5 V, band 7 then 6
+     - 16.34
+     - 2390
+   * - lost_lock
+     - pass, ``locked`` fell 0.10 µs after the push, relock in band 9
+     - 13.01 after the loss
+     - 3512
+   * - registers
+     - fail, the write on the first ``ref`` edge after reset is lost (FALLBACK_TAIL reads 0x18, not 0x11), the other eight writes are taken and read back
+     -
+     - 483
+   * - late_decision
+     - pass, the first calibration keeps code 21
+     -
+     - 651
+   * - fallback_mode
+     - pass, no calibration, tail code 26
+     - 11.84
+     - 2576
+
+The write after reset is lost because ``reg_ready`` resets high while the port's own reset, synchronised to ``ref``, still holds it for two more edges.
+A host that sees ``reg_ready`` high at that edge has its write dropped.
+The reset test reports no unknown output after reset.

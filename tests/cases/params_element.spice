@@ -1,0 +1,2 @@
+.param supply=1.8
+vdd vdd 0 1.8

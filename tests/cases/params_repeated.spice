@@ -1,0 +1,2 @@
+.param supply=1.8
+.param supply=1.7

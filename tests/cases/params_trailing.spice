@@ -1,0 +1,1 @@
+.param supply=1.8 junk
