@@ -307,6 +307,7 @@ Register writes
 The register port is sampled on ``ref`` and crosses to the 62.5 MHz domain through a toggle handshake.
 A write is accepted on a rising edge of ``ref`` that finds ``reg_write`` and ``reg_ready`` high.
 ``reg_ready`` stays low from that write until the handshake completes, and the host holds address and data meanwhile.
+``reg_ready`` is low in reset and rises on the first ``ref`` edge after the port's own reset synchroniser releases, so a write made while the port is still in reset is never signalled as taken.
 The handshake passes one synchroniser into the logic domain and one back, and ``reg_ready`` was low for seven to eight ``ref`` cycles a write in the testbench.
 The logic bench requests writes on successive ``ref`` cycles, in both phases of the divided clock, and checks that each takes effect.
 

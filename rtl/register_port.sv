@@ -52,13 +52,15 @@ module register_port #(
 
     // WRITE REQUEST
     // A write is accepted only while reg_ready is high. Address and data are
-    // held here until the logic clock has taken them.
+    // held here until the logic clock has taken them. reg_ready stays low
+    // until the port's own reset has been released, because a write made
+    // while it is still synchronising would be lost.
     always_ff @(posedge ref_clock or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
             request    <= 1'b0;
             write_addr <= '0;
             write_data <= '0;
-            reg_ready  <= 1'b1;
+            reg_ready  <= 1'b0;
         end else if (reg_write && reg_ready) begin
             request    <= ~request;
             write_addr <= reg_addr;
