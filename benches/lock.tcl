@@ -16,11 +16,11 @@ set rundir  [require_env SIGNOFF_DIR]
 set vdd     [require_env SIGNOFF_VDD]
 
 # PRESETS
-# Band code, tail code and vctrl come from the osc and peak benches at typical.
+# Band code, tail code and vctrl come from the osc and startup benches at typical.
 array set preset {
-    band_code  7
+    band_code  9
     tail_code  15
-    vctrl      0.88
+    vctrl      0.80
     phase_ns   1.0
     stop_ns    1500
     step_ps    5

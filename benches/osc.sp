@@ -1,12 +1,12 @@
-osc bench: LC oscillator with its loads, one vctrl ramp in each of the 16 bands
+osc testbench
 
 .include circuits/vco.spice
 
-* Tail code 15 is the code that the peak bench's calibration chooses at typical.
-.param band=0 tcode=15
+* Tail code 15 is the code that the startup bench's calibration chooses at typical.
+.param band=0 tail_code=15
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
-.param t0={tcode-2*floor(tcode/2)} t1={floor(tcode/2)-2*floor(tcode/4)} t2={floor(tcode/4)-2*floor(tcode/8)}
-.param t3={floor(tcode/8)-2*floor(tcode/16)} t4={floor(tcode/16)}
+.param t0={tail_code-2*floor(tail_code/2)} t1={floor(tail_code/2)-2*floor(tail_code/4)} t2={floor(tail_code/4)-2*floor(tail_code/8)}
+.param t3={floor(tail_code/8)-2*floor(tail_code/16)} t4={floor(tail_code/16)}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -49,8 +49,8 @@ xvn vctrl gn vctrl vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.6
 
 * FIXED CAPACITANCE
 * Two plates with their bottom plates on opposite sides keep the tank symmetric.
-xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82   $ 0.48 pF differential with xcf2, sets band 0 at 4.45 GHz
-xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82
+xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6     $ 0.30 pF differential with xcf2, gives back what the lvt core adds
+xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * VARACTOR GATE BIAS
 * With the n-well at VDD the varactor's |Vt| is about 0.85 V, so the gates sit

@@ -12,10 +12,10 @@ xmsinkr ref ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * dump charge into it as the tank common mode moves.
 xrt0 vdd top1 vss sky130_fd_pr__res_high_po_1p41 l=6     $ unit, 1.7 kohm
 xrt1 top1 top2 vss sky130_fd_pr__res_high_po_1p41 l=6
-xrt2 top2 tapr vss sky130_fd_pr__res_high_po_1p41 l=6    $ two thirds of a unit
+xrt2 top2 upper vss sky130_fd_pr__res_high_po_1p41 l=6   $ two thirds of a unit
 xrt3 top2 top3 vss sky130_fd_pr__res_high_po_1p41 l=6
-xrt4 top3 tapr vss sky130_fd_pr__res_high_po_1p41 l=6
-xrm0 tapr mid1 vss sky130_fd_pr__res_high_po_1p41 l=6
+xrt4 top3 upper vss sky130_fd_pr__res_high_po_1p41 l=6
+xrm0 upper mid1 vss sky130_fd_pr__res_high_po_1p41 l=6
 xrm1 mid1 mid2 vss sky130_fd_pr__res_high_po_1p41 l=6
 xrm2 mid2 tapb vss sky130_fd_pr__res_high_po_1p41 l=6    $ one third of a unit
 xrm3 mid2 tapb vss sky130_fd_pr__res_high_po_1p41 l=6
@@ -29,6 +29,14 @@ xrb5 bot4 vss vss sky130_fd_pr__res_high_po_1p41 l=6
 xrb6 bot4 vss vss sky130_fd_pr__res_high_po_1p41 l=6
 xcr tapr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb tapb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* TARGET
+* The swing at the knee falls with temperature and moves little with the
+* supply, so the reference follower's gate sits a low-threshold diode drop
+* above bot1 instead of on a fixed share of VDD. The diode runs at about
+* 5 uA in weak inversion, where its drop falls by about 0.7 mV/K.
+xrfeed vdd tapr vss sky130_fd_pr__res_high_po_0p35 l=120       $ 126 kohm feed
+xmtrack tapr tapr bot1 vss sky130_fd_pr__nfet_01v8_lvt w=82 l=1 ad=23.78 as=23.78 pd=164.58 ps=164.58   $ W sets the target, 0.33 V above tapb at tt
 
 * INPUT COUPLING
 * The follower gates sit at tapb whatever the tank common mode, which moves
@@ -71,6 +79,7 @@ cw_gaten gaten vss 1f
 cw_peak peak vss 3f         $ 30 um, followers to comparator
 cw_ref ref vss 3f
 cw_tapr tapr vss 2f
+cw_upper upper vss 0.5f
 cw_tapb tapb vss 4f         $ 40 um to both gate resistors
 cw_top1 top1 vss 0.5f
 cw_top2 top2 vss 0.5f

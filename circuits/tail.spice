@@ -1,51 +1,32 @@
 .subckt tail tail t0 t1 t2 t3 t4 ib vdd vss
 
 * REFERENCE
-xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ one eighth of a unit at the 20 uA feed
+xmd ib ib sd vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ half a unit at the 80 uA feed
+xsd sd vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ always on, the drop of a unit's switch at half its current
 
 * MIRROR GROUPS
-* The unit is 160 uA. L=0.25 keeps the gate line near 0.8 pF, so the diode
-* recharges it within about 10 ns when the tail node jumps as the oscillator
-* starts. A longer L holds the swing high for tens of ns after each start.
-xm0 tail g0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1    $ Vdsat near 0.15 V
-xm1 tail g1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2
-xm2 tail g2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4
-xm3 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8
-xm4 tail g4 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16
+* Every group's gate stays on ib, and a code switches the group at its
+* source. Switching the gates moved 3.2 pF of gate charge at each code change
+* and stopped the oscillator at ss and -40 C when group 4 replaced groups 0 to 3.
+xm0 tail ib s0 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=1    $ 135 uA at tt with the tail at 0.3 V, Vdsat near 80 mV
+xm1 tail ib s1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=2
+xm2 tail ib s2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=4
+xm3 tail ib s3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=8
+xm4 tail ib s4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=16
 
-* GATE SWITCHES
-xs0 ib t0 g0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ carries no current, only sets the group's gate
-xs1 ib t1 g1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2 ib t2 g2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3 ib t3 g3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4 ib t4 g4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk0 g0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk1 g1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk2 g2 tn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk3 g3 tn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk4 g4 tn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* CODE INVERTERS
-xip0 tn0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip1 tn1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip2 tn2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip3 tn3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip4 tn4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin0 tn0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin1 tn1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin2 tn2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin3 tn3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin4 tn4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* SOURCE SWITCHES
+xs0 s0 t0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1     $ about 100 ohm at ss and -40 C, 16 mV at a unit's current
+xs1 s1 t1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xs2 s2 t2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4
+xs3 s3 t3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8
+xs4 s4 t4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16
 
 * WIRE LOADS
-cw_g0 g0 vss 2f
-cw_g1 g1 vss 2f
-cw_g2 g2 vss 3f
-cw_g3 g3 vss 4f
-cw_g4 g4 vss 6f
-cw_tn0 tn0 vss 1f
-cw_tn1 tn1 vss 1f
-cw_tn2 tn2 vss 1f
-cw_tn3 tn3 vss 1f
-cw_tn4 tn4 vss 1f
+cw_ib ib vss 10f       $ 100 um gate line along the array
+cw_sd sd vss 0.5f
+cw_s0 s0 vss 1f
+cw_s1 s1 vss 1f
+cw_s2 s2 vss 2f
+cw_s3 s3 vss 4f
+cw_s4 s4 vss 8f
 .ends

@@ -149,3 +149,66 @@ Oscillator
 - Band 15 at slow_hot started slowly after a 60 fC kick on one side. The bench kicks 0.4 pC differentially and waits 10 ns.
 - vctrl did not reach 1.8 V at slow_hot through R3 and the varactor load. The ramp runs to 2.0 V and holds.
 - A 16 µm bank switch gave the unit a Q of 24 and 20 % more tank loss at code 15. The switch is 24 µm wide (Q of 35).
+
+Oscillator core and calibration
+-------------------------------
+
+The figures below are from schematic runs of the startup, tail and osc benches.
+
+- At ss, 1.71 V and −40 °C the first core never started, and the peak bench read 0.1 to 0.2 mV of swing at every code.
+  The NMOS pair's VGS (0.755 V) and the PMOS pair's VSG (0.951 V) left 4 to 7 mV for the tail.
+  The pairs are now nfet_01v8_lvt 40/0.15 µm and pfet_01v8_lvt 150/0.35 µm, and the core swings 346 mV at code 6 there.
+- The peak bench passed all three of its rows on that run (code gap 0, monotonic and stable 1), because none of them looked at the swing itself.
+  The startup bench now holds the swing after a start from rest at the calibrated and the fallback codes against the target.
+- The low-threshold pair adds about 0.17 pF across the tank, which took most of the room left at the top band.
+  The fixed MIM pair of the bank went from 10.82 to 8.6 µm a side.
+- The tail unit went to W = 48 µm so that its Vdsat stays near 80 mV, and its gate line grew to about 3.2 pF.
+  With the groups switched at their gates, a group that turned on started from 0 V and shared its charge with ib.
+  At ss and −40 °C the oscillator stopped for the whole step when group 4 replaced groups 0 to 3 (code 15 to 16) and when group 3 turned on (code 6 to 9), even with the diode fed at 80 µA.
+  The groups now keep their gates on ib and switch at their sources, with a switch of the same drop under the diode, and the sweep settles within about 4 mV at every condition.
+- A current ladder taken with the core at its DC balance point shrank its top steps, because the tail node falls as the code rises (0.63 of the mean step at code 31 at slow_hot), and at ss and −40 °C it falls under Vdsat.
+  The tail bench holds the tail node at 0.3 V, where every step is within 0.1 % of the mean.
+- A target at a fixed share of VDD (the first divider, 0.25 VDD between the follower taps) calibrated at codes 21 to 31 against knees near code 14.
+  The knee's swing falls with temperature, so the reference follower now sits a low-threshold diode drop above a tap of the divider.
+  The attempts are in the table below. None holds one code at ss and −40 °C.
+- The first startup bench built the logic's successive approximation from XSPICE gates, and ngspice then cut trtol to 1 for the whole run.
+  The bench now holds each decision with a 1 ns sample-and-hold and forms the code lines with behavioural sources, which drive the kit buffers.
+- With 8 ps steps the run stopped with a timestep too small at a pd_clk edge at 90 ns. The bench steps at 6 ps.
+- The bench read the calibrated code one high when the last trial was reached, because that trial is still applied at the read.
+  The bench now clears the trial's bit when pd_out is high.
+- The code lines pass through other codes for a few ps at each change, and the post script took those as starts from rest.
+  It now passes over codes that last less than 1 ns.
+
+Each cell gives the knee, the calibrated code and their difference in band 8, from the startup bench unless marked.
+Attempt 3 was not run in the bench. Its codes are predicted from attempt 1's sweep (the detector margin at each code) and the new reference's DC operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target reference
+     - tt
+     - slow_hot
+     - fast_cold
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 125 °C
+   * - 1: nfet_01v8_lvt diode of 96/1 µm on bot1, 126 kΩ feed
+     - 15.68, 15, −0.68
+     - 16.07, 15, −1.07
+     - 15.13, 14, −1.13
+     - 16.38, 18, +1.62
+     - 15.92, 15, −0.92
+   * - 2: the same diode at 82/1 µm (kept)
+     - 15.68, 15, −0.68
+     - 16.07, 16, −0.07
+     - 15.13, 14, −1.13
+     - 16.38, 18, +1.62
+     - 15.92, 16, +0.08
+   * - 3: 96/1 µm diode on bot3, fed through 74 and 48 kΩ with the reference follower's gate between them (predicted)
+     - 15.68, 15, −0.68
+     - 16.07, 16, −0.07
+     - 15.13, 14, −1.13
+     - 16.38, 16, −0.38
+     - 15.92, 18, +2.08
+
+Fitted to the five conditions, the target would have to fall by about 0.6 mV/K and rise by about 0.2 V for each volt of supply.
+The diode reference falls by about 0.7 mV/K but barely moves with the supply, so fast_cold (1.89 V) calibrates one code low and ss at −40 °C one to two codes high.

@@ -24,7 +24,7 @@ module pll_ctrl (
 );
 
     // Set from the oscillator's worst-case calibrated code plus two codes.
-    localparam logic [4:0] FALLBACK_TAIL_RESET = 5'd24;
+    localparam logic [4:0] FALLBACK_TAIL_RESET = 5'd25;
 
     logic ref_reset_n;
     logic logic_clock;

@@ -1,0 +1,218 @@
+startup testbench
+.include circuits/coil.spice
+.include circuits/filter.spice
+
+* Codes 6 to 12 and 26 to 31 of the sweep set the two lines of the knee fit,
+* and the codes between them carry the decisions near the knee.
+.param band_code=8 fallback_code=25 calibrated_code=16
+.param cycle=16n step={8*cycle} preset=64n
+.param first=60n dwell=32n
+.param sweep_end={first+12*dwell}
+.param rest_start={sweep_end+16n}
+.param calibrated_stress={rest_start+40n}
+.param rest_stop={calibrated_stress+24n}
+.param fallback_start={rest_stop+16n}
+.param fallback_stress={fallback_start+40n}
+.param edge=10p mode=0
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vcore vdd vdd_core 0           $ core current
+iref vdd iref 20u
+xbias iref ib_tail ib_div1 ib_div2 ib_c2c ib_peak ib_buf vdd 0 bias
+xc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ diode of cml2cmos, which is not in this bench
+
+* BAND
+vb0 b0_drive 0 {vdd*(band_code-2*floor(band_code/2))}
+vb1 b1_drive 0 {vdd*(floor(band_code/2)-2*floor(band_code/4))}
+vb2 b2_drive 0 {vdd*(floor(band_code/4)-2*floor(band_code/8))}
+vb3 b3_drive 0 {vdd*floor(band_code/8)}
+xbb0 b0_drive 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbb1 b1_drive 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbb2 b2_drive 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbb3 b3_drive 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+
+* SWEEP CODES
+* One staircase in volts carries the tail code of the second run. Each
+* segment starts with a kick.
+vsweep sweep_code 0 pwl(0 6
++ {first} 6 {first+edge} 9
++ {first+1*dwell} 9 {first+1*dwell+edge} 12
++ {first+2*dwell} 12 {first+2*dwell+edge} 14
++ {first+3*dwell} 14 {first+3*dwell+edge} 15
++ {first+4*dwell} 15 {first+4*dwell+edge} 16
++ {first+5*dwell} 16 {first+5*dwell+edge} 17
++ {first+6*dwell} 17 {first+6*dwell+edge} 18
++ {first+7*dwell} 18 {first+7*dwell+edge} 19
++ {first+8*dwell} 19 {first+8*dwell+edge} 20
++ {first+9*dwell} 20 {first+9*dwell+edge} 22
++ {first+10*dwell} 22 {first+10*dwell+edge} 26
++ {first+11*dwell} 26 {first+11*dwell+edge} 31
++ {sweep_end} 31 {sweep_end+edge} 0
++ {rest_start} 0 {rest_start+edge} {calibrated_code}
++ {rest_stop} {calibrated_code} {rest_stop+edge} 0
++ {fallback_start} 0 {fallback_start+edge} {fallback_code})
+
+* CALIBRATION LOGIC
+* The logic holds FALLBACK_TAIL for 32 cycles after reset. The bench cuts this
+* preset to 64 ns, which is enough for the swing at that code to settle.
+* The successive approximation then follows the logic's order and timing.
+* Bit b is tried in step 4-b. It is high during its own step, and afterwards
+* it keeps the trial when pd_out, read in step cycle 7 by a 1 ns
+* sample-and-hold, said that the swing fell short.
+.param t4s={preset} t3s={preset+step} t2s={preset+2*step} t1s={preset+3*step} t0s={preset+4*step}
+.param fb4={floor(fallback_code/16)} fb3={floor(fallback_code/8)-2*floor(fallback_code/16)}
+.param fb2={floor(fallback_code/4)-2*floor(fallback_code/8)} fb1={floor(fallback_code/2)-2*floor(fallback_code/4)}
+.param fb0={fallback_code-2*floor(fallback_code/2)}
+vpre4 pre4 0 pwl(0 {fb4} {preset} {fb4} {preset+edge} 0)
+vpre3 pre3 0 pwl(0 {fb3} {preset} {fb3} {preset+edge} 0)
+vpre2 pre2 0 pwl(0 {fb2} {preset} {fb2} {preset+edge} 0)
+vpre1 pre1 0 pwl(0 {fb1} {preset} {fb1} {preset+edge} 0)
+vpre0 pre0 0 pwl(0 {fb0} {preset} {fb0} {preset+edge} 0)
+vtry4 try4 0 pwl(0 0 {t4s} 0 {t4s+edge} 1 {t4s+step} 1 {t4s+step+edge} 0)
+vtry3 try3 0 pwl(0 0 {t3s} 0 {t3s+edge} 1 {t3s+step} 1 {t3s+step+edge} 0)
+vtry2 try2 0 pwl(0 0 {t2s} 0 {t2s+edge} 1 {t2s+step} 1 {t2s+step+edge} 0)
+vtry1 try1 0 pwl(0 0 {t1s} 0 {t1s+edge} 1 {t1s+step} 1 {t1s+step+edge} 0)
+vtry0 try0 0 pwl(0 0 {t0s} 0 {t0s+edge} 1 {t0s+step} 1 {t0s+step+edge} 0)
+vkeep4 keep4 0 pwl(0 0 {t4s+step-edge} 0 {t4s+step} 1)
+vkeep3 keep3 0 pwl(0 0 {t3s+step-edge} 0 {t3s+step} 1)
+vkeep2 keep2 0 pwl(0 0 {t2s+step-edge} 0 {t2s+step} 1)
+vkeep1 keep1 0 pwl(0 0 {t1s+step-edge} 0 {t1s+step} 1)
+vkeep0 keep0 0 pwl(0 0 {t0s+step-edge} 0 {t0s+step} 1)
+vread4 read4 0 pwl(0 0 {t4s+7.5*cycle} 0 {t4s+7.5*cycle+edge} 1 {t4s+7.5*cycle+1n} 1 {t4s+7.5*cycle+1n+edge} 0)
+vread3 read3 0 pwl(0 0 {t3s+7.5*cycle} 0 {t3s+7.5*cycle+edge} 1 {t3s+7.5*cycle+1n} 1 {t3s+7.5*cycle+1n+edge} 0)
+vread2 read2 0 pwl(0 0 {t2s+7.5*cycle} 0 {t2s+7.5*cycle+edge} 1 {t2s+7.5*cycle+1n} 1 {t2s+7.5*cycle+1n+edge} 0)
+vread1 read1 0 pwl(0 0 {t1s+7.5*cycle} 0 {t1s+7.5*cycle+edge} 1 {t1s+7.5*cycle+1n} 1 {t1s+7.5*cycle+1n+edge} 0)
+vread0 read0 0 pwl(0 0 {t0s+7.5*cycle} 0 {t0s+7.5*cycle+edge} 1 {t0s+7.5*cycle+1n} 1 {t0s+7.5*cycle+1n+edge} 0)
+bread4 0 q4 i=10m*v(read4)*(1-v(pd_out)/{vdd}-v(q4))
+bread3 0 q3 i=10m*v(read3)*(1-v(pd_out)/{vdd}-v(q3))
+bread2 0 q2 i=10m*v(read2)*(1-v(pd_out)/{vdd}-v(q2))
+bread1 0 q1 i=10m*v(read1)*(1-v(pd_out)/{vdd}-v(q1))
+bread0 0 q0 i=10m*v(read0)*(1-v(pd_out)/{vdd}-v(q0))
+cq4 q4 0 1p
+cq3 q3 0 1p
+cq2 q2 0 1p
+cq1 q1 0 1p
+cq0 q0 0 1p
+rq4 q4 0 1g
+rq3 q3 0 1g
+rq2 q2 0 1g
+rq1 q1 0 1g
+rq0 q0 0 1g
+
+* TAIL CODE LINES
+* mode 1 runs the calibration, mode 0 the sweep and the starts.
+bt4 t4_drive 0 v={vdd}*({mode}*(v(pre4)+v(try4)+v(keep4)*v(q4))+(1-{mode})*(floor(v(sweep_code)/16+1e-3)))
+bt3 t3_drive 0 v={vdd}*({mode}*(v(pre3)+v(try3)+v(keep3)*v(q3))+(1-{mode})*(floor(v(sweep_code)/8+1e-3)-2*floor(v(sweep_code)/16+1e-3)))
+bt2 t2_drive 0 v={vdd}*({mode}*(v(pre2)+v(try2)+v(keep2)*v(q2))+(1-{mode})*(floor(v(sweep_code)/4+1e-3)-2*floor(v(sweep_code)/8+1e-3)))
+bt1 t1_drive 0 v={vdd}*({mode}*(v(pre1)+v(try1)+v(keep1)*v(q1))+(1-{mode})*(floor(v(sweep_code)/2+1e-3)-2*floor(v(sweep_code)/4+1e-3)))
+bt0 t0_drive 0 v={vdd}*({mode}*(v(pre0)+v(try0)+v(keep0)*v(q0))+(1-{mode})*(floor(v(sweep_code)+1e-3)-2*floor(v(sweep_code)/2+1e-3)))
+xbt0 t0_drive 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xbt1 t1_drive 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xbt2 t2_drive 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xbt3 t3_drive 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+xbt4 t4_drive 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+
+* CONTROL VOLTAGE
+* vctrl is held at VDD/2 as vc_hold does, and moved to 1.35 V for the stress
+* readings of the second run.
+vhold hold 0 pwl(0 {vdd/2}
++ {calibrated_stress} {vdd/2} {calibrated_stress+1n} {1.35*(1-mode)+mode*vdd/2}
++ {rest_stop} {1.35*(1-mode)+mode*vdd/2} {rest_stop+1n} {vdd/2}
++ {fallback_stress} {vdd/2} {fallback_stress+1n} {1.35*(1-mode)+mode*vdd/2})
+xfilter hold vctrl 0 filter
+
+* OSCILLATOR
+xcoil p n 0 coil
+xcore p n tail vdd_core 0 core
+xtail tail t0 t1 t2 t3 t4 ib_tail vdd 0 tail
+xbank p n vctrl b0 b1 b2 b3 vdd 0 bank
+
+* KICKS
+* A noiseless transient does not restart a symmetric oscillator, so 5 fC
+* (about 5 mV on the tank) goes in at the start of every code. It is too
+* small to move a running oscillator.
+ikick n p pulse(0 0.1m 0.5n 10p 10p 40p 1 1)
+ikick_step n p pulse(0 {0.1m*mode} {preset+0.5n} 10p 10p 40p {step} 5)
+ikick_sweep n p pulse(0 {0.1m*(1-mode)} {first+0.5n} 10p 10p 40p {dwell} 12)
+ikick_rest n p pulse(0 {0.1m*(1-mode)} {rest_start+0.5n} 10p 10p 40p {fallback_start-rest_start} 2)
+
+* TANK LOADS
+xdiv1 p n d1p d1n ib_div1 vdd 0 cml_div2_4g
+xdiv2 d1p d1n d2p d2n ib_div2 vdd 0 cml_div2_2g
+cd2p d2p 0 5f                  $ cml2cmos input pair and wire, not in this bench
+cd2n d2n 0 5f
+xbuf p n outp outn ib_buf vdd 0 outbuf
+cop outp 0 100f
+con outn 0 100f
+
+* DETECTOR
+* In the sweep pd_clk rises 2 ns before each code ends and stays high for one
+* logic cycle. In the calibration it is high in step cycle 4.
+vclk_sweep clk_drive clk_step pulse(0 {vdd*(1-mode)} {first-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 13)
+vclk_step clk_step 0 pulse(0 {vdd*mode} {preset+4*cycle} 0.1n 0.1n {cycle-0.1n} {step} 5)
+xclk clk_drive 0 0 vdd vdd pd_clk sky130_fd_sc_hd__buf_2
+xpeak p n pd_clk pd_out ib_peak vdd 0 peak
+xsync pd_out 0 0 vdd vdd sync sky130_fd_sc_hd__inv_1    $ input of the logic's synchroniser
+cpd pd_out 0 5f                $ 50 um to the logic
+
+* RUNS
+* The bench reads swing and current, not frequency, so it steps at 6 ps (42
+* steps a cycle at 4 GHz). At tt, 8 and 10 ps steps read the swing within
+* 0.5 mV of 5 ps steps. 8 ps stopped the run with a timestep too small at a
+* pd_clk edge, which 6 ps does not.
+.options method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+save v(p) v(n) v(pd_out) v(pd_clk) v(t0) v(t1) v(t2) v(t3) v(t4) i(vcore) v(tail) v(ib_tail) v(xbank.gp) v(xbank.gn) v(vctrl) v(vdd_core) v(vdd) v(xpeak.peak) v(xpeak.ref)
+
+* CALIBRATION
+alterparam mode=1
+reset
+tran 6p 698n 0 6p
+let vd = v(p) - v(n)
+let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
+wrdata calibration.txt vd v(pd_out) v(pd_clk) tail_code
+* The last trial is still applied at 697 ns, and a high pd_out clears its bit.
+meas tran trial find tail_code at=697n
+meas tran reached find v(pd_out) at=697n
+let next = trial + 1 - (reached gt 0.8)
+if next > 31
+  let next = 31
+end
+alterparam calibrated_code = $&next
+destroy all
+
+* SWEEP, STARTS AND STRESS
+alterparam mode=0
+reset
+tran 6p 604n 0 6p
+let vd = v(p) - v(n)
+let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
+let core_current = i(vcore)
+let margin = v(xpeak.peak) - v(xpeak.ref)
+
+* LARGEST VOLTAGE OF EACH DEVICE CLASS
+* max(a, b) is written (a + b + |a - b|) / 2.
+let p_tail = abs(v(p) - v(tail))
+let n_tail = abs(v(n) - v(tail))
+let p_n = abs(v(p) - v(n))
+let pair = (p_tail + n_tail + abs(p_tail - n_tail)) / 2
+let rail = (v(p) + v(n) + abs(v(p) - v(n))) / 2
+let nmos_a = (pair + p_n + abs(pair - p_n)) / 2
+let nmos = (nmos_a + rail + abs(nmos_a - rail)) / 2
+let top = (v(vdd_core) - v(p) + v(vdd_core) - v(n) + abs(v(p) - v(n))) / 2
+let pmos = (top + p_n + abs(top - p_n)) / 2
+let tail_unit = (v(tail) + v(ib_tail) + abs(v(tail) - v(ib_tail))) / 2
+let channel_p = abs(v(xbank.gp) - v(vctrl))
+let channel_n = abs(v(xbank.gn) - v(vctrl))
+let varactor_channel = (channel_p + channel_n + abs(channel_p - channel_n)) / 2
+let well_p = abs(v(vdd) - v(xbank.gp))
+let well_n = abs(v(vdd) - v(xbank.gn))
+let well = (well_p + well_n + abs(well_p - well_n)) / 2
+let varactor = (well + varactor_channel + abs(well - varactor_channel)) / 2
+wrdata sweep.txt vd v(pd_out) v(pd_clk) tail_code v(vctrl) core_current margin nmos pmos tail_unit varactor varactor_channel
+.endc
+.end

@@ -1,0 +1,437 @@
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval startup {
+    variable cycle 16e-9          ;# logic cycle
+    variable clock_cycle 4        ;# pd_clk is high in this step cycle
+    variable read_cycle 7         ;# pd_out is read in this step cycle
+    variable steps 5
+    variable swing_window 4e-9    ;# settled swing ends here, at pd_clk or at the stress step
+    variable margin_window 1e-9
+    variable hold_from 8e-9       ;# pd_out must not move from half a cycle after pd_clk
+    variable low_codes 12         ;# knee fit: current-limited line up to this code
+    variable high_codes 26        ;# and the voltage-limited line from this code
+    variable stress_window 8e-9
+    variable stress_vctrl 1.35
+    variable rest_limit 0.02      ;# a start from rest begins below this swing
+    variable classes {nmos pmos tail_unit varactor varactor_channel}
+}
+
+# WINDOWS
+
+# The runs hold some 10^5 samples, so each window is cut out by bisection
+# before the wave procedures walk it.
+proc startup::Index {t x} {
+    set low 0
+    set high [expr {[llength $t] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $t $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc startup::Slice {t v from to} {
+    set first [Index $t $from]
+    set last [expr {min([Index $t $to] + 1, [llength $t] - 1)}]
+    list [lrange $t $first $last] [lrange $v $first $last]
+}
+
+proc startup::amplitude {t v from to} {
+    lassign [Slice $t $v $from $to] times values
+    wave::amplitude $times $values $from $to
+}
+
+proc startup::mean {t v from to} {
+    lassign [Slice $t $v $from $to] times values
+    wave::mean $times $values $from $to
+}
+
+proc startup::largest {t v from to} {
+    lassign [Slice $t $v $from $to] times values
+    set inside [lmap time $times value $values {
+        if {$time < $from || $time > $to} continue
+        set value
+    }]
+    if {[llength $inside] == 0} {
+        return -code error "startup: no samples in \[$from, $to\]"
+    }
+    tcl::mathfunc::max {*}$inside
+}
+
+proc startup::Columns {data path names} {
+    foreach name $names {
+        if {![dict exists $data $name]} {
+            return -code error "startup: $path has no column $name"
+        }
+    }
+}
+
+# One decision: the level of pd_out at the read, and whether it sat at a
+# rail and held still from half a cycle after pd_clk until the end.
+proc startup::decision {t out launch read end vdd} {
+    variable hold_from
+
+    set half [expr {$vdd / 2.0}]
+    set level [wave::value $t $out $read]
+    set valid [expr {$level > 0.9 * $vdd || $level < 0.1 * $vdd}]
+    lassign [Slice $t $out [expr {$launch + $hold_from}] $end] times values
+    set moves 0
+    foreach edge {rise fall} {
+        foreach time [wave::crossings $times $values $half $edge] {
+            if {$time > $launch + $hold_from && $time <= $end} {incr moves}
+        }
+    }
+    list [expr {$level > $half}] [expr {$valid && $moves == 0}]
+}
+
+proc startup::Code {t codes x} {
+    set value [wave::value $t $codes $x]
+    set code [expr {round($value)}]
+    if {abs($value - $code) > 0.01 || $code < 0 || $code > 31} {
+        return -code error "startup: tail code $value at [format %.4g $x] s is not a whole code"
+    }
+    return $code
+}
+
+# CALIBRATION
+
+# Replays the logic's successive approximation on the decisions read in the
+# run, and checks that the run applied each trial code that the logic would.
+proc startup::calibration {data vdd} {
+    variable cycle
+    variable clock_cycle
+    variable read_cycle
+    variable steps
+
+    Columns $data calibration {time v(pd_out) v(pd_clk) tail_code}
+    set t [dict get $data time]
+    set out [dict get $data v(pd_out)]
+    set codes [dict get $data tail_code]
+    set launches [wave::crossings $t [dict get $data v(pd_clk)] [expr {$vdd / 2.0}] rise]
+    if {[llength $launches] != $steps} {
+        return -code error "startup: [llength $launches] pd_clk pulses in the calibration, $steps are needed"
+    }
+    set first_step [expr {[lindex $launches 0] - $clock_cycle * $cycle}]
+    if {$first_step <= [lindex $t 0]} {
+        return -code error "startup: the calibration starts without a preset"
+    }
+    set fallback [Code $t $codes [expr {$first_step - 0.5 * $cycle}]]
+
+    set result 0
+    set stable 1
+    set trials {}
+    set bit [expr {$steps - 1}]
+    foreach launch $launches {
+        set start [expr {$launch - $clock_cycle * $cycle}]
+        set read [expr {$start + ($read_cycle + 0.5) * $cycle}]
+        set end [expr {$start + 8 * $cycle}]
+        if {$read + 1e-9 > [lindex $t end]} {
+            return -code error "startup: the calibration ends before the read of step [expr {$steps - $bit}]"
+        }
+        set trial [Code $t $codes [expr {$start + 0.5 * $cycle}]]
+        set expected [expr {$result | (1 << $bit)}]
+        if {$trial != $expected} {
+            return -code error "startup: the calibration tried code $trial where the logic tries $expected"
+        }
+        lassign [decision $t $out $launch $read [expr {min($end, [lindex $t end])}] $vdd] reached held
+        if {!$held} {set stable 0}
+        if {!$reached} {set result $trial}
+        lappend trials $trial $reached
+        incr bit -1
+    }
+    dict create calibrated_code [expr {$result + 1}] fallback_code $fallback stable $stable trials $trials
+}
+
+# SWEEP
+
+# Least-squares line through {x y} points, as {slope intercept}.
+proc startup::line {points} {
+    set count [llength $points]
+    if {$count < 2} {
+        return -code error "startup: a line needs two points, $count given"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        return -code error "startup: a line through points of one code"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    list $slope [expr {($sy - $slope * $sx) / $count}]
+}
+
+# The knee is the code where the current-limited and the voltage-limited
+# lines of the settled swing cross.
+proc startup::knee {swings} {
+    variable low_codes
+    variable high_codes
+
+    set low {}
+    set high {}
+    dict for {code swing} $swings {
+        if {$code <= $low_codes} {lappend low [list $code $swing]}
+        if {$code >= $high_codes} {lappend high [list $code $swing]}
+    }
+    lassign [line $low] low_slope low_intercept
+    lassign [line $high] high_slope high_intercept
+    if {$low_slope <= $high_slope} {
+        return -code error "startup: the swing does not flatten above the low codes, so it has no knee"
+    }
+    expr {($high_intercept - $low_intercept) / ($low_slope - $high_slope)}
+}
+
+# The target is the swing at which the tank follower's peak meets the
+# reference follower, taken between the two swept codes where that margin
+# changes sign.
+proc startup::target {codes swings margins} {
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        set below [dict get $margins $code]
+        set above [dict get $margins $next]
+        if {$below < 0 && $above >= 0} {
+            set low [dict get $swings $code]
+            set high [dict get $swings $next]
+            return [expr {$low + ($high - $low) * (0.0 - $below) / ($above - $below)}]
+        }
+    }
+    return -code error "startup: the detector margin does not change sign over the swept codes"
+}
+
+proc startup::sweep {data vdd} {
+    variable cycle
+    variable swing_window
+    variable margin_window
+
+    Columns $data sweep {time vd v(pd_out) v(pd_clk) tail_code margin}
+    set t [dict get $data time]
+    set vd [dict get $data vd]
+    set out [dict get $data v(pd_out)]
+    set launches [wave::crossings $t [dict get $data v(pd_clk)] [expr {$vdd / 2.0}] rise]
+    if {[llength $launches] < 4} {
+        return -code error "startup: [llength $launches] pd_clk pulses in the sweep, at least 4 are needed"
+    }
+    if {[lindex $launches 0] - 3 * $swing_window < [lindex $t 0]} {
+        return -code error "startup: the sweep has no settled swing before its first pd_clk"
+    }
+
+    set codes {}
+    set swings [dict create]
+    set margins [dict create]
+    set decisions [dict create]
+    set stable 1
+    set settle 0.0
+    foreach launch $launches next [concat [lrange $launches 1 end] [list {}]] {
+        set code [Code $t [dict get $data tail_code] [expr {$launch - 1e-9}]]
+        if {[llength $codes] && $code <= [lindex $codes end]} {
+            return -code error "startup: the sweep goes from code [lindex $codes end] to code $code, it must rise"
+        }
+        lappend codes $code
+        set swing [amplitude $t $vd [expr {$launch - $swing_window}] $launch]
+        set earlier [amplitude $t $vd [expr {$launch - 3 * $swing_window}] [expr {$launch - 2 * $swing_window}]]
+        set settle [expr {max($settle, abs($swing - $earlier))}]
+        dict set swings $code $swing
+        dict set margins $code [mean $t [dict get $data margin] [expr {$launch - $margin_window}] $launch]
+        set end [expr {$next eq "" ? $launch + $cycle + 1e-9 : $next}]
+        if {$end > [lindex $t end]} {
+            return -code error "startup: the sweep ends before the read of code $code"
+        }
+        lassign [decision $t $out $launch [expr {$launch + $cycle}] $end $vdd] reached held
+        dict set decisions $code $reached
+        if {!$held} {set stable 0}
+    }
+
+    set target [target $codes $swings $margins]
+    set decision_code 32
+    set swing_code 32
+    set monotonic 1
+    foreach code $codes {
+        if {[dict get $decisions $code]} {
+            if {$decision_code == 32} {set decision_code $code}
+        } elseif {$decision_code != 32} {
+            set monotonic 0
+        }
+        if {$swing_code == 32 && [dict get $swings $code] >= $target} {set swing_code $code}
+    }
+    dict create knee [knee $swings] target $target swings $swings decisions $decisions \
+        decision_code $decision_code swing_code $swing_code \
+        code_gap [expr {abs($decision_code - $swing_code)}] \
+        monotonic $monotonic stable $stable settle $settle end [lindex $launches end]
+}
+
+# STARTS AND STRESS
+
+# After the sweep the run stops the oscillator at code 0, starts it from rest
+# at a code, and then raises vctrl for the stress readings. Returns one dict
+# for each started code, in run order.
+proc startup::starts {data after} {
+    variable swing_window
+    variable stress_window
+    variable stress_vctrl
+    variable rest_limit
+    variable classes
+
+    Columns $data sweep [concat {time vd tail_code v(vctrl) core_current} $classes]
+    set t [dict get $data time]
+    set vd [dict get $data vd]
+    set vctrl [dict get $data v(vctrl)]
+    set codes [dict get $data tail_code]
+
+    # SEGMENTS OF ONE CODE
+    # Each is {code first_time last_time} in samples of the run.
+    set segments {}
+    set first [expr {[Index $t $after] + 1}]
+    set start [lindex $t $first]
+    set code [expr {round([lindex $codes $first])}]
+    for {set i [expr {$first + 1}]} {$i < [llength $t]} {incr i} {
+        set value [expr {round([lindex $codes $i])}]
+        if {$value != $code} {
+            lappend segments [list $code $start [lindex $t $i-1]]
+            set code $value
+            set start [lindex $t $i]
+        }
+    }
+    lappend segments [list $code $start [lindex $t end]]
+
+    # The code lines switch a few ps apart, so a change can pass through other
+    # codes. Segments shorter than 1 ns are dropped and their neighbours joined.
+    set kept {}
+    foreach segment $segments {
+        lassign $segment code from to
+        if {$to - $from < 1e-9} continue
+        if {[llength $kept] && [lindex $kept end 0] == $code} {
+            lset kept end 2 $to
+        } else {
+            lappend kept $segment
+        }
+    }
+    set segments $kept
+
+    set result {}
+    set previous {}
+    foreach segment $segments {
+        lassign $segment code from to
+        if {$code == 0 || $previous eq ""} {
+            set previous $segment
+            continue
+        }
+        lassign $previous previous_code previous_from previous_to
+        set previous $segment
+        if {$previous_code != 0} continue
+        set rest [amplitude $t $vd [expr {$previous_to - $swing_window}] $previous_to]
+        if {$rest > $rest_limit} {
+            return -code error "startup: the oscillator still swings [format %.3f $rest] V before the start at code $code"
+        }
+        lassign [Slice $t $vctrl $from $to] times values
+        set base [lindex $values 0]
+        set rises [wave::crossings $times $values [expr {($base + $stress_vctrl) / 2.0}] rise]
+        if {[llength $rises] == 0} {
+            return -code error "startup: vctrl does not step towards $stress_vctrl V after the start at code $code"
+        }
+        set step [lindex $rises 0]
+        set stress_from [expr {$to - $stress_window}]
+        set held [mean $t $vctrl $stress_from $to]
+        if {abs($held - $stress_vctrl) > 0.02} {
+            return -code error "startup: vctrl is [format %.3f $held] V for the stress reading at code $code, not $stress_vctrl V"
+        }
+        set entry [dict create code $code \
+            swing [amplitude $t $vd [expr {$step - $swing_window}] $step] \
+            current [mean $t [dict get $data core_current] [expr {$step - $swing_window}] $step]]
+        foreach class $classes {
+            dict set entry $class [largest $t [dict get $data $class] $stress_from $to]
+        }
+        lappend result $entry
+    }
+    return $result
+}
+
+# FIGURES
+
+proc startup::figures {folder vdd} {
+    variable classes
+
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        return -code error "startup: supply \"$vdd\" is not a positive number"
+    }
+    set calibration [calibration [wave::read [file join $folder calibration.txt]] $vdd]
+    set data [wave::read [file join $folder sweep.txt]]
+    set sweep [sweep $data $vdd]
+    set started [starts $data [dict get $sweep end]]
+    if {[llength $started] != 2} {
+        return -code error "startup: [llength $started] starts from rest after the sweep, two are needed"
+    }
+    lassign $started calibrated fallback
+
+    set calibrated_code [dict get $calibration calibrated_code]
+    if {$calibrated_code <= 31 && [dict get $calibrated code] != $calibrated_code} {
+        return -code error "startup: the first start is at code [dict get $calibrated code], the calibration chose $calibrated_code"
+    }
+    if {[dict get $fallback code] != [dict get $calibration fallback_code]} {
+        return -code error "startup: the second start is at code [dict get $fallback code], the fallback code is [dict get $calibration fallback_code]"
+    }
+
+    set target [dict get $sweep target]
+    set figures [dict create \
+        calibrated_code $calibrated_code \
+        fallback_code [dict get $calibration fallback_code] \
+        knee_code [dict get $sweep knee] \
+        knee_offset [expr {$calibrated_code - [dict get $sweep knee]}] \
+        target_mv [expr {1e3 * $target}] \
+        start_calibrated_mv [expr {1e3 * [dict get $calibrated swing]}] \
+        start_fallback_mv [expr {1e3 * [dict get $fallback swing]}] \
+        start_margin_mv [expr {1e3 * (min([dict get $calibrated swing], [dict get $fallback swing]) - $target)}] \
+        core_calibrated_ma [expr {1e3 * [dict get $calibrated current]}] \
+        core_fallback_ma [expr {1e3 * [dict get $fallback current]}] \
+        core_ratio [expr {[dict get $calibrated current] / [dict get $fallback current]}]]
+    foreach class $classes {
+        dict set figures stress_${class}_v [expr {max([dict get $calibrated $class], [dict get $fallback $class])}]
+    }
+    foreach name {decision_code swing_code code_gap monotonic} {
+        dict set figures $name [dict get $sweep $name]
+    }
+    dict set figures stable [expr {[dict get $sweep stable] && [dict get $calibration stable]}]
+    dict set figures settle_mv [expr {1e3 * [dict get $sweep settle]}]
+    dict for {code swing} [dict get $sweep swings] {
+        dict set figures swing_mv_$code [expr {1e3 * $swing}]
+    }
+    return $figures
+}
+
+proc startup::report {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {[string is integer -strict $value]} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%s = %.4g" $name $value]
+        }
+    }
+    join $lines \n
+}
+
+# MAIN
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            puts stderr "startup_post: $name is not set"
+            exit 1
+        }
+    }
+    if {[catch {startup::figures $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)} figures]} {
+        puts stderr "startup_post: $figures"
+        exit 1
+    }
+    puts [startup::report $figures]
+}

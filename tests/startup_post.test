@@ -1,0 +1,420 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root measure startup_post.tcl]
+source $script
+
+# HELPERS
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+set pi [expr {acos(-1.0)}]
+set sample 125e-12          ;# eight samples a cycle of 1 GHz land on both peaks
+
+# Swing of the synthetic oscillator: two lines that cross at code 16.
+proc swing_of {code} {
+    expr {min(0.06 * $code, 0.88 + 0.005 * $code)}
+}
+
+# Writes columns as ngspice wrdata does. Segments are {from code swing}
+# in time order, the tank a 1 GHz sine of that swing; clocks are {rise fall}
+# pairs of pd_clk; outs are {time level} steps of pd_out; extra maps a
+# column name to a command that gives its value at a time.
+proc write_run {path stop segments clocks outs {extra {}} {vdd 1.8}} {
+    global pi sample
+    set names [concat {time vd v(pd_out) v(pd_clk) tail_code} [dict keys $extra]]
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    set steps [expr {int(round($stop / $sample))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set time [expr {$k * $sample}]
+        foreach segment $segments {
+            lassign $segment from code swing
+            if {$time >= $from} {set now [list $code $swing]}
+        }
+        lassign $now code swing
+        set clock 0.0
+        foreach {rise fall} $clocks {
+            if {$time >= $rise && $time < $fall} {set clock $vdd}
+        }
+        set out 0.0
+        foreach {at level} $outs {
+            if {$time >= $at} {set out $level}
+        }
+        set row [list $time [expr {$swing * sin(2.0 * $pi * 1e9 * $time)}] $out $clock $code]
+        dict for {name command} $extra {
+            lappend row [{*}$command $time]
+        }
+        puts $channel [join [lmap value $row {format %.9e $value}] "  "]
+    }
+    close $channel
+}
+
+# CALIBRATION RUNS
+
+# The logic's steps for a threshold code: bit 4 down to 0, each trial at
+# step cycle 0, pd_clk in cycle 4, pd_out set 1 ns later. Returns the
+# segments, clocks and outs of the run.
+proc calibration_run {threshold fallback {wrong_step -1}} {
+    set preset 64e-9
+    set step 128e-9
+    set segments [list [list 0.0 $fallback 1.0]]
+    set clocks {}
+    set outs {}
+    set result 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set start [expr {$preset + (4 - $bit) * $step}]
+        set trial [expr {$result | (1 << $bit)}]
+        if {4 - $bit == $wrong_step} {set trial [expr {$trial ^ 1}]}
+        lappend segments [list $start $trial 1.0]
+        lappend clocks [expr {$start + 64e-9}] [expr {$start + 80e-9}]
+        set reached [expr {$trial >= $threshold}]
+        lappend outs [expr {$start + 65e-9}] [expr {$reached ? 1.8 : 0.0}]
+        if {!$reached} {set result $trial}
+    }
+    list $segments $clocks $outs
+}
+
+# SWEEP RUNS
+
+set sweep_codes {6 9 12 13 14 15 16 17 18 19 20 21 23 26 28 31}
+
+proc constant {value time} {return $value}
+
+# Value of a column in the segments after the sweep, where each start
+# segment is {from to code}. Before the stress step at from + 48 ns vctrl is
+# 0.9 V, and after it 1.35 V.
+proc after_sweep {column values starts level time} {
+    foreach start $starts {
+        lassign $start from to code
+        if {$time >= $from && $time < $to} {
+            if {$column eq "v(vctrl)"} {
+                if {$time < $from + 48e-9} {return 0.9}
+                return [expr {min($level, 0.9 + ($level - 0.9) * ($time - $from - 48e-9) / 1e-9)}]
+            }
+            return [dict get $values $code $column]
+        }
+    }
+    if {$column eq "v(vctrl)"} {return 0.9}
+    if {$column eq "core_current"} {return 1e-3}
+    return 1.0
+}
+
+# Margin of the detector: 0.45 of the swing less the target's.
+proc margin_at {segments target time} {
+    foreach segment $segments {
+        lassign $segment from code swing
+        if {$time >= $from} {set now $swing}
+    }
+    expr {0.45 * ($now - $target)}
+}
+
+# A whole sweep run. The options set the swing where the margin crosses
+# zero, the codes with a high decision (by default those at the target), the
+# swing while stopped, the two started codes and their swings, and the vctrl
+# of the stress readings.
+proc sweep_run {path args} {
+    global sweep_codes
+    set options [dict merge {target 0.93 decide {} rest 0.0 calibrated 17 fallback 22
+        start_swings {0.95 1.0} vctrl 1.35 swapped_clock 0 glitch 0} $args]
+    set target [dict get $options target]
+    set first 60e-9
+    set dwell 32e-9
+    set segments {}
+    set clocks {}
+    set outs {}
+    set time 0.0
+    foreach code $sweep_codes {
+        lappend segments [list $time $code [swing_of $code]]
+        set end [expr {$time == 0.0 ? $first : $time + $dwell}]
+        lappend clocks [expr {$end - 2e-9}] [expr {$end + 14e-9}]
+        if {[dict get $options decide] eq ""} {
+            set reached [expr {[swing_of $code] >= $target}]
+        } else {
+            set reached [expr {$code in [dict get $options decide]}]
+        }
+        lappend outs [expr {$end - 1.5e-9}] [expr {$reached ? 1.8 : 0.0}]
+        set time $end
+    }
+    set calibrated [dict get $options calibrated]
+    set fallback [dict get $options fallback]
+    set rest_start [expr {$time + 24e-9}]
+    set fallback_start [expr {$rest_start + 112e-9}]
+    set stop [expr {$fallback_start + 80e-9}]
+    lassign [dict get $options start_swings] calibrated_swing fallback_swing
+    lappend segments [list $time 0 [dict get $options rest]]
+    if {[dict get $options glitch]} {
+        # the code lines pass through code 5 for 0.25 ns before the start
+        lappend segments [list $rest_start 5 [dict get $options rest]]
+    }
+    lappend segments \
+        [list [expr {$rest_start + 0.25e-9 * [dict get $options glitch]}] $calibrated $calibrated_swing] \
+        [list [expr {$rest_start + 80e-9}] 0 [dict get $options rest]] \
+        [list $fallback_start $fallback $fallback_swing]
+    set starts [list [list $rest_start [expr {$rest_start + 80e-9}] $calibrated] \
+        [list $fallback_start $stop $fallback]]
+    set values [dict create \
+        $calibrated {core_current 2.5e-3 nmos 1.5 pmos 1.45 tail_unit 0.7 varactor 2.3 varactor_channel 1.8} \
+        $fallback {core_current 3.3e-3 nmos 1.6 pmos 1.40 tail_unit 0.8 varactor 2.2 varactor_channel 1.85}]
+    set extra [dict create]
+    foreach column {v(vctrl) core_current} {
+        dict set extra $column [list after_sweep $column $values $starts [dict get $options vctrl]]
+    }
+    dict set extra margin [list margin_at $segments $target]
+    foreach column {nmos pmos tail_unit varactor varactor_channel} {
+        dict set extra $column [list after_sweep $column $values $starts [dict get $options vctrl]]
+    }
+    if {[dict get $options swapped_clock]} {
+        set clocks [concat 0.0 $clocks $stop]
+    }
+    write_run $path $stop $segments $clocks $outs $extra
+}
+
+set work [makeDirectory startup_runs]
+proc folder {name} {
+    set path [file join $::work $name]
+    file mkdir $path
+    return $path
+}
+
+# Known runs: the threshold code 17 gives trials 16 24 20 18 17 and a
+# calibrated code of 17.
+set good [folder good]
+write_run [file join $good calibration.txt] 706e-9 {*}[calibration_run 17 22]
+sweep_run [file join $good sweep.txt]
+
+# LINES AND KNEE
+
+test line-1 {a line through three points} -body {
+    lassign [startup::line {{1 2.0} {2 4.0} {3 6.0}}] slope intercept
+    list [within $slope 2.0 1e-12] [within $intercept 0.0 1e-12]
+} -result {ok ok}
+
+test line-2 {one point fails} -body {
+    startup::line {{1 2.0}}
+} -returnCodes error -match glob -result {*two points*}
+
+test knee-1 {two known lines cross at code 16} -body {
+    set swings [dict create]
+    foreach code $sweep_codes {dict set swings $code [swing_of $code]}
+    within [startup::knee $swings] 16.0 1e-9
+} -result ok
+
+test knee-2 {a swing that keeps rising has no knee} -body {
+    set swings [dict create]
+    foreach code $sweep_codes {dict set swings $code [expr {0.06 * $code}]}
+    startup::knee $swings
+} -returnCodes error -match glob -result {*no knee*}
+
+test target-1 {the target lies where the margin changes sign} -body {
+    set swings {15 0.9 16 0.96 17 1.0}
+    set margins {15 -0.0135 16 0.0135 17 0.03}
+    within [startup::target {15 16 17} $swings $margins] 0.93 1e-12
+} -result ok
+
+test target-2 {a margin of one sign fails} -body {
+    startup::target {15 16} {15 0.9 16 0.96} {15 0.01 16 0.02}
+} -returnCodes error -match glob -result {*does not change sign*}
+
+test target-3 {a margin that falls with the swing fails} -body {
+    startup::target {15 16} {15 0.9 16 0.96} {15 0.01 16 -0.02}
+} -returnCodes error -match glob -result {*does not change sign*}
+
+# CALIBRATION
+
+test calibration-1 {the known sequence calibrates at code 17 from fallback 22} -body {
+    set result [startup::calibration [wave::read [file join $good calibration.txt]] 1.8]
+    list [dict get $result calibrated_code] [dict get $result fallback_code] [dict get $result stable] \
+        [dict get $result trials]
+} -result {17 22 1 {16 0 24 1 20 1 18 1 17 1}}
+
+test calibration-2 {a threshold of 9 calibrates at code 9} -body {
+    set path [file join [folder low] calibration.txt]
+    write_run $path 706e-9 {*}[calibration_run 9 22]
+    dict get [startup::calibration [wave::read $path] 1.8] calibrated_code
+} -result 9
+
+test calibration-3 {a swing that never reaches the target gives code 32} -body {
+    set path [file join [folder never] calibration.txt]
+    write_run $path 706e-9 {*}[calibration_run 40 22]
+    dict get [startup::calibration [wave::read $path] 1.8] calibrated_code
+} -result 32
+
+test calibration-4 {a trial that the logic would not apply fails} -body {
+    set path [file join [folder wrong] calibration.txt]
+    write_run $path 706e-9 {*}[calibration_run 17 22 2]
+    startup::calibration [wave::read $path] 1.8
+} -returnCodes error -match glob -result {*tried code 21 where the logic tries 20*}
+
+test calibration-5 {pd_out that moves before the read is not stable} -body {
+    lassign [calibration_run 17 22] segments clocks outs
+    # step 3 (trial 18) reads high, but pd_out drops for 5 ns 30 ns after pd_clk
+    set path [file join [folder unstable] calibration.txt]
+    set at [expr {64e-9 + 3 * 128e-9 + 95e-9}]
+    set sorted {}
+    foreach {time level} $outs {lappend sorted [list $time $level]}
+    lappend sorted [list $at 0.0] [list [expr {$at + 5e-9}] 1.8]
+    set outs [concat {*}[lsort -real -index 0 $sorted]]
+    write_run $path 706e-9 $segments $clocks $outs
+    dict get [startup::calibration [wave::read $path] 1.8] stable
+} -result 0
+
+test calibration-6 {four pd_clk pulses fail} -body {
+    lassign [calibration_run 17 22] segments clocks outs
+    set path [file join [folder four] calibration.txt]
+    write_run $path 706e-9 $segments [lrange $clocks 0 end-2] $outs
+    startup::calibration [wave::read $path] 1.8
+} -returnCodes error -match glob -result {*4 pd_clk pulses*}
+
+test calibration-7 {a run cut before the last read fails} -body {
+    set path [file join [folder cut] calibration.txt]
+    write_run $path 690e-9 {*}[calibration_run 17 22]
+    startup::calibration [wave::read $path] 1.8
+} -returnCodes error -match glob -result {*ends before the read of step 5*}
+
+# SWEEP
+
+test sweep-1 {knee, target and decisions of the known sweep} -body {
+    set sweep [startup::sweep [wave::read [file join $good sweep.txt]] 1.8]
+    list [within [dict get $sweep knee] 16.0 1e-6] [within [dict get $sweep target] 0.93 1e-6] \
+        [dict get $sweep decision_code] [dict get $sweep swing_code] [dict get $sweep code_gap] \
+        [dict get $sweep monotonic] [dict get $sweep stable] \
+        [within [dict get [dict get $sweep swings] 9] 0.54 1e-9]
+} -result {ok ok 16 16 0 1 1 ok}
+
+test sweep-2 {decisions two codes late give a gap of 2} -body {
+    set path [file join [folder late] sweep.txt]
+    sweep_run $path decide {18 19 20 21 23 26 28 31}
+    dict get [startup::sweep [wave::read $path] 1.8] code_gap
+} -result 2
+
+test sweep-3 {decisions three codes early give a gap of 3} -body {
+    set path [file join [folder early] sweep.txt]
+    sweep_run $path decide {13 14 15 16 17 18 19 20 21 23 26 28 31}
+    dict get [startup::sweep [wave::read $path] 1.8] code_gap
+} -result 3
+
+test sweep-4 {a decision that falls back to low is not monotonic} -body {
+    set path [file join [folder dip] sweep.txt]
+    sweep_run $path decide {16 17 19 20 21 23 26 28 31}
+    dict get [startup::sweep [wave::read $path] 1.8] monotonic
+} -result 0
+
+test sweep-5 {pd_clk read on its falling edges fails} -body {
+    set path [file join [folder inverted] sweep.txt]
+    sweep_run $path swapped_clock 1
+    startup::sweep [wave::read $path] 1.8
+} -returnCodes error -match glob -result *
+
+# WHOLE RUN
+
+test figures-1 {figures of the known runs} -body {
+    set figures [startup::figures $good 1.8]
+    list [dict get $figures calibrated_code] [dict get $figures fallback_code] \
+        [within [dict get $figures knee_code] 16.0 1e-6] [within [dict get $figures knee_offset] 1.0 1e-6] \
+        [within [dict get $figures target_mv] 930.0 1e-3] \
+        [within [dict get $figures start_calibrated_mv] 950.0 1e-3] \
+        [within [dict get $figures start_fallback_mv] 1000.0 1e-3] \
+        [within [dict get $figures start_margin_mv] 20.0 1e-3] \
+        [within [dict get $figures core_ratio] [expr {2.5 / 3.3}] 1e-9]
+} -result {17 22 ok ok ok ok ok ok ok}
+
+test figures-2 {the largest stress of both codes is kept in either order} -body {
+    set figures [startup::figures $good 1.8]
+    list [dict get $figures stress_nmos_v] [dict get $figures stress_pmos_v] \
+        [dict get $figures stress_varactor_v] [dict get $figures stress_varactor_channel_v]
+} -result {1.6 1.45 2.3 1.85}
+
+test figures-3 {the smaller start swing sets the margin in either order} -body {
+    set figures [startup::figures $good 1.8]
+    set margin [dict get $figures start_margin_mv]
+    # the calibrated start is the smaller in the known run, the fallback here
+    set path [folder swapped_starts]
+    file copy -force [file join $good calibration.txt] $path
+    sweep_run [file join $path sweep.txt] start_swings {1.0 0.91}
+    list [within $margin 20.0 1e-3] \
+        [within [dict get [startup::figures $path 1.8] start_margin_mv] -20.0 1e-3]
+} -result {ok ok}
+
+test figures-4 {a start that does not begin from rest fails} -body {
+    set path [folder running]
+    file copy -force [file join $good calibration.txt] $path
+    sweep_run [file join $path sweep.txt] rest 0.3
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*still swings 0.300 V before the start at code 17*}
+
+test figures-5 {stress read below 1.35 V of vctrl fails} -body {
+    set path [folder low_vctrl]
+    file copy -force [file join $good calibration.txt] $path
+    sweep_run [file join $path sweep.txt] vctrl 1.2
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*for the stress reading at code 17*}
+
+test figures-6 {a start at a code other than the calibrated one fails} -body {
+    set path [folder other_code]
+    file copy -force [file join $good calibration.txt] $path
+    sweep_run [file join $path sweep.txt] calibrated 18
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*first start is at code 18, the calibration chose 17*}
+
+test figures-11 {codes that last less than 1 ns between segments are passed over} -body {
+    set path [folder glitch]
+    file copy -force [file join $good calibration.txt] $path
+    sweep_run [file join $path sweep.txt] glitch 1
+    set figures [startup::figures $path 1.8]
+    list [dict get $figures calibrated_code] [within [dict get $figures start_calibrated_mv] 950.0 1e-3]
+} -result {17 ok}
+
+test figures-7 {a missing file fails} -body {
+    set path [folder no_sweep]
+    file copy -force [file join $good calibration.txt] $path
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*no such file*sweep.txt*}
+
+test figures-8 {a garbled row fails} -body {
+    set path [folder garbled]
+    file copy -force [file join $good calibration.txt] [file join $good sweep.txt] $path
+    set channel [open [file join $path calibration.txt] a]
+    puts $channel "7.1e-07 0.0 nan 0.0 17"
+    close $channel
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*calibration.txt line*}
+
+test figures-9 {a missing column fails} -body {
+    set data [dict remove [wave::read [file join $good calibration.txt]] tail_code]
+    startup::calibration $data 1.8
+} -returnCodes error -match glob -result {*no column tail_code*}
+
+test figures-10 {a supply that is not a number fails} -body {
+    startup::figures $good {}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+# SCRIPT
+
+test script-1 {the script prints the figures of a folder} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $good
+    set ::env(SIGNOFF_VDD) 1.8
+    set code [catch {exec [info nameofexecutable] $script 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $code [regexp -line {^calibrated_code = 17$} $output] [regexp -line {^knee_code = 16$} $output] \
+        [llength [regexp -all -inline -line {^swing_mv_\d+ = } $output]]
+} -result {0 1 1 16}
+
+test script-2 {the script fails without its folder} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    set code [catch {exec [info nameofexecutable] $script 2>@1} output]
+    array set ::env $saved
+    list $code [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
+cleanupTests
