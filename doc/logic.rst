@@ -41,13 +41,13 @@ Ports
      - Asynchronous reset, released synchronously in each domain
    * - ``fb``
      - in
-     - Divided oscillator clock (125 MHz at lock), both edges counted during band search
+     - Divided oscillator clock (125 MHz at lock), both edges counted during band search and the band retry
    * - ``pd_out``
      - in
      - Comparator result, high when the swing reaches the target
    * - ``phase_bad``, ``phase_early``
      - in
-     - Lock window flag from the PFD, and high when ``fb`` led (oscillator fast)
+     - Lock window flag from the PFD, and high when ``fb`` led (not read by the logic)
    * - ``band[3:0]``
      - out
      - Bank code, 0 the fastest band (about 4.45 GHz) and 15 the slowest
@@ -84,11 +84,11 @@ There are three clock domains:
 
 ``rst_n`` asserts every flop at once.
 The ``ref`` domain and the logic domain each release it through their own two-flop reset synchroniser.
-The ``fb`` domain is cleared by ``counter_run`` from the sequencer instead, which is low in reset and between band-search steps.
+The ``fb`` domain is cleared by ``counter_run`` from the sequencer instead, which is low in reset and between counts.
 It is released only while the window is closed, so every ``fb`` flop holds its value at the release and no recovery race can disturb it.
 The counters are therefore zero at the start of every window even when the oscillator does not run.
 
-``phase_bad``, ``phase_early`` and ``pd_out`` pass through two-flop synchronisers on the logic clock.
+``phase_bad`` and ``pd_out`` pass through two-flop synchronisers on the logic clock.
 The window start and stop cross into the ``fb`` domain through two-flop synchronisers, one on each edge, so the two counters open up to half an ``fb`` cycle apart and their sum resolves single edges.
 The count crosses back only after the window has closed and stayed quiet for four logic cycles.
 It is then quasi-static, so the flow must treat the path from the ``fb`` counters to the logic clock as a false path or a maximum delay, not as a timed single-cycle path.
@@ -135,7 +135,7 @@ Registers
      - FALLBACK_TAIL
      - 4:0
      - tail code for fallback mode
-     - 24
+     - 25
      - read and write
    * - 2
      - BAND_OVERRIDE
@@ -183,7 +183,7 @@ Registers
      - RESULT
      - 4:0
      - tail code applied
-     - 24
+     - 25
      - read
 
 The band and tail codes take nine bits together, so RESULT occupies two addresses.
@@ -200,7 +200,8 @@ FALLBACK_TAIL reset value
 The reset value is the parameter ``FALLBACK_TAIL_RESET`` in ``pll_ctrl``, which is the one place that holds it.
 It is the calibrated code of the worst band at the worst corner, crossings included, plus a margin of two codes for mismatch.
 The value is chosen from the calibration results before the core saving is measured, and it is never moved to suit the saving.
-The oscillator is being redesigned, so the value is 24 for now and will be set from the new oscillator's measured worst-case code.
+The worst calibrated code found is 23, in band 15 at ss, 1.71 V and −40 °C (calibration runs of the startup deck in band 15 at tt, slow_hot, fast_cold and that crossing, schematic), so the value is 25.
+Band 15 at ff, 1.71 V and 125 °C was not run.
 
 Cold start
 ----------
@@ -243,12 +244,13 @@ Times are in logic cycles of 16 ns.
      - 813
      - 13.0 µs
      -
-   * - Each band retry (16 cycles held, settle and 32 clean samples)
-     - 173
-     - 2.77 µs
+   * - Each band retry (count with the loop closed, 16 cycles held, settle and 32 clean samples)
+     - 309
+     - 4.94 µs
      -
 
-A cold start with one retry takes 986 cycles (15.8 µs) and one with two retries 1159 cycles (18.5 µs), against the specification's 20 µs.
+A cold start with its one retry takes 1122 cycles (18.0 µs), within the specification's 20 µs.
+A second retry would take it to 1431 cycles (22.9 µs), so only one is made.
 The band-search step is four cycles longer than the architecture's 132, because the count is read four quiet cycles after the window closes and the next trial band depends on it.
 
 Calibration
@@ -289,11 +291,16 @@ The loop is closed by releasing ``vc_hold`` and enabling the pump, and is left t
 The lock detector then takes one sample of the synchronised ``phase_bad`` each logic cycle.
 ``locked`` is asserted after 32 clean samples in a row.
 
-While it waits for lock, the detector also counts the bad samples of each sign in blocks of 32.
-Where 24 or more samples of a block are bad with ``phase_early`` high, the oscillator is fast, so the next slower band (band + 1) is applied.
-Where 24 or more are bad with ``phase_early`` low, the next faster band (band − 1) is applied.
+While it waits for lock, the detector also counts the bad samples in blocks of 32.
+Where 24 or more samples of a block are bad, the loop stays closed and ``fb`` is counted in one band-search step of 136 cycles, with the same counters and window.
+The pump has then driven vctrl to the rail nearer 4.0 GHz, so the count says on which side of the band's range 4.0 GHz lies.
+A count below 512 means that the oscillator is slow, so the next faster band (band − 1) is applied.
+A count of 512 or more applies the next slower band (band + 1).
+The sign of ``phase_early`` is not used, because a band that misses 4.0 GHz leaves the phase slipping and ``phase_early`` follows a sawtooth that a block reads either way.
+One count is 0.2 %, so a rail within about 8 MHz of 4.0 GHz can give either direction.
 For a retry the pump is switched off and vctrl is held for 16 cycles, then the loop is closed again and settles as before.
-At most two retries are made in a cold start, and none beyond band 0 or band 15.
+One retry is made in a cold start, and none beyond band 0 or band 15. Adjacent bands overlap by at least 30 %, so the neighbour holds 4.0 GHz whenever the searched band misses it by less than a band step.
+Where the count points beyond band 0 or band 15, the band is kept and the detector waits for its timeout without another count.
 
 Loss of lock is four bad samples in a row after ``locked``.
 It clears ``locked`` and sets ``lost_lock``.
@@ -330,7 +337,7 @@ The RTL is checked by the following commands from the project root.
    * - Command
      - Check
    * - ``verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv``
-     - Lint, with one waiver for the captured write-data bits 6 and 5, which belong to no register field
+     - Lint, with a waiver for the captured write-data bits 6 and 5, which belong to no register field, and one for the unread ``phase_early`` port
    * - ``make rtl``
      - Yosys reads the RTL with ``read_slang`` and synthesises ``pll_ctrl`` into ``build/rtl/``, failing on an unresolved module or a latch
    * - ``make reset-test``
@@ -344,7 +351,8 @@ The reset test starts with every flop and input unknown, drives ``rst_n`` low wi
 
 The testbench's environment is behavioural.
 Its oscillator runs at 4300 MHz minus 56.67 MHz per band code (4320 MHz at band 0 in one case), its comparator is latched on ``pd_clk`` and reaches the target from a set tail code, and its lock window reads clean 1 µs after the loop closes where 4.0 GHz lies within ±60 MHz of the band's closed-loop centre.
-It checks the reset codes, the calibrated, nearer-neighbour, fallback, failed-calibration and band-override cold starts, the band retry, loss of lock with and without auto_restart, the oscillator held fast, disable, and writes on successive ``ref`` cycles in both phases of the divided clock.
+Where it does not, the closed-loop oscillator sits at the nearer end of that range and ``phase_early`` follows the slip between ``fb`` and ``ref``.
+It checks the reset codes, the calibrated, nearer-neighbour, fallback, failed-calibration and band-override cold starts, the band retry after a fast and after a slow miss, loss of lock with and without auto_restart, the oscillator held fast, disable, and writes on successive ``ref`` cycles in both phases of the divided clock.
 
 .. list-table::
    :header-rows: 1
@@ -361,13 +369,13 @@ It checks the reset codes, the calibrated, nearer-neighbour, fallback, failed-ca
    * - Lock time, calibration failed
      - 12.42 µs
    * - Lock time, one band retry
-     - 15.83 µs
+     - 18.01 µs
    * - Unknown output bits in the reset test
      - 0
    * - Failed checks with the band-search fault applied
-     - 18
+     - 20
    * - Generic Yosys cells (flops)
-     - 940 (173)
+     - 937 (166)
 
 These figures come from RTL simulation and generic synthesis only.
 The logic has not yet been run against the model in ngspice or through the OpenROAD flow.

@@ -7,7 +7,11 @@ module pll_ctrl (
     input  wire        fb,
     input  wire        pd_out,
     input  wire        phase_bad,
+    // Kept for the PFD interface but not read, because the band retry takes
+    // its direction from the fb count.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  wire        phase_early,
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic [3:0] band,
     output logic [4:0] tail,
     output logic       cp_en,
@@ -53,7 +57,6 @@ module pll_ctrl (
     // INPUT SYNCHRONISERS
     logic pd_reached;
     logic phase_bad_seen;
-    logic phase_early_seen;
 
     synchroniser pd_out_sync (
         .clock    (logic_clock),
@@ -67,13 +70,6 @@ module pll_ctrl (
         .reset_n  (logic_reset_n),
         .data_in  (phase_bad),
         .data_out (phase_bad_seen)
-    );
-
-    synchroniser phase_early_sync (
-        .clock    (logic_clock),
-        .reset_n  (logic_reset_n),
-        .data_in  (phase_early),
-        .data_out (phase_early_seen)
     );
 
     // REGISTERS
@@ -144,7 +140,6 @@ module pll_ctrl (
         .override_band   (override_band),
         .pd_reached      (pd_reached),
         .phase_bad       (phase_bad_seen),
-        .phase_early     (phase_early_seen),
         .edge_total      (edge_total),
         .band            (band),
         .tail            (tail),

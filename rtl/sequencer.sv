@@ -19,7 +19,6 @@ module sequencer #(
     // synchronised inputs
     input  wire         pd_reached,
     input  wire         phase_bad,
-    input  wire         phase_early,
     input  wire  [10:0] edge_total,     // settled fb-domain count, read after the quiet time
 
     // codes and loop control
@@ -51,11 +50,11 @@ module sequencer #(
     localparam logic [10:0] TARGET_EDGES     = 11'd512;  // 4.0 GHz over the window
     localparam logic [5:0]  LOCK_LAST        = 6'd31;    // 32 clean samples
     localparam logic [1:0]  LOSS_LAST        = 2'd3;     // 4 bad samples
-    localparam logic [5:0]  ONE_SIGN_SAMPLES = 6'd24;    // of a block of 32
-    localparam logic [1:0]  RETRY_LIMIT      = 2'd2;
+    localparam logic [5:0]  RETRY_BAD        = 6'd24;    // bad samples of a block of 32
+    localparam logic [1:0]  RETRY_LIMIT      = 2'd1;    // two retries would take the cold start past 20 us
     localparam logic [2:0]  ACQUIRE_LAST     = 3'd7;     // 8 blocks without lock
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         STARTUP,
         CALIBRATE,
@@ -63,6 +62,7 @@ module sequencer #(
         CLOSE,
         ACQUIRE,
         TRACK,
+        RETRY_COUNT,
         RETRY_HOLD
     } state_t;
 
@@ -85,8 +85,7 @@ module sequencer #(
     logic [5:0]  clean_run;
     logic [1:0]  bad_run;
     logic [4:0]  sample_index;
-    logic [5:0]  early_count;
-    logic [5:0]  late_count;
+    logic [5:0]  bad_count;
     logic [2:0]  miss_blocks;
 
     // CALIBRATION STEP
@@ -123,19 +122,21 @@ module sequencer #(
     assign chosen_band   = slower_nearer ? search_kept + 4'd1 : search_kept;
 
     // LOCK WINDOW STATISTICS
-    logic [5:0] early_next;
-    logic [5:0] late_next;
+    logic [5:0] bad_next;
     logic       block_end;
-    logic       retry_faster;
-    logic       retry_slower;
 
-    assign early_next   = early_count + {5'b0, phase_bad && phase_early};
-    assign late_next    = late_count + {5'b0, phase_bad && !phase_early};
-    assign block_end    = sample_index == 5'd31;
+    assign bad_next  = bad_count + {5'b0, phase_bad};
+    assign block_end = sample_index == 5'd31;
 
-    // fb early means the oscillator is fast, so the next band up (slower) is tried
-    assign retry_slower = early_next >= ONE_SIGN_SAMPLES && band != 4'd15;
-    assign retry_faster = late_next >= ONE_SIGN_SAMPLES && band != 4'd0;
+    // RETRY DIRECTION
+    // The count is taken with the loop closed, so vctrl sits at the rail that
+    // points towards 4.0 GHz. phase_early is not used here, because a band
+    // that misses leaves the phase slipping and its sign follows a sawtooth.
+    logic retry_faster;
+    logic retry_slower;
+
+    assign retry_slower = edge_total >= TARGET_EDGES && band != 4'd15;
+    assign retry_faster = edge_total < TARGET_EDGES && band != 4'd0;
 
     // LOCK EVENTS
     logic lock_reached;
@@ -146,7 +147,7 @@ module sequencer #(
 
     assign lock_reached    = state == ACQUIRE && !phase_bad && clean_run == LOCK_LAST;
     assign retry_now       = state == ACQUIRE && !lock_reached && block_end && !run_override
-                             && retries != RETRY_LIMIT && (retry_slower || retry_faster);
+                             && retries != RETRY_LIMIT && bad_next >= RETRY_BAD;
     assign acquire_timeout = state == ACQUIRE && !lock_reached && block_end && !retry_now
                              && miss_blocks == ACQUIRE_LAST;
     assign lock_loss       = state == TRACK && phase_bad && bad_run == LOSS_LAST;
@@ -173,8 +174,7 @@ module sequencer #(
             clean_run         <= '0;
             bad_run           <= '0;
             sample_index      <= '0;
-            early_count       <= '0;
-            late_count        <= '0;
+            bad_count         <= '0;
             miss_blocks       <= '0;
             band              <= 4'd8;
             tail              <= FALLBACK_TAIL_RESET;
@@ -223,6 +223,19 @@ module sequencer #(
                 cal_failed        <= 1'b0;
 
             end else begin
+                // COUNT WINDOW
+                // Band search and the retry share one window timing.
+                if (state == SEARCH || state == RETRY_COUNT) begin
+                    if (cycle == 8'd0)
+                        counter_run <= 1'b1;
+                    if (cycle == WINDOW_OPEN)
+                        window <= 1'b1;
+                    if (cycle == WINDOW_CLOSE)
+                        window <= 1'b0;
+                    if (cycle == COUNT_READ)
+                        counter_run <= 1'b0;
+                end
+
                 case (state)
 
                     STARTUP: begin
@@ -296,18 +309,8 @@ module sequencer #(
                     end
 
                     SEARCH: begin
-                        // WINDOW TIMING
-                        if (cycle == 8'd0)
-                            counter_run <= 1'b1;
-                        if (cycle == WINDOW_OPEN)
-                            window <= 1'b1;
-                        if (cycle == WINDOW_CLOSE)
-                            window <= 1'b0;
-
-                        // DECISION
                         if (cycle == COUNT_READ) begin
-                            cycle       <= '0;
-                            counter_run <= 1'b0;
+                            cycle <= '0;
                             if (search_fast) begin
                                 pass_seen  <= 1'b1;
                                 pass_count <= edge_total;
@@ -341,8 +344,7 @@ module sequencer #(
                             cycle        <= '0;
                             clean_run    <= '0;
                             sample_index <= '0;
-                            early_count  <= '0;
-                            late_count   <= '0;
+                            bad_count    <= '0;
                             miss_blocks  <= '0;
                         end
                     end
@@ -350,20 +352,17 @@ module sequencer #(
                     ACQUIRE: begin
                         clean_run    <= phase_bad ? 6'd0 : clean_run + 6'd1;
                         sample_index <= sample_index + 5'd1;
-                        early_count  <= block_end ? 6'd0 : early_next;
-                        late_count   <= block_end ? 6'd0 : late_next;
+                        bad_count    <= block_end ? 6'd0 : bad_next;
 
                         if (lock_reached) begin
                             state   <= TRACK;
                             locked  <= 1'b1;
                             bad_run <= '0;
                         end else if (retry_now) begin
-                            state   <= RETRY_HOLD;
+                            // The loop stays closed while the retry counts.
+                            state   <= RETRY_COUNT;
                             cycle   <= '0;
                             retries <= retries + 2'd1;
-                            band    <= retry_slower ? band + 4'd1 : band - 4'd1;
-                            cp_en   <= 1'b0;
-                            vc_hold <= 1'b1;
                         end else if (block_end) begin
                             // No lock after the retries counts as a lost lock.
                             miss_blocks <= acquire_timeout ? 3'd0 : miss_blocks + 3'd1;
@@ -377,9 +376,28 @@ module sequencer #(
                             locked       <= 1'b0;
                             clean_run    <= '0;
                             sample_index <= '0;
-                            early_count  <= '0;
-                            late_count   <= '0;
+                            bad_count    <= '0;
                             miss_blocks  <= '0;
+                        end
+                    end
+
+                    RETRY_COUNT: begin
+                        if (cycle == COUNT_READ) begin
+                            cycle <= '0;
+                            if (retry_slower || retry_faster) begin
+                                state   <= RETRY_HOLD;
+                                band    <= retry_slower ? band + 4'd1 : band - 4'd1;
+                                cp_en   <= 1'b0;
+                                vc_hold <= 1'b1;
+                            end else begin
+                                // No band lies beyond this one, so the detector
+                                // waits for its timeout without another count.
+                                state        <= ACQUIRE;
+                                retries      <= RETRY_LIMIT;
+                                clean_run    <= '0;
+                                sample_index <= '0;
+                                bad_count    <= '0;
+                            end
                         end
                     end
 

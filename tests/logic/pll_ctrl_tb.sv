@@ -75,9 +75,25 @@ module pll_ctrl_tb;
     // REFERENCE 125 MHz
     always #4 reference = ~reference;
 
+    // Closed, the pump pulls the oscillator to 4.0 GHz or to the nearer end
+    // of the band's range, where vctrl sits at a rail.
+    function automatic real oscillator_mhz();
+        real low;
+        real high;
+        if (!(cp_en && !vc_hold))
+            return band_mhz(band);
+        low  = band_mhz(band) + lock_shift_mhz - half_range_mhz;
+        high = band_mhz(band) + lock_shift_mhz + half_range_mhz;
+        if (low > 4000.0)
+            return low;
+        if (high < 4000.0)
+            return high;
+        return 4000.0;
+    endfunction
+
     // OSCILLATOR DIVIDED BY 32
     always begin
-        #(16000.0 / band_mhz(band));
+        #(16000.0 / oscillator_mhz());
         fb = ~fb;
     end
 
@@ -89,8 +105,11 @@ module pll_ctrl_tb;
 
     // LOCK WINDOW
     // The loop locks once closed for a while if 4.0 GHz lies inside the band's
-    // tuning range, and otherwise reads bad with one sign.
+    // tuning range. Otherwise fb slips against ref at the frequency error
+    // divided by 32, and phase_early follows that sawtooth, early for half of
+    // each slip and late for the other half.
     realtime closed_since = -1.0;
+    real     slip_cycles;
 
     always @(posedge reference) begin
         if (!(cp_en && !vc_hold)) begin
@@ -103,12 +122,10 @@ module pll_ctrl_tb;
             if (force_bad) begin
                 phase_bad   <= #0.5 1'b1;
                 phase_early <= #0.5 force_early;
-            end else if (band_mhz(band) + lock_shift_mhz - half_range_mhz > 4000.0) begin
+            end else if (oscillator_mhz() != 4000.0) begin
+                slip_cycles = ($realtime - closed_since) * (oscillator_mhz() - 4000.0) / 32000.0;
                 phase_bad   <= #0.5 1'b1;
-                phase_early <= #0.5 1'b1;
-            end else if (band_mhz(band) + lock_shift_mhz + half_range_mhz < 4000.0) begin
-                phase_bad   <= #0.5 1'b1;
-                phase_early <= #0.5 1'b0;
+                phase_early <= #0.5 slip_cycles - $floor(slip_cycles) < 0.5;
             end else if ($realtime - closed_since < LOCK_DELAY_NS) begin
                 phase_bad   <= #0.5 1'b1;
                 phase_early <= #0.5 $random(seed) & 1;
@@ -202,7 +219,7 @@ module pll_ctrl_tb;
         // CALIBRATED MODE
         reset_case(4300.0, 0.0, 18);
         check("reset band", band, 8);
-        check("reset tail", tail, 24);
+        check("reset tail", tail, dut.FALLBACK_TAIL_RESET);
         cold_start(8'h01, 25.0, lock_us);
         check_below("calibrated lock time us", lock_us, 20.0);
         check("calibrated band", band, nearest_band());
@@ -239,7 +256,7 @@ module pll_ctrl_tb;
         cold_start(8'h01, 25.0, lock_us);
         check_below("failed calibration lock time us", lock_us, 20.0);
         check("failed calibration cal_failed", cal_failed, 1);
-        check("failed calibration tail", tail, 24);
+        check("failed calibration tail", tail, dut.FALLBACK_TAIL_RESET);
         check("failed calibration band", band, nearest_band());
         check("failed calibration pd_clk pulses", pd_pulses, 5);
 
@@ -252,13 +269,23 @@ module pll_ctrl_tb;
         check("override pd_clk pulses", pd_pulses, 10);
         check("override locked", locked, 0);
 
-        // DR-5 RETRY
-        // The range sits 80 MHz above the band's VDD/2 point, so the searched
-        // band is fast and one band slower locks.
-        reset_case(4300.0, 80.0, 18);
+        // DR-5 RETRY, OSCILLATOR FAST
+        // The range sits 90 MHz above the band's VDD/2 point, so the searched
+        // band misses fast and one band slower locks.
+        reset_case(4300.0, 90.0, 18);
         cold_start(8'h01, 25.0, lock_us);
-        check_below("retry lock time us", lock_us, 20.0);
-        check("retry band", band, nearest_band() + 1);
+        check_below("fast retry lock time us", lock_us, 20.0);
+        check("fast retry band", band, nearest_band() + 1);
+        check("fast retry lost_lock", lost_lock, 0);
+
+        // DR-5 RETRY, OSCILLATOR SLOW
+        // The range sits 90 MHz below, so the searched band misses slow and
+        // one band faster locks.
+        reset_case(4300.0, -90.0, 18);
+        cold_start(8'h01, 25.0, lock_us);
+        check_below("slow retry lock time us", lock_us, 20.0);
+        check("slow retry band", band, nearest_band() - 1);
+        check("slow retry lost_lock", lost_lock, 0);
 
         // LOSS OF LOCK WITHOUT RESTART
         reset_case(4300.0, 0.0, 18);
@@ -302,7 +329,7 @@ module pll_ctrl_tb;
         end
         check("held fast ever locked", was_locked, 0);
         check("held fast lost_lock", lost_lock, 1);
-        check("held fast band after retries", band, nearest_band() + 2);
+        check("held fast band after the retry", band, nearest_band() + 1);
 
         // DISABLE
         write_register(3'd0, 8'h00);
