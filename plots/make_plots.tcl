@@ -9,6 +9,10 @@ proc bench_dir {bench} {
     return [file join build signoff pll.sim.$bench spec $bench tt]
 }
 
+# Sections named on the command line are made, every section where none is named.
+set sections [lsearch -all -inline -not -exact $argv fresh]
+if {![llength $sections]} { set sections {curves lock coldstart} }
+
 proc gnuplot {script} {
     set pipe [open "|gnuplot 2>@stderr" w]
     puts $pipe $script
@@ -16,6 +20,7 @@ proc gnuplot {script} {
 }
 
 # TUNING CURVES
+if {"curves" in $sections} {
 if {![file exists [file join [bench_dir osc] osc_band15.txt]] || "fresh" in $argv} {
     exec signoff sim signoff/pll.toml osc --corner tt >@stdout 2>@stderr
 }
@@ -41,9 +46,10 @@ set arrow 1 from graph 0, first 3.9 to graph 1, first 3.9 nohead dt 2 lc rgb 're
 set arrow 2 from graph 0, first 4.1 to graph 1, first 4.1 nohead dt 2 lc rgb 'red'
 plot for \[code=0:15\] '$curves' using 2:(\$1==code ? \$3/1000 : NaN) with linespoints pt 7 ps 0.4 lw 1.2"
 gnuplot $plot
+}
 
 # LOCK TRANSIENT
-if {"curves" ni $argv} {
+if {"lock" in $sections} {
 if {![file exists [file join [bench_dir lock] lock.txt]] || "fresh" in $argv} {
     exec signoff sim signoff/pll.toml lock --corner tt >@stdout 2>@stderr
 }
@@ -70,4 +76,35 @@ plot '$phase' using (\$1*1e9):(\$2*1e12) with linespoints pt 7 ps 0.4 lw 1.2
 unset multiplot"
 gnuplot $plot
 }
-puts "plots written: plots/tuning_curves_tt.png plots/lock_tt.png"
+# MODEL COLD START
+if {"coldstart" in $sections} {
+set start [file join [bench_dir logic] cold_start_tt.txt]
+if {![file exists $start] || "fresh" in $argv} {
+    exec signoff sim signoff/pll.toml logic >@stdout 2>@stderr
+}
+set plot "set terminal pngcairo size 800,800 font ',10' noenhanced
+set output 'plots/cold_start_tt.png'
+set multiplot layout 4,1 title 'Cold start of the model at typical parameters, logic bench (model with pll_ctrl co-simulated)'
+set grid
+set key off
+set lmargin 10
+set format x ''
+set ylabel 'band code'
+set yrange \[-0.5:15.5\]
+plot '$start' every ::1 using 1:2 with steps lw 1.5
+set ylabel 'tail code'
+set yrange \[-0.5:31.5\]
+plot '$start' every ::1 using 1:3 with steps lw 1.5
+set ylabel 'vctrl (V)'
+set autoscale y
+plot '$start' every ::1 using 1:4 with lines lw 1.2
+set format x
+set xlabel 'time (us)'
+set ylabel 'locked'
+set yrange \[-0.2:1.2\]
+plot '$start' every ::1 using 1:5 with steps lw 1.5
+unset multiplot"
+gnuplot $plot
+}
+
+puts "plots written for: $sections"
