@@ -3,12 +3,17 @@ CORNER ?= tt
 
 .PHONY: test unit lock bench crossings plots model rtl reset-test clean
 
-# tests, then the whole sign-off
-test: unit
+# tests, the builds, then the whole sign-off
+test: unit rtl model
 	$(SIGNOFF) run signoff/pll.toml
 
+# measurement tests, the RTL testbench and the reset test
 unit:
 	tclsh tests/run.tcl
+	mkdir -p build
+	tclsh tests/logic/run.tcl > build/logic_testbench.log || (cat build/logic_testbench.log; exit 1)
+	grep '^failures' build/logic_testbench.log
+	tclsh tests/reset/run.tcl
 
 # whole transistor loop at typical
 lock:

@@ -2,7 +2,7 @@ div testbench
 
 .include circuits/divider.spice
 
-.param fin=4.8g swing=1.0
+.param fin=4.9g swing=1.0        $ above band 0 at fast_cold, 4841 MHz at vctrl 0.45 V
 .param settle=12n stop=42n
 
 * SUPPLIES AND BIAS

@@ -5,6 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 They worked concrete cases by hand and reported only faults they could show.
 Each finding below was checked by recomputing it, and the plan was fixed before any circuit was drawn.
 A second reading of the plan, also by hand, added the cases R2-1 and R2-2.
+The first cut was reviewed once the loop locked at typical, by reading every circuit, bench and CI result and by three short simulations, which gave the cases D-1 to D-6.
+Where a repair changed the architecture, one more reviewer who had no part in it read the change against the specification before it was built and worked the worst corner through it. Its cases are A-1 onwards.
 
 Where the covering test belongs to a bench or part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -26,7 +28,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - A single flip-flop sampling up or dn after the reference edge sees both low for any lead of fb, so ``locked`` asserts without lock and ``lost_lock`` almost never sets.
      - high
      - A two-sided window in the PFD: fb is sampled on ref delayed by W, and ref on fb delayed by W, through one delay cell design. ``phase_bad`` is asserted unless both read high, and ``phase_early`` keeps which edge led.
-     - ``pfd`` bench at three corners, fb leading and lagging by 100, 300 and 3000 ps and 1 % fast and slow (rows ``pfd_window_errors`` and ``pfd_window``). The logic-bench case with the oscillator held fast is not built yet.
+     - ``pfd`` bench at three corners, fb leading and lagging by 100, 300 and 3000 ps and 1 % fast and slow (rows ``pfd_window_errors`` and ``pfd_window``). Logic bench case ``lost_lock`` (the model pushed fast after lock: ``locked`` falls, ``lost_lock`` sets, auto restart locks again), and the RTL testbench's case with the oscillator held fast, in which ``locked`` stays low and ``lost_lock`` sets.
    * - DR-3
      - The ten-cycle transistor run measured the handover from the fitted curve (about 11 MHz off, 220 ps of drift in ten cycles) rather than the response to a 30 ps step.
      - high
@@ -41,29 +43,94 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The band nearest 4.0 GHz at VDD/2 can miss 4.0 GHz once the varactor midpoint moves with the tank common mode, and a model centred on VDD/2 cannot show it.
      - medium
      - The ``osc`` bench reports the margin of 4.0 GHz inside the chosen band. The sequencer steps one band when the window still shows one sign after settling.
-     - ``osc`` bench, row ``osc_margin`` (at least 0.2 of a band step at every corner). The model cold start with the curve shifted by 0.2 V is not built yet.
+     - ``osc`` bench, row ``osc_margin`` (at least 0.2 of a band step at every corner). Logic bench cases ``shifted_curve`` (the model's curve shifted by 0.2 V, lock within 20 µs) and ``band_retry`` (the curve stepped by 0.5 V as the loop closes, so the searched band misses and the one-band retry locks). A static shift of up to ±0.6 V moves the searched band with it in the typical model, so only the second case forces the retry.
    * - DR-6
      - A StrongARM precharges both outputs high, so a read while ``pd_clk`` is low says "reached" at every step, calibration ends at code 1 and the oscillator stops. The tank follower's rectification loss also eats the target margin.
      - medium
-     - The comparator is followed by a latch, and the peak detector runs on transistors with the oscillator in the ``peak`` bench, from which the model takes its threshold.
-     - ``peak`` bench at three corners, tail codes 8 to 31, rows ``peak_monotonic``, ``peak_code_gap`` (decisions within one code of the measured swing) and ``peak_stable``.
+     - The comparator is followed by a latch, and the peak detector runs on transistors with the oscillator in the ``startup`` bench, from which the model takes its threshold.
+     - ``startup`` bench at three corners and two crossings, rows ``startup_monotonic``, ``startup_code_gap`` (decisions within one code of the measured swing) and ``startup_stable``.
    * - DR-7
      - At fast_cold the model oscillator's phase deviation reaches about 2.7·10³ rad in a cold start, and reltol 1e-3 leaves it good to about 62 ps.
      - medium
      - Model decks run at reltol 1e-6 or tighter and print the largest phase deviation.
-     - Model cold start at fast_cold repeated at a ten times tighter reltol (not built yet).
+     - The logic bench runs the model at reltol 1e-6 and prints its largest phase deviation (row ``logic_phase_deviation``, 4688 rad at typical parameters). The fast_cold cold start repeated at a ten times tighter reltol belongs to the ``model`` bench, which is not built yet.
    * - DR-8
      - The register port was timed on ref/2, a clock made inside ``pll_ctrl``, so half of the one-cycle writes were lost.
      - medium
      - The port is sampled on ref, and writes cross to the 62.5 MHz domain through a toggle handshake.
-     - Logic bench with strobes in both phases of the divided clock, and the flow timing reg_* on ref (not built yet).
+     - Logic bench case ``registers`` (writes in both phases of the divided clock, each read back). The flow timing reg_* on ref is not built yet.
    * - R2-1
      - ``pd_clk`` rises at logic edge n, the two synchroniser flops take the new ``pd_out`` at n+1 and n+2, so a read at n+2 takes the previous trial's decision. With codes from 21 up reaching the target, the second calibration keeps code 16, about 24 % short of the swing, and ``cal_failed`` stays clear. A model that gives the decision directly hides it.
      - high
      - The logic reads ``pd_out`` at least three logic edges after ``pd_clk`` rises, inside the eight-cycle step. The model's ``pd_out`` changes only on ``pd_clk`` and holds between pulses.
-     - Logic bench against the model with a latched comparator (not built yet). The ``peak`` bench's row ``peak_stable`` shows that ``pd_out`` holds between pulses on transistors.
+     - Logic bench case ``late_decision`` (codes from 21 up reach the target, calibration keeps 21) against the model's latched comparator. The ``startup`` bench's row ``startup_stable`` shows that ``pd_out`` holds between pulses on transistors.
    * - R2-2
      - Writes on successive ref cycles toggle the handshake twice inside one 16 ns logic period, so the logic may see no write, and a slightly wider spacing lets the second write overwrite the first before it is taken.
      - medium
      - A ``reg_ready`` output stays low until the handshake completes, and address and data are held meanwhile.
-     - Logic bench with writes requested on successive ref cycles in both phases of the divided clock (not built yet).
+     - Logic bench case ``registers``, with writes requested on successive ref cycles in both phases of the divided clock, each read back. A write right after reset was lost in the first run of this case, which is now mended (see the design-failure notes).
+   * - D-1
+     - The oscillator does not start at ss, 1.71 V, −40 °C. VGS of the NMOS pair (0.755 V) and VSG of the PMOS pair (0.951 V) take 1.706 V of the supply and leave the tail 4 to 7 mV. At slow_hot the tail sits at its saturation voltage at code 20.
+     - high
+     - Low-threshold pairs (nfet_01v8_lvt 40/0.15 µm, pfet_01v8_lvt 150/0.35 µm), whose added 0.17 pF is given back by smaller fixed bank capacitors (0.30 instead of 0.48 pF differential). Tail units of W = 48 µm for a Vdsat near 80 mV. The core now starts at code 6 and above at ss, 1.71 V, −40 °C.
+     - ``startup`` bench rows ``startup_start``, ``startup_start_slow_cold`` (ss, 1.71 V, −40 °C) and ``startup_start_fast_hot`` (ff, 1.71 V, 125 °C): the swing after a start from rest at the calibrated and the fallback codes reaches the target. ``osc`` bench band rows at three corners.
+   * - D-2
+     - The osc ramps show 0.9 to 1.2 pF of varactor load on vctrl at the lock points against the 0.2 pF the filter was sized for. The second pole falls from 25 MHz to 7 to 11 MHz, and the loop equations give 58 to 60° of phase margin at the lock points and 53° at 220 MHz/V.
+     - high
+     - Re-balance the filter with the varactors counted in C2, for at least 60° over the whole gain range that ``osc_gain`` allows, at every corner.
+     - ``gain`` bench at three corners (not built yet, with the fitted model).
+   * - D-3
+     - Calibration decides 13.5 ns after its kick while the swing settles with a 13 ns time constant, and a target at a fixed share of VDD stops calibration short of the knee at tt and past it at slow_hot.
+     - high
+     - The ``startup`` bench steps the codes in the calibration's own order and timing. The knee is where a line fitted to the settled swing at codes 6 to 12 meets a line fitted to codes 26 to 31. The reference follower's gate sits a low-threshold diode drop above a tap of the divider, so the target falls with temperature as the knee's swing does. FALLBACK_TAIL is 25, the calibrated code of band 15 at ss, 1.71 V, −40 °C (23, the worst found) plus two codes.
+     - ``startup`` bench rows ``startup_knee_offset`` at three corners and the two crossings (within one code, not met at fast_cold and at ss, 1.71 V, −40 °C, and listed as open), ``startup_knee`` (4 to 27) and ``startup_core_ratio`` at tt (at most 0.8).
+   * - D-4
+     - From tail code 15 to 31 band 7 moves by −37, −15 and −74 MHz at tt, slow_hot and fast_cold, while the osc bench characterises every corner at one code, so a model fitted there misplaces the fallback curves.
+     - medium
+     - Fit the tuning curves at the calibrated and fallback codes of each corner, or as a function of the code.
+     - The model's fits at every corner (not built yet).
+   * - D-5
+     - Band 0 reaches 4337.9 MHz at slow_hot with 0.953 pF of tank capacitance, and 4.1 GHz allows 1.066 pF. The 0.113 pF left is about a tenth of the bank's MIM capacitance, within what a drawn bank adds.
+     - medium
+     - Estimate the layout's capacitance before drawing and re-centre the bands against it. After the repair of D-1 band 0 reaches 4472 MHz at slow_hot (osc bench at tail code 15, schematic), which leaves about 0.17 pF, scaled from the first cut's 0.953 pF at 4337.9 MHz.
+     - ``osc`` bench row ``band_high_edge`` at three corners. The layout estimate and the extracted bank are not built yet.
+   * - D-6
+     - Near vctrl = 1.35 V with the full swing coupled to their gates, the varactors see about 2 V between gate and channel, more at the larger codes.
+     - low
+     - The ``startup`` bench prints the largest voltage across each class of oscillator device at vctrl = 1.35 V at the calibrated and the fallback codes. Core and tail devices stay within the 1.95 V operating range of the SKY130 PDK documentation (Device Details). The varactor's gate to n-well voltage is 2.1 to 2.4 V at every condition, and its repair (the well tied to vctrl) is held for the filter's re-balance of D-2.
+     - ``startup`` bench rows ``startup_stress_nmos``, ``startup_stress_pmos``, ``startup_stress_tail`` and ``startup_stress_varactor`` (the last not met and listed as open).
+   * - A-1
+     - With four times the tail's gate area, a group that turns on draws its gate charge from ``ib``. At ss, −40 °C the tail reached only 38 % of its new current 48 ns after a code step, so calibration would judge trial 24 on the current of code 20.
+     - high
+     - Every group keeps its gate on ``ib`` and is switched at its source, with a switch of the same drop under the diode, which runs at 80 µA. The sweep settles within 4.2 mV at every condition.
+     - ``startup`` bench, which steps the codes in the calibration's timing at three corners and two crossings and prints the sweep's settling.
+   * - A-2
+     - A current ladder taken with the core at its DC balance point shrinks its top steps to 0.45 of a unit at ss, −40 °C, because the tail node falls under Vdsat, so a ladder row fails with no fault present.
+     - high
+     - The ladder is taken on the tail array alone with its node held at 0.3 V.
+     - ``tail`` bench rows ``tail_step_min`` and ``tail_step_max`` (0.8 to 1.2 of the mean step) at three corners.
+   * - A-3
+     - The saving ratio taken at the fractional knee (0.75) passes, but code 17 at tt gives 0.802 and fails, so the saving row and a target allowed to sit one code high disagree.
+     - high
+     - The ratio is taken at the integer calibrated and fallback codes. At tt calibration keeps code 15 and FALLBACK_TAIL is 25, for a ratio of 0.63.
+     - ``startup`` bench row ``startup_core_ratio`` at tt.
+   * - A-4
+     - With a target at 0.56 of VDD band 15 calibrates at code 23 at slow_hot, above a fallback of 22, so the fallback code would not reach the target.
+     - high
+     - FALLBACK_TAIL is set from the measured worst calibrated code of band 15 with the final target (23 at ss, 1.71 V, −40 °C) plus two codes.
+     - Band 15 calibration runs of the ``startup`` deck outside CI at tt, slow_hot, fast_cold and ss, 1.71 V, −40 °C. Band 15 at ff, 1.71 V, 125 °C and a row on the swing at the fallback code in band 15 are not built yet and are listed as open.
+   * - A-5
+     - The calibration rows preset band 8 only, while the knee sits 1.4 to 3.8 codes higher in band 15 at the slow conditions.
+     - medium
+     - Band 15 is run outside CI for the fallback choice (A-4). The rows stay in band 8 to keep the bench's cost.
+     - Listed as open with A-4.
+   * - A-6
+     - A tail-slip fault caught by a row of the calibration bench reruns that bench at every corner, about 34 CPU-minutes.
+     - medium
+     - The fault is aimed at the ``tail`` bench, a DC ladder of a few seconds a corner.
+     - Fault ``tail_group_short`` (group 3 with four units), caught by ``tail_step_min`` at every corner.
+   * - A-7
+     - The resized tail diode kept the junction areas of the old one, and its comment gave the old Vdsat.
+     - low
+     - Areas and comment corrected.
+     - Read in ``circuits/tail.spice``.

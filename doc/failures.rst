@@ -212,3 +212,23 @@ Attempt 3 was not run in the bench. Its codes are predicted from attempt 1's swe
 
 Fitted to the five conditions, the target would have to fall by about 0.6 mV/K and rise by about 0.2 V for each volt of supply.
 The diode reference falls by about 0.7 mV/K but barely moves with the supply, so fast_cold (1.89 V) calibrates one code low and ss at −40 °C one to two codes high.
+
+Control logic and model
+-----------------------
+
+- A register write made on one of the first ``ref`` edges after reset was lost, and FALLBACK_TAIL read back its reset value in the logic bench.
+  ``reg_ready`` was reset high, while the port's own reset was still passing its two-flop synchroniser and ignored the write.
+  ``reg_ready`` is now reset low and rises on the first ``ref`` edge after the port's reset is released.
+- The first logic testbench showed unknown outputs because it held ``rst_n`` low from time 0, which gives Icarus no falling edge for the asynchronous reset.
+  The testbench starts with ``rst_n`` high. The reset test drives ``rst_n`` from unknown to low, which is a real edge.
+- The logic bench's VCD came out empty, because the list of nodes to dump was split over two lines of the deck.
+  The list is written on one line.
+- The input bridges of the co-simulation made unknown states between their two levels, which hid edges from the VCD reader.
+  Each bridge has a single threshold, and the reader times an edge through an unknown state.
+- ``ngspice vlnggen`` names its library ``.so`` when every source is SystemVerilog.
+  The Makefile renames it to ``pll_ctrl_cosim.so``.
+- A register read made right after a write returned the old value.
+  The bench's register driver waits for ``reg_ready`` before it reads.
+- Once the model's tuning curve was refitted to the repaired oscillator, the logic bench's retry case stepped from band 9 to band 10, away from 4.0 GHz, and never locked.
+  The retry took its direction from ``phase_early``, but a band that can't reach 4.0 GHz leaves a frequency error, so the phase slips and ``phase_early`` follows a sawtooth that a 32-sample block reads either way.
+  The retry now counts ``fb`` over the band-search window with the loop closed and steps towards 4.0 GHz from the count.
