@@ -3,9 +3,9 @@
 rosewood-tank is a 4.0 GHz integer-N charge-pump PLL for the SKY130 process, delivered as hard IP to clock a wide stacked-memory PHY.
 It multiplies a 125 MHz reference by 32 and runs from 1.8 V ± 5 % between −40 and 125 °C.
 
-Its oscillator is a complementary cross-coupled LC core whose tail is a 5-bit binary array of 160 µA units.
+Its oscillator is a complementary cross-coupled LC core of low-threshold devices whose tail is a 5-bit binary array of units (135 µA at tt with the tail node at 0.3 V, tail bench), switched at their sources.
 At cold start the control logic sets the tail, band by band, at the knee between the current-limited and voltage-limited regimes, where the noise-to-carrier ratio is lowest.
-A fallback mode holds one fixed tail code instead.
+A fallback mode holds one fixed tail code (FALLBACK_TAIL, 25 at reset) instead.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ A fallback mode holds one fixed tail code instead.
                  div4 <-- tspc_div2 <-- cml2cmos <-- cml_div2_2g <-- cml_div2_4g
 ```
 
-Every block is one hand-written SPICE subcircuit in `circuits/`, built from the PDK's devices (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1) and, where a flip-flop or gate is meant, its standard cells.
+Every block is one hand-written SPICE subcircuit in `circuits/`, built from the PDK's devices (nfet_01v8, pfet_01v8 and their low-threshold variants, res_high_po, cap_mim_m3_1) and, where a flip-flop or gate is meant, its standard cells.
 The coil is a pi model of 1.4 nH with Q = 10 at 4 GHz, kept outside the IP.
 `circuits/vco.spice`, `circuits/divider.spice` and `circuits/pll.spice` only connect blocks.
 
@@ -39,41 +39,98 @@ The coil is a pi model of 1.4 nH with Q = 10 at 4 GHz, kept outside the IP.
 
 The oscillator's gain is negative (a higher vctrl adds varactor capacitance), so the pump sinks current on `up` and sources it on `dn`.
 
+## Control logic
+
+The control logic `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, clocked at 62.5 MHz from `ref` divided by two.
+It calibrates the tail at band 8, searches the band by counting both edges of `fb` over 128 logic cycles, calibrates again in the chosen band and closes the loop.
+A lock detector watches the PFD's lock window, retries one band where the loop can't reach 4.0 GHz, and reports loss of lock.
+Its ports, registers and timing are in `doc/logic.rst`.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | enable, mode (0 calibrated, 1 fallback), restart, auto_restart |
+| 1 | FALLBACK_TAIL | tail code of fallback mode (25 at reset) |
+| 2 | BAND_OVERRIDE | band code, override enable |
+| 3 | STATUS | locked, lost_lock (write 1 to clear), cal_failed, busy |
+| 4, 5 | RESULT | chosen band code, chosen tail code |
+
+FALLBACK_TAIL is the calibrated code of the worst band found (band 15 at ss, 1.71 V, −40 °C, code 23, startup deck outside CI, schematic) plus two codes for mismatch.
+It was chosen before the core saving was measured.
+
 ## Results
 
-All figures are from schematic runs of `signoff run signoff/pll.toml` in CI on a clean clone, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+Every figure is from a schematic run of `signoff run signoff/pll.toml` in CI on a clean clone, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
-No block is drawn yet, so no figure comes from an extracted layout, and the fitted model is not built yet (the behavioural blocks in `model/` served only to close the loop first).
+No block is drawn yet, so no figure comes from an extracted layout.
+The logic bench runs `pll_ctrl` against the behavioural model at fixed typical parameters, so its figures come from the model.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3767.4 MHz | fast_cold | osc |
-| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4337.9 MHz | slow_hot | osc |
-| Least overlap of adjacent bands | ≥ 30 % | 52.9 % | slow_hot | osc |
-| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 155.6 to 191.5 MHz/V | all | osc |
-| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.52 step | slow_hot | osc |
-| Reference spur, at 220 MHz/V | ≤ −40 dBc | −65.7 dBc | fast_cold | pump |
+| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3815.3 MHz | fast_cold | osc |
+| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4471.9 MHz | slow_hot | osc |
+| Least overlap of adjacent bands | ≥ 30 % | 56.3 % | slow_hot | osc |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 145.6 to 219.3 MHz/V | fast_cold, tt | osc |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.51 step | fast_cold | osc |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −65.1 dBc | fast_cold | pump |
 | Static phase error before trim, mismatch | ≤ 50 ps | 10.25 ps | slow_hot | pump |
-| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.83 % | slow_hot | buffer |
-| Divide ratio, top band input | 32 | 32 | all | div |
-| Calibration decision against measured swing | ≤ 1 code | 1 code | slow_hot | peak |
+| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.64 % | slow_hot | buffer |
+| Divide ratio, 4.9 GHz input | 32 | 32 | all | div |
 | Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 3999.99 MHz | tt | lock |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 9.09 ps | tt | lock |
+| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 1.2 mV | fast_cold | startup |
+| Calibrated code less knee | within ±1 code | −1.13 (not met, open) | fast_cold | startup |
+| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.62 (not met, open) | crossing | startup |
+| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.08 | crossing | startup |
+| Core current, calibrated over fallback code | ≤ 0.8 | 0.63 (codes 15 and 25) | tt | startup |
+| Calibration decision against measured swing | ≤ 1 code | 1 code | fast_cold | startup |
+| Largest NMOS pair voltage at vctrl 1.35 V | ≤ 1.95 V | 1.875 V | fast_cold | startup |
+| Largest varactor voltage (gate to n-well) at vctrl 1.35 V | ≤ 1.95 V | 2.37 V (not met, open) | fast_cold | startup |
+| Tail step per code, tail node at 0.3 V | 0.8 to 1.2 of the mean | 1.000 | all | tail |
+| Logic bench failed checks (eight cases against the model) | 0 | 0 | model | logic |
+| Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic |
+| Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | model | logic |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 3999.97 MHz | tt | lock |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 10.72 ps | tt | lock |
 
-The lock bench starts the whole loop on transistors from band 7, tail code 15 (the code that the peak bench's calibration chooses at tt), vctrl at 0.88 V and a 1 ns phase error, and runs 1.5 µs at 5 ps steps.
-In lock, vctrl settles at 0.882 V and the analog part draws 15.1 mW from the supply (schematic, lock bench at tt, with the bench's reference buffer). The power row of the specification is judged by the loop bench, which is not built yet.
-The rows of the benches not built yet (gain, model, loop, logic and flow) are open and listed in `signoff/pending`, with every other open item.
+The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt), vctrl at 0.80 V and a 1 ns phase error, and runs 1.5 µs at 5 ps steps.
+In lock, vctrl settles at 0.826 V and the analog part draws 14.4 mW from the supply (schematic, lock bench at tt, with the bench's reference buffer). The power row of the specification is judged by the loop bench, which is not built yet.
+The startup bench's knee row misses at fast_cold and at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs are recorded in the design-failure notes.
+The varactors' gate to n-well voltage exceeds the 1.95 V operating range of the SKY130 PDK documentation (Device Details) at every condition, and its repair waits for the filter's re-balance.
+Every row that is not met, and every bench, cell and fault of the specification not built yet, is listed in `signoff/pending` with its reason.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic).
+![Cold start of the model at tt](plots/cold_start_tt.png)
+
+The plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model).
+
+## Cost
+
+The table gives each bench's time in the clean-clone CI run on 8 cores, summed over its runs. Every run is one ngspice thread, and the machine ran eight or nine runs at once, so the figures are wall minutes of loaded cores and stand in for CPU minutes, which were not measured.
+
+| Bench | Runs | Minutes, all runs |
+|---|---|---|
+| pump | 33 (3 corners and 30 mismatch samples) | 123.7 |
+| osc | 3 | 55.2 |
+| startup | 5 (3 corners and 2 crossings) | 53.2 |
+| lock | 1 | more than 35 |
+| buffer | 30 mismatch samples | 23.5 |
+| pfd | 3 | 13.7 |
+| logic | 1 (eight cases and the reset test) | 6.8 |
+| div | 3 | 4.9 |
+| tail | 3 | 0.1 |
+| faults | tail bench at 3 corners, logic bench once | not timed |
+| Total | | more than 330 |
+
+The total is above the 180 CPU-minutes that the whole sign-off run is allowed, and a 2-core machine would not finish CI within 120 minutes, so the budget is listed as open in `signoff/pending`.
+signoff starts the mismatch samples of the pump and buffer benches before the other benches, whatever their order in `signoff/pll.toml`, so the lock bench, the longest single run, started 25 minutes into the run and set its end.
+The whole CI run took more than an hour on 8 cores, against the 30 minutes we aim at.
 
 ## Set-up
 
-The project needs ngspice 45 and the sign-off command `signoff` on the PATH, Tcl 8.6, GNU make, and the SKY130 PDK under `$PDK_ROOT`.
+The project needs ngspice 45, the sign-off command `signoff`, OpenVAF, Verilator, Icarus Verilog and Yosys on the PATH, Tcl 8.6, GNU make, g++, and the SKY130 PDK under `$PDK_ROOT`.
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 The plots also need gnuplot (Debian's `gnuplot-nox`).
 
@@ -81,16 +138,31 @@ From a fresh clone, two commands do all the work:
 
 ```
 make lock    # whole transistor loop at typical, prints its frequency and phase error
-make test    # measurement tests, then signoff run signoff/pll.toml
+make test    # tests, the RTL and model builds, then signoff run signoff/pll.toml
 ```
 
-`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, and `make plots` remakes the plots in `plots/`.
-CI (`.ci/run`) installs its Debian packages, prints `signoff/pending` and runs `make test`.
-One run of `.ci/run` on a clean clone took 37 minutes (2216 s) on 8 cores, above the 30 minutes we aim at, because the lock bench alone runs about 32 minutes on one core. On two cores we expect about 100 minutes, from the benches' CPU times; that was not measured.
+`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, and `make plots` remakes the plots in `plots/`.
+CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/pending` and runs `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a block; `vco.spice`, `divider.spice` and `pll.spice` only connect blocks |
+| `rtl/` | the control logic `pll_ctrl` in SystemVerilog, and its Yosys script |
+| `model/` | the behavioural model: Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the parameters (`params_tt.spice`) and the co-simulation wrapper of `pll_ctrl` |
+| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`) |
+| `measure/` | measurements that the benches' post scripts and command benches use, tested in `tests/` |
+| `tests/` | tests of the measurements on synthetic signals, the RTL testbench (`tests/logic/`), the Icarus reset test (`tests/reset/`), test inputs written here (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the sign-off configuration `pll.toml`, the locked limits `pll.limits.toml` and `bank.limits.toml` (copies, never edited here) and the open items `pending` |
+| `doc/` | design notes: review findings, design failures, bring-up, logic and model |
+| `plots/` | PNG plots and `make_plots.tcl`, which generates them |
+| `build/` | everything built or simulated (not committed) |
 
 ## Documents
 
 - `doc/design_review.rst`: the review's findings with the test or run that covers each.
 - `doc/failures.rst`: design failures met while designing, with cause and fix.
 - `doc/bringup.rst`: how the loop was first closed, block by block.
-- `doc/logic.rst`: rules for the control logic, which is not built yet.
+- `doc/logic.rst`: the control logic, its clocks, registers, cold start and lock detector.
+- `doc/model.rst`: the behavioural model's equations and its co-simulation.
