@@ -115,18 +115,18 @@ The table gives each bench's time in the clean-clone CI run on 8 cores, summed o
 | pump | 33 (3 corners and 30 mismatch samples) | 123.7 |
 | osc | 3 | 55.2 |
 | startup | 5 (3 corners and 2 crossings) | 53.2 |
-| lock | 1 | more than 35 |
+| lock | 1 | about 60 (it ran alone at the end) |
 | buffer | 30 mismatch samples | 23.5 |
 | pfd | 3 | 13.7 |
 | logic | 1 (eight cases and the reset test) | 6.8 |
 | div | 3 | 4.9 |
 | tail | 3 | 0.1 |
-| faults | tail bench at 3 corners, logic bench once | not timed |
-| Total | | more than 330 |
+| faults | tail bench at 3 corners, logic bench once | 7.1 |
+| Total | | about 350 |
 
 The total is above the 180 CPU-minutes that the whole sign-off run is allowed, and a 2-core machine would not finish CI within 120 minutes, so the budget is listed as open in `signoff/pending`.
 signoff starts the mismatch samples of the pump and buffer benches before the other benches, whatever their order in `signoff/pll.toml`, so the lock bench, the longest single run, started 25 minutes into the run and set its end.
-The whole CI run took more than an hour on 8 cores, against the 30 minutes we aim at.
+The whole CI run took 92 minutes (5546 s) on 8 cores, against the 30 minutes we aim at, and ended in SIGNOFF OPEN with both faults caught.
 
 ## Set-up
 
