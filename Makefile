@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: test unit lock bench crossings plots model rtl reset-test clean
+.PHONY: test unit lock bench crossings plots model rtl reset-test dr7 clean
 
 # tests, the builds, then the whole sign-off
 test: unit rtl model
@@ -23,8 +23,17 @@ lock:
 bench:
 	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
+# the Bode plot takes the gain bench at its three corners
 plots:
 	tclsh plots/make_plots.tcl
+	test -f build/signoff/pll.sim.gain/spec/gain/fast_cold/bode.txt || $(SIGNOFF) sim signoff/pll.toml gain
+	tclsh plots/bode.tcl
+
+# DR-7, outside CI: the fast_cold cold start again at reltol 1e-7 on the parameters of the 1e-6 run
+dr7:
+	$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/base -j 1
+	MODEL_RELTOL=1e-7 MODEL_PARAMETERS=build/dr7/base/spec/model/fast_cold/params_fast_cold.spice \
+		$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/tight -j 1
 
 # behavioural model: the Verilog-A oscillator and pll_ctrl for d_cosim
 MODEL_LOGIC = model/cosim/pll_ctrl_cosim.sv model/cosim/register_driver.sv $(wildcard rtl/*.sv)

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root measure wave.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model settle.tcl]
 
 proc require_env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -22,7 +23,7 @@ array set preset {
     tail_code  15
     vctrl      0.80
     phase_ns   1.0
-    stop_ns    1500
+    stop_ns    1300
     step_ps    5
 }
 foreach arg $argv {
@@ -145,12 +146,19 @@ proc write_deck {path stop_ns ref_delay_ns} {
     puts $out "c_outn outn 0 100f"
     puts $out "c_fb_logic fb 0 10f"
 
-    # preset state: the filter at the preset vctrl, and a 100 mV differential kick on the tank,
-    # because a noiseless run does not leave the balanced point
+    # preset state: every filter node at the preset vctrl, and a 0.4 pC pulse across the tank, as in
+    # the osc bench, because a noiseless run does not leave the balanced point
     set v $preset(vctrl)
-    puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v v(xpll.xfilter.c1)=$v"
+    puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v"
+    if {"filter" ni $::swapped} {
+        foreach node [settle::filter_nodes [file join $root circuits filter.spice]] {
+            puts $out ".ic v(xpll.xfilter.$node)=$v"
+        }
+    } else {
+        puts $out ".ic v(xpll.xfilter.c1)=$v"
+    }
     if {"osc" ni $::swapped} {
-        puts $out ".ic v(xpll.p)=[expr {$vdd/2 + 0.05}] v(xpll.n)=[expr {$vdd/2 - 0.05}]"
+        puts $out "ikick xpll.p xpll.n pulse(0 2m 0.1n 0.05n 0.05n 0.2n 1)"
     }
 
     # the PFD starts idle: its reset is held at the operating point and released at once
@@ -259,3 +267,58 @@ foreach offset [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $wav
     puts $plot "$edge $offset"
 }
 close $plot
+
+# MODEL'S RUN OF THE SAME STEP
+# The fitted oscillator and dividers, the behavioural PFD and pump and the kit filter, from the same
+# codes, vctrl and phase error. Each run's phase is taken from its own settled value, the mean of its
+# last ten cycles.
+if {![llength $swapped]} {
+    set fits [file join $rundir fits]
+    set context [fit::context]
+    set curve [settle::tuning_curve [file join $fits tuning] $preset(band_code) $preset(tail_code) [expr {$vdd / 2.0}]]
+    set parameters [settle::model_parameters $fits $preset(band_code) $preset(tail_code) [fit::vctrl_at $curve 4e9] $curve]
+    set model_cpu [expr {[dict get $curve cpu] + [dict get $parameters cpu]}]
+    dict set parameters vctrl $preset(vctrl)
+    set period [expr {$period_ns * 1e-9}]
+    set level [expr {$vdd / 2}]
+
+    # reference edges up to half a period before a run's end, so that each has its fb edge
+    proc run_phases {run period level} {
+        set times [dict get $run time]
+        set end [expr {[lindex $times end] - $period / 2.0}]
+        set references [lmap edge [wave::crossings $times [dict get $run v(ref)] $level rise] { if {$edge >= $end} continue; set edge }]
+        settle::phases $references [wave::crossings $times [dict get $run v(fb)] $level rise] $period
+    }
+    set transistor [run_phases $waves $period $level]
+
+    # The model's ref leads by the transistor run's first phase at the PFD, which includes the ref
+    # buffer's delay.
+    set start [expr {[dict get $curve f_centre] - [dict get $curve f_span] * tanh(($preset(vctrl) - [dict get $curve v_centre]) / [dict get $curve v_width])}]
+    set first [settle::model_first_edge $start [dict get $parameters divider_delay]]
+    set model_stop [expr {$preset(stop_ns) * 1e-9}]
+    set rises {}
+    for {set rise [expr {$first - [lindex $transistor 0]}]} {$rise < $model_stop} {set rise [expr {$rise + $period}]} {
+        lappend rises $rise
+    }
+    settle::write_model_deck [file join $fits model.sp] $context $parameters $rises $model_stop
+    lassign [settle::run $fits model] run_cpu data
+    set model_cpu [expr {$model_cpu + $run_cpu}]
+    set model [run_phases $data $period $level]
+    set count [expr {min([llength $transistor], [llength $model])}]
+    if {$count < 20} {
+        error "lock: only $count reference cycles in both runs"
+    }
+    set responses {}
+    foreach run [list $transistor $model] {
+        set run [lrange $run 0 [expr {$count - 1}]]
+        set tail [lrange $run end-9 end]
+        set settled [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+        lappend responses [lmap phase $run { expr {$phase - $settled} }]
+    }
+    lassign $responses transistor_response model_response
+    set plot [open [file join $rundir model_phase.txt] w]
+    foreach a $transistor_response b $model_response { puts $plot "$a $b" }
+    close $plot
+    puts "step_error_pct = [format %.2f [settle::step_error_pct $model_response $transistor_response]]"
+    puts "model_cpu_s = [format %.1f $model_cpu]"
+}

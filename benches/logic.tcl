@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root measure wave.tcl]
-source [file join $root measure logic_post.tcl]
+source [file join $root model coldstart.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -17,139 +16,23 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set rundir [file normalize $env(SIGNOFF_DIR)]
 
 # BUILD
-if {[catch {exec make -s -C $root model 2>@1} message]} {
-    fail "make model failed: $message"
-}
-set logic_library [file join $root build model pll_ctrl_cosim.so]
-set oscillator [file join $root build model oscillator.osdi]
-foreach path [list $logic_library $oscillator] {
-    if {![file isfile $path]} { fail "make model left no $path" }
+if {[catch {coldstart::build} message]} {
+    fail $message
 }
 
 set parameters [logic::parameters [file join $root model params_tt.spice]]
 set supply [dict get $parameters supply]
 set period 8e-9
-set release 40e-9
 set lock_limit 20e-6
 
-# REGISTER SCRIPT
-# Each word is operation, address, data and a count of ref cycles.
-array set operation {end 0 write 1 read 2 wait 3 locked 4 unlocked 5 push 6 closed 7}
-
-proc script_words {steps} {
-    global operation
-    set words {}
-    foreach step $steps {
-        lassign $step kind address data count
-        foreach name {address data count} {
-            if {[set $name] eq ""} { set $name 0 }
-        }
-        lappend words [format %08x [expr {($operation($kind) << 28) | ($address << 24) | ($data << 16) | $count}]]
-    }
-    lappend words 00000000
-    if {[llength $words] > 64} {
-        fail "a register script of [llength $words] words is longer than the driver's 64"
-    }
-    return $words
-}
-
-# DECK
-set digital_nodes {ref_d rst_d band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 cp_en_d vc_hold_d
-    pd_clk pd_out locked lost_lock cal_failed reg_ready reg_write push_d phase_bad phase_early}
-set analog_nodes {v(vctrl) v(frequency) v(phase) v(swing)}
-
-proc write_deck {folder values stop} {
-    global env root logic_library oscillator digital_nodes analog_nodes release
-    set out [open [file join $folder logic.sp] w]
-    puts $out "logic testbench"
-    puts $out ".include $env(SIGNOFF_HEADER)"
-    puts $out ".include $env(SIGNOFF_NETLIST)"
-    puts $out ""
-    puts $out "* MODEL PARAMETERS"
-    dict for {name value} $values {
-        puts $out ".param $name=$value"
-    }
-    puts $out ""
-    foreach path {model/pfd.spice model/pump.spice model/comparator.spice} {
-        puts $out ".include [file join $root $path]"
-    }
-    puts $out ".model pll_ctrl_cosim d_cosim simulation=\"$logic_library\" delay=5e-12"
-    puts $out ".include [file join $root model loop.spice]"
-    puts $out ""
-    puts $out "* SUPPLY, REFERENCE AND RESET"
-    puts $out "* ref and rst_n reach the model only through bridges, so a kit buffer on them would only add run time."
-    puts $out "vdd vdd 0 {supply}"
-    puts $out "vref ref_source 0 pulse(0 {supply} 2n 100p 100p 3.9n 8n)"
-    puts $out "rref ref_source ref 50"
-    puts $out "cref ref 0 10f"
-    puts $out "vreset reset_source 0 pwl(0 0 [format %g $release] 0 [format %g [expr {$release + 0.1e-9}]] {supply})"
-    puts $out "rreset reset_source rst_n 1k"
-    puts $out "creset rst_n 0 10f"
-    puts $out ""
-    puts $out "* PRESET STATE"
-    puts $out ".ic v(cp)={supply/2} v(vctrl)={supply/2} v(xfilter.c1)={supply/2}"
-    puts $out ""
-    puts $out "* The phase deviation is kept to reltol 1e-6 over the cold start. A 25 ps step bounds the jitter"
-    puts $out "* that the bridges add to the edges of ref and fb."
-    puts $out ".options method=trap reltol=1e-6 klu"
-    puts $out ".control"
-    puts $out "pre_osdi $oscillator"
-    puts $out "tran 1n [format %g $stop] 0 25p"
-    puts $out "eprvcd [join $digital_nodes] > digital.vcd"
-    puts $out "linearize $analog_nodes"
-    puts $out "set wr_singlescale"
-    puts $out "set wr_vecnames"
-    puts $out "wrdata analog.txt $analog_nodes"
-    puts $out ".endc"
-    puts $out ".end"
-    close $out
-}
-
-# User and system time of the finished children, from the second line of bash's times.
-proc cpu_seconds {path} {
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> user_minutes user system_minutes system]} {
-        fail "cannot read the run time in $path"
-    }
-    expr {60 * $user_minutes + $user + 60 * $system_minutes + $system}
-}
+# RUNS
 
 proc run_case {name values steps stop} {
     global rundir
-    set folder [file join $rundir $name]
-    file delete -force $folder
-    file mkdir $folder
-    write_deck $folder $values $stop
-    set channel [open [file join $folder register_script.hex] w]
-    puts $channel [join [script_words $steps] \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-
-    set log [file join $folder logic.log]
-    set command "cd '$folder' && ngspice -b logic.sp > logic.log 2>&1; status=\$?; times > cpu.txt; exit \$status"
-    if {[catch {exec bash -c $command} message]} {
-        fail "ngspice failed on case $name ($message); see $log"
+    if {[catch {coldstart::run_case [file join $rundir $name] $values $steps $stop} run]} {
+        fail "case $name: $run"
     }
-    set seconds [cpu_seconds [file join $folder cpu.txt]]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {[regexp -nocase {(^|\n)[^\n]*\m(error|fatal)\M[^\n]*} $text match]} {
-        fail "ngspice reported \"[string trim $match]\" in case $name; see $log"
-    }
-    if {![regexp {No\. of Data Rows\s*:\s*\d+} $text]} {
-        fail "case $name did not finish its transient; see $log"
-    }
-    set waves [wave::read [file join $folder analog.txt]]
-    if {[lindex [dict get $waves time] end] < $stop - 2e-9} {
-        fail "case $name stopped at [lindex [dict get $waves time] end] s, before $stop s"
-    }
-    dict create digital [vcd::read [file join $folder digital.vcd]] analog $waves \
-        registers [logic::register_lines $text] seconds $seconds
+    return $run
 }
 
 # CHECKS
@@ -168,19 +51,12 @@ proc check {case condition message} {
 set band_bits {band3 band2 band1 band0}
 set tail_bits {tail4 tail3 tail2 tail1 tail0}
 
-# Time of the first write that the port took, which is the enable write or a few cycles before it.
 proc enable_time {run} {
-    set writes [logic::accepted_writes [dict get $run digital]]
-    if {![llength $writes]} { return "" }
-    lindex $writes 0
+    coldstart::enable_time $run
 }
 
-# First rise of locked after t, or nothing.
 proc lock_after {run t} {
-    foreach edge [vcd::edges [dict get $run digital] locked rise] {
-        if {$edge > $t} { return $edge }
-    }
-    return ""
+    coldstart::lock_after $run $t
 }
 
 proc frequency_after {run from} {
@@ -248,8 +124,8 @@ proc report {case run summary} {
     return $phase
 }
 
-set expected_band [logic::search_band $parameters]
 set expected_tail [logic::calibrated_code $parameters [dict get $parameters swing_target]]
+set expected_band [logic::search_band $parameters $expected_tail]
 set largest_phase 0.0
 set total_seconds 0.0
 set lock_time ""
@@ -306,7 +182,7 @@ finish_case $case $run $summary
 set case shifted_curve
 set values $parameters
 dict set values v_shift 0.2
-set searched [logic::search_band $values]
+set searched [logic::search_band $values $expected_tail]
 set steps {{read 3 0 3} {write 0 1} {locked}}
 set run [run_case $case $values $steps 21e-6]
 check_reads $case $run {{3 0x0f 0}}
@@ -314,8 +190,8 @@ set times [check_lock $case $run]
 set summary "no lock"
 if {$times ne ""} {
     set band [lindex [codes_at $run [dict get $times lock]] 0]
-    set retried [expr {[logic::band_holds $values $searched] ? "no retry needed" : "retry needed"}]
-    check $case {[logic::band_holds $values $band]} "band $band at lock can't hold 4.0 GHz in the model"
+    set retried [expr {[logic::band_holds $values $searched $expected_tail] ? "no retry needed" : "retry needed"}]
+    check $case {[logic::band_holds $values $band $expected_tail]} "band $band at lock can't hold 4.0 GHz in the model"
     set summary [format "band %s searched (%s), locked after %.2f us in band %s" $searched $retried \
         [expr {1e6 * ([dict get $times lock] - [dict get $times enable])}] $band]
 }
@@ -326,12 +202,12 @@ finish_case $case $run $summary
 # the searched band only where adjacent bands overlap little. The curve is therefore stepped
 # by 0.5 V as the loop closes, in the direction that the searched band can't follow.
 set case band_retry
-set searched [logic::search_band $parameters]
+set searched [logic::search_band $parameters $expected_tail]
 set retry_shift ""
 foreach candidate {-0.5 0.5} {
     set values $parameters
     dict set values v_shift $candidate
-    if {![logic::band_holds $values $searched]} {
+    if {![logic::band_holds $values $searched $expected_tail]} {
         set retry_shift $candidate
         break
     }
@@ -359,7 +235,7 @@ if {[llength $closes]} {
         set pushed $values
         dict set pushed v_shift [dict get $values v_push]
         set final [lindex [codes_at $run [dict get $times lock]] 0]
-        check $case {[logic::band_holds $pushed $final]} "band $final at lock can't hold 4.0 GHz in the model"
+        check $case {[logic::band_holds $pushed $final $expected_tail]} "band $final at lock can't hold 4.0 GHz in the model"
         check $case {abs($final - $first_band) == 1} "band $final at lock, one step from $first_band expected"
         set summary [format "curve stepped %s V at close, band %s then %s, locked after %.2f us" \
             $retry_shift $first_band $final [expr {1e6 * ([dict get $times lock] - [dict get $times enable])}]]
@@ -374,7 +250,7 @@ finish_case $case $run $summary
 set case lost_lock
 set values $parameters
 set middle [expr {$supply / 2}]
-set step [expr {[logic::frequency $parameters 7 $middle] - [logic::frequency $parameters 8 $middle]}]
+set step [expr {[logic::frequency $parameters 7 $middle $expected_tail] - [logic::frequency $parameters 8 $middle $expected_tail]}]
 dict set values f_push [format %.6g [expr {2 * $step}]]
 set steps {{read 3 0 3} {write 0 9} {locked} {wait 0 0 50} {push 0 1} {unlocked} {read 3 0 3} {locked}
     {read 3 0 3} {write 3 2} {read 3 0 3}}
@@ -485,16 +361,7 @@ if {![regexp {(?:^|\n)reset_unknowns = (\d+)\s*(?:\n|$)} $output -> reset_unknow
 }
 
 # COLD START FOR THE PLOT
-set waves [dict get $cold_start_data analog]
-set data [dict get $cold_start_data digital]
-set channel [open [file join $rundir cold_start_tt.txt] w]
-puts $channel "time_us band_code tail_code vctrl_v locked frequency_mhz"
-foreach t [dict get $waves time] vctrl [dict get $waves v(vctrl)] frequency [dict get $waves v(frequency)] {
-    lassign [codes_at $cold_start_data $t] band tail
-    puts $channel [format "%.4f %s %s %.5f %s %.4f" [expr {1e6 * $t}] $band $tail $vctrl \
-        [vcd::value $data locked $t] [expr {1e3 * $frequency}]]
-}
-close $channel
+coldstart::write_trace [file join $rundir cold_start_tt.txt] $cold_start_data
 
 # FIGURES
 foreach line $case_lines { puts $line }

@@ -35,11 +35,12 @@ xbt3 t3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
 xbt4 t4_src 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
 
 * CONTROL VOLTAGE
-* The ramp drives the loop filter at cp, so vctrl sees R3 and C3 as in the
-* loop. The varactor gates lag the ramp by up to 0.15 V, and the readings are
-* moved back by that offset, so the ramp runs from -0.05 to 2.0 V to give
-* every point from 0 to 1.8 V a full 50 mV window.
-vramp cp 0 pwl(0 -0.05 10n -0.05 67n 2.0 72n 2.0)
+* The ramp drives the loop filter at cp, so vctrl sees R3 as in the loop.
+* The rows read the bands from 0.45 to 1.35 V and the slope one point
+* beyond, so the points run from 0.35 to 1.45 V. The varactor gates lag the
+* ramp by up to 0.15 V, and the readings are moved back by that offset, so the
+* ramp runs from 0.3 to 1.65 V to give every point a full 50 mV window.
+vramp cp 0 pwl(0 0.3 10n 0.3 47.54n 1.65 52.5n 1.65)
 xfilter cp vctrl 0 filter
 
 * OSCILLATOR
@@ -67,15 +68,16 @@ coutn out_n 0 100f
 * The gates settle through 21 kohm in about 40 ns, slower than the ramp, so
 * gate_offset (their mean offset from the bias) is written with vctrl. The
 * varactors see the same voltages when settled at vctrl - gate_offset.
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=8
+save v(p) v(n) v(vctrl) v(xvco.xbank.gp) v(xvco.xbank.gn) v(xvco.xbank.vg)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam band=$code
   reset
-  tran 4p 72n 9n 4p
+  tran 4p 52.5n 9n 4p
   let vd = v(p) - v(n)
   let gate_offset = (v(xvco.xbank.gp) + v(xvco.xbank.gn)) / 2 - v(xvco.xbank.vg)
   wrdata osc_band{$code}.txt vd v(vctrl) gate_offset

@@ -33,18 +33,11 @@ x_bad_load phase_bad 0 0 vdd vdd bad_load sky130_fd_sc_hd__inv_1
 x_early_load phase_early 0 0 vdd vdd early_load sky130_fd_sc_hd__inv_1
 
 * VARACTORS ON VCTRL
-* The bank's varactors stand in as one inversion-mode pfet_01v8 a side, gate coupled to a still
-* tank and biased through 20 kohm, because a swinging tank would cost thousands of oscillator
-* cycles in every bisection step. They load vctrl with about 20 fF, where the bank on a swinging
-* tank gives 0.5 to 1.3 pF, so the ripple and the spur here err high.
-v_tank tank 0 {vdd/2}
-v_var_bias var_bias 0 0.3
-xvar_p vctrl gate_p vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvar_n vctrl gate_n vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcouple_p tank gate_p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcouple_n tank gate_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xbias_p gate_p var_bias 0 sky130_fd_pr__res_high_po_0p35 l=21
-xbias_n gate_n var_bias 0 sky130_fd_pr__res_high_po_0p35 l=21
+* The gain bench measures the varactors' load on vctrl at the lock point as 0.85 pF at tt,
+* 1.09 pF at slow_hot and 0.87 pF at fast_cold. The smallest stands in for them at every
+* corner, because the filter counts the varactors as its shunt capacitance and the least
+* load gives the largest ripple and spur.
+c_varactor vctrl 0 0.845p
 
 * CURRENT FORCING
 * Parked at 1e12 ohm in lock. The current runs put cp on a stiff source.
@@ -73,10 +66,13 @@ let sink = vector(3)
 let source = vector(3)
 let level = 0
 let index = 0
-let low = -128e-12
-let high = 128e-12
 let middle = 0
 let count = 0
+let slope = 0
+let tolerance = 0.25e-12
+let tau_first = 0
+let charge_first = 0
+let converged = 0
 let tau_zero = 0
 let current_ma = 0
 
@@ -102,29 +98,42 @@ while index < 3
   let index = index + 1
 end
 
-* BISECTION ON TAU
+* SEARCH ON TAU
 * Net charge into cp over the second and third reference cycles. Positive charge means fb
-* leads, so tau moves up. Nine steps over 256 ps leave 0.5 ps, about the numerical noise
-* of the charge at reltol 1e-4.
+* leads, so tau moves up. The charge falls by the sum of the two currents for each second of
+* tau, so each step moves tau by the charge over that slope, and once two runs lie 2 ps apart
+* the slope is taken between the first and the latest. The search stops when the charge left
+* stands for less than 0.25 ps, half the numerical noise of the charge at reltol 1e-4, and the
+* zero lies at that run's tau less its charge over the slope. A search that has not stopped
+* after six runs prints no static error and fails the run.
 alterparam rforce = 1e12
 alterparam vstart = 0.9
 alterparam ref_on = 1
 alterparam fb_on = 1
-while count < 9
-  let middle = (low + high)/2
+let slope = -(sink[1] + source[1])
+while count < 6
   alterparam tau = $&middle
   reset
   tran 2p 21n 0 20p
   meas tran charge integ i(v_sense) from=5n to=21n >> search.log
   echo "step $&count tau $&middle charge $&charge" >> search.log
-  if charge > 0
-    let low = middle
+  if count = 0
+    let tau_first = middle
+    let charge_first = charge
   else
-    let high = middle
+    if abs(middle - tau_first) > 2e-12
+      let slope = (charge - charge_first)/(middle - tau_first)
+    end
   end
-  let count = count + 1
+  if abs(charge) < abs(slope)*tolerance
+    let converged = 1
+    let tau_zero = middle - charge/slope
+    let count = 6
+  else
+    let middle = middle - charge/slope
+    let count = count + 1
+  end
 end
-let tau_zero = (low + high)/2
 
 * RIPPLE AT ZERO NET CHARGE
 * Three whole reference cycles, saved from 21 ns on.
@@ -145,8 +154,13 @@ let up_low_ua = sink[0]*1e6
 let dn_low_ua = source[0]*1e6
 let up_high_ua = sink[2]*1e6
 let dn_high_ua = source[2]*1e6
-echo "static_error_ps = $&error_ps"
-echo "static_offset_ps = $&offset_ps"
+if converged
+  echo "static_error_ps = $&error_ps"
+  echo "static_offset_ps = $&offset_ps"
+else
+  echo "the search for zero net charge did not stop within six runs"
+  quit 1
+end
 echo "icp_up_ua = $&up_ua"
 echo "icp_dn_ua = $&dn_ua"
 echo "icp_up_low_ua = $&up_low_ua"

@@ -23,7 +23,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The first filter (8 kΩ, 34 pF, 1.8 pF, 4 kΩ, 0.6 pF) gave 53.7° of phase margin at typical and 44° at slow_hot with 220 MHz/V, once the whole filter impedance, the PFD's half-period sampling delay and the varactor load on vctrl were counted. The bandwidth fell to 1.48 MHz at fast_cold with 110 MHz/V.
      - high
      - The pump current is a voltage across a res_high_po matched to R1, so Icp·R1 holds over process and temperature. The filter became R1 8 kΩ, C1 50 pF, C2 0.8 pF, R3 2 kΩ, C3 0.2 pF.
-     - ``gain`` bench at three corners and outside CI at both passive crossings (not built yet). The ``pump`` bench prints the pump current at each corner now.
+     - ``gain`` bench at three corners (rows ``loop_bandwidth`` and ``phase_margin``). It measures the pump current, the oscillator gain in the chosen band, the varactors' load and the gate-bias doublet, takes the filter's impedance from ``.ac`` on the kit filter with that load on vctrl, and adds the sampling delay. It prints the margin and bandwidth at both ends of the ``osc_gain`` range, 110 and 220 MHz/V. The runs at both passive crossings outside CI are not made yet and are listed as open.
    * - DR-2
      - A single flip-flop sampling up or dn after the reference edge sees both low for any lead of fb, so ``locked`` asserts without lock and ``lost_lock`` almost never sets.
      - high
@@ -33,7 +33,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The ten-cycle transistor run measured the handover from the fitted curve (about 11 MHz off, 220 ps of drift in ten cycles) rather than the response to a 30 ps step.
      - high
      - Curves fitted on at least five points a band, the chain delay from the ``div`` bench, vctrl trimmed on the transistor oscillator to 4000 ± 0.1 MHz, two runs with and without a 200 ps step judged on their difference.
-     - The ``div`` bench prints the chain delay (``div.delay_ns``). The ``loop`` bench with its drift and preset-sensitivity checks is not built yet.
+     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (4.7 to 10.7 ps) and listed as open. The 5 mV preset test is not run yet and is listed as open.
    * - DR-4
      - An inversion-mode pfet_01v8 with its gate on the tank forms no channel below vctrl of about 0.95 V, so VDD/2 sits at the top edge of every band.
      - high
@@ -53,7 +53,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - At fast_cold the model oscillator's phase deviation reaches about 2.7·10³ rad in a cold start, and reltol 1e-3 leaves it good to about 62 ps.
      - medium
      - Model decks run at reltol 1e-6 or tighter and print the largest phase deviation.
-     - The logic bench runs the model at reltol 1e-6 and prints its largest phase deviation (row ``logic_phase_deviation``, 4688 rad at typical parameters). The fast_cold cold start repeated at a ten times tighter reltol belongs to the ``model`` bench, which is not built yet.
+     - The logic and ``model`` benches run the model at reltol 1e-6 and print the largest phase deviation. ``make dr7`` repeats the ``model`` bench's fast_cold cold start at reltol 1e-7 on the same fitted parameters. The lock time agreed to 1 ns (13.064 µs both), but the phase error over the last ten cycles moved from −14.0 to −0.4 ps, more than the 5 ps asked, and the repeat is listed as open.
    * - DR-8
      - The register port was timed on ref/2, a clock made inside ``pll_ctrl``, so half of the one-cycle writes were lost.
      - medium
@@ -78,7 +78,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The osc ramps show 0.9 to 1.2 pF of varactor load on vctrl at the lock points against the 0.2 pF the filter was sized for. The second pole falls from 25 MHz to 7 to 11 MHz, and the loop equations give 58 to 60° of phase margin at the lock points and 53° at 220 MHz/V.
      - high
      - Re-balance the filter with the varactors counted in C2, for at least 60° over the whole gain range that ``osc_gain`` allows, at every corner.
-     - ``gain`` bench at three corners (not built yet, with the fitted model).
+     - The filter is now R1 8 kΩ, C1 57 pF, C2 0.25 pF, R3 1 kΩ and no C3, so the varactors are its shunt capacitance. ``gain`` bench at three corners: rows ``loop_bandwidth`` and ``phase_margin``, with the margin printed at 110 and 220 MHz/V (``phase_margin_low_gain_deg``, ``phase_margin_high_gain_deg``). Fault ``filter_r1_bypass`` (R1 cut to one unit) is caught by ``loop_bandwidth``.
    * - D-3
      - Calibration decides 13.5 ns after its kick while the swing settles with a 13 ns time constant, and a target at a fixed share of VDD stops calibration short of the knee at tt and past it at slow_hot.
      - high
@@ -88,7 +88,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - From tail code 15 to 31 band 7 moves by −37, −15 and −74 MHz at tt, slow_hot and fast_cold, while the osc bench characterises every corner at one code, so a model fitted there misplaces the fallback curves.
      - medium
      - Fit the tuning curves at the calibrated and fallback codes of each corner, or as a function of the code.
-     - The model's fits at every corner (not built yet).
+     - The ``model`` bench fits every band on five vctrl points at the calibrated code and on three at FALLBACK_TAIL at each corner. The model's curve moves with the tail code between the two fits, and the bench prints the fit errors and band 7's shift between the codes (``band7_code_shift_mhz``).
    * - D-5
      - Band 0 reaches 4337.9 MHz at slow_hot with 0.953 pF of tank capacitance, and 4.1 GHz allows 1.066 pF. The 0.113 pF left is about a tenth of the bank's MIM capacitance, within what a drawn bank adds.
      - medium

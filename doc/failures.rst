@@ -232,3 +232,29 @@ Control logic and model
 - Once the model's tuning curve was refitted to the repaired oscillator, the logic bench's retry case stepped from band 9 to band 10, away from 4.0 GHz, and never locked.
   The retry took its direction from ``phase_early``, but a band that can't reach 4.0 GHz leaves a frequency error, so the phase slips and ``phase_early`` follows a sawtooth that a 32-sample block reads either way.
   The retry now counts ``fb`` over the band-search window with the loop closed and steps towards 4.0 GHz from the count.
+
+Loop filter and model fits
+--------------------------
+
+The figures below are from schematic runs of the gain, loop and model benches through ``signoff sim``, one corner a run.
+
+- The first-cut filter was sized for 0.2 pF of varactor load on vctrl, and the gain bench measures 0.76 to 1.08 pF at the lock points.
+  Behind R3 that load joined C2 and put the second pole at 7 to 11 MHz, and the loop equations with 0.85 pF gave 57.6° at 220 MHz/V and tt.
+  C2 is now 0.25 pF, R3 is 1 kΩ and C3 is gone, so the varactors are the filter's shunt capacitance, and C1 grew to 57 pF to keep the zero near 0.35 MHz.
+  The margin is 62.5° or more over 110 to 220 MHz/V at every corner.
+- The charge that the oscillator fit took from the vctrl source's mean current was swamped by the tank's ripple on that current (about 1 mA at 8 GHz).
+  For a 20 mV step at tt it read −10.5 fC where the ripple-free charge was +16.9 fC.
+  The running charge is now averaged over windows of whole ripple periods before the step is taken.
+- Short runs started from the DC operating point were expected to leave the varactor gates at their bias.
+  The growing swing moves the gates' mean by up to 19 mV and their bias node by about 9 mV, and both decay over about 60 ns, so a 24 ns run reads up to 4.9 MHz high at its applied vctrl.
+  Every fit now uses vctrl less the measured gate offset, which agrees with 150 and 200 ns runs within 1.3 MHz, and the gain is unchanged.
+- The ten-cycle runs first took the lock bench's start, with the tank forced to 0.95 and 0.85 V, and the run without a step drifted 237 ps at tt.
+  Forcing the tank's common mode kicked the AC-coupled varactor gates by 0.1 V, which decay over about 100 ns.
+  The tank is now started by a charge pulse and the gates are preset below their bias by the swing's lift, which leaves 28 ps at tt and 10.7 ps at slow_hot.
+  The rest comes from the varactors' charge under swing, which the filter gives up in the first cycles, and it is listed as open against the 3 ps that the review asks.
+- The settling run, with the Verilog-A oscillator beside the transistor PFD, pump and filter, stopped at 43 ns with a timestep too small at reltol 1e-6.
+  It runs at reltol 1e-4 with a 200 ps largest step. Its phase deviation stays under 30 rad, which that tolerance holds to about 3 mrad (0.1 ps).
+- The pump bench loaded vctrl with about 20 fF of varactor stand-in. Once C2 and C3 were cut, its spur at tt read −58.6 dBc against −66.5 dBc before, because the real load was missing.
+  The stand-in is now a capacitor of the smallest load measured at the lock points, so the spur still errs high.
+- The model bench first printed the cold start's phase error from ``meas`` on ``fb`` and ``ref``, which keeps a time to seven digits, 10 ps at 20 µs.
+  It now computes the error from the model's phase and frequency.

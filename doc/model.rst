@@ -5,7 +5,7 @@ The model is the whole loop in ngspice at behavioural level, closed by the contr
 A Verilog-A oscillator (``model/oscillator.va``, compiled by OpenVAF) gives the divided clock ``fb``, the swing and the phase.
 An XSPICE detector with the two-sided lock window (``model/pfd.spice``), a behavioural pump (``model/pump.spice``), the kit netlist of the filter (``circuits/filter.spice``) and a latched comparator (``model/comparator.spice``) close the loop around it.
 ``pll_ctrl`` runs in Verilator through ``d_cosim``, and ``model/loop.spice`` connects the parts.
-Every parameter is set in ``model/params_tt.spice``, which names the run that each value was taken from.
+The ``model`` bench fits the parameters to the transistors at each corner, and ``model/params_tt.spice`` holds its typical fit for the logic bench.
 
 Building
 --------
@@ -72,6 +72,13 @@ With p = V(push)/``supply``, its frequency in band b is
    f = f\_centre_b - f\_span_b \tanh\left(\frac{v_{ctrl} - v\_shift - v\_push \cdot p - v\_centre}{v\_width}\right) + f\_push \cdot p
 
 so a higher vctrl lowers the frequency, as the varactors add capacitance.
+Centre and span move linearly with the tail code t away from ``tail_reference``, the calibrated code of the fit:
+
+.. math::
+
+   f\_centre_b(t) = f\_centre_b + f\_centre\_code_b \,(t - tail\_reference), \qquad
+   f\_span_b(t) = f\_span_b + f\_span\_code_b \,(t - tail\_reference)
+
 ``v_shift``, ``v_push`` and ``f_push`` are zero except in test cases.
 
 The phase is kept as its deviation φ from 2π·``f_reference``·t, with ``f_reference`` = 4.0 GHz:
@@ -119,12 +126,69 @@ What the model leaves out
 -------------------------
 
 - Noise of every kind. A run of the model says nothing about jitter.
-- The tail code's pull on the frequency. The tuning curve is fitted at the osc bench's tail code 15, and the tail moves band 7 by tens of MHz between codes 15 and 31.
+- The tail code's pull on the frequency between and beyond the two fitted codes, which is taken as a straight line.
 - Start-up behaviour beyond a first-order settling, including the time a stopped oscillator takes to start.
 - The dividers' behaviour while the oscillator is stopped or starting. The model's ``fb`` runs from the phase at every tail code, whereas the CML dividers can free-run and the TSPC stage loses its state.
-- The dependence of the varactors' load on vctrl, which is one fixed capacitor.
+- The dependence of the varactors' load on vctrl, which is one fixed capacitor, and the slow settling of the varactor gates' bias after a change of swing or vctrl (about 60 to 100 ns).
 - Charge injection, mismatch and finite output resistance in the pump, and the detector's own delays beyond its reset and sampling delays.
-- Supply, temperature and process. The parameters are those of the typical corner.
+- Swing settling, comparator delay, the detector's window and reset delay and the pump's compliance window, which keep their typical values at every corner.
+
+Fits
+----
+
+One Tcl script (``model/fit.tcl``, with ``model/gain.tcl``, ``model/coldstart.tcl`` and ``model/settle.tcl``) measures the transistor blocks at the corner that signoff gives it, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, fits the model and runs it.
+``benches/model.tcl`` runs it as the ``gain``, ``model`` and ``loop`` benches.
+Benches share no results, so each measures only what its own run uses.
+
+A tuning point is one short transient of the oscillator with its loads (dividers, buffer and peak detector), started from the DC operating point by a 0.4 pC pulse across the tank, 24 ns long and read over its last 4 ns.
+The swing lifts the mean of the AC-coupled varactor gates by up to 20 mV, and the lift decays over about 60 ns, so every curve is fitted against vctrl less the measured gate offset.
+Against 150 and 200 ns runs this reads within 1.3 MHz, and the gain is unchanged.
+A curve is the tanh of the equations, fitted by Levenberg-Marquardt on at least five vctrl points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it fits
+     - What it runs
+   * - ``gain``
+     - calibrated code (the sequencer's trials), band search at VDD/2, the chosen band's curve on six points, pump current at the lock point, varactor load and gate-bias doublet from two runs with and without a 20 mV step of vctrl
+     - ``.ac`` of the kit filter with the measured load on vctrl, then the loop equations below
+   * - ``model``
+     - swing against tail code in band 8 in the calibration's order and timing, with the detector's decisions, every band on five points at the calibrated code and on three at FALLBACK_TAIL, divider delay, pump current
+     - the cold start with ``pll_ctrl`` co-simulated, from reset to ``locked``
+   * - ``loop``
+     - calibrated code, chosen band, its curve on five points, divider delay, pump current, varactor load
+     - the settling run, then ten reference cycles on transistors twice, and the model's run of the same step
+   * - ``lock``
+     - the chosen band's curve on five points at typical
+     - the whole transistor loop for 1.3 µs, then the model's run of the same start
+
+The ``model`` bench places ``swing_target`` halfway between the fitted swings of the two codes where the transistors' decision turns high, so the model calibrates to the transistors' code.
+It fails when the model's tail code at lock differs from it.
+
+The open-loop gain of the ``gain`` bench is
+
+.. math::
+
+   L(s) = I_{cp}\, Z(s)\, \frac{K_{vco}}{N s}\, \frac{1 + s\,a\,\tau}{1 + s\,\tau}\, e^{-sT/2}
+
+with N = 32 and T = 8 ns, where Z is the filter's impedance from cp current to vctrl, and a and τ are the fast share and time constant of the oscillator's step response to vctrl (the gate-bias doublet).
+The bench prints the unity-gain frequency and margin at the fitted gain and at both ends of the ``osc_gain`` range (110 and 220 MHz/V), and the closed-loop −3 dB frequency.
+
+The ten-cycle runs of the ``loop`` bench start in lock.
+vctrl is trimmed on the transistor oscillator to 4000 ± 0.1 MHz, every filter node is preset to it, the varactor gates are preset below their bias by the swing's lift, and the dividers get initial states.
+The runs are made with and without a 200 ps delay of every ``ref`` edge from the second one on, and the phase at the PFD is the nearest ``fb`` rising edge less the ``ref`` rising edge.
+The step response is the stepped run's phase less the unstepped run's, edge by edge.
+``divide_ratio`` counts tank cycles in each ``fb`` cycle, and ``correction_sign`` is +1 where the step response shrinks.
+
+``step_error_pct`` is the largest difference between the model's and the transistors' phase responses over the compared cycles, as a share of the largest transistor response.
+In the ``loop`` bench the responses are the step responses over the ten edges from the step on, and the largest transistor response is the 200 ps step itself.
+In the ``lock`` bench the response is each run's phase over the whole run, less its own settled value (the mean of its last ten cycles).
+
+The model decks run at reltol 1e-6, except the ``loop`` bench's settling run, which stops with a timestep too small there.
+It mixes the Verilog-A oscillator with the transistor PFD, pump and filter and runs at reltol 1e-4 with a 200 ps largest step.
+Its phase deviation stays under 30 rad, which that tolerance holds to about 3 mrad (0.1 ps).
 
 Logic bench
 -----------

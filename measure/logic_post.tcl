@@ -59,9 +59,16 @@ proc logic::Get {parameters name} {
 # These repeat the oscillator model's tuning and swing curves, so that the
 # bench knows which band and tail code the logic ought to choose.
 
-proc logic::frequency {parameters band vctrl} {
+# With a tail code, each band's centre and span move by their slopes per code away from
+# tail_reference. A parameter set without the slopes has no code dependence.
+proc logic::frequency {parameters band vctrl {code ""}} {
     set centre [Get $parameters f_centre_$band]
     set span [Get $parameters f_span_$band]
+    if {$code ne "" && [dict exists $parameters f_centre_code_$band]} {
+        set steps [expr {$code - [Get $parameters tail_reference]}]
+        set centre [expr {$centre + $steps * [Get $parameters f_centre_code_$band]}]
+        set span [expr {$span + $steps * [Get $parameters f_span_code_$band]}]
+    }
     set u [expr {($vctrl - [Get $parameters v_shift] - [Get $parameters v_centre]) / [Get $parameters v_width]}]
     expr {$centre - $span * tanh($u)}
 }
@@ -75,14 +82,14 @@ proc logic::swing {parameters code} {
     expr {$ceiling * $linear / pow(pow($linear, $knee) + pow($ceiling, $knee), 1.0 / $knee)}
 }
 
-# Band whose frequency at VDD/2 lies nearest the target.
-proc logic::search_band {parameters} {
+# Band whose frequency at VDD/2 lies nearest the target, at the tail code of the search.
+proc logic::search_band {parameters {code ""}} {
     variable target_frequency
     variable bands
     set middle [expr {[Get $parameters supply] / 2.0}]
     set best ""
     for {set band 0} {$band < $bands} {incr band} {
-        set distance [expr {abs([frequency $parameters $band $middle] - $target_frequency)}]
+        set distance [expr {abs([frequency $parameters $band $middle $code] - $target_frequency)}]
         if {$best eq "" || $distance < $best_distance} {
             set best $band
             set best_distance $distance
@@ -102,10 +109,10 @@ proc logic::calibrated_code {parameters target} {
 }
 
 # Whether the pump's window of vctrl reaches the target frequency in a band.
-proc logic::band_holds {parameters band} {
+proc logic::band_holds {parameters band {code ""}} {
     variable target_frequency
-    set fast [frequency $parameters $band [Get $parameters pump_low]]
-    set slow [frequency $parameters $band [Get $parameters pump_high]]
+    set fast [frequency $parameters $band [Get $parameters pump_low] $code]
+    set slow [frequency $parameters $band [Get $parameters pump_high] $code]
     expr {$slow <= $target_frequency && $target_frequency <= $fast}
 }
 

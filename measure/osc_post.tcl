@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] band.tcl]
 namespace eval osc {
     variable codes 16
     variable step 0.05
-    variable last_point 1.8
+    variable first_point 0.35
+    variable last_point 1.45
     variable lo 0.45
     variable hi 1.35
     variable target 4.0e9
@@ -48,7 +49,7 @@ proc osc::cycle_means {t v rises} {
     return $means
 }
 
-# Points {vctrl frequency} at every step of vctrl from 0 to last_point. Each
+# Points {vctrl frequency} at every step of vctrl from first_point to last_point. Each
 # point takes the whole cycles whose mean control voltage lies within half a
 # step of it, and pairs their frequency with that mean.
 #
@@ -58,6 +59,7 @@ proc osc::cycle_means {t v rises} {
 # taken as the control voltage of each cycle.
 proc osc::curve {path} {
     variable step
+    variable first_point
     variable last_point
     variable least_cycles
 
@@ -80,8 +82,9 @@ proc osc::curve {path} {
     }]
 
     set points {}
+    set lowest [expr {int(round($first_point / $step))}]
     set last [expr {int(round($last_point / $step))}]
-    for {set k 0} {$k <= $last} {incr k} {
+    for {set k $lowest} {$k <= $last} {incr k} {
         set level [expr {$k * $step}]
         set first ""
         set area 0.0

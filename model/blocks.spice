@@ -38,8 +38,7 @@ bfb fb vss v=0.9+0.9*tanh(20*sin((6.283185307*{f0}*(time-{delay})+v(phase))/{rat
 * IDEAL FILTER
 .subckt filter_model cp vctrl vss
 r1 cp c1 8k
-c1 c1 vss 50p
-c2 cp vss 0.8p
-r3 cp vctrl 2k
-c3 vctrl vss 0.2p
+c1 c1 vss 57.3p
+c2 cp vss 0.25p
+r3 cp vctrl 1k
 .ends

@@ -30,6 +30,15 @@ noscillator vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 push fb swing phase frequency oscil
 + f_span_4={f_span_4} f_span_5={f_span_5} f_span_6={f_span_6} f_span_7={f_span_7}
 + f_span_8={f_span_8} f_span_9={f_span_9} f_span_10={f_span_10} f_span_11={f_span_11}
 + f_span_12={f_span_12} f_span_13={f_span_13} f_span_14={f_span_14} f_span_15={f_span_15}
++ tail_reference={tail_reference}
++ f_centre_code_0={f_centre_code_0} f_centre_code_1={f_centre_code_1} f_centre_code_2={f_centre_code_2} f_centre_code_3={f_centre_code_3}
++ f_centre_code_4={f_centre_code_4} f_centre_code_5={f_centre_code_5} f_centre_code_6={f_centre_code_6} f_centre_code_7={f_centre_code_7}
++ f_centre_code_8={f_centre_code_8} f_centre_code_9={f_centre_code_9} f_centre_code_10={f_centre_code_10} f_centre_code_11={f_centre_code_11}
++ f_centre_code_12={f_centre_code_12} f_centre_code_13={f_centre_code_13} f_centre_code_14={f_centre_code_14} f_centre_code_15={f_centre_code_15}
++ f_span_code_0={f_span_code_0} f_span_code_1={f_span_code_1} f_span_code_2={f_span_code_2} f_span_code_3={f_span_code_3}
++ f_span_code_4={f_span_code_4} f_span_code_5={f_span_code_5} f_span_code_6={f_span_code_6} f_span_code_7={f_span_code_7}
++ f_span_code_8={f_span_code_8} f_span_code_9={f_span_code_9} f_span_code_10={f_span_code_10} f_span_code_11={f_span_code_11}
++ f_span_code_12={f_span_code_12} f_span_code_13={f_span_code_13} f_span_code_14={f_span_code_14} f_span_code_15={f_span_code_15}
 + v_centre={v_centre} v_width={v_width} v_shift={v_shift} f_push={f_push} v_push={v_push}
 + tail_start={tail_start} swing_offset={swing_offset} swing_slope={swing_slope} swing_ceiling={swing_ceiling} swing_knee={swing_knee}
 + swing_time={swing_time} divider_delay={divider_delay} supply={supply}

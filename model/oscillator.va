@@ -41,6 +41,43 @@ module oscillator_model(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, push, fb, swi
     parameter real f_span_13 = 64e6;
     parameter real f_span_14 = 62e6;
     parameter real f_span_15 = 60e6;
+
+    // CODE DEPENDENCE
+    // Each band's centre and span move linearly with the tail code away from tail_reference.
+    parameter real tail_reference = 15;
+    parameter real f_centre_code_0 = 0;
+    parameter real f_centre_code_1 = 0;
+    parameter real f_centre_code_2 = 0;
+    parameter real f_centre_code_3 = 0;
+    parameter real f_centre_code_4 = 0;
+    parameter real f_centre_code_5 = 0;
+    parameter real f_centre_code_6 = 0;
+    parameter real f_centre_code_7 = 0;
+    parameter real f_centre_code_8 = 0;
+    parameter real f_centre_code_9 = 0;
+    parameter real f_centre_code_10 = 0;
+    parameter real f_centre_code_11 = 0;
+    parameter real f_centre_code_12 = 0;
+    parameter real f_centre_code_13 = 0;
+    parameter real f_centre_code_14 = 0;
+    parameter real f_centre_code_15 = 0;
+    parameter real f_span_code_0 = 0;
+    parameter real f_span_code_1 = 0;
+    parameter real f_span_code_2 = 0;
+    parameter real f_span_code_3 = 0;
+    parameter real f_span_code_4 = 0;
+    parameter real f_span_code_5 = 0;
+    parameter real f_span_code_6 = 0;
+    parameter real f_span_code_7 = 0;
+    parameter real f_span_code_8 = 0;
+    parameter real f_span_code_9 = 0;
+    parameter real f_span_code_10 = 0;
+    parameter real f_span_code_11 = 0;
+    parameter real f_span_code_12 = 0;
+    parameter real f_span_code_13 = 0;
+    parameter real f_span_code_14 = 0;
+    parameter real f_span_code_15 = 0;
+
     parameter real v_centre = 0.9;
     parameter real v_width = 0.5 from (0:inf);
     parameter real v_shift = 0.0;
@@ -63,7 +100,7 @@ module oscillator_model(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, push, fb, swi
     parameter real edge_sharpness = 50 from (0:inf);
     parameter real supply = 1.8;
 
-    real threshold, pushed, band_code, tail_code, f_centre, f_span, f, drive, linear, goal, theta;
+    real threshold, pushed, band_code, tail_code, f_centre, f_span, centre_code, span_code, f, drive, linear, goal, theta;
 
     analog begin
         threshold = supply / 2;
@@ -77,23 +114,25 @@ module oscillator_model(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, push, fb, swi
 
         // BAND SELECT
         case (band_code)
-            0: begin f_centre = f_centre_0; f_span = f_span_0; end
-            1: begin f_centre = f_centre_1; f_span = f_span_1; end
-            2: begin f_centre = f_centre_2; f_span = f_span_2; end
-            3: begin f_centre = f_centre_3; f_span = f_span_3; end
-            4: begin f_centre = f_centre_4; f_span = f_span_4; end
-            5: begin f_centre = f_centre_5; f_span = f_span_5; end
-            6: begin f_centre = f_centre_6; f_span = f_span_6; end
-            7: begin f_centre = f_centre_7; f_span = f_span_7; end
-            8: begin f_centre = f_centre_8; f_span = f_span_8; end
-            9: begin f_centre = f_centre_9; f_span = f_span_9; end
-            10: begin f_centre = f_centre_10; f_span = f_span_10; end
-            11: begin f_centre = f_centre_11; f_span = f_span_11; end
-            12: begin f_centre = f_centre_12; f_span = f_span_12; end
-            13: begin f_centre = f_centre_13; f_span = f_span_13; end
-            14: begin f_centre = f_centre_14; f_span = f_span_14; end
-            default: begin f_centre = f_centre_15; f_span = f_span_15; end
+            0: begin f_centre = f_centre_0; f_span = f_span_0; centre_code = f_centre_code_0; span_code = f_span_code_0; end
+            1: begin f_centre = f_centre_1; f_span = f_span_1; centre_code = f_centre_code_1; span_code = f_span_code_1; end
+            2: begin f_centre = f_centre_2; f_span = f_span_2; centre_code = f_centre_code_2; span_code = f_span_code_2; end
+            3: begin f_centre = f_centre_3; f_span = f_span_3; centre_code = f_centre_code_3; span_code = f_span_code_3; end
+            4: begin f_centre = f_centre_4; f_span = f_span_4; centre_code = f_centre_code_4; span_code = f_span_code_4; end
+            5: begin f_centre = f_centre_5; f_span = f_span_5; centre_code = f_centre_code_5; span_code = f_span_code_5; end
+            6: begin f_centre = f_centre_6; f_span = f_span_6; centre_code = f_centre_code_6; span_code = f_span_code_6; end
+            7: begin f_centre = f_centre_7; f_span = f_span_7; centre_code = f_centre_code_7; span_code = f_span_code_7; end
+            8: begin f_centre = f_centre_8; f_span = f_span_8; centre_code = f_centre_code_8; span_code = f_span_code_8; end
+            9: begin f_centre = f_centre_9; f_span = f_span_9; centre_code = f_centre_code_9; span_code = f_span_code_9; end
+            10: begin f_centre = f_centre_10; f_span = f_span_10; centre_code = f_centre_code_10; span_code = f_span_code_10; end
+            11: begin f_centre = f_centre_11; f_span = f_span_11; centre_code = f_centre_code_11; span_code = f_span_code_11; end
+            12: begin f_centre = f_centre_12; f_span = f_span_12; centre_code = f_centre_code_12; span_code = f_span_code_12; end
+            13: begin f_centre = f_centre_13; f_span = f_span_13; centre_code = f_centre_code_13; span_code = f_span_code_13; end
+            14: begin f_centre = f_centre_14; f_span = f_span_14; centre_code = f_centre_code_14; span_code = f_span_code_14; end
+            default: begin f_centre = f_centre_15; f_span = f_span_15; centre_code = f_centre_code_15; span_code = f_span_code_15; end
         endcase
+        f_centre = f_centre + centre_code * (tail_code - tail_reference);
+        f_span = f_span + span_code * (tail_code - tail_reference);
 
         // FREQUENCY
         // A higher vctrl adds varactor capacitance, so the gain is negative.

@@ -37,7 +37,7 @@ set plot "set terminal pngcairo size 800,560 font ',10'
 set output 'plots/tuning_curves_tt.png'
 set title 'Tuning curves of the 16 bands, schematic, osc bench at tt'
 set xlabel 'vctrl (V), pump window shaded'
-set xrange \[0:1.8\]
+set xrange \[0.3:1.5\]
 set ylabel 'frequency (GHz)'
 set grid
 set key off

@@ -96,6 +96,43 @@ test holds-1 {a band holds 4.0 GHz inside the pump window} -body {
     list [logic::band_holds [model] 7] [logic::band_holds [model] 5] [logic::band_holds [model] 9]
 } -result {1 0 0}
 
+# Band 7 slows by 2 MHz a code above code 15 and narrows by 1 MHz a code.
+proc coded {} {
+    set result [model]
+    dict set result tail_reference 15
+    for {set band 0} {$band < 16} {incr band} {
+        dict set result f_centre_code_$band [expr {$band == 7 ? -2e6 : 0}]
+        dict set result f_span_code_$band [expr {$band == 7 ? -1e6 : 0}]
+    }
+    return $result
+}
+
+test code-1 {the centre moves with the code away from tail_reference} -body {
+    list [within [logic::frequency [coded] 7 0.9 25] 4.0e9 1] [within [logic::frequency [coded] 7 0.9 5] 4.04e9 1] \
+        [within [logic::frequency [coded] 7 0.9 15] 4.02e9 1]
+} -result {ok ok ok}
+
+test code-2 {the span moves with the code} -body {
+    within [logic::frequency [coded] 7 1.4 25] [expr {4.0e9 - 30e6 * tanh(1.0)}] 1
+} -result ok
+
+test code-3 {without a code, or without slopes, the curve is that of tail_reference} -body {
+    list [within [logic::frequency [coded] 7 1.4] [expr {4.02e9 - 40e6 * tanh(1.0)}] 1] \
+        [within [logic::frequency [model] 7 1.4 25] [expr {4.02e9 - 40e6 * tanh(1.0)}] 1]
+} -result {ok ok}
+
+test code-4 {the search follows the code: at code 31 band 7 is 64 MHz slower and band 8 is nearer} -body {
+    set values [coded]
+    dict set values f_centre_code_7 -4e6
+    list [logic::search_band $values 15] [logic::search_band $values 31]
+} -result {7 8}
+
+test code-5 {a missing tail_reference fails where slopes are given} -body {
+    set values [coded]
+    dict unset values tail_reference
+    logic::frequency $values 7 0.9 25
+} -returnCodes error -match glob -result {*tail_reference is not set*}
+
 # DRIVER LOG
 
 test lines-1 {reads and writes in order} -body {

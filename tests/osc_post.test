@@ -17,11 +17,11 @@ proc within {value expected tolerance} {
 set pi [expr {acos(-1.0)}]
 set scratch [makeDirectory osc_post]
 
-# Ramp file as the bench writes it: vctrl rises from -0.05 to 2.0 V in 57 ns
+# Ramp file as the bench writes it: vctrl rises from 0.3 to 1.65 V in 37.54 ns
 # after a 10 ns hold and carries a ripple at twice the tank frequency. The
 # varactor gates sit offset above their bias, so the tank runs at
 # 4.0 GHz - slope * (vctrl - offset).
-proc ramp_file {name slope ripple {offset 0.0} {columns {vd v(vctrl) gate_offset}} {stop 72e-9}} {
+proc ramp_file {name slope ripple {offset 0.0} {columns {vd v(vctrl) gate_offset}} {stop 52.5e-9}} {
     global pi scratch
     set path [file join $scratch $name]
     set channel [open $path w]
@@ -31,7 +31,7 @@ proc ramp_file {name slope ripple {offset 0.0} {columns {vd v(vctrl) gate_offset
     set steps [expr {int(round($stop / $step))}]
     for {set i 0} {$i <= $steps} {incr i} {
         set t [expr {$i * $step}]
-        set vctrl [expr {$t < 10e-9 ? -0.05 : min(2.0, -0.05 + 2.05 * ($t - 10e-9) / 57e-9)}]
+        set vctrl [expr {$t < 10e-9 ? 0.3 : min(1.65, 0.3 + 1.35 * ($t - 10e-9) / 37.54e-9)}]
         set frequency [expr {4.0e9 - $slope * ($vctrl - $offset)}]
         set vd [expr {0.8 * sin($phase)}]
         set noisy [expr {$vctrl + $ripple * sin(2.0 * $phase)}]
@@ -84,7 +84,7 @@ test means-1 {ripple at twice the frequency averages out of each cycle} -body {
     set start [lindex $rises 120]
     set stop [lindex $rises 121]
     set middle [expr {($start + $stop) / 2.0}]
-    within [lindex $means 120] [expr {-0.05 + 2.05 * ($middle - 10e-9) / 57e-9}] 0.5e-3
+    within [lindex $means 120] [expr {0.3 + 1.35 * ($middle - 10e-9) / 37.54e-9}] 0.5e-3
 } -result ok
 
 test means-2 {one mean for each whole cycle} -body {
@@ -95,24 +95,24 @@ test means-2 {one mean for each whole cycle} -body {
 
 # ONE BAND
 
-test curve-1 {37 points from 0 to 1.8 V} -body {
+test curve-1 {23 points from 0.35 to 1.45 V} -body {
     set points [osc::curve $falling]
-    list [llength $points] [within [lindex $points 0 0] 0.0 2e-3] [within [lindex $points end 0] 1.8 2e-3]
-} -result {37 ok ok}
+    list [llength $points] [within [lindex $points 0 0] 0.35 5e-3] [within [lindex $points end 0] 1.45 5e-3]
+} -result {23 ok ok}
 
 # A point's vctrl is the mean of its whole cycles, a few mV off the step.
 test curve-2 {frequency near 0.9 V lies on the 100 MHz/V line} -body {
-    lassign [lindex [osc::curve $falling] 18] vctrl frequency
+    lassign [lindex [osc::curve $falling] 11] vctrl frequency
     list [within $vctrl 0.9 5e-3] [within $frequency [expr {4.0e9 - 100e6 * $vctrl}] 0.3e6]
 } -result {ok ok}
 
 test curve-3 {a rising curve keeps its sign} -body {
-    lassign [lindex [osc::curve [ramp_file rising.txt -100e6 0.06]] 27] vctrl frequency
+    lassign [lindex [osc::curve [ramp_file rising.txt -100e6 0.06]] 20] vctrl frequency
     list [within $vctrl 1.35 5e-3] [within $frequency [expr {4.0e9 + 100e6 * $vctrl}] 0.3e6]
 } -result {ok ok}
 
 test curve-4 {the gate offset moves each point to the settled vctrl} -body {
-    lassign [lindex [osc::curve [ramp_file offset.txt 100e6 0.06 0.12]] 18] vctrl frequency
+    lassign [lindex [osc::curve [ramp_file offset.txt 100e6 0.06 0.12]] 11] vctrl frequency
     list [within $vctrl 0.9 5e-3] [within $frequency [expr {4.0e9 - 100e6 * $vctrl}] 0.3e6]
 } -result {ok ok}
 
@@ -135,8 +135,8 @@ test curve-7 {a stopped oscillator must fail} -body {
     osc::curve $path
 } -returnCodes error -match glob -result {*did not run*}
 
-test curve-8 {a ramp that stops short of 1.8 V must fail} -body {
-    osc::curve [ramp_file short.txt 100e6 0.06 0.0 {vd v(vctrl) gate_offset} 55e-9]
+test curve-8 {a ramp that stops short of 1.45 V must fail} -body {
+    osc::curve [ramp_file short.txt 100e6 0.06 0.0 {vd v(vctrl) gate_offset} 41e-9]
 } -returnCodes error -match glob -result {*cycles near vctrl = 1.*}
 
 test curve-9 {a missing file must fail} -body {

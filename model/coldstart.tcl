@@ -1,0 +1,824 @@
+source [file join [file dirname [file normalize [info script]]] .. measure wave.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure logic_post.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure startup_post.tcl]
+
+namespace eval coldstart {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable release 40e-9
+    variable reltol 1e-6
+    variable fallback_tail 25       ;# FALLBACK_TAIL_RESET of rtl/pll_ctrl.sv
+    variable sweep_band 8
+    variable sweep_codes {6 10 13 14 15 16 17 18 22 31}  ;# calibrated codes 14 to 18 fall between swept neighbours
+    variable first_dwell 60e-9
+    variable dwell 32e-9
+    variable vctrl_shares {0.25 0.375 0.5 0.625 0.75}  ;# the pump's window at VDD 1.8 V
+    variable fallback_shares {0.33 0.5 0.67}
+    variable pump_shares {0.25 0.5 0.75}
+    variable stop 21e-6
+    variable lock_limit 20e-6
+    variable edge_cycles 10
+    variable reference_period 8e-9
+    variable reference_delay 2.0505e-9   ;# middle of the ref pulse's first rise, and 50 ohm into 10 fF
+    variable operation {end 0 write 1 read 2 wait 3 locked 4 unlocked 5 push 6 closed 7}
+    variable digital_nodes {ref_d rst_d band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 cp_en_d vc_hold_d
+        pd_clk pd_out locked lost_lock cal_failed reg_ready reg_write push_d phase_bad phase_early}
+    variable analog_nodes {v(vctrl) v(frequency) v(phase) v(swing)}
+}
+
+# BUILD
+
+proc coldstart::build {} {
+    variable root
+    if {[catch {exec make -s -C $root model 2>@1} message]} {
+        return -code error "make model failed: $message"
+    }
+    set paths [list [file join $root build model pll_ctrl_cosim.so] [file join $root build model oscillator.osdi]]
+    foreach path $paths {
+        if {![file isfile $path]} {
+            return -code error "make model left no $path"
+        }
+    }
+    return $paths
+}
+
+# REGISTER SCRIPT
+
+# Each word is operation, address, data and a count of ref cycles.
+proc coldstart::script_words {steps} {
+    variable operation
+    set words {}
+    foreach step $steps {
+        lassign $step kind address data count
+        if {![dict exists $operation $kind]} {
+            return -code error "coldstart::script_words: unknown operation \"$kind\""
+        }
+        foreach name {address data count} {
+            if {[set $name] eq ""} { set $name 0 }
+        }
+        lappend words [format %08x [expr {([dict get $operation $kind] << 28) | ($address << 24) | ($data << 16) | $count}]]
+    }
+    lappend words 00000000
+    if {[llength $words] > 64} {
+        return -code error "coldstart::script_words: a register script of [llength $words] words is longer than the driver's 64"
+    }
+    return $words
+}
+
+# DECK
+
+# Options: -reltol, and -edges with the start of the ref cycles whose ref and fb rises are measured.
+proc coldstart::write_deck {folder values stop args} {
+    variable root
+    variable release
+    variable digital_nodes
+    variable analog_nodes
+    variable reltol
+    variable reference_period
+    set options [dict create -reltol $reltol -edges {}]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            return -code error "coldstart::write_deck: unknown option \"$key\""
+        }
+        dict set options $key $value
+    }
+    lassign [build] logic_library oscillator
+
+    set out [open [file join $folder logic.sp] w]
+    puts $out "cold start testbench"
+    puts $out ".include $::env(SIGNOFF_HEADER)"
+    puts $out ".include $::env(SIGNOFF_NETLIST)"
+    puts $out ""
+    puts $out "* MODEL PARAMETERS"
+    dict for {name value} $values {
+        puts $out ".param $name=$value"
+    }
+    puts $out ""
+    foreach path {model/pfd.spice model/pump.spice model/comparator.spice} {
+        puts $out ".include [file join $root $path]"
+    }
+    puts $out ".model pll_ctrl_cosim d_cosim simulation=\"$logic_library\" delay=5e-12"
+    puts $out ".include [file join $root model loop.spice]"
+    puts $out ""
+    puts $out "* SUPPLY, REFERENCE AND RESET"
+    puts $out "* ref and rst_n reach the model only through bridges, so a kit buffer on them would only add run time."
+    puts $out "vdd vdd 0 {supply}"
+    puts $out "vref ref_source 0 pulse(0 {supply} 2n 100p 100p 3.9n 8n)"
+    puts $out "rref ref_source ref 50"
+    puts $out "cref ref 0 10f"
+    puts $out "vreset reset_source 0 pwl(0 0 [format %g $release] 0 [format %g [expr {$release + 0.1e-9}]] {supply})"
+    puts $out "rreset reset_source rst_n 1k"
+    puts $out "creset rst_n 0 10f"
+    puts $out ""
+    puts $out "* PRESET STATE"
+    puts $out ".ic v(cp)={supply/2} v(vctrl)={supply/2} v(xfilter.c1)={supply/2}"
+    puts $out ""
+    puts $out "* The phase deviation is kept to reltol [dict get $options -reltol] over the cold start. A 25 ps step bounds"
+    puts $out "* the jitter that the bridges add to the edges of ref and fb."
+    puts $out ".options method=trap reltol=[dict get $options -reltol] klu"
+    puts $out ".control"
+    puts $out "pre_osdi $oscillator"
+    puts $out "tran 1n [format %g $stop] 0 25p"
+    puts $out "set numdgt=12"
+    set index 0
+    set half [expr {[dict get $values supply] / 2.0}]
+    foreach start [dict get $options -edges] {
+        incr index
+        puts $out [format "meas tran ref_rise_%d when v(ref)=%g rise=1 td=%.12g" $index $half $start]
+        puts $out [format "meas tran fb_rise_%d when v(fb)=%g rise=1 td=%.12g" $index $half $start]
+        puts $out [format "meas tran edge_error_%d trig v(ref) val=%g rise=1 td=%.12g targ v(fb) val=%g rise=1 td=%.12g" \
+            $index $half $start $half $start]
+    }
+    puts $out "eprvcd [join $digital_nodes] > digital.vcd"
+    puts $out "linearize $analog_nodes"
+    puts $out "set wr_singlescale"
+    puts $out "set wr_vecnames"
+    puts $out "wrdata analog.txt $analog_nodes"
+    puts $out ".endc"
+    puts $out ".end"
+    close $out
+}
+
+# User and system time of the finished children, from the second line of the shell's times.
+proc coldstart::cpu_seconds {text} {
+    set lines [split [string trim $text] \n]
+    if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> user_minutes user system_minutes system]} {
+        return -code error "coldstart::cpu_seconds: no run time in \"[string trim $text]\""
+    }
+    expr {60 * $user_minutes + $user + 60 * $system_minutes + $system}
+}
+
+# Runs one case in folder and returns its digital and analog waves, register lines,
+# CPU seconds and the log's text. Options as for write_deck.
+proc coldstart::run_case {folder values steps stop args} {
+    file delete -force $folder
+    file mkdir $folder
+    write_deck $folder $values $stop {*}$args
+    set channel [open [file join $folder register_script.hex] w]
+    puts $channel [join [script_words $steps] \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+
+    set log [file join $folder logic.log]
+    set command "cd '$folder' && ngspice -b logic.sp > logic.log 2>&1; status=\$?; times > cpu.txt; exit \$status"
+    if {[catch {exec bash -c $command} message]} {
+        return -code error "ngspice failed in $folder ($message); see $log"
+    }
+    set seconds [cpu_seconds [read [set channel [open [file join $folder cpu.txt]]]][close $channel]]
+    set text [read [set channel [open $log]]][close $channel]
+    if {[regexp -nocase {(^|\n)[^\n]*\m(error|fatal)\M[^\n]*} $text match]} {
+        return -code error "ngspice reported \"[string trim $match]\" in $folder; see $log"
+    }
+    if {![regexp {No\. of Data Rows\s*:\s*\d+} $text]} {
+        return -code error "the transient in $folder did not finish; see $log"
+    }
+    set waves [wave::read [file join $folder analog.txt]]
+    if {[lindex [dict get $waves time] end] < $stop - 2e-9} {
+        return -code error "the run in $folder stopped at [lindex [dict get $waves time] end] s, before $stop s"
+    }
+    dict create digital [vcd::read [file join $folder digital.vcd]] analog $waves \
+        registers [logic::register_lines $text] seconds $seconds log $text
+}
+
+# Time of the first write that the port took, which is the enable write or a few cycles before it.
+proc coldstart::enable_time {run} {
+    set writes [logic::accepted_writes [dict get $run digital]]
+    if {![llength $writes]} { return "" }
+    lindex $writes 0
+}
+
+# First rise of locked after t, or nothing.
+proc coldstart::lock_after {run t} {
+    foreach edge [vcd::edges [dict get $run digital] locked rise] {
+        if {$edge > $t} { return $edge }
+    }
+    return ""
+}
+
+# EDGES
+
+# Starts of the last count ref cycles that end before stop.
+proc coldstart::edge_windows {stop count} {
+    variable reference_period
+    variable reference_delay
+    set last [expr {int(floor(($stop - $reference_delay) / $reference_period)) - 1}]
+    set result {}
+    for {set k [expr {$last - $count + 1}]} {$k <= $last} {incr k} {
+        lappend result [expr {$reference_delay + $k * $reference_period - $reference_period / 2}]
+    }
+    return $result
+}
+
+# Mean of fb rise less ref rise over the measured cycles, from the log's meas lines. Each cycle
+# starts half a period before its ref edge, and both rises must lie inside it. meas keeps a time
+# to 7 digits, 10 ps at 20 us, so the difference is read from its own trig and targ measure.
+proc coldstart::phase_error {text windows} {
+    variable reference_period
+    set errors {}
+    set index 0
+    foreach start $windows {
+        incr index
+        set times {}
+        foreach name [list ref_rise_$index fb_rise_$index] {
+            set matches [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
+            if {[llength $matches] != 2} {
+                return -code error "coldstart::phase_error: [expr {[llength $matches] / 2}] values of $name in the log, one is needed"
+            }
+            set value [lindex $matches 1]
+            if {![string is double -strict $value]} {
+                return -code error "coldstart::phase_error: $name is \"$value\", which is not a number"
+            }
+            if {$value < $start || $value > $start + $reference_period} {
+                return -code error "coldstart::phase_error: $name at $value s lies outside its cycle from $start s"
+            }
+            lappend times $value
+        }
+        set matches [regexp -all -inline -line "^\\s*edge_error_$index\\s*=\\s*(\\S+)" $text]
+        if {[llength $matches] != 2 || ![string is double -strict [lindex $matches 1]]} {
+            return -code error "coldstart::phase_error: no single number edge_error_$index in the log"
+        }
+        set error [lindex $matches 1]
+        lassign $times reference feedback
+        if {abs($error - ($feedback - $reference)) > 20e-12} {
+            return -code error "coldstart::phase_error: edge_error_$index is $error s, the rises differ by [expr {$feedback - $reference}] s"
+        }
+        lappend errors $error
+    }
+    if {![llength $errors]} {
+        return -code error "coldstart::phase_error: no cycles"
+    }
+    expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}
+}
+
+# Mean time of the model's fb rise less the ref rise at the measured cycles, from the phase
+# deviation and frequency as the oscillator model forms fb. Returns seconds.
+proc coldstart::model_phase_error {waves parameters windows} {
+    variable reference_period
+    foreach column {v(phase) v(frequency)} {
+        if {![dict exists $waves $column]} {
+            return -code error "coldstart::model_phase_error: the run has no column $column"
+        }
+    }
+    set defaults [dict create f_reference 4.0e9 divider_ratio 32 divider_start 2.83]
+    set values [dict merge $defaults $parameters]
+    foreach name {f_reference divider_ratio divider_start divider_delay} {
+        if {![dict exists $values $name]} {
+            return -code error "coldstart::model_phase_error: parameter $name is not set"
+        }
+        set $name [dict get $values $name]
+    }
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi * $f_reference}]
+    set turn [expr {2 * $pi * $divider_ratio}]
+    set t [dict get $waves time]
+    set errors {}
+    foreach start $windows {
+        set edge [expr {$start + $reference_period / 2}]
+        set phase [wave::value $t [dict get $waves v(phase)] $edge]
+        set frequency [expr {1e9 * [wave::value $t [dict get $waves v(frequency)] $edge]}]
+        set total [expr {$omega * $edge + $phase - 2 * $pi * $frequency * $divider_delay - $divider_ratio * $divider_start}]
+        set rest [expr {$total - $turn * round($total / $turn)}]
+        lappend errors [expr {-$rest / $omega}]
+    }
+    if {![llength $errors]} {
+        return -code error "coldstart::model_phase_error: no cycles"
+    }
+    expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}
+}
+
+# SWING
+
+# Lowest swept code whose decision is high. The swept code below it must be the next lower
+# code and low, and no later decision may fall back to low, or the sweep does not fix the code
+# that the calibration's successive approximation ends on.
+proc coldstart::calibrated_code {codes decisions} {
+    if {[llength $codes] != [llength $decisions] || [llength $codes] < 2} {
+        return -code error "coldstart::calibrated_code: [llength $codes] codes and [llength $decisions] decisions"
+    }
+    set first ""
+    set previous ""
+    foreach code $codes decision $decisions {
+        if {![string is integer -strict $code] || $decision ni {0 1}} {
+            return -code error "coldstart::calibrated_code: code \"$code\" with decision \"$decision\""
+        }
+        if {$previous ne "" && $code <= $previous} {
+            return -code error "coldstart::calibrated_code: the codes do not rise at $code"
+        }
+        if {$first eq "" && $decision} {
+            set first $code
+            set below $previous
+        } elseif {$first ne "" && !$decision} {
+            return -code error "coldstart::calibrated_code: the decision falls back to low at code $code"
+        }
+        set previous $code
+    }
+    if {$first eq ""} {
+        return -code error "coldstart::calibrated_code: no swept code reaches the target"
+    }
+    if {$below eq ""} {
+        return -code error "coldstart::calibrated_code: the lowest swept code $first already reaches the target"
+    }
+    if {$below != $first - 1} {
+        return -code error "coldstart::calibrated_code: the decision rises between codes $below and $first, which were not both swept"
+    }
+    return $first
+}
+
+proc coldstart::swing_model {parameters code} {
+    logic::swing $parameters $code
+}
+
+# Largest and rms error of the swing curve over {code swing} points.
+proc coldstart::swing_errors {parameters points} {
+    set squares 0.0
+    set largest 0.0
+    foreach point $points {
+        lassign $point code swing
+        set error [expr {[swing_model $parameters $code] - $swing}]
+        set squares [expr {$squares + $error * $error}]
+        set largest [expr {max($largest, abs($error))}]
+    }
+    list $largest [expr {sqrt($squares / [llength $points])}]
+}
+
+# Least squares of the model's swing curve to {code swing} points by the simplex method.
+# tail_start is the lowest swept code. Slope, ceiling and knee are fitted as logarithms so
+# that they stay positive.
+proc coldstart::fit_swing {points} {
+    if {[llength $points] < 5} {
+        return -code error "coldstart::fit_swing: [llength $points] points, at least 5 are needed"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] || ![string is double -strict [lindex $point 1]]} {
+            return -code error "coldstart::fit_swing: point \"$point\" is not {code swing}"
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    set start [lindex $points 0 0]
+    set low [lrange $points 0 2]
+    lassign [startup::line $low] slope intercept
+    if {$slope <= 0} {
+        return -code error "coldstart::fit_swing: the swing does not rise over the lowest codes"
+    }
+    set offset [expr {-$intercept / $slope}]
+    set ceiling [expr {1.1 * [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]}]
+
+    set cost [list coldstart::SwingCost $start $points]
+    set best ""
+    foreach knee {1.0 2.0 4.0} {
+        set result [Simplex $cost [list $offset [expr {log($slope)}] [expr {log($ceiling)}] [expr {log($knee)}]] \
+            {0.5 0.2 0.2 0.3} 600]
+        if {$best eq "" || [lindex $result 1] < [lindex $best 1]} {
+            set best $result
+        }
+    }
+    lassign [lindex $best 0] offset slope ceiling knee
+    dict create tail_start $start swing_offset $offset swing_slope [expr {exp($slope)}] \
+        swing_ceiling [expr {exp($ceiling)}] swing_knee [expr {exp($knee)}]
+}
+
+proc coldstart::SwingCost {start points vector} {
+    lassign $vector offset slope ceiling knee
+    if {abs($slope) > 50 || abs($ceiling) > 50 || abs($knee) > 5} { return 1e30 }
+    set parameters [dict create tail_start $start swing_offset $offset swing_slope [expr {exp($slope)}] \
+        swing_ceiling [expr {exp($ceiling)}] swing_knee [expr {exp($knee)}]]
+    set sum 0.0
+    foreach point $points {
+        lassign $point code swing
+        set sum [expr {$sum + ([swing_model $parameters $code] - $swing) ** 2}]
+    }
+    return $sum
+}
+
+
+# Nelder-Mead with a fixed count of iterations. Returns {vector cost}.
+proc coldstart::Simplex {cost start steps iterations} {
+    set n [llength $start]
+    set vertices [list $start]
+    for {set i 0} {$i < $n} {incr i} {
+        set vertex $start
+        lset vertex $i [expr {[lindex $start $i] + [lindex $steps $i]}]
+        lappend vertices $vertex
+    }
+    set values [lmap vertex $vertices {{*}$cost $vertex}]
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        # order
+        set order [lsort -real -indices $values]
+        set vertices [lmap i $order {lindex $vertices $i}]
+        set values [lmap i $order {lindex $values $i}]
+        set worst [lindex $vertices end]
+        set centroid [lrepeat $n 0.0]
+        foreach vertex [lrange $vertices 0 end-1] {
+            set centroid [lmap c $centroid v $vertex {expr {$c + $v / $n}}]
+        }
+
+        # reflect, expand, contract or shrink
+        set reflected [lmap c $centroid w $worst {expr {2 * $c - $w}}]
+        set reflected_value [{*}$cost $reflected]
+        if {$reflected_value < [lindex $values 0]} {
+            set expanded [lmap c $centroid w $worst {expr {3 * $c - 2 * $w}}]
+            set expanded_value [{*}$cost $expanded]
+            if {$expanded_value < $reflected_value} {
+                lset vertices end $expanded
+                lset values end $expanded_value
+            } else {
+                lset vertices end $reflected
+                lset values end $reflected_value
+            }
+        } elseif {$reflected_value < [lindex $values end-1]} {
+            lset vertices end $reflected
+            lset values end $reflected_value
+        } else {
+            set contracted [lmap c $centroid w $worst {expr {0.5 * ($c + $w)}}]
+            set contracted_value [{*}$cost $contracted]
+            if {$contracted_value < [lindex $values end]} {
+                lset vertices end $contracted
+                lset values end $contracted_value
+            } else {
+                set best [lindex $vertices 0]
+                for {set i 1} {$i <= $n} {incr i} {
+                    set vertex [lmap b $best v [lindex $vertices $i] {expr {0.5 * ($b + $v)}}]
+                    lset vertices $i $vertex
+                    lset values $i [{*}$cost $vertex]
+                }
+            }
+        }
+    }
+    set order [lsort -real -indices $values]
+    list [lindex $vertices [lindex $order 0]] [lindex $values [lindex $order 0]]
+}
+
+# TUNING CURVES
+
+# Per band, the least-squares f_centre and f_span of f = f_centre - f_span * tanh((v - v_centre) / v_width)
+# at a given v_centre and v_width. data is a dict of band to {vctrl frequency} pairs. Returns
+# {sum_of_squares {band {f_centre f_span} ...}}.
+proc coldstart::band_lines {data v_centre v_width} {
+    set sum 0.0
+    set lines {}
+    dict for {band points} $data {
+        set n 0; set st 0.0; set stt 0.0; set sf 0.0; set stf 0.0
+        foreach point $points {
+            lassign $point v f
+            set t [expr {tanh(($v - $v_centre) / $v_width)}]
+            incr n
+            set st [expr {$st + $t}]
+            set stt [expr {$stt + $t * $t}]
+            set sf [expr {$sf + $f}]
+            set stf [expr {$stf + $t * $f}]
+        }
+        set denominator [expr {$n * $stt - $st * $st}]
+        if {$n < 2 || $denominator <= 0} {
+            return -code error "coldstart::band_lines: band $band has too few distinct points"
+        }
+        set slope [expr {($n * $stf - $st * $sf) / $denominator}]
+        set centre [expr {($sf - $slope * $st) / $n}]
+        foreach point $points {
+            lassign $point v f
+            set sum [expr {$sum + ($f - $centre - $slope * tanh(($v - $v_centre) / $v_width)) ** 2}]
+        }
+        dict set lines $band [list $centre [expr {-$slope}]]
+    }
+    list $sum $lines
+}
+
+proc coldstart::CurveCost {data vector} {
+    lassign $vector v_centre width
+    if {abs($width) > 20} { return 1e300 }
+    lindex [band_lines $data $v_centre [expr {exp($width)}]] 0
+}
+
+# Shared v_centre and v_width with per-band f_centre and f_span. data is a dict of band to
+# {vctrl frequency} pairs, at least five distinct vctrl points a band.
+proc coldstart::fit_curves {data} {
+    if {![dict size $data]} {
+        return -code error "coldstart::fit_curves: no bands"
+    }
+    set voltages {}
+    dict for {band points} $data {
+        foreach point $points {
+            if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] || ![string is double -strict [lindex $point 1]]} {
+                return -code error "coldstart::fit_curves: band $band has a point \"$point\" that is not {vctrl frequency}"
+            }
+        }
+        set distinct [llength [lsort -unique -real [lmap point $points {lindex $point 0}]]]
+        if {$distinct < 5} {
+            return -code error "coldstart::fit_curves: band $band has $distinct distinct vctrl points, at least 5 are needed"
+        }
+        lappend voltages {*}[lmap point $points {lindex $point 0}]
+    }
+    set low [tcl::mathfunc::min {*}$voltages]
+    set high [tcl::mathfunc::max {*}$voltages]
+    set range [expr {$high - $low}]
+
+    # coarse grid, then the simplex from its best point
+    set best ""
+    foreach share {0.3 0.4 0.5 0.6 0.7} {
+        foreach width_share {0.15 0.25 0.4 0.6 1.0} {
+            set vector [list [expr {$low + $share * $range}] [expr {log($width_share * $range)}]]
+            set value [CurveCost $data $vector]
+            if {$best eq "" || $value < $best_value} {
+                set best $vector
+                set best_value $value
+            }
+        }
+    }
+    lassign [Simplex [list coldstart::CurveCost $data] $best [list [expr {0.05 * $range}] 0.1] 200] vector
+    lassign $vector v_centre width
+    set v_width [expr {exp($width)}]
+    lassign [band_lines $data $v_centre $v_width] sum lines
+    dict create v_centre $v_centre v_width $v_width bands $lines {*}[curve_errors $data $v_centre $v_width $lines]
+}
+
+# Largest and rms error of the curves over the points.
+proc coldstart::curve_errors {data v_centre v_width lines} {
+    set squares 0.0
+    set largest 0.0
+    set count 0
+    dict for {band points} $data {
+        lassign [dict get $lines $band] centre span
+        foreach point $points {
+            lassign $point v f
+            set error [expr {$f - ($centre - $span * tanh(($v - $v_centre) / $v_width))}]
+            set squares [expr {$squares + $error * $error}]
+            set largest [expr {max($largest, abs($error))}]
+            incr count
+        }
+    }
+    dict create max_error $largest rms [expr {sqrt($squares / $count)}]
+}
+
+# CORE SAVING
+
+proc coldstart::core_saving {calibrated fallback} {
+    foreach value [list $calibrated $fallback] {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "coldstart::core_saving: core current \"$value\" is not a positive number"
+        }
+    }
+    expr {100.0 * (1.0 - $calibrated / $fallback)}
+}
+
+# BENCH
+
+proc coldstart::bench {} {
+    variable root
+    variable fallback_tail
+    variable sweep_band
+    variable sweep_codes
+    variable first_dwell
+    variable dwell
+    variable vctrl_shares
+    variable fallback_shares
+    variable pump_shares
+    variable stop
+    variable lock_limit
+    variable edge_cycles
+    variable reltol
+
+    set context [fit::context]
+    set folder [file normalize [dict get $context dir]]
+    set corner [dict get $context corner]
+    set vdd [dict get $context vdd]
+    set run_reltol $reltol
+    if {[info exists ::env(MODEL_RELTOL)] && $::env(MODEL_RELTOL) ne ""} {
+        set run_reltol $::env(MODEL_RELTOL)
+        if {![string is double -strict $run_reltol] || $run_reltol <= 0 || $run_reltol > 1e-6} {
+            return -code error "MODEL_RELTOL \"$run_reltol\" is not a number above 0 and up to 1e-6"
+        }
+    }
+    build
+    if {[info exists ::env(MODEL_PARAMETERS)] && $::env(MODEL_PARAMETERS) ne ""} {
+        return [repeat $folder [file normalize $::env(MODEL_PARAMETERS)] $run_reltol]
+    }
+    set cpu [dict create]
+
+    # SWING STAIRCASE
+    # Band 8 at VDD/2, as the first calibration runs, each code with a kick and the detector's decision.
+    set segments {}
+    foreach code $sweep_codes {
+        set duration [expr {[llength $segments] ? $dwell : $first_dwell}]
+        lappend segments [list $sweep_band $code [expr {$vdd / 2.0}] $duration]
+    }
+    set sweep [fit::oscillator [file join $folder sweep] $segments -kick 1 -decision 1]
+    dict set cpu sweep $fit::last_cpu
+    set points [lmap code $sweep_codes result $sweep {list $code [dict get $result swing]}]
+    set calibrated [calibrated_code $sweep_codes [lmap result $sweep {dict get $result decision}]]
+    set swing [fit_swing $points]
+    lassign [swing_errors $swing $points] swing_max swing_rms
+    set below [swing_model $swing [expr {$calibrated - 1}]]
+    set above [swing_model $swing $calibrated]
+    if {$below >= $above} {
+        return -code error "the fitted swing does not rise from code [expr {$calibrated - 1}] to $calibrated"
+    }
+    dict set swing swing_target [expr {($below + $above) / 2.0}]
+    if {[logic::calibrated_code $swing [dict get $swing swing_target]] != $calibrated} {
+        return -code error "the fitted swing curve does not choose code $calibrated"
+    }
+
+    # TUNING CURVES
+    # Five vctrl points a band at the calibrated code, three at FALLBACK_TAIL, which share the
+    # calibrated code's v_centre and v_width. The curves are fitted on vctrl less the varactor
+    # gates' offset, which a short run has not yet lost through the gate resistors.
+    set requests {}
+    for {set band 0} {$band < 16} {incr band} {
+        foreach share $vctrl_shares {
+            lappend requests [list $band $calibrated [format %.4f [expr {$share * $vdd}]]]
+        }
+    }
+    if {$calibrated != $fallback_tail} {
+        for {set band 0} {$band < 16} {incr band} {
+            foreach share $fallback_shares {
+                lappend requests [list $band $fallback_tail [format %.4f [expr {$share * $vdd}]]]
+            }
+        }
+    }
+    set tuning [fit::tuning [file join $folder tuning] $requests]
+    dict set cpu tuning $fit::last_cpu
+    if {[llength $tuning] != [llength $requests]} {
+        return -code error "fit::tuning returned [llength $tuning] points for [llength $requests]"
+    }
+    set curves [dict create]
+    set currents [dict create]
+    set offsets {}
+    foreach request $requests result $tuning {
+        lassign $request band code vctrl
+        set pairs [expr {[dict exists $curves $code $band] ? [dict get $curves $code $band] : {}}]
+        dict set curves $code $band [linsert $pairs end [list [dict get $result vctrl_effective] [dict get $result frequency]]]
+        dict set currents $code $band $vctrl [dict get $result core_current]
+        lappend offsets [dict get $result gate_offset]
+    }
+    set fit [fit_curves [dict get $curves $calibrated]]
+    set v_centre [dict get $fit v_centre]
+    set v_width [dict get $fit v_width]
+    set parameters [logic::parameters [file join $root model params_tt.spice]]
+    dict set parameters supply $vdd
+    dict set parameters v_centre [format %.6g $v_centre]
+    dict set parameters v_width [format %.6g $v_width]
+    dict set parameters tail_reference $calibrated
+    if {$calibrated != $fallback_tail} {
+        set fallback_data [dict get $curves $fallback_tail]
+        lassign [band_lines $fallback_data $v_centre $v_width] sum fallback_lines
+        set fallback_errors [curve_errors $fallback_data $v_centre $v_width $fallback_lines]
+    }
+    dict for {band line} [dict get $fit bands] {
+        lassign $line centre span
+        dict set parameters f_centre_$band [format %.6g $centre]
+        dict set parameters f_span_$band [format %.6g $span]
+        if {$calibrated != $fallback_tail} {
+            lassign [dict get $fallback_lines $band] fallback_centre fallback_span
+            set steps [expr {double($fallback_tail - $calibrated)}]
+            dict set parameters f_centre_code_$band [format %.6g [expr {($fallback_centre - $centre) / $steps}]]
+            dict set parameters f_span_code_$band [format %.6g [expr {($fallback_span - $span) / $steps}]]
+        } else {
+            dict set parameters f_centre_code_$band 0
+            dict set parameters f_span_code_$band 0
+        }
+    }
+    foreach name {tail_start swing_offset swing_slope swing_ceiling swing_knee swing_target} {
+        dict set parameters $name [format %.6g [dict get $swing $name]]
+    }
+
+    # TUNING TABLE
+    # Every point against the written parameters, which checks them end to end.
+    set channel [open [file join $folder tuning_fit.txt] w]
+    puts $channel "band code vctrl_v effective_v frequency_mhz model_mhz error_mhz core_ma"
+    set model_error 0.0
+    foreach request $requests result $tuning {
+        lassign $request band code vctrl
+        set effective [dict get $result vctrl_effective]
+        set model [logic::frequency $parameters $band $effective $code]
+        set error [expr {$model - [dict get $result frequency]}]
+        set model_error [expr {max($model_error, abs($error))}]
+        puts $channel [format "%d %d %.4f %.4f %.3f %.3f %.3f %.4f" $band $code $vctrl $effective \
+            [expr {1e-6 * [dict get $result frequency]}] [expr {1e-6 * $model}] [expr {1e-6 * $error}] \
+            [expr {1e3 * [dict get $result core_current]}]]
+    }
+    close $channel
+
+    # DIVIDER AND PUMP
+    set band [logic::search_band $parameters $calibrated]
+    set delay [fit::divider_delay [file join $folder divider] -band $band -tail $calibrated -vctrl [expr {$vdd / 2.0}]]
+    dict set cpu divider $fit::last_cpu
+    dict set parameters divider_delay [format %.6g $delay]
+    set levels [lmap share $pump_shares {format %.4f [expr {$share * $vdd}]}]
+    set pump [fit::pump_currents [file join $folder pump] $levels]
+    dict set cpu pump $fit::last_cpu
+    set middle [lsearch -exact $pump_shares 0.5]
+    set pump_current [expr {([lindex [dict get $pump up] $middle] + [lindex [dict get $pump dn] $middle]) / 2.0}]
+    if {$pump_current <= 0} {
+        return -code error "the pump current at VDD/2 is [format %.3g $pump_current] A"
+    }
+    dict set parameters pump_current [format %.6g $pump_current]
+
+    set comment "Fitted by the model bench at $corner (schematic, VDD $vdd V, [dict get $context temp] C).
+        Tuning curves at tail codes $calibrated and $fallback_tail, swing from band 8, divider delay and pump current.
+        swing_time, comparator_delay, the detector's window, the pump's window and varactor_load are not fitted."
+    fit::write_parameters $parameters [file join $folder params_$corner.spice] $comment
+
+    # COLD START
+    lassign [cold_start $folder $parameters $run_reltol] run windows enable lock
+    dict set cpu cold_start [dict get $run seconds]
+    set data [dict get $run digital]
+    set lock_band [vcd::number $data {band3 band2 band1 band0} $lock]
+    set lock_tail [vcd::number $data {tail4 tail3 tail2 tail1 tail0} $lock]
+    if {$lock_tail != $calibrated} {
+        return -code error "the model locked at tail code $lock_tail, the transistors' calibration gives $calibrated"
+    }
+    set falls [lmap edge [vcd::edges $data locked fall] { if {$edge > $lock} {set edge} else continue }]
+    if {[llength $falls]} {
+        return -code error "locked fell again after lock"
+    }
+    set t [dict get $run analog time]
+    set megahertz [expr {1e3 * [logic::mean $t [dict get $run analog v(frequency)] [expr {[lindex $t end] - 0.5e-6}] [lindex $t end]]}]
+    set phase_error [model_phase_error [dict get $run analog] $parameters $windows]
+    set edge_error [phase_error [dict get $run log] $windows]
+    set saving [core_saving [dict get $currents $calibrated $lock_band [format %.4f [expr {0.5 * $vdd}]]] \
+        [dict get $currents $fallback_tail $lock_band [format %.4f [expr {0.5 * $vdd}]]]]
+    write_trace [file join $folder cold_start_$corner.txt] $run
+
+    # FIGURES
+    set total [tcl::mathop::+ {*}[dict values $cpu]]
+    puts [format "lock_time_us = %.3f" [expr {1e6 * ($lock - $enable)}]]
+    puts "band = $lock_band"
+    puts "tail_code = $lock_tail"
+    puts [format "phase_max_rad = %.1f" [logic::largest [dict get $run analog v(phase)]]]
+    puts [format "core_saving_pct = %.2f" $saving]
+    puts [format "cpu_s = %.0f" $total]
+    puts [format "lock_frequency_mhz = %.3f" $megahertz]
+    puts [format "phase_error_ps = %.3f" [expr {1e12 * $phase_error}]]
+    puts [format "edge_error_ps = %.3f" [expr {1e12 * $edge_error}]]
+    puts "reltol = $run_reltol"
+    puts "calibrated_code = $calibrated"
+    puts [format "swing_target_mv = %.1f" [expr {1e3 * [dict get $swing swing_target]}]]
+    puts [format "swing_error_mv = %.1f" [expr {1e3 * $swing_max}]]
+    puts [format "curve_error_mhz = %.3f" [expr {1e-6 * [dict get $fit max_error]}]]
+    if {$calibrated != $fallback_tail} {
+        puts [format "fallback_curve_error_mhz = %.3f" [expr {1e-6 * [dict get $fallback_errors max_error]}]]
+    }
+    puts [format "model_error_mhz = %.3f" [expr {1e-6 * $model_error}]]
+    puts [format "band7_code_shift_mhz = %.2f" [expr {1e-6 * ([logic::frequency $parameters 7 [expr {$vdd / 2.0}] $fallback_tail] \
+        - [logic::frequency $parameters 7 [expr {$vdd / 2.0}] $calibrated])}]]
+    puts [format "gate_offset_max_mv = %.1f" [expr {1e3 * [logic::largest $offsets]}]]
+    puts [format "divider_delay_ns = %.4f" [expr {1e9 * $delay}]]
+    puts [format "pump_current_ua = %.1f" [expr {1e6 * $pump_current}]]
+    dict for {name seconds} $cpu {
+        puts [format "cpu_%s_s = %.0f" $name $seconds]
+    }
+    if {1e6 * ($lock - $enable) > 1e6 * $lock_limit} {
+        puts stderr [format "model: lock after %.2f us, above %.0f us" [expr {1e6 * ($lock - $enable)}] [expr {1e6 * $lock_limit}]]
+    }
+}
+
+# Band, tail code, vctrl, locked and frequency of a cold start, one line a sample.
+proc coldstart::write_trace {path run} {
+    set waves [dict get $run analog]
+    set data [dict get $run digital]
+    set channel [open $path w]
+    puts $channel "time_us band_code tail_code vctrl_v locked frequency_mhz"
+    foreach t [dict get $waves time] vctrl [dict get $waves v(vctrl)] frequency [dict get $waves v(frequency)] {
+        puts $channel [format "%.4f %s %s %.5f %s %.4f" [expr {1e6 * $t}] \
+            [vcd::number $data {band3 band2 band1 band0} $t] [vcd::number $data {tail4 tail3 tail2 tail1 tail0} $t] \
+            $vctrl [vcd::value $data locked $t] [expr {1e3 * $frequency}]]
+    }
+    close $channel
+}
+
+# The normal cold start from reset to locked, as {run windows enable lock}.
+proc coldstart::cold_start {folder parameters run_reltol} {
+    variable stop
+    variable edge_cycles
+    set windows [edge_windows $stop $edge_cycles]
+    set steps {{read 1 0 3} {write 0 1} {locked} {read 3 0 3}}
+    set run [run_case [file join $folder cold_start] $parameters $steps $stop -reltol $run_reltol -edges $windows]
+    set enable [enable_time $run]
+    if {$enable eq ""} {
+        return -code error "the enable write was never taken"
+    }
+    set lock [lock_after $run $enable]
+    if {$lock eq ""} {
+        return -code error "locked never rose"
+    }
+    list $run $windows $enable $lock
+}
+
+# The cold start alone, on the parameters that an earlier run of the bench wrote, at another
+# reltol. The calibrated code is the parameters' tail_reference.
+proc coldstart::repeat {folder path run_reltol} {
+    set parameters [logic::parameters $path]
+    lassign [cold_start $folder $parameters $run_reltol] run windows enable lock
+    set data [dict get $run digital]
+    set lock_tail [vcd::number $data {tail4 tail3 tail2 tail1 tail0} $lock]
+    if {$lock_tail != [dict get $parameters tail_reference]} {
+        return -code error "the model locked at tail code $lock_tail, the parameters were fitted at [dict get $parameters tail_reference]"
+    }
+    puts [format "lock_time_us = %.3f" [expr {1e6 * ($lock - $enable)}]]
+    puts "band = [vcd::number $data {band3 band2 band1 band0} $lock]"
+    puts "tail_code = $lock_tail"
+    puts [format "phase_max_rad = %.1f" [logic::largest [dict get $run analog v(phase)]]]
+    puts [format "phase_error_ps = %.3f" [expr {1e12 * [model_phase_error [dict get $run analog] $parameters $windows]}]]
+    puts [format "edge_error_ps = %.3f" [expr {1e12 * [phase_error [dict get $run log] $windows]}]]
+    puts [format "cpu_s = %.0f" [dict get $run seconds]]
+    puts "reltol = $run_reltol"
+}

@@ -1,0 +1,257 @@
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root measure wave.tcl]
+source [file join $root model settle.tcl]
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+proc all_within {values expected tolerance} {
+    if {[llength $values] != [llength $expected]} {
+        return "[llength $values] values, [llength $expected] expected"
+    }
+    foreach value $values want $expected {
+        set verdict [within $value $want $tolerance]
+        if {$verdict ne "ok"} {return $verdict}
+    }
+    return ok
+}
+
+# Tank rising crossings at 4.0 GHz and fb edges every 32 of them, 10 ps after the crossing.
+proc tank_and_fb {cycles} {
+    set tank {}
+    set fb {}
+    for {set i 0} {$i < 32 * $cycles + 1} {incr i} {
+        lappend tank [expr {$i * 250e-12}]
+        if {$i % 32 == 0} { lappend fb [expr {$i * 250e-12 + 10e-12}] }
+    }
+    list $tank $fb
+}
+
+# PHASES
+
+test phases-known {fb less ref at each reference edge} -body {
+    all_within [settle::phases {0 8e-9 16e-9} {10e-12 8.02e-9 15.97e-9}] {10e-12 20e-12 -30e-12} 1e-15
+} -result ok
+
+test phases-sign {a lagging fb gives a positive phase, a leading one a negative phase} -body {
+    list [expr {[settle::phases {1e-9} {1.2e-9}] > 0}] [expr {[settle::phases {1e-9} {0.8e-9}] < 0}]
+} -result {1 1}
+
+test phases-nearest {the nearest of several fb edges is taken} -body {
+    all_within [settle::phases {8e-9} {0.05e-9 7.9e-9 16.1e-9}] {-0.1e-9} 1e-15
+} -result ok
+
+test phases-missing {a missing fb edge fails} -body {
+    settle::phases {0 8e-9 16e-9} {10e-12 16.01e-9}
+} -returnCodes error -match glob -result {*no feedback edge within half a period*}
+
+test phases-shared {one fb edge cannot serve two reference edges} -body {
+    settle::phases {0 3e-9} {1.5e-9} 8e-9
+} -returnCodes error -match glob -result {*nearest to two reference edges*}
+
+test phases-garbled {a garbled edge fails} -body {
+    settle::phases {0 8e-9} {0 8.0.1e-9}
+} -returnCodes error -match glob -result {*not a number*}
+
+test phases-empty {no reference edges fail} -body {
+    settle::phases {} {0}
+} -returnCodes error -match glob -result {*no reference edges*}
+
+# DIFFERENCE OF TWO RUNS
+
+test response-known {stepped less unstepped, edge by edge} -body {
+    all_within [settle::response {-190e-12 -150e-12 -98e-12} {10e-12 11e-12 12e-12}] {-200e-12 -161e-12 -110e-12} 1e-16
+} -result ok
+
+test response-unequal {a run with an edge less fails} -body {
+    settle::response {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*equal counts*}
+
+test response-garbled {a garbled phase fails} -body {
+    settle::response {1 x} {1 2}
+} -returnCodes error -match glob -result {*not a number*}
+
+# RATIO COUNTING
+
+test counts-known {32 tank cycles in each fb cycle} -body {
+    lassign [tank_and_fb 4] tank fb
+    settle::cycle_counts $tank $fb
+} -result {32 32 32 32}
+
+test counts-missing-edge {a lost tank crossing shows as 31} -body {
+    lassign [tank_and_fb 3] tank fb
+    settle::cycle_counts [lreplace $tank 40 40] $fb
+} -result {32 31 32}
+
+test counts-half {a divider by 16 is counted as 16} -body {
+    lassign [tank_and_fb 1] tank fb
+    settle::cycle_counts $tank [list [lindex $fb 0] [expr {[lindex $fb 0] + 16 * 250e-12}] [lindex $fb 1]]
+} -result {16 16}
+
+test counts-too-few {one fb edge fails} -body {
+    settle::cycle_counts {0 1 2} {0.5}
+} -returnCodes error -match glob -result {*two are needed*}
+
+test ratio-worst-both-orders {the count furthest from 32 is reported, wherever it stands} -body {
+    list [settle::divide_ratio {31 32 32}] [settle::divide_ratio {32 32 31}] \
+        [settle::divide_ratio {32 33 31 30}] [settle::divide_ratio {30 31 33 32}] [settle::divide_ratio {32 32}]
+} -result {31 31 30 30 32}
+
+test ratio-garbled {a garbled count fails} -body {
+    settle::divide_ratio {32 3x2}
+} -returnCodes error -match glob -result {*not a number*}
+
+# SIGN
+
+test sign-reduced {a step that shrinks is corrected} -body {
+    list [settle::correction_sign {-200e-12 -180e-12 -120e-12}] [settle::correction_sign {200e-12 150e-12}]
+} -result {1 1}
+
+test sign-grown {a step that grows or turns larger is not corrected} -body {
+    list [settle::correction_sign {-200e-12 -230e-12}] [settle::correction_sign {200e-12 -250e-12}]
+} -result {-1 -1}
+
+test sign-no-step {a response without a step fails} -body {
+    settle::correction_sign {0 1e-12}
+} -returnCodes error -match glob -result {*no step*}
+
+test sign-short {one value fails} -body {
+    settle::correction_sign {-200e-12}
+} -returnCodes error -match glob -result {*two are needed*}
+
+# STEP ERROR
+
+set transistor {-200e-12 -170e-12 -130e-12 -90e-12}
+
+test error-known {largest gap over the largest transistor response} -body {
+    within [settle::step_error_pct {-200e-12 -160e-12 -136e-12 -90e-12} $transistor] 5.0 1e-9
+} -result ok
+
+test error-factor-two {a model response twice the transistors' is 100 %} -body {
+    within [settle::step_error_pct [lmap value $transistor {expr {2 * $value}}] $transistor] 100.0 1e-9
+} -result ok
+
+test error-swapped-sign {a model of the wrong sign is 200 %} -body {
+    within [settle::step_error_pct [lmap value $transistor {expr {-$value}}] $transistor] 200.0 1e-9
+} -result ok
+
+test error-both-orders {the largest gap is found wherever it stands} -body {
+    list [within [settle::step_error_pct {-220e-12 -170e-12 -130e-12 -90e-12} $transistor] 10.0 1e-9] \
+        [within [settle::step_error_pct {-200e-12 -170e-12 -130e-12 -70e-12} $transistor] 10.0 1e-9]
+} -result {ok ok}
+
+test error-missing-edge {a model run with an edge less fails} -body {
+    settle::step_error_pct {-200e-12 -170e-12 -130e-12} $transistor
+} -returnCodes error -match glob -result {*equal counts*}
+
+test error-garbled {a garbled value fails} -body {
+    settle::step_error_pct {-200e-12 abc -130e-12 -90e-12} $transistor
+} -returnCodes error -match glob -result {*not a number*}
+
+test error-flat {a zero transistor response fails} -body {
+    settle::step_error_pct {1 2} {0 0}
+} -returnCodes error -match glob -result {*zero*}
+
+# DRIFT
+
+test drift-both-orders {largest move from the first phase} -body {
+    list [within [settle::drift {1e-12 2e-12 -2e-12 1.5e-12}] 3e-12 1e-18] \
+        [within [settle::drift {1e-12 -2e-12 2e-12 1.5e-12}] 3e-12 1e-18]
+} -result {ok ok}
+
+test drift-empty {no phases fail} -body {
+    settle::drift {}
+} -returnCodes error -match glob -result {*no phases*}
+
+# BAND AND TRIM
+
+test band-nearest {the band nearest 4.0 GHz, in both orders} -body {
+    list [settle::nearest_band {{8 4.05e9} {9 3.99e9} {10 3.93e9}} 4e9] \
+        [settle::nearest_band {{10 3.93e9} {9 3.99e9} {8 4.05e9}} 4e9] \
+        [settle::nearest_band {{8 4.02e9} {9 3.97e9}} 4e9]
+} -result {9 9 8}
+
+test band-garbled {a garbled pair fails} -body {
+    settle::nearest_band {{8 4.0.5e9}} 4e9
+} -returnCodes error -match glob -result {*not a number*}
+
+test trim-secant {the secant through two trials hits a straight line} -body {
+    within [settle::next_vctrl {{0.80 4.01e9} {0.85 3.999e9}} -100e6 4e9] 0.845454545 1e-6
+} -result ok
+
+test trim-slope {one trial steps on the given slope} -body {
+    within [settle::next_vctrl {{0.80 4.01e9}} -200e6 4e9] 0.85 1e-9
+} -result ok
+
+test slope-known {slope of a tanh curve at its centre} -body {
+    within [settle::slope {f_centre 4e9 f_span 100e6 v_centre 0.9 v_width 0.5} 0.9] -200e6 1e-3
+} -result ok
+
+# GATE LIFT
+
+proc decay {amplitude time_constant stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2400} {incr i} {
+        set time [expr {$i * $stop / 2400.0}]
+        lappend times $time
+        lappend values [expr {$amplitude * exp(-$time / $time_constant)}]
+    }
+    list $times $values
+}
+
+test lift-known {an exponential decay is traced back to its start} -body {
+    lassign [decay 20e-3 100e-9 24e-9] times values
+    lassign [settle::gate_lift $times $values] lift time_constant
+    list [within $lift 20e-3 0.05e-3] [within $time_constant 100e-9 1e-9]
+} -result {ok ok}
+
+test lift-negative {a negative offset keeps its sign} -body {
+    lassign [decay -10e-3 50e-9 24e-9] times values
+    within [lindex [settle::gate_lift $times $values] 0] -10e-3 0.05e-3
+} -result ok
+
+test lift-growing {an offset still growing gives its last value} -body {
+    lassign [decay 20e-3 -100e-9 24e-9] times values
+    lassign [settle::gate_lift $times $values] lift time_constant
+    list [within $lift [wave::mean $times $values 20e-9 24e-9] 1e-9] $time_constant
+} -result {ok Inf}
+
+test lift-garbled {a garbled offset fails} -body {
+    settle::gate_lift {0 1e-8 2e-8} {0 x 1}
+} -returnCodes error -match glob -result {*not a number*}
+
+test lift-short {a run shorter than 12 ns fails} -body {
+    settle::gate_lift {0 5e-9} {1 2}
+} -returnCodes error -match glob -result {*shorter than 12 ns*}
+
+# FILTER NODES
+
+test filter-nodes {internal nodes from device lines, ports left out} -body {
+    settle::filter_nodes [file join $cases settle_filter.spice]
+} -result {mid}
+
+test filter-unknown-device {a device line of an unknown kind fails} -body {
+    settle::filter_nodes [file join $cases settle_filter_bad.spice]
+} -returnCodes error -match glob -result {*unknown kind*}
+
+test filter-missing {a netlist without the filter fails} -body {
+    settle::filter_nodes [file join $cases empty.txt]
+} -returnCodes error -match glob -result {*no filter level*}
+
+# MODEL EDGE
+
+test model-edge {first fb edge of the model at 4.0 GHz with 0.6 ns of divider delay} -body {
+    within [settle::model_first_edge 4e9 0.6e-9] 4.2033e-9 0.0001e-9
+} -result ok
+
+cleanupTests
