@@ -258,3 +258,12 @@ The figures below are from schematic runs of the gain, loop and model benches th
   The stand-in is now a capacitor of the smallest load measured at the lock points, so the spur still errs high.
 - The model bench first printed the cold start's phase error from ``meas`` on ``fb`` and ``ref``, which keeps a time to seven digits, 10 ps at 20 µs.
   It now computes the error from the model's phase and frequency.
+- With the lock bench cut from 1.5 to 1.0 µs to save CPU time, its largest phase error over the last ten cycles rose from 10.7 to 38.9 ps at tt, because the filter's R1 and C1 settle with a time constant near 0.4 µs, and the re-balanced filter's larger C1 makes that slower.
+  The bench runs 1.3 µs, which gave 20.98 ps in the clean-clone CI run.
+
+CPU budget
+----------
+
+- The first attempt at the 180 CPU-minute budget cut the pump bench's nine-step bisection to a secant search of one or two runs, and the osc bench's ramps to the vctrl span that its rows read.
+  Those two benches fell from about 104 to about 54 CPU minutes, but the new model, loop and gain benches added about 177, and the clean-clone CI job used 425 CPU minutes.
+  The model bench's short oscillator runs (24 ns each, 128 a corner) and the two ten-cycle transistor runs of the loop bench are the next places to cut.

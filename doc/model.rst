@@ -235,8 +235,8 @@ The retry is therefore forced by stepping the curve after the search, and the be
 Results at typical
 ------------------
 
-The figures below come from the model with the RTL of ``rtl/``, in one run of ``signoff sim signoff/pll.toml logic``.
-The eight runs took 484 s of CPU time in all.
+The figures below come from the model with the RTL of ``rtl/`` and the typical fit of ``model/params_tt.spice``, in the logic bench of the clean-clone CI run (``signoff run signoff/pll.toml``).
+The eight runs took 381 s of CPU time in all.
 
 .. list-table::
    :header-rows: 1
@@ -246,38 +246,69 @@ The eight runs took 484 s of CPU time in all.
      - Lock (µs)
      - Largest phase deviation (rad)
    * - normal
-     - pass, band 7, tail code 15, 3999.98 MHz in lock
+     - pass, band 9, tail code 15, 4000.018 MHz in lock
      - 13.06
-     - 2390
+     - 2682
    * - no_target
-     - pass, ``cal_failed`` set, FALLBACK_TAIL 24 used
+     - pass, ``cal_failed`` set, FALLBACK_TAIL 25 used
      - 12.42
-     - 2382
+     - 3694
    * - shifted_curve
-     - pass, band 8 searched and kept, no retry needed
+     - pass, band 9 searched and kept, no retry needed
      - 13.06
-     - 4688
+     - 1796
    * - band_retry
-     - pass, curve stepped by −0.5 V, band 7 then 6
-     - 16.34
-     - 2390
+     - pass, curve stepped by −0.5 V, band 9 then 8
+     - 18.01
+     - 3981
    * - lost_lock
-     - pass, ``locked`` fell 0.10 µs after the push, relock in band 9
+     - pass, ``locked`` fell 0.10 µs after the push, relock in band 11
      - 13.01 after the loss
-     - 3512
+     - 2682
    * - registers
-     - fail, the write on the first ``ref`` edge after reset is lost (FALLBACK_TAIL reads 0x18, not 0x11), the other eight writes are taken and read back
+     - pass, nine writes taken in both phases of the logic clock and read back, ``reg_ready`` back after 8 to 11 cycles
      -
-     - 483
+     - 449
    * - late_decision
      - pass, the first calibration keeps code 21
      -
-     - 651
+     - 263
    * - fallback_mode
      - pass, no calibration, tail code 26
-     - 11.84
-     - 2576
+     - 11.85
+     - 3392
 
-The write after reset is lost because ``reg_ready`` resets high while the port's own reset, synchronised to ``ref``, still holds it for two more edges.
-A host that sees ``reg_ready`` high at that edge has its write dropped.
 The reset test reports no unknown output after reset.
+
+The ``model`` bench fits the model at each corner and runs the normal cold start on it (CI run, model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock (µs)
+     - Band, tail code
+     - Largest phase deviation (rad)
+     - Phase error in lock (ps)
+     - Core saving (%)
+   * - tt
+     - 13.064
+     - 9, 15
+     - 2682
+     - −0.9
+     - 36.91
+   * - slow_hot
+     - 13.064
+     - 5, 16
+     - 3692
+     - −2.1
+     - 32.06
+   * - fast_cold
+     - 13.064
+     - 12, 14
+     - 5323
+     - −14.0
+     - 40.12
+
+The calibrated codes are the transistors' at every corner.
+At fast_cold the model chooses band 12 while the ``gain`` and ``loop`` benches choose band 13 from their own short runs, because the two bands sit nearly equally far from 4.0 GHz at VDD/2 there (4024.7 and 3977.5 MHz in the fit), and both hold 4.0 GHz.

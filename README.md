@@ -11,8 +11,8 @@ A fallback mode holds one fixed tail code (FALLBACK_TAIL, 25 at reset) instead.
 
 ```
  ref 125 MHz --> pfd --up/dn--> pump --cp--> filter --vctrl--> vco --------------> outbuf --> outp/outn
-                  ^ (reset      (replica     (R1 C1 C2         (core, tail[4:0],      (CML, 100 fF
-                  |  delay,      amplifier)   R3 C3)            bank[3:0], coil)       per side)
+                  ^ (reset      (replica     (R1 C1 C2 R3,     (core, tail[4:0],      (CML, 100 fF
+                  |  delay,      amplifier)   varactors as C3)  bank[3:0], coil)       per side)
                   |  lock                                        |        |
                   |  window)                                     |        +--> peak detector, latched comparator --> pd_out
                   fb 125 MHz                                     v 4.0 GHz
@@ -63,25 +63,25 @@ Every figure is from a schematic run of `signoff run signoff/pll.toml` in CI on 
 The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
 No block is drawn yet, so no figure comes from an extracted layout.
-The logic bench runs `pll_ctrl` against the behavioural model at fixed typical parameters, so its figures come from the model.
+The gain, model and loop benches fit the behavioural model to the schematic at each corner. The figures of the gain and model benches, the loop bench's settling run and its step agreement come from the model so fitted, and the logic bench runs `pll_ctrl` against the typical fit.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3815.3 MHz | fast_cold | osc |
-| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4471.9 MHz | slow_hot | osc |
-| Least overlap of adjacent bands | ≥ 30 % | 56.3 % | slow_hot | osc |
-| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 145.6 to 219.3 MHz/V | fast_cold, tt | osc |
-| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.51 step | fast_cold | osc |
-| Reference spur, at 220 MHz/V | ≤ −40 dBc | −65.1 dBc | fast_cold | pump |
-| Static phase error before trim, mismatch | ≤ 50 ps | 10.25 ps | slow_hot | pump |
+| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4470.2 MHz | slow_hot | osc |
+| Least overlap of adjacent bands | ≥ 30 % | 56.11 % | slow_hot | osc |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 144.6 to 209.0 MHz/V | fast_cold, tt | osc |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.49 step | fast_cold | osc |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.61 dBc | fast_cold | pump |
+| Static phase error before trim, mismatch | ≤ 50 ps | 9.90 ps | slow_hot | pump |
 | Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.64 % | slow_hot | buffer |
 | Divide ratio, 4.9 GHz input | 32 | 32 | all | div |
 | Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd |
-| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 1.2 mV | fast_cold | startup |
-| Calibrated code less knee | within ±1 code | −1.13 (not met, open) | fast_cold | startup |
+| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 0.29 mV | fast_cold | startup |
+| Calibrated code less knee | within ±1 code | −1.115 (not met, open) | fast_cold | startup |
 | Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.62 (not met, open) | crossing | startup |
 | Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.08 | crossing | startup |
-| Core current, calibrated over fallback code | ≤ 0.8 | 0.63 (codes 15 and 25) | tt | startup |
+| Core current, calibrated over fallback code | ≤ 0.8 | 0.632 (codes 15 and 25) | tt | startup |
 | Calibration decision against measured swing | ≤ 1 code | 1 code | fast_cold | startup |
 | Largest NMOS pair voltage at vctrl 1.35 V | ≤ 1.95 V | 1.875 V | fast_cold | startup |
 | Largest varactor voltage (gate to n-well) at vctrl 1.35 V | ≤ 1.95 V | 2.37 V (not met, open) | fast_cold | startup |
@@ -89,13 +89,27 @@ The logic bench runs `pll_ctrl` against the behavioural model at fixed typical p
 | Logic bench failed checks (eight cases against the model) | 0 | 0 | model | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic |
 | Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | model | logic |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 3999.97 MHz | tt | lock |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 10.72 ps | tt | lock |
+| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.774 to 3.134 MHz | fast_cold, tt | gain |
+| Phase margin | ≥ 55° | 63.11° | slow_hot | gain |
+| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 62.47° at 220 MHz/V | slow_hot | gain |
+| Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model |
+| Core current saved against FALLBACK_TAIL | ≥ 20 % | 36.91 % (codes 15 and 25, band 9) | tt | model |
+| Power in lock, calibrated mode | ≤ 40 mW | 14.43 mW (17.01 mW in fallback mode) | tt | loop |
+| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.737 MHz | slow_hot | loop |
+| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 25.37 ps | slow_hot | loop |
+| Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop |
+| Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop |
+| Model against transistors after a 200 ps step | ≤ 20 % | 6.40 % | slow_hot | loop |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 3999.909 MHz | tt | lock |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 20.98 ps | tt | lock |
+| Lock, model against transistors over the whole run | ≤ 20 % | 13.63 % | tt | lock |
 
-The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt), vctrl at 0.80 V and a 1 ns phase error, and runs 1.5 µs at 5 ps steps.
-In lock, vctrl settles at 0.826 V and the analog part draws 14.4 mW from the supply (schematic, lock bench at tt, with the bench's reference buffer). The power row of the specification is judged by the loop bench, which is not built yet.
+The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt), vctrl at 0.80 V and a 1 ns phase error, and runs 1.3 µs at 5 ps steps. It then fits the model at tt and runs the same start on it.
+The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
+The power row is the supply power of those transistor runs in lock at the calibrated code.
+The run without the step still drifts 4.7 to 10.7 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
 The startup bench's knee row misses at fast_cold and at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs are recorded in the design-failure notes.
-The varactors' gate to n-well voltage exceeds the 1.95 V operating range of the SKY130 PDK documentation (Device Details) at every condition, and its repair waits for the filter's re-balance.
+The varactors' gate to n-well voltage exceeds the 1.95 V operating range of the SKY130 PDK documentation (Device Details) at every condition, and its repair (the n-well tied to vctrl) is not yet tried with the re-balanced filter.
 Every row that is not met, and every bench, cell and fault of the specification not built yet, is listed in `signoff/pending` with its reason.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
@@ -104,29 +118,36 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Cold start of the model at tt](plots/cold_start_tt.png)
 
-The plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model).
+![Open-loop Bode plot at the three corners](plots/bode.png)
+
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model). The lock and cold-start plots were made before the filter's re-balance and the model's fits, and are not remade yet. The Bode plot is made by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains, from `signoff sim` runs of the gain bench on the committed circuits, the same figures as the CI run).
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on 8 cores, summed over its runs. Every run is one ngspice thread, and the machine ran eight or nine runs at once, so the figures are wall minutes of loaded cores and stand in for CPU minutes, which were not measured.
+The table gives each bench's time in the clean-clone CI run on 8 cores, summed over its runs.
+Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, on a machine running eight runs at once.
 
-| Bench | Runs | Minutes, all runs |
-|---|---|---|
-| pump | 33 (3 corners and 30 mismatch samples) | 123.7 |
-| osc | 3 | 55.2 |
-| startup | 5 (3 corners and 2 crossings) | 53.2 |
-| lock | 1 | about 60 (it ran alone at the end) |
-| buffer | 30 mismatch samples | 23.5 |
-| pfd | 3 | 13.7 |
-| logic | 1 (eight cases and the reset test) | 6.8 |
-| div | 3 | 4.9 |
-| tail | 3 | 0.1 |
-| faults | tail bench at 3 corners, logic bench once | 7.1 |
-| Total | | about 350 |
+| Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
+|---|---|---|---|
+| model | 3 | 103.4 | 102.3 (2064, 2006 and 2067 s) |
+| loop | 3 | 57.9 | 57.4 (1238, 1055 and 1152 s) |
+| lock | 1 (transistor run of 1.3 µs and the model's run) | 51.6 | |
+| startup | 5 (3 corners and 2 crossings) | 50.2 | |
+| pump | 33 (3 corners and 30 mismatch samples) | 48.9 | |
+| osc | 3 | 27.9 | |
+| buffer | 30 mismatch samples | 18.5 | |
+| gain | 3 | 17.6 | 17.4 (393, 252 and 397 s) |
+| pfd | 3 | 17.2 | |
+| logic | 1 (eight cases and the reset test) | 6.4 | 6.4 (381 s) |
+| div | 3 | 5.3 | |
+| tail | 3 | under 0.5 | |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | 8.6 wall minutes in all | |
+| Total | | about 405 for the benches | 425 CPU minutes for the whole CI job (bash's `times`: 422.3 user, 3.0 system) |
 
-The total is above the 180 CPU-minutes that the whole sign-off run is allowed, and a 2-core machine would not finish CI within 120 minutes, so the budget is listed as open in `signoff/pending`.
-signoff starts the mismatch samples of the pump and buffer benches before the other benches, whatever their order in `signoff/pll.toml`, so the lock bench, the longest single run, started 25 minutes into the run and set its end.
-The whole CI run took 92 minutes (5546 s) on 8 cores, against the 30 minutes we aim at, and ended in SIGNOFF OPEN with both faults caught.
+The whole job used 425 CPU minutes against the 180 that the sign-off run is allowed, so a 2-core machine would not finish CI within 120 minutes, and the budget is listed as open in `signoff/pending`.
+The pump and osc benches were cut from about 73 and 31 CPU minutes (measured one run at a time, before the cut) to about 31 and 23 by a secant search in place of a nine-step bisection and by shorter vctrl ramps. The osc rows moved by 1.3 % or less. The pump's spur moved from −58.6 to −67.7 dBc at tt because its varactor stand-in is now a capacitor of the smallest load that the gain bench measures (0.845 pF) instead of about 20 fF.
+The model bench's 128 short oscillator runs a corner are now the largest item.
+The CI run took 79 minutes (4754 s) on 8 cores, against the 30 minutes we aim at, and ended in SIGNOFF OPEN with all three faults caught.
 
 ## Set-up
 
@@ -141,7 +162,7 @@ make lock    # whole transistor loop at typical, prints its frequency and phase 
 make test    # tests, the RTL and model builds, then signoff run signoff/pll.toml
 ```
 
-`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, and `make plots` remakes the plots in `plots/`.
+`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
 CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/pending` and runs `make test`.
 
 ## Files
@@ -150,8 +171,8 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/p
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block; `vco.spice`, `divider.spice` and `pll.spice` only connect blocks |
 | `rtl/` | the control logic `pll_ctrl` in SystemVerilog, and its Yosys script |
-| `model/` | the behavioural model: Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the parameters (`params_tt.spice`) and the co-simulation wrapper of `pll_ctrl` |
-| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`) |
+| `model/` | the behavioural model (Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the typical parameters `params_tt.spice`, the co-simulation wrapper of `pll_ctrl`) and the Tcl that fits it at a corner and runs the `gain`, `model` and `loop` benches (`fit.tcl`, `gain.tcl`, `coldstart.tcl`, `settle.tcl`) |
+| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`, and `model.tcl` for `gain`, `model` and `loop`) |
 | `measure/` | measurements that the benches' post scripts and command benches use, tested in `tests/` |
 | `tests/` | tests of the measurements on synthetic signals, the RTL testbench (`tests/logic/`), the Icarus reset test (`tests/reset/`), test inputs written here (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration `pll.toml`, the locked limits `pll.limits.toml` and `bank.limits.toml` (copies, never edited here) and the open items `pending` |
@@ -165,4 +186,4 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/p
 - `doc/failures.rst`: design failures met while designing, with cause and fix.
 - `doc/bringup.rst`: how the loop was first closed, block by block.
 - `doc/logic.rst`: the control logic, its clocks, registers, cold start and lock detector.
-- `doc/model.rst`: the behavioural model's equations and its co-simulation.
+- `doc/model.rst`: the behavioural model's equations, its fits at each corner, the loop equations and its co-simulation.
