@@ -258,7 +258,7 @@ The figures below are from schematic runs of the gain, loop and model benches th
   The stand-in is now a capacitor of the smallest load measured at the lock points, so the spur still errs high.
 - The model bench first printed the cold start's phase error from ``meas`` on ``fb`` and ``ref``, which keeps a time to seven digits, 10 ps at 20 µs.
   It now computes the error from the model's phase and frequency.
-- With the lock bench cut from 1.5 to 1.0 µs to save CPU time, its largest phase error over the last ten cycles rose from 10.7 to 38.9 ps at tt, because the filter's R1 and C1 settle with a time constant near 0.4 µs, and the re-balanced filter's larger C1 makes that slower.
+- With the lock bench cut from 1.5 to 1.0 µs to save CPU time, its largest phase error over the last ten cycles rose from 10.7 to 38.9 ps at tt, because the phase error's last part settles with the filter's R1 and C1, whose time constant is near 0.4 µs.
   The bench runs 1.3 µs, which gave 20.98 ps in the clean-clone CI run.
 
 CPU budget
