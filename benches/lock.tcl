@@ -149,13 +149,10 @@ proc write_deck {path stop_ns ref_delay_ns} {
     # preset state: every filter node at the preset vctrl, and a 0.4 pC pulse across the tank, as in
     # the osc bench, because a noiseless run does not leave the balanced point
     set v $preset(vctrl)
-    puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v"
     if {"filter" ni $::swapped} {
-        foreach node [settle::filter_nodes [file join $root circuits filter.spice]] {
-            puts $out ".ic v(xpll.xfilter.$node)=$v"
-        }
+        settle::preset_filter $out xpll. [settle::filter_nodes [file join $root circuits filter.spice]] $v
     } else {
-        puts $out ".ic v(xpll.xfilter.c1)=$v"
+        settle::preset_filter $out xpll. {c1} $v
     }
     if {"osc" ni $::swapped} {
         puts $out "ikick xpll.p xpll.n pulse(0 2m 0.1n 0.05n 0.05n 0.2n 1)"

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. measure div_post.tcl]
+
 namespace eval settle {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 8e-9
@@ -74,22 +76,11 @@ proc settle::response {stepped unstepped} {
     lmap a $stepped b $unstepped { expr {$a - $b} }
 }
 
-# Tank rising crossings counted in each feedback cycle, from one feedback rising edge to the next.
+# Tank rising crossings counted in each feedback cycle, as the div bench counts them.
 proc settle::cycle_counts {tank feedbacks} {
     Numbers settle::cycle_counts "tank crossings" $tank
     Numbers settle::cycle_counts "feedback edges" $feedbacks
-    if {[llength $feedbacks] < 2} {
-        return -code error "settle::cycle_counts: [llength $feedbacks] feedback edges, two are needed"
-    }
-    set counts {}
-    foreach from [lrange $feedbacks 0 end-1] to [lrange $feedbacks 1 end] {
-        set count 0
-        foreach time $tank {
-            if {$time >= $from && $time < $to} { incr count }
-        }
-        lappend counts $count
-    }
-    return $counts
+    div::cycle_counts $tank $feedbacks
 }
 
 # The count of every cycle where they agree, otherwise the count furthest from the nominal ratio.
@@ -303,6 +294,15 @@ proc settle::Control {out saved step stop reltol {osdi {}}} {
     puts $out ".end"
 }
 
+# cp, vctrl and every internal node of the filter at one voltage, for a filter instance xfilter
+# under the hierarchy prefix.
+proc settle::preset_filter {out prefix nodes v} {
+    puts $out ".ic v(${prefix}cp)=$v v(${prefix}vctrl)=$v"
+    foreach node $nodes {
+        puts $out ".ic v(${prefix}xfilter.$node)=$v"
+    }
+}
+
 # TEN CYCLES ON TRANSISTORS
 
 # The whole transistor loop of circuits/pll.spice from a preset lock state. The code, enable and
@@ -338,10 +338,7 @@ proc settle::write_transistor_deck {path context state rises stop cp_en} {
     puts $out "\n* LOCK STATE"
     puts $out "* Every filter node at the trimmed vctrl, since no current flows in the filter in lock."
     set v [format %.6f [dict get $state vctrl]]
-    puts $out ".ic v(xpll.cp)=$v v(xpll.vctrl)=$v"
-    foreach node [dict get $state filter_nodes] {
-        puts $out ".ic v(xpll.xfilter.$node)=$v"
-    }
+    preset_filter $out xpll. [dict get $state filter_nodes] $v
     puts $out "* A noiseless run does not leave the balanced point, so a 0.4 pC pulse across the tank starts"
     puts $out "* the oscillator, as in the osc bench, and each CML stage gets a state, as in the lock bench. The"
     puts $out "* PFD starts idle."
@@ -447,10 +444,7 @@ proc settle::write_model_deck {path context parameters rises stop} {
 
     puts $out "\n* LOCK STATE"
     set v [format %.6f [dict get $parameters vctrl]]
-    puts $out ".ic v(cp)=$v v(vctrl)=$v"
-    foreach node [dict get $parameters filter_nodes] {
-        puts $out ".ic v(xfilter.$node)=$v"
-    }
+    preset_filter $out {} [dict get $parameters filter_nodes] $v
     puts $out "\n* RUN"
     puts $out "* The phase deviation is kept to reltol 1e-6, and the step bounds the bridges' edge jitter."
     Control $out {v(ref) v(fb) v(vctrl) v(phase)} $model_step $stop 1e-6 [dict get $parameters osdi]
@@ -489,10 +483,7 @@ proc settle::write_settling_deck {path context parameters rises stop} {
 
     puts $out "\n* HANDOVER STATE"
     set v [format %.6f [expr {$vdd / 2.0}]]
-    puts $out ".ic v(cp)=$v v(vctrl)=$v"
-    foreach node [dict get $parameters filter_nodes] {
-        puts $out ".ic v(xfilter.$node)=$v"
-    }
+    preset_filter $out {} [dict get $parameters filter_nodes] $v
     puts $out ".ic v(xpfd.reset_n)=0"
     puts $out "\n* RUN"
     puts $out "* reltol 1e-4, not the 1e-6 of the model's own decks: with the transistor PFD and pump the"

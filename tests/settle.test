@@ -254,4 +254,14 @@ test model-edge {first fb edge of the model at 4.0 GHz with 0.6 ns of divider de
     within [settle::model_first_edge 4e9 0.6e-9] 4.2033e-9 0.0001e-9
 } -result ok
 
+test preset-filter {cp, vctrl and each filter node under the prefix} -body {
+    set path [file join [temporaryDirectory] preset.sp]
+    set out [open $path w]
+    settle::preset_filter $out xpll. {r1a c1} 0.825000
+    close $out
+    set text [string trim [read [set channel [open $path]]][close $channel]]
+    file delete $path
+    set text
+} -result ".ic v(xpll.cp)=0.825000 v(xpll.vctrl)=0.825000\n.ic v(xpll.xfilter.r1a)=0.825000\n.ic v(xpll.xfilter.c1)=0.825000"
+
 cleanupTests
