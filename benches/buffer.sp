@@ -3,7 +3,7 @@ buffer testbench
 .include circuits/divider.spice
 
 .param band_code=7 tail_code=15 vctrl=0.9
-.param settle=12n stop=20n
+.param settle=12n stop=16n
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -38,9 +38,9 @@ rvctrl vctrl_drive vctrl 2k    $ the filter's series resistor
 * OSCILLATOR
 xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco
 
-* A noiseless transient never leaves the symmetric balance point, so a
-* 100 uA, 100 ps current pulse into p (10 fC) starts the oscillator.
-ikick 0 p pwl(0 0 50p 0 60p 100u 160p 100u 170p 0)
+* A noiseless transient never leaves the symmetric balance point, so a 0.4 pC
+* pulse across the tank starts the oscillator near its swing, as in the osc bench.
+ikick p n pulse(0 2m 0.1n 0.05n 0.05n 0.2n 1)
 
 * OTHER TANK LOADS
 xdivider p n fb ib_div1 ib_div2 ib_c2c vdd 0 divider
@@ -57,7 +57,7 @@ xcloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .options method=trap
 .save v(outp) v(outn) i(vsense)
-.tran 2p {stop} {settle} 2p
+.tran 5p {stop} {settle} 5p
 
 .control
 run

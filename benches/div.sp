@@ -37,7 +37,7 @@ xpfd 0 fb up dn phase_bad phase_early vdd 0 pfd
 .options method=trap
 .save v(p) v(n) v(xdiv.clk2g_p) v(xdiv.clk2g_n) v(xdiv.clk1g_p) v(xdiv.clk1g_n)
 + v(xdiv.clk1g) v(xdiv.clk500m) v(fb) i(vchain)
-.tran 3p {stop} {settle}
+.tran 4p {stop} {settle}
 
 .control
 run

@@ -17,13 +17,14 @@ set rundir  [require_env SIGNOFF_DIR]
 set vdd     [require_env SIGNOFF_VDD]
 
 # PRESETS
-# Band code, tail code and vctrl come from the osc and startup benches at typical.
+# Band and tail code come from the osc and startup benches at typical. vctrl is fitted, except in
+# bring-up, where it is the preset below.
 array set preset {
     band_code  9
     tail_code  15
     vctrl      0.80
     phase_ns   1.0
-    stop_ns    1300
+    stop_ns    280
     step_ps    5
 }
 foreach arg $argv {
@@ -105,7 +106,6 @@ proc write_kit_cells {path names} {
     }
     close $out
 }
-write_kit_cells [file join $rundir bench_cells.spice] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
 
 # DECK
 proc write_deck {path stop_ns ref_delay_ns} {
@@ -203,119 +203,231 @@ proc run_deck {name} {
     return [wave::read [file join $rundir $name.txt]]
 }
 
-# FIRST RUN: find the first fb edge
-# A tri-state PFD keeps whichever order of edges it saw first, so the run must show it a ref edge
-# before any fb edge. The first run finds that fb edge, and ref is placed the phase error ahead of it.
-write_deck [file join $rundir anchor.sp] 20 100
-set waves [run_deck anchor]
-set fb_edges [wave::crossings [dict get $waves time] [dict get $waves v(fb)] [expr {$vdd / 2}] rise]
-if {![llength $fb_edges]} {
-    error "lock: fb shows no rising edge in the first 20 ns"
-}
-set anchor [expr {[lindex $fb_edges 0] * 1e9}]
-
-# SECOND RUN: ref leads fb by the phase error
-# 0.3 ns is the kit buffer's delay on ref, rounded to 1 ps because breakpoints at odd times stall the step
-set ref_delay_ns [format %.3f [expr {$anchor - $preset(phase_ns) - 0.3}]]
-if {$ref_delay_ns < 0.2} {
-    error "lock: the first fb edge at $anchor ns leaves no room for a ref edge $preset(phase_ns) ns ahead"
-}
-write_deck [file join $rundir lock.sp] $preset(stop_ns) $ref_delay_ns
-set waves [run_deck lock]
 
 # FIGURES over the last ten reference cycles
-set t [dict get $waves time]
-set stop [expr {[lindex $t end]}]
-set from [expr {$stop - 10 * $period_ns * 1e-9 - 0.5e-9}]
-set tank {}
-foreach p [dict get $waves v(xpll.p)] n [dict get $waves v(xpll.n)] { lappend tank [expr {$p - $n}] }
-set frequency [wave::frequency $t $tank 0.0 $from $stop]
-set offsets [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $waves v(fb)] [expr {$vdd / 2}] $from $stop]
-if {[llength $offsets] < 9} {
-    error "lock: only [llength $offsets] reference edges in the last ten cycles"
-}
-set worst 0.0
-set sum 0.0
-foreach offset $offsets {
-    set sum [expr {$sum + $offset}]
-    if {abs($offset) > $worst} { set worst [expr {abs($offset)}] }
-}
-set mean [expr {$sum / [llength $offsets]}]
-set spread 0.0
-foreach offset $offsets {
-    if {abs($offset - $mean) > $spread} { set spread [expr {abs($offset - $mean)}] }
-}
-set supply [lmap current [dict get $waves i(vdd)] { expr {-$current} }]
-set power [expr {$vdd * [wave::mean $t $supply $from $stop]}]
-set vctrl [wave::mean $t [dict get $waves v(xpll.vctrl)] $from $stop]
-
-puts "frequency_mhz = [format %.4f [expr {$frequency / 1e6}]]"
-puts "phase_error_ps = [format %.2f [expr {$worst * 1e12}]]"
-puts "phase_mean_ps = [format %.2f [expr {$mean * 1e12}]]"
-puts "phase_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
-puts "vctrl_v = [format %.4f $vctrl]"
-puts "power_mw = [format %.2f [expr {$power * 1e3}]]"
-
-# per-cycle phase for the plot
-set plot [open [file join $rundir lock_phase.txt] w]
-foreach offset [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $waves v(fb)] [expr {$vdd / 2}] 0 $stop] \
-        edge [wave::crossings $t [dict get $waves v(ref)] [expr {$vdd / 2}] rise] {
-    if {$offset eq "" || $edge eq ""} break
-    puts $plot "$edge $offset"
-}
-close $plot
-
-# MODEL'S RUN OF THE SAME STEP
-# The fitted oscillator and dividers, the behavioural PFD and pump and the kit filter, from the same
-# codes, vctrl and phase error. Each run's phase is taken from its own settled value, the mean of its
-# last ten cycles.
-if {![llength $swapped]} {
-    set fits [file join $rundir fits]
-    set context [fit::context]
-    set curve [settle::tuning_curve [file join $fits tuning] $preset(band_code) $preset(tail_code) [expr {$vdd / 2.0}]]
-    set parameters [settle::model_parameters $fits $preset(band_code) $preset(tail_code) [fit::vctrl_at $curve 4e9] $curve]
-    set model_cpu [expr {[dict get $curve cpu] + [dict get $parameters cpu]}]
-    dict set parameters vctrl $preset(vctrl)
-    set period [expr {$period_ns * 1e-9}]
-    set level [expr {$vdd / 2}]
-
-    # reference edges up to half a period before a run's end, so that each has its fb edge
-    proc run_phases {run period level} {
-        set times [dict get $run time]
-        set end [expr {[lindex $times end] - $period / 2.0}]
-        set references [lmap edge [wave::crossings $times [dict get $run v(ref)] $level rise] { if {$edge >= $end} continue; set edge }]
-        settle::phases $references [wave::crossings $times [dict get $run v(fb)] $level rise] $period
+proc lock_figures {waves} {
+    global vdd period_ns rundir
+    set t [dict get $waves time]
+    set stop [expr {[lindex $t end]}]
+    set from [expr {$stop - 10 * $period_ns * 1e-9 - 0.5e-9}]
+    set tank {}
+    foreach p [dict get $waves v(xpll.p)] n [dict get $waves v(xpll.n)] { lappend tank [expr {$p - $n}] }
+    set frequency [wave::frequency $t $tank 0.0 $from $stop]
+    set offsets [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $waves v(fb)] [expr {$vdd / 2}] $from $stop]
+    if {[llength $offsets] < 9} {
+        error "lock: only [llength $offsets] reference edges in the last ten cycles"
     }
-    set transistor [run_phases $waves $period $level]
+    set worst 0.0
+    set sum 0.0
+    foreach offset $offsets {
+        set sum [expr {$sum + $offset}]
+        if {abs($offset) > $worst} { set worst [expr {abs($offset)}] }
+    }
+    set mean [expr {$sum / [llength $offsets]}]
+    set spread 0.0
+    foreach offset $offsets {
+        if {abs($offset - $mean) > $spread} { set spread [expr {abs($offset - $mean)}] }
+    }
+    set supply [lmap current [dict get $waves i(vdd)] { expr {-$current} }]
+    set power [expr {$vdd * [wave::mean $t $supply $from $stop]}]
+    set vctrl [wave::mean $t [dict get $waves v(xpll.vctrl)] $from $stop]
 
-    # The model's ref leads by the transistor run's first phase at the PFD, which includes the ref
-    # buffer's delay.
-    set start [expr {[dict get $curve f_centre] - [dict get $curve f_span] * tanh(($preset(vctrl) - [dict get $curve v_centre]) / [dict get $curve v_width])}]
-    set first [settle::model_first_edge $start [dict get $parameters divider_delay]]
-    set model_stop [expr {$preset(stop_ns) * 1e-9}]
+    puts "frequency_mhz = [format %.4f [expr {$frequency / 1e6}]]"
+    puts "phase_error_ps = [format %.2f [expr {$worst * 1e12}]]"
+    puts "phase_mean_ps = [format %.2f [expr {$mean * 1e12}]]"
+    puts "phase_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
+    # The last of the ten phases less the first, the trend that the run leaves.
+    puts "phase_trend_ps = [format %.2f [expr {([lindex $offsets end] - [lindex $offsets 0]) * 1e12}]]"
+    puts "vctrl_v = [format %.4f $vctrl]"
+    puts "power_mw = [format %.2f [expr {$power * 1e3}]]"
+
+    # per-cycle phase for the plot
+    set plot [open [file join $rundir lock_phase.txt] w]
+    foreach offset [wave::edge_offsets $t [dict get $waves v(ref)] $t [dict get $waves v(fb)] [expr {$vdd / 2}] 0 $stop] \
+            edge [wave::crossings $t [dict get $waves v(ref)] [expr {$vdd / 2}] rise] {
+        if {$offset eq "" || $edge eq ""} break
+        puts $plot "$edge $offset"
+    }
+    close $plot
+}
+
+# Reference edges up to half a period before a run's end, so that each has its fb edge, and the
+# phase at the PFD of each.
+proc run_edges {run period level} {
+    set times [dict get $run time]
+    set end [expr {[lindex $times end] - $period / 2.0}]
+    set references [lmap edge [wave::crossings $times [dict get $run v(ref)] $level rise] { if {$edge >= $end} continue; set edge }]
+    list $references [settle::phases $references [wave::crossings $times [dict get $run v(fb)] $level rise] $period]
+}
+
+proc run_phases {run period level} {
+    lindex [run_edges $run $period $level] 1
+}
+
+# BRING-UP RUNS
+# A tri-state PFD keeps whichever order of edges it saw first, so the run must show it a ref edge
+# before any fb edge. The first run finds that fb edge, and ref is placed the phase error ahead of it.
+if {[llength $swapped]} {
+    write_kit_cells [file join $rundir bench_cells.spice] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+    write_deck [file join $rundir anchor.sp] 20 100
+    set waves [run_deck anchor]
+    set fb_edges [wave::crossings [dict get $waves time] [dict get $waves v(fb)] [expr {$vdd / 2}] rise]
+    if {![llength $fb_edges]} {
+        error "lock: fb shows no rising edge in the first 20 ns"
+    }
+    set anchor [expr {[lindex $fb_edges 0] * 1e9}]
+    # 0.3 ns is the kit buffer's delay on ref, rounded to 1 ps because breakpoints at odd times stall the step
+    set ref_delay_ns [format %.3f [expr {$anchor - $preset(phase_ns) - 0.3}]]
+    if {$ref_delay_ns < 0.2} {
+        error "lock: the first fb edge at $anchor ns leaves no room for a ref edge $preset(phase_ns) ns ahead"
+    }
+    write_deck [file join $rundir lock.sp] $preset(stop_ns) $ref_delay_ns
+    lock_figures [run_deck lock]
+    exit 0
+}
+
+set context [fit::context]
+set band $preset(band_code)
+set tail $preset(tail_code)
+set middle [expr {$vdd / 2.0}]
+set target 4e9
+set period [expr {$period_ns * 1e-9}]
+set phase [expr {$preset(phase_ns) * 1e-9}]
+set stop [expr {$preset(stop_ns) * 1e-9}]
+set fits [file join $rundir fits]
+set cpu 0.0
+
+# TUNING CURVE AND TRIM POINT
+# The trim point at the curve's vctrl for 4.0 GHz gives the settled frequency there, and the lift
+# of the varactor gates, as in the loop bench.
+set curve [settle::tuning_curve [file join $fits tuning] $band $tail $middle]
+set cpu [settle::Spend $cpu "tuning curve" [dict get $curve cpu]]
+set vctrl [fit::vctrl_at $curve $target]
+set result [lindex [fit::tuning [file join $fits trim] [list [list $band $tail $vctrl]]] 0]
+set cpu [settle::Spend $cpu "trim point" $fit::last_cpu]
+set data [wave::read [file join $fits trim tuning_0.txt]]
+lassign [settle::gate_lift [dict get $data time] [dict get $data gate_offset]] lift
+set slope [settle::slope $curve $vctrl]
+set settled [expr {[dict get $result frequency] + $slope * [dict get $result gate_offset]}]
+set vctrl [expr {$vctrl + ($target - $settled) / $slope}]
+settle::Note [format "trim point %.4f MHz settled, vctrl %.5f V, gate lift %.2f mV" [expr {$settled / 1e6}] $vctrl [expr {$lift * 1e3}]]
+
+# ANCHOR
+# The whole loop with the pump off and ref low until one late edge: the first fb edge, the ref
+# buffer's delay, the divider delay from two fb edges after 14 ns, and the loop's own frequency
+# from 12 to 24 ns, which moves the preset once more on the curve's slope, as in the loop bench.
+set folder [file join $rundir transistor]
+file mkdir $folder
+fit::kit_cells $folder {sky130_fd_sc_hd__buf_4}
+set state [dict create band $band tail $tail vctrl $vctrl \
+    filter_nodes [settle::filter_nodes [file join $root circuits filter.spice]]]
+settle::write_transistor_deck [file join $folder bias.sp] $context $state {} 0 0
+lassign [settle::run $folder bias] run_cpu data
+set cpu [settle::Spend $cpu "bias point" $run_cpu]
+dict set state gates [expr {[lindex [dict get $data v(xpll.xvco.xbank.vg)] 0] - $lift}]
+set anchor_edge 22e-9
+settle::write_transistor_deck [file join $folder anchor.sp] $context $state [list $anchor_edge] 31e-9 0
+lassign [settle::run $folder anchor] run_cpu data
+set cpu [settle::Spend $cpu "anchor" $run_cpu]
+set t [dict get $data time]
+set fb [wave::crossings $t [dict get $data v(fb)] $middle rise]
+set ref [wave::crossings $t [dict get $data v(ref)] $middle rise]
+if {[llength $fb] == 0 || [llength $ref] != 1} {
+    error "lock: the anchor run shows [llength $fb] fb and [llength $ref] ref edges"
+}
+set buffer_delay [expr {[lindex $ref 0] - $anchor_edge}]
+set delay [settle::loop_divider_delay $data $vdd 14e-9]
+# the lock run starts the divider where the anchor started it, at its first time point
+dict set state divider [settle::divider_state $data]
+set tank [lmap p [dict get $data v(xpll.p)] n [dict get $data v(xpll.n)] { expr {$p - $n} }]
+set loop_frequency [wave::frequency $t $tank 0.0 12e-9 24e-9]
+set first [expr {[lindex $fb 0] * $loop_frequency / $target}]
+set lock_vctrl [expr {$vctrl + ($target - $loop_frequency) / $slope}]
+settle::Note [format "anchor fb edge %.4f ns, ref buffer delay %.1f ps, divider delay %.1f ps, tank %.4f MHz from 12 to 24 ns" \
+    [expr {[lindex $fb 0] * 1e9}] [expr {$buffer_delay * 1e12}] [expr {$delay * 1e12}] [expr {$loop_frequency / 1e6}]]
+if {$first - $phase - $buffer_delay < 0.2e-9} {
+    error "lock: the first fb edge at [format %.3g $first] s leaves no room for a ref edge $preset(phase_ns) ns ahead"
+}
+
+set parameters [settle::model_parameters $fits $band $tail $vctrl $curve $delay]
+set cpu [settle::Spend $cpu "pump and load" [dict get $parameters cpu]]
+set model_lock [fit::vctrl_at $curve $target]
+
+# FILTER PRESET
+# A phase error started from lock leaves a slow tail, the loop's pole near the filter's zero: the
+# model's run from lock with 1 ns still reads 86 ps from 300 to 500 ns at typical. The charge that
+# the phase error pumps into the filter drives it, so the filter starts that charge short of lock
+# and ends at lock. Two model runs, from lock and from 20 mV off it, give the offset that cancels
+# their phases from 300 to 500 ns by least squares.
+proc model_run {name offset lead stop} {
+    global fits context parameters model_lock period middle target
+    set run [dict replace $parameters vctrl [expr {$model_lock + $offset}]]
+    set curve_frequency [expr {[dict get $run f_centre] - [dict get $run f_span] * tanh(([dict get $run vctrl] - [dict get $run v_centre]) / [dict get $run v_width])}]
+    set first [settle::model_first_edge $curve_frequency [dict get $run divider_delay]]
     set rises {}
-    for {set rise [expr {$first - [lindex $transistor 0]}]} {$rise < $model_stop} {set rise [expr {$rise + $period}]} {
+    for {set rise [expr {$first - $lead}]} {$rise < $stop} {set rise [expr {$rise + $period}]} {
         lappend rises $rise
     }
-    settle::write_model_deck [file join $fits model.sp] $context $parameters $rises $model_stop
-    lassign [settle::run $fits model] run_cpu data
-    set model_cpu [expr {$model_cpu + $run_cpu}]
-    set model [run_phases $data $period $level]
-    set count [expr {min([llength $transistor], [llength $model])}]
-    if {$count < 20} {
-        error "lock: only $count reference cycles in both runs"
-    }
-    set responses {}
-    foreach run [list $transistor $model] {
-        set run [lrange $run 0 [expr {$count - 1}]]
-        set tail [lrange $run end-9 end]
-        set settled [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
-        lappend responses [lmap phase $run { expr {$phase - $settled} }]
-    }
-    lassign $responses transistor_response model_response
-    set plot [open [file join $rundir model_phase.txt] w]
-    foreach a $transistor_response b $model_response { puts $plot "$a $b" }
-    close $plot
-    puts "step_error_pct = [format %.2f [settle::step_error_pct $model_response $transistor_response]]"
-    puts "model_cpu_s = [format %.1f $model_cpu]"
+    settle::write_model_deck [file join $fits $name.sp] $context $run $rises $stop
+    lassign [settle::run $fits $name] run_cpu data
+    list $run_cpu {*}[run_edges $data $period $middle]
 }
+
+set search_stop 500e-9
+set window_start 300e-9
+set step 0.02
+set phases {}
+foreach name {model_lock model_moved} offset [list 0.0 $step] {
+    lassign [model_run $name $offset $phase $search_stop] run_cpu references run_phases
+    set cpu [settle::Spend $cpu $name $run_cpu]
+    lappend phases [lmap value $run_phases reference $references { expr {$reference >= $window_start ? $value : [continue]} }]
+}
+set offset [settle::preset_offset {*}$phases $step]
+if {abs($offset) > 0.1} {
+    error "lock: the model asks for a filter preset [format %.1f [expr {$offset * 1e3}]] mV from lock, beyond 100 mV"
+}
+settle::Note [format "filter preset %.2f mV from lock, model phases from 300 to 500 ns up to %.1f ps at lock" \
+    [expr {$offset * 1e3}] [expr {[tcl::mathfunc::max {*}[lmap value [lindex $phases 0] { expr {abs($value)} }]] * 1e12}]]
+
+# LOCK RUN
+dict set state vctrl [expr {$lock_vctrl + $offset}]
+set rises {}
+for {set rise [expr {$first - $phase - $buffer_delay}]} {$rise < $stop} {set rise [expr {$rise + $period}]} {
+    lappend rises $rise
+}
+settle::write_transistor_deck [file join $folder lock.sp] $context $state $rises $stop 1
+lassign [settle::run $folder lock] run_cpu waves
+set cpu [settle::Spend $cpu "lock run" $run_cpu]
+lock_figures $waves
+
+# MODEL'S RUN OF THE SAME START
+# The fitted oscillator and dividers, the behavioural PFD and pump and the kit filter, from the same
+# preset and the transistor run's first phase at the PFD, run on to the search's stop. Each run's
+# phase is taken from its own settled value, the mean of its last ten cycles.
+set transistor [run_phases $waves $period $middle]
+lassign [model_run model $offset [lindex $transistor 0] $search_stop] run_cpu model_references model
+set cpu [settle::Spend $cpu "model run" $run_cpu]
+set count [expr {min([llength $transistor], [llength $model])}]
+if {$count < 20} {
+    error "lock: only $count reference cycles in both runs"
+}
+# the model's largest phase after the transistor run's last edge shows what a longer run would add
+set later [lmap value [lrange $model $count end] { expr {abs($value)} }]
+if {![llength $later]} {
+    error "lock: the model run has no edge after the transistor run's"
+}
+set responses {}
+foreach run [list $transistor $model] {
+    set run [lrange $run 0 [expr {$count - 1}]]
+    set tail_phases [lrange $run end-9 end]
+    set settled [expr {[tcl::mathop::+ {*}$tail_phases] / [llength $tail_phases]}]
+    lappend responses [lmap value $run { expr {$value - $settled} }]
+}
+lassign $responses transistor_response model_response
+set plot [open [file join $rundir model_phase.txt] w]
+foreach a $transistor_response b $model_response { puts $plot "$a $b" }
+close $plot
+puts "preset_offset_mv = [format %.2f [expr {$offset * 1e3}]]"
+puts "model_after_stop_ps = [format %.2f [expr {[tcl::mathfunc::max {*}$later] * 1e12}]]"
+puts "step_error_pct = [format %.2f [settle::step_error_pct $model_response $transistor_response]]"
+puts "cpu_s = [format %.1f $cpu]"

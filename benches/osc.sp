@@ -15,6 +15,8 @@ xbias iref ib_tail ib_div1 ib_div2 ib_c2c ib_peak ib_buf vdd 0 bias
 xc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ diode of cml2cmos, which is not in this bench
 
 * CODE LINES
+* Each code line is a source behind 1 kohm, about the output resistance of the logic's
+* drivers. It gives the same static level as a kit buffer and simulates far faster.
 vb0 b0_src 0 {b0*vdd}
 vb1 b1_src 0 {b1*vdd}
 vb2 b2_src 0 {b2*vdd}
@@ -24,15 +26,15 @@ vt1 t1_src 0 {t1*vdd}
 vt2 t2_src 0 {t2*vdd}
 vt3 t3_src 0 {t3*vdd}
 vt4 t4_src 0 {t4*vdd}
-xbb0 b0_src 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xbb1 b1_src 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbb2 b2_src 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbb3 b3_src 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xbt0 t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xbt1 t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbt2 t2_src 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbt3 t3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbt4 t4_src 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+rb3 b3_src b3 1k
+rt0 t0_src t0 1k
+rt1 t1_src t1 1k
+rt2 t2_src t2 1k
+rt3 t3_src t3 1k
+rt4 t4_src t4 1k
 
 * CONTROL VOLTAGE
 * The ramp drives the loop filter at cp, so vctrl sees R3 as in the loop.
@@ -58,13 +60,17 @@ cdiv2p div2_p 0 10f       $ input of cml2cmos, which is not in this bench
 cdiv2n div2_n 0 10f
 xpeak p n pd_clk pd_out ib_peak vdd 0 peak
 vclk clk_src 0 0
-xbclk clk_src 0 0 vdd vdd pd_clk sky130_fd_sc_hd__buf_2
+rclk clk_src pd_clk 1k    $ detector parked, pd_clk held low
 cpd pd_out 0 2f           $ synchroniser input
 xbuf p n out_p out_n ib_buf vdd 0 outbuf
 coutp out_p 0 100f
 coutn out_n 0 100f
 
 * RUNS
+* The step gives each band about 51 points in a cycle at its highest
+* frequency at fast_cold, 4 ps in band 0 and 4.9 ps in band 15. A run stops
+* at 48 ns, when vctrl less a gate lag of up to 0.15 V is past 1.5 V and so
+* beyond the last point's window.
 * The gates settle through 21 kohm in about 40 ns, slower than the ramp, so
 * gate_offset (their mean offset from the bias) is written with vctrl. The
 * varactors see the same voltages when settled at vctrl - gate_offset.
@@ -77,7 +83,8 @@ save v(p) v(n) v(vctrl) v(xvco.xbank.gp) v(xvco.xbank.gn) v(xvco.xbank.vg)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam band=$code
   reset
-  tran 4p 52.5n 9n 4p
+  let step = 4e-12*(1 + 0.015*$code)
+  tran $&step 48n 9n $&step
   let vd = v(p) - v(n)
   let gate_offset = (v(xvco.xbank.gp) + v(xvco.xbank.gn)) / 2 - v(xvco.xbank.vg)
   wrdata osc_band{$code}.txt vd v(vctrl) gate_offset

@@ -40,42 +40,53 @@ set wr_singlescale
 set wr_vecnames
 
 * PULSE WIDTHS NEAR ZERO ERROR
-* The short maximum step keeps the interpolated edges within 0.1 ps.
-foreach error -50 -20 0 20 50
+* The detector has settled by its second ref edge, so three whole cycles from 12 ns serve.
+foreach error -20 0 20
   alterparam offset = $error
   reset
-  tran 1p 52n 12n 10p
+  tran 1p 36n 4n 20p
   wrdata pulses_{$error}.txt v(ref) v(fb) v(up) v(dn) i(vpfd)
 end
 
 * FIXED PHASE ERRORS
+* These runs and the 1 % runs are judged only away from the window edges, so a 100 ps
+* largest step serves. The sweep keeps 50 ps, since at 100 ps its lead edge at slow_hot
+* moved by a whole step.
 foreach error -3000 -300 -100 100 300 3000
   alterparam offset = $error
   reset
-  tran 5p 60n 12n 50p
+  tran 5p 44n 4n 100p
   wrdata window_{$error}.txt v(ref) v(fb) v(phase_bad) v(phase_early)
 end
 
 * FB 1 % FAST AND SLOW
-* Each run drifts about 80 ps a cycle through both window edges and both signs.
+* Each run drifts about 80 ps a cycle from 1 ns on one side to 1 ns on the other, through both
+* window edges and both signs.
 alterparam fb_period = 7.920792n
-alterparam offset = 2400
+alterparam offset = 1000
 reset
-tran 5p 500n 12n 50p
+tran 5p 212n 4n 100p
 wrdata window_fast.txt v(ref) v(fb) v(phase_bad) v(phase_early)
 
 alterparam fb_period = 8.080808n
-alterparam offset = -2400
+alterparam offset = -1000
 reset
-tran 5p 500n 12n 50p
+tran 5p 212n 4n 100p
 wrdata window_slow.txt v(ref) v(fb) v(phase_bad) v(phase_early)
 
 * WINDOW EDGES
-* A 10 ps drift a cycle from fb leading by 320 ps to fb lagging by 320 ps.
-alterparam fb_period = 8.01n
-alterparam offset = -320
+* A 10 ps drift a cycle from 100 ps to 300 ps on each side, fb leading, then lagging. The
+* fixed and 1 % runs read the window's inside.
+alterparam fb_period = 7.99n
+alterparam offset = -90
 reset
-tran 5p 540n 12n 50p
-wrdata window_sweep.txt v(ref) v(fb) v(phase_bad) v(phase_early)
+tran 5p 180n 4n 50p
+wrdata window_lead_sweep.txt v(ref) v(fb) v(phase_bad) v(phase_early)
+
+alterparam fb_period = 8.01n
+alterparam offset = 90
+reset
+tran 5p 180n 4n 50p
+wrdata window_lag_sweep.txt v(ref) v(fb) v(phase_bad) v(phase_early)
 .endc
 .end

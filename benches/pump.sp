@@ -16,10 +16,12 @@ r_fb fb_drive fb_in 50
 x_fb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
 
 * CONTROL LINES
+* Each control line is a source behind 1 kohm, about the output resistance of the logic's
+* drivers. It gives the same static level as a kit buffer and simulates far faster.
 v_cp_en cp_en_drive 0 {vdd}
-x_cp_en cp_en_drive 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+r_cp_en cp_en_drive cp_en 1k
 v_vc_hold vc_hold_drive 0 0
-x_vc_hold vc_hold_drive 0 0 vdd vdd vc_hold sky130_fd_sc_hd__buf_2
+r_vc_hold vc_hold_drive vc_hold 1k
 
 * PFD, PUMP AND FILTER
 xpfd ref fb up dn phase_bad phase_early vdd 0 pfd
@@ -28,9 +30,9 @@ v_sense cp_pump cp 0
 xfilter cp vctrl 0 filter
 
 * LOADS
-* The synchroniser flops of the logic, as inverter inputs.
-x_bad_load phase_bad 0 0 vdd vdd bad_load sky130_fd_sc_hd__inv_1
-x_early_load phase_early 0 0 vdd vdd early_load sky130_fd_sc_hd__inv_1
+* The synchroniser flops of the logic, as the input capacitance of a kit inverter.
+c_bad_load phase_bad 0 2.3f
+c_early_load phase_early 0 2.3f
 
 * VARACTORS ON VCTRL
 * The gain bench measures the varactors' load on vctrl at the lock point as 0.85 pF at tt,
@@ -38,6 +40,10 @@ x_early_load phase_early 0 0 vdd vdd early_load sky130_fd_sc_hd__inv_1
 * corner, because the filter counts the varactors as its shunt capacitance and the least
 * load gives the largest ripple and spur.
 c_varactor vctrl 0 0.845p
+
+* MISMATCH SAMPLE
+* The kit's mismatch switch, read by the control block.
+v_sample sample 0 {MC_MM_SWITCH}
 
 * CURRENT FORCING
 * Parked at 1e12 ohm in lock. The current runs put cp on a stiff source.
@@ -66,6 +72,7 @@ let sink = vector(3)
 let source = vector(3)
 let level = 0
 let index = 0
+let mismatch = 0
 let middle = 0
 let count = 0
 let slope = 0
@@ -75,27 +82,45 @@ let charge_first = 0
 let converged = 0
 let tau_zero = 0
 let current_ma = 0
+let last_run = 0
 
 * CURRENTS AT FIXED CP
 * ref alone parks up high (sink), fb alone parks dn high (source). The dummy node runs to a
 * rail while one side is parked and upsets the bias for about 20 ns, so the mean is taken late.
+* A nominal run reads them at the compliance limits too; a mismatch sample needs 0.9 V alone.
 alterparam rforce = 1
-while index < 3
-  let level = levels[index]
-  alterparam vstart = $&level
-  alterparam ref_on = 1
-  alterparam fb_on = 0
-  reset
-  tran 10p 40n 0 200p
-  meas tran current avg i(v_sense) from=34n to=40n >> search.log
-  let sink[index] = -current
-  alterparam ref_on = 0
-  alterparam fb_on = 1
-  reset
-  tran 10p 40n 0 200p
-  meas tran current avg i(v_sense) from=34n to=40n >> search.log
-  let source[index] = current
-  let index = index + 1
+alterparam vstart = 0.9
+alterparam ref_on = 1
+alterparam fb_on = 0
+reset
+tran 10p 40n 0 200p
+meas tran current avg i(v_sense) from=34n to=40n >> search.log
+let sink[1] = -current
+let mismatch = v(sample)[0]
+alterparam ref_on = 0
+alterparam fb_on = 1
+reset
+tran 10p 40n 0 200p
+meas tran current avg i(v_sense) from=34n to=40n >> search.log
+let source[1] = current
+if mismatch < 0.5
+  while index < 3
+    let level = levels[index]
+    alterparam vstart = $&level
+    alterparam ref_on = 1
+    alterparam fb_on = 0
+    reset
+    tran 10p 40n 0 200p
+    meas tran current avg i(v_sense) from=34n to=40n >> search.log
+    let sink[index] = -current
+    alterparam ref_on = 0
+    alterparam fb_on = 1
+    reset
+    tran 10p 40n 0 200p
+    meas tran current avg i(v_sense) from=34n to=40n >> search.log
+    let source[index] = current
+    let index = index + 2
+  end
 end
 
 * SEARCH ON TAU
@@ -106,6 +131,9 @@ end
 * stands for less than 0.25 ps, half the numerical noise of the charge at reltol 1e-4, and the
 * zero lies at that run's tau less its charge over the slope. A search that has not stopped
 * after six runs prints no static error and fails the run.
+* In a nominal run every run after the first goes on to 45 ns, so that the run that stops the
+* search also gives the ripple, at a tau less than 0.25 ps from the zero. The spur is a nominal
+* row, so a mismatch sample stops each run at 21 ns and writes no ripple.
 alterparam rforce = 1e12
 alterparam vstart = 0.9
 alterparam ref_on = 1
@@ -114,7 +142,11 @@ let slope = -(sink[1] + source[1])
 while count < 6
   alterparam tau = $&middle
   reset
-  tran 2p 21n 0 20p
+  if count = 0 | mismatch > 0.5
+    tran 2p 21n 0 20p
+  else
+    tran 2p 45n 0 20p
+  end
   meas tran charge integ i(v_sense) from=5n to=21n >> search.log
   echo "step $&count tau $&middle charge $&charge" >> search.log
   if count = 0
@@ -128,45 +160,57 @@ while count < 6
   if abs(charge) < abs(slope)*tolerance
     let converged = 1
     let tau_zero = middle - charge/slope
+    let last_run = count
     let count = 6
   else
     let middle = middle - charge/slope
     let count = count + 1
   end
 end
+if converged = 0
+  echo "the search for zero net charge did not stop within six runs"
+  quit 1
+end
 
 * RIPPLE AT ZERO NET CHARGE
-* Three whole reference cycles, saved from 21 ns on.
-alterparam tau = $&tau_zero
-reset
-tran 5p 45n 21n 20p
-meas tran supply avg i(vdd_pump) from=21n to=45n >> search.log
-let current_ma = -supply*1e3
-linearize v(vctrl)
-wrdata ripple.txt v(vctrl)
+* Three whole reference cycles from 21 ns on. When the first run stopped the search, a run
+* at the zero gives them.
+* A search run is saved from 0 ns, so linearize takes its window and step from these vectors.
+if mismatch < 0.5
+  if last_run = 0
+    alterparam tau = $&tau_zero
+    reset
+    tran 5p 45n 21n 20p
+  end
+  meas tran supply avg i(vdd_pump) from=21n to=45n >> search.log
+  let current_ma = -supply*1e3
+  let lin-tstart = 21n
+  let lin-tstop = 45n
+  let lin-tstep = 5p
+  linearize v(vctrl)
+  wrdata ripple.txt v(vctrl)
+end
 
 * FIGURES
 let error_ps = abs(tau_zero)*1e12
 let offset_ps = tau_zero*1e12
 let up_ua = sink[1]*1e6
 let dn_ua = source[1]*1e6
-let up_low_ua = sink[0]*1e6
-let dn_low_ua = source[0]*1e6
-let up_high_ua = sink[2]*1e6
-let dn_high_ua = source[2]*1e6
-if converged
-  echo "static_error_ps = $&error_ps"
-  echo "static_offset_ps = $&offset_ps"
-else
-  echo "the search for zero net charge did not stop within six runs"
-  quit 1
-end
+echo "static_error_ps = $&error_ps"
+echo "static_offset_ps = $&offset_ps"
 echo "icp_up_ua = $&up_ua"
 echo "icp_dn_ua = $&dn_ua"
-echo "icp_up_low_ua = $&up_low_ua"
-echo "icp_dn_low_ua = $&dn_low_ua"
-echo "icp_up_high_ua = $&up_high_ua"
-echo "icp_dn_high_ua = $&dn_high_ua"
-echo "current_ma = $&current_ma"
+echo "mismatch_sample = $&mismatch"
+if mismatch < 0.5
+  let up_low_ua = sink[0]*1e6
+  let dn_low_ua = source[0]*1e6
+  let up_high_ua = sink[2]*1e6
+  let dn_high_ua = source[2]*1e6
+  echo "icp_up_low_ua = $&up_low_ua"
+  echo "icp_dn_low_ua = $&dn_low_ua"
+  echo "icp_up_high_ua = $&up_high_ua"
+  echo "icp_dn_high_ua = $&dn_high_ua"
+  echo "current_ma = $&current_ma"
+end
 .endc
 .end

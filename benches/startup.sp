@@ -13,7 +13,7 @@ startup testbench
 .param rest_stop={calibrated_stress+24n}
 .param fallback_start={rest_stop+16n}
 .param fallback_stress={fallback_start+40n}
-.param edge=10p mode=0
+.param edge=10p line_edge=100p mode=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -23,35 +23,72 @@ xbias iref ib_tail ib_div1 ib_div2 ib_c2c ib_peak ib_buf vdd 0 bias
 xc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ diode of cml2cmos, which is not in this bench
 
 * BAND
+* Each code line is a source behind 1 kohm, about the output resistance of the logic's
+* drivers, which simulates far faster than a kit buffer. The tail code lines step with
+* 100 ps edges.
 vb0 b0_drive 0 {vdd*(band_code-2*floor(band_code/2))}
 vb1 b1_drive 0 {vdd*(floor(band_code/2)-2*floor(band_code/4))}
 vb2 b2_drive 0 {vdd*(floor(band_code/4)-2*floor(band_code/8))}
 vb3 b3_drive 0 {vdd*floor(band_code/8)}
-xbb0 b0_drive 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xbb1 b1_drive 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbb2 b2_drive 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbb3 b3_drive 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+rb0 b0_drive b0 1k
+rb1 b1_drive b1 1k
+rb2 b2_drive b2 1k
+rb3 b3_drive b3 1k
 
 * SWEEP CODES
-* One staircase in volts carries the tail code of the second run. Each
-* segment starts with a kick.
-vsweep sweep_code 0 pwl(0 6
-+ {first} 6 {first+edge} 9
-+ {first+1*dwell} 9 {first+1*dwell+edge} 12
-+ {first+2*dwell} 12 {first+2*dwell+edge} 14
-+ {first+3*dwell} 14 {first+3*dwell+edge} 15
-+ {first+4*dwell} 15 {first+4*dwell+edge} 16
-+ {first+5*dwell} 16 {first+5*dwell+edge} 17
-+ {first+6*dwell} 17 {first+6*dwell+edge} 18
-+ {first+7*dwell} 18 {first+7*dwell+edge} 19
-+ {first+8*dwell} 19 {first+8*dwell+edge} 20
-+ {first+9*dwell} 20 {first+9*dwell+edge} 22
-+ {first+10*dwell} 22 {first+10*dwell+edge} 26
-+ {first+11*dwell} 26 {first+11*dwell+edge} 31
-+ {sweep_end} 31 {sweep_end+edge} 0
-+ {rest_start} 0 {rest_start+edge} {calibrated_code}
-+ {rest_stop} {calibrated_code} {rest_stop+edge} 0
-+ {fallback_start} 0 {fallback_start+edge} {fallback_code})
+* Each tail code line has its own staircase in the second run, through codes
+* 6, 9, 12, 14 to 20, 22, 26 and 31, then 0, the calibrated code, 0 and the
+* fallback code. Each segment starts with a kick.
+vsweep0 sweep0 0 pwl(0 0
++ {first} 0 {first+line_edge} 1
++ {first+1*dwell} 1 {first+1*dwell+line_edge} 0
++ {first+3*dwell} 0 {first+3*dwell+line_edge} 1
++ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
++ {first+5*dwell} 0 {first+5*dwell+line_edge} 1
++ {first+6*dwell} 1 {first+6*dwell+line_edge} 0
++ {first+7*dwell} 0 {first+7*dwell+line_edge} 1
++ {first+8*dwell} 1 {first+8*dwell+line_edge} 0
++ {first+11*dwell} 0 {first+11*dwell+line_edge} 1
++ {sweep_end} 1 {sweep_end+line_edge} 0
++ {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/1)-2*floor(calibrated_code/2)}
++ {rest_stop} {floor(calibrated_code/1)-2*floor(calibrated_code/2)} {rest_stop+line_edge} 0
++ {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/1)-2*floor(fallback_code/2)})
+vsweep1 sweep1 0 pwl(0 1
++ {first} 1 {first+line_edge} 0
++ {first+2*dwell} 0 {first+2*dwell+line_edge} 1
++ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
++ {first+6*dwell} 0 {first+6*dwell+line_edge} 1
++ {first+8*dwell} 1 {first+8*dwell+line_edge} 0
++ {first+9*dwell} 0 {first+9*dwell+line_edge} 1
++ {sweep_end} 1 {sweep_end+line_edge} 0
++ {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/2)-2*floor(calibrated_code/4)}
++ {rest_stop} {floor(calibrated_code/2)-2*floor(calibrated_code/4)} {rest_stop+line_edge} 0
++ {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/2)-2*floor(fallback_code/4)})
+vsweep2 sweep2 0 pwl(0 1
++ {first} 1 {first+line_edge} 0
++ {first+1*dwell} 0 {first+1*dwell+line_edge} 1
++ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
++ {first+8*dwell} 0 {first+8*dwell+line_edge} 1
++ {first+10*dwell} 1 {first+10*dwell+line_edge} 0
++ {first+11*dwell} 0 {first+11*dwell+line_edge} 1
++ {sweep_end} 1 {sweep_end+line_edge} 0
++ {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/4)-2*floor(calibrated_code/8)}
++ {rest_stop} {floor(calibrated_code/4)-2*floor(calibrated_code/8)} {rest_stop+line_edge} 0
++ {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/4)-2*floor(fallback_code/8)})
+vsweep3 sweep3 0 pwl(0 0
++ {first} 0 {first+line_edge} 1
++ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
++ {first+10*dwell} 0 {first+10*dwell+line_edge} 1
++ {sweep_end} 1 {sweep_end+line_edge} 0
++ {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/8)-2*floor(calibrated_code/16)}
++ {rest_stop} {floor(calibrated_code/8)-2*floor(calibrated_code/16)} {rest_stop+line_edge} 0
++ {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/8)-2*floor(fallback_code/16)})
+vsweep4 sweep4 0 pwl(0 0
++ {first+4*dwell} 0 {first+4*dwell+line_edge} 1
++ {sweep_end} 1 {sweep_end+line_edge} 0
++ {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/16)-2*floor(calibrated_code/32)}
++ {rest_stop} {floor(calibrated_code/16)-2*floor(calibrated_code/32)} {rest_stop+line_edge} 0
++ {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/16)-2*floor(fallback_code/32)})
 
 * CALIBRATION LOGIC
 * The logic holds FALLBACK_TAIL for 32 cycles after reset. The bench cuts this
@@ -64,21 +101,21 @@ vsweep sweep_code 0 pwl(0 6
 .param fb4={floor(fallback_code/16)} fb3={floor(fallback_code/8)-2*floor(fallback_code/16)}
 .param fb2={floor(fallback_code/4)-2*floor(fallback_code/8)} fb1={floor(fallback_code/2)-2*floor(fallback_code/4)}
 .param fb0={fallback_code-2*floor(fallback_code/2)}
-vpre4 pre4 0 pwl(0 {fb4} {preset} {fb4} {preset+edge} 0)
-vpre3 pre3 0 pwl(0 {fb3} {preset} {fb3} {preset+edge} 0)
-vpre2 pre2 0 pwl(0 {fb2} {preset} {fb2} {preset+edge} 0)
-vpre1 pre1 0 pwl(0 {fb1} {preset} {fb1} {preset+edge} 0)
-vpre0 pre0 0 pwl(0 {fb0} {preset} {fb0} {preset+edge} 0)
-vtry4 try4 0 pwl(0 0 {t4s} 0 {t4s+edge} 1 {t4s+step} 1 {t4s+step+edge} 0)
-vtry3 try3 0 pwl(0 0 {t3s} 0 {t3s+edge} 1 {t3s+step} 1 {t3s+step+edge} 0)
-vtry2 try2 0 pwl(0 0 {t2s} 0 {t2s+edge} 1 {t2s+step} 1 {t2s+step+edge} 0)
-vtry1 try1 0 pwl(0 0 {t1s} 0 {t1s+edge} 1 {t1s+step} 1 {t1s+step+edge} 0)
-vtry0 try0 0 pwl(0 0 {t0s} 0 {t0s+edge} 1 {t0s+step} 1 {t0s+step+edge} 0)
-vkeep4 keep4 0 pwl(0 0 {t4s+step-edge} 0 {t4s+step} 1)
-vkeep3 keep3 0 pwl(0 0 {t3s+step-edge} 0 {t3s+step} 1)
-vkeep2 keep2 0 pwl(0 0 {t2s+step-edge} 0 {t2s+step} 1)
-vkeep1 keep1 0 pwl(0 0 {t1s+step-edge} 0 {t1s+step} 1)
-vkeep0 keep0 0 pwl(0 0 {t0s+step-edge} 0 {t0s+step} 1)
+vpre4 pre4 0 pwl(0 {fb4} {preset} {fb4} {preset+line_edge} 0)
+vpre3 pre3 0 pwl(0 {fb3} {preset} {fb3} {preset+line_edge} 0)
+vpre2 pre2 0 pwl(0 {fb2} {preset} {fb2} {preset+line_edge} 0)
+vpre1 pre1 0 pwl(0 {fb1} {preset} {fb1} {preset+line_edge} 0)
+vpre0 pre0 0 pwl(0 {fb0} {preset} {fb0} {preset+line_edge} 0)
+vtry4 try4 0 pwl(0 0 {t4s} 0 {t4s+line_edge} 1 {t4s+step} 1 {t4s+step+line_edge} 0)
+vtry3 try3 0 pwl(0 0 {t3s} 0 {t3s+line_edge} 1 {t3s+step} 1 {t3s+step+line_edge} 0)
+vtry2 try2 0 pwl(0 0 {t2s} 0 {t2s+line_edge} 1 {t2s+step} 1 {t2s+step+line_edge} 0)
+vtry1 try1 0 pwl(0 0 {t1s} 0 {t1s+line_edge} 1 {t1s+step} 1 {t1s+step+line_edge} 0)
+vtry0 try0 0 pwl(0 0 {t0s} 0 {t0s+line_edge} 1 {t0s+step} 1 {t0s+step+line_edge} 0)
+vkeep4 keep4 0 pwl(0 0 {t4s+step-line_edge} 0 {t4s+step} 1)
+vkeep3 keep3 0 pwl(0 0 {t3s+step-line_edge} 0 {t3s+step} 1)
+vkeep2 keep2 0 pwl(0 0 {t2s+step-line_edge} 0 {t2s+step} 1)
+vkeep1 keep1 0 pwl(0 0 {t1s+step-line_edge} 0 {t1s+step} 1)
+vkeep0 keep0 0 pwl(0 0 {t0s+step-line_edge} 0 {t0s+step} 1)
 vread4 read4 0 pwl(0 0 {t4s+7.5*cycle} 0 {t4s+7.5*cycle+edge} 1 {t4s+7.5*cycle+1n} 1 {t4s+7.5*cycle+1n+edge} 0)
 vread3 read3 0 pwl(0 0 {t3s+7.5*cycle} 0 {t3s+7.5*cycle+edge} 1 {t3s+7.5*cycle+1n} 1 {t3s+7.5*cycle+1n+edge} 0)
 vread2 read2 0 pwl(0 0 {t2s+7.5*cycle} 0 {t2s+7.5*cycle+edge} 1 {t2s+7.5*cycle+1n} 1 {t2s+7.5*cycle+1n+edge} 0)
@@ -102,16 +139,16 @@ rq0 q0 0 1g
 
 * TAIL CODE LINES
 * mode 1 runs the calibration, mode 0 the sweep and the starts.
-bt4 t4_drive 0 v={vdd}*({mode}*(v(pre4)+v(try4)+v(keep4)*v(q4))+(1-{mode})*(floor(v(sweep_code)/16+1e-3)))
-bt3 t3_drive 0 v={vdd}*({mode}*(v(pre3)+v(try3)+v(keep3)*v(q3))+(1-{mode})*(floor(v(sweep_code)/8+1e-3)-2*floor(v(sweep_code)/16+1e-3)))
-bt2 t2_drive 0 v={vdd}*({mode}*(v(pre2)+v(try2)+v(keep2)*v(q2))+(1-{mode})*(floor(v(sweep_code)/4+1e-3)-2*floor(v(sweep_code)/8+1e-3)))
-bt1 t1_drive 0 v={vdd}*({mode}*(v(pre1)+v(try1)+v(keep1)*v(q1))+(1-{mode})*(floor(v(sweep_code)/2+1e-3)-2*floor(v(sweep_code)/4+1e-3)))
-bt0 t0_drive 0 v={vdd}*({mode}*(v(pre0)+v(try0)+v(keep0)*v(q0))+(1-{mode})*(floor(v(sweep_code)+1e-3)-2*floor(v(sweep_code)/2+1e-3)))
-xbt0 t0_drive 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xbt1 t1_drive 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbt2 t2_drive 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbt3 t3_drive 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbt4 t4_drive 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+bt4 t4_drive 0 v={vdd}*({mode}*(v(pre4)+v(try4)+v(keep4)*v(q4))+(1-{mode})*v(sweep4))
+bt3 t3_drive 0 v={vdd}*({mode}*(v(pre3)+v(try3)+v(keep3)*v(q3))+(1-{mode})*v(sweep3))
+bt2 t2_drive 0 v={vdd}*({mode}*(v(pre2)+v(try2)+v(keep2)*v(q2))+(1-{mode})*v(sweep2))
+bt1 t1_drive 0 v={vdd}*({mode}*(v(pre1)+v(try1)+v(keep1)*v(q1))+(1-{mode})*v(sweep1))
+bt0 t0_drive 0 v={vdd}*({mode}*(v(pre0)+v(try0)+v(keep0)*v(q0))+(1-{mode})*v(sweep0))
+rt0 t0_drive t0 1k
+rt1 t1_drive t1 1k
+rt2 t2_drive t2 1k
+rt3 t3_drive t3 1k
+rt4 t4_drive t4 1k
 
 * CONTROL VOLTAGE
 * vctrl is held at VDD/2 as vc_hold does, and moved to 1.35 V for the stress
@@ -157,10 +194,10 @@ xsync pd_out 0 0 vdd vdd sync sky130_fd_sc_hd__inv_1    $ input of the logic's s
 cpd pd_out 0 5f                $ 50 um to the logic
 
 * RUNS
-* The bench reads swing and current, not frequency, so it steps at 6 ps (42
-* steps a cycle at 4 GHz). At tt, 8 and 10 ps steps read the swing within
-* 0.5 mV of 5 ps steps. 8 ps stopped the run with a timestep too small at a
-* pd_clk edge, which 6 ps does not.
+* The bench reads swing and current, not frequency, so it steps at 10 ps (25
+* steps a cycle at 4 GHz). The post script reads each swing from parabolas
+* through the peaks, and at tt its figures then agree with 6 ps steps within
+* 0.2 mV. At 12 ps the swings read up to 2 mV high at fast_cold.
 .options method=trap klu
 .control
 set wr_singlescale
@@ -171,7 +208,7 @@ save v(p) v(n) v(pd_out) v(pd_clk) v(t0) v(t1) v(t2) v(t3) v(t4) i(vcore) v(tail
 * CALIBRATION
 alterparam mode=1
 reset
-tran 6p 698n 0 6p
+tran 10p 698n 0 10p
 let vd = v(p) - v(n)
 let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
 wrdata calibration.txt vd v(pd_out) v(pd_clk) tail_code
@@ -188,7 +225,7 @@ destroy all
 * SWEEP, STARTS AND STRESS
 alterparam mode=0
 reset
-tran 6p 604n 0 6p
+tran 10p 604n 0 10p
 let vd = v(p) - v(n)
 let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
 let core_current = i(vcore)

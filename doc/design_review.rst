@@ -88,7 +88,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - From tail code 15 to 31 band 7 moves by −37, −15 and −74 MHz at tt, slow_hot and fast_cold, while the osc bench characterises every corner at one code, so a model fitted there misplaces the fallback curves.
      - medium
      - Fit the tuning curves at the calibrated and fallback codes of each corner, or as a function of the code.
-     - The ``model`` bench fits every band on five vctrl points at the calibrated code and on three at FALLBACK_TAIL at each corner. The model's curve moves with the tail code between the two fits, and the bench prints the fit errors and band 7's shift between the codes (``band7_code_shift_mhz``).
+     - The ``model`` bench fits f(band, vctrl, code) jointly at each corner: five vctrl points in bands 0, 8 and 15 and one at VDD/2 in every other band at the calibrated code, three points in bands 0, 8 and 15 at FALLBACK_TAIL with the code's shift a quadratic in the band, and VDD/2 at FALLBACK_TAIL in the search band and its neighbours. The model's curve moves with the tail code between the two fits, and the bench prints the fit errors and band 7's shift between the codes (``band7_code_shift_mhz``).
    * - D-5
      - Band 0 reaches 4337.9 MHz at slow_hot with 0.953 pF of tank capacitance, and 4.1 GHz allows 1.066 pF. The 0.113 pF left is about a tenth of the bank's MIM capacitance, within what a drawn bank adds.
      - medium

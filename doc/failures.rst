@@ -172,8 +172,13 @@ The figures below are from schematic runs of the startup, tail and osc benches.
   The knee's swing falls with temperature, so the reference follower now sits a low-threshold diode drop above a tap of the divider.
   The attempts are in the table below. None holds one code at ss and −40 °C.
 - The first startup bench built the logic's successive approximation from XSPICE gates, and ngspice then cut trtol to 1 for the whole run.
-  The bench now holds each decision with a 1 ns sample-and-hold and forms the code lines with behavioural sources, which drive the kit buffers.
-- With 8 ps steps the run stopped with a timestep too small at a pd_clk edge at 90 ns. The bench steps at 6 ps.
+  The bench now holds each decision with a 1 ns sample-and-hold and forms the code lines with behavioural sources.
+  Each code line reaches the oscillator through 1 kΩ with 100 ps edges, in place of the kit buffers it first had.
+- With 8 ps steps and kit buffers on the code lines, the run stopped with a timestep too small at a pd_clk edge at 90 ns, and the bench stepped at 6 ps.
+  With the code lines behind 1 kΩ it runs at 10 ps.
+- At 10 ps the swing read as the largest less the smallest sample came out up to 0.8 % low, because the samples straddle each peak (1 − cos(π/N) at N steps a cycle), and code 17 read 2.5 mV low at tt.
+  Each peak and trough is now read from the parabola through the extreme sample and its neighbours, which agrees with 6 ps steps within 0.2 mV at tt.
+  At 12 ps the swings of codes 26 and 31 read 1 to 2 mV high and the fast_cold start margin 1 mV optimistic, so the step stays at 10 ps.
 - The bench read the calibrated code one high when the last trial was reached, because that trial is still applied at the read.
   The bench now clears the trial's bit when pd_out is high.
 - The code lines pass through other codes for a few ps at each change, and the post script took those as starts from rest.
@@ -256,10 +261,21 @@ The figures below are from schematic runs of the gain, loop and model benches th
   It runs at reltol 1e-4 with a 200 ps largest step. Its phase deviation stays under 30 rad, which that tolerance holds to about 3 mrad (0.1 ps).
 - The pump bench loaded vctrl with about 20 fF of varactor stand-in. Once C2 and C3 were cut, its spur at tt read −58.6 dBc against −66.5 dBc before, because the real load was missing.
   The stand-in is now a capacitor of the smallest load measured at the lock points, so the spur still errs high.
+- With the code lines behind 1 kΩ the gain bench failed at fast_cold with the doublet's settling time "outside" its range.
+  The least-squares time constant was 60.4 ns in a 62.3 ns step trace, and the search grid ended at the trace's length, so the best grid point was the last one, which the check took for a miss.
+  The grid now runs to ten times the trace's length at the same density, which leaves tt and slow_hot unchanged and gives 60.4 ns at fast_cold.
 - The model bench first printed the cold start's phase error from ``meas`` on ``fb`` and ``ref``, which keeps a time to seven digits, 10 ps at 20 µs.
   It now computes the error from the model's phase and frequency.
 - With the lock bench cut from 1.5 to 1.0 µs to save CPU time, its largest phase error over the last ten cycles rose from 10.7 to 38.9 ps at tt, because the phase error's last part settles with the filter's R1 and C1, whose time constant is near 0.4 µs.
-  The bench runs 1.3 µs, which gave 20.98 ps in the clean-clone CI run.
+  The bench ran 1.3 µs, which gave 20.98 ps in the clean-clone CI run, and about 50 CPU minutes.
+  With the filter preset at lock, a 1 ns error leaves a tail of about 400 ns, and the model's run from lock still read 86 ps at 300 to 500 ns.
+  The filter is now preset short of lock by the charge that the error pumps in, from two short model runs, and a 280 ns run ends at 9.7 ps with the phase past its extreme.
+- The lock bench placed ref 1 ns ahead of the first ``fb`` edge less a guessed 0.3 ns for the ``ref`` buffer, which put 1.15 ns at the PFD.
+  The buffer's delay is now measured in the anchor run.
+- With the static lines behind 1 kΩ, the loop bench stopped at fast_cold with no ``fb`` edge within half a period of a ``ref`` edge.
+  The ten-cycle run's first ``fb`` edge came at 5.28 ns against the anchor's 9.285 ns, and with ``ref`` 4 ns off the PFD pulled the loop to 3.89 GHz.
+  The TSPC stage and div4's flip-flops can settle either way at the operating point, and each deck settled them by its own small differences.
+  Every later run now starts the divider's storage nodes where the anchor run started them.
 
 CPU budget
 ----------

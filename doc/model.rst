@@ -144,6 +144,16 @@ A tuning point is one short transient of the oscillator with its loads (dividers
 The swing lifts the mean of the AC-coupled varactor gates by up to 20 mV, and the lift decays over about 60 ns, so every curve is fitted against vctrl less the measured gate offset.
 Against 150 and 200 ns runs this reads within 1.3 MHz, and the gain is unchanged.
 A curve is the tanh of the equations, fitted by Levenberg-Marquardt on at least five vctrl points.
+In these runs every static code line comes from its source through 1 kΩ, about the output resistance of the logic's drivers, in place of a kit buffer.
+The nine buffers took about 40 % of a tuning run's CPU time, and at tt in band 0 the frequency moved by 0.08 MHz without them.
+
+The ``model`` bench fits f(band, vctrl, code) jointly (D-4).
+At the calibrated code, bands 0, 8 and 15 are measured on five vctrl points each and every other band at VDD/2.
+The three full bands fix the shared centre voltage and width, and their spans give the span as a quadratic in the band's centre frequency, so one point places each other band.
+At FALLBACK_TAIL the same three bands are measured on three points each, and the code's shift of centre and span is a quadratic in the band.
+VDD/2 at FALLBACK_TAIL in the search band and its two neighbours gives the core current for ``core_saving_pct`` and checks the shift.
+That is 39 or 40 runs a corner in place of 128.
+Against all 128 points of the previous full grid, the joint fit is within 1.94, 1.76 and 1.95 MHz at the calibrated code at tt, slow_hot and fast_cold, where the band-by-band fit was within 2.04, 2.77 and 1.55 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -152,17 +162,17 @@ A curve is the tanh of the equations, fitted by Levenberg-Marquardt on at least 
      - What it fits
      - What it runs
    * - ``gain``
-     - calibrated code (the sequencer's trials), band search at VDD/2, the chosen band's curve on six points, pump current at the lock point, varactor load and gate-bias doublet from two runs with and without a 20 mV step of vctrl
+     - calibrated code (the sequencer's trials), band search at VDD/2, the chosen band's curve on five points (four runs and the search's point), pump current at the lock point, varactor load and gate-bias doublet from two runs with and without a 20 mV step of vctrl
      - ``.ac`` of the kit filter with the measured load on vctrl, then the loop equations below
    * - ``model``
-     - swing against tail code in band 8 in the calibration's order and timing, with the detector's decisions, every band on five points at the calibrated code and on three at FALLBACK_TAIL, divider delay, pump current
+     - swing against tail code in band 8 in the calibration's order and timing, with the detector's decisions, f(band, vctrl, code) from 39 or 40 points as above, divider delay, pump current at VDD/2
      - the cold start with ``pll_ctrl`` co-simulated, from reset to ``locked``
    * - ``loop``
-     - calibrated code, chosen band, its curve on five points, divider delay, pump current, varactor load
+     - calibrated code, chosen band, its curve on five points, divider delay traced in the anchor run, pump current, varactor load
      - the settling run, then ten reference cycles on transistors twice, and the model's run of the same step
    * - ``lock``
-     - the chosen band's curve on five points at typical
-     - the whole transistor loop for 1.3 µs, then the model's run of the same start
+     - the chosen band's curve on five points and one trim point at typical, pump current, varactor load, an anchor run, and two model runs for the filter preset
+     - the whole transistor loop for 280 ns from a 1 ns phase error, with the filter preset short of lock by the charge that the error pumps in, then the model's run of the same start to 500 ns
 
 The ``model`` bench places ``swing_target`` halfway between the fitted swings of the two codes where the transistors' decision turns high, so the model calibrates to the transistors' code.
 It fails when the model's tail code at lock differs from it.
@@ -177,7 +187,9 @@ with N = 32 and T = 8 ns, where Z is the filter's impedance from cp current to v
 The bench prints the unity-gain frequency and margin at the fitted gain and at both ends of the ``osc_gain`` range (110 and 220 MHz/V), and the closed-loop −3 dB frequency.
 
 The ten-cycle runs of the ``loop`` bench start in lock.
-vctrl is trimmed on the transistor oscillator to 4000 ± 0.1 MHz, every filter node is preset to it, the varactor gates are preset below their bias by the swing's lift, and the dividers get initial states.
+vctrl is trimmed on the transistor oscillator to 4000 ± 0.1 MHz by secant steps from the curve (the bench prints ``trim_trials`` and ``trim_error_mhz``).
+An anchor run of the whole transistor loop with the pump off then gives the ``fb`` edges, the divider delay and the loop's own frequency, which moves vctrl once more on the curve's slope, because in the loop the varactors' charge under swing comes from the filter.
+Every filter node is preset to that vctrl, the varactor gates are preset below their bias by the swing's lift, and the divider's storage nodes start where the anchor's started, because the TSPC stage and div4's flip-flops can settle either way at the operating point.
 The runs are made with and without a 200 ps delay of every ``ref`` edge from the second one on, and the phase at the PFD is the nearest ``fb`` rising edge less the ``ref`` rising edge.
 The step response is the stepped run's phase less the unstepped run's, edge by edge.
 ``divide_ratio`` counts tank cycles in each ``fb`` cycle, and ``correction_sign`` is +1 where the step response shrinks.
@@ -185,6 +197,12 @@ The step response is the stepped run's phase less the unstepped run's, edge by e
 ``step_error_pct`` is the largest difference between the model's and the transistors' phase responses over the compared cycles, as a share of the largest transistor response.
 In the ``loop`` bench the responses are the step responses over the ten edges from the step on, and the largest transistor response is the 200 ps step itself.
 In the ``lock`` bench the response is each run's phase over the whole run, less its own settled value (the mean of its last ten cycles).
+
+The ``lock`` bench places its 1 ns phase error at the PFD, from the anchor's first ``fb`` edge and the measured delay of the ``ref`` buffer.
+Preset at lock, a 1 ns error leaves a tail of about 400 ns with R1 and C1, which would need a run of over 1 µs on transistors.
+Two model runs of 0.5 µs, from the lock vctrl and from 20 mV off it, give the filter offset that cancels their phase from 300 to 500 ns, and every filter node starts at the trimmed vctrl plus that offset, about 40 mV at tt.
+The error then settles on the loop's fast response within the 280 ns run.
+The bench prints the phase trend over the last ten cycles (``phase_trend_ps``) and the model's largest phase after the transistor run's last edge (``model_after_stop_ps``), which show where the run stops.
 
 The model decks run at reltol 1e-6, except the ``loop`` bench's settling run, which stops with a timestep too small there.
 It mixes the Verilog-A oscillator with the transistor PFD, pump and filter and runs at reltol 1e-4 with a 200 ps largest step.
@@ -228,6 +246,9 @@ It prints ``failures`` (failed checks over all cases), ``reset_unknowns`` (from 
      - no ``pd_clk`` pulse, tail code 26, lock, no ``cal_failed``
 
 Every case but the register case reads STATUS (reset value 0) before its first write, so that its own writes come after the port has left reset.
+
+A failing case stops the cases after it, and the bench prints their names as not run.
+A broken logic fails nearly every case at about a minute of CPU each, and the reset test still runs.
 
 A 0.2 V shift of the tuning curve does not take 4.0 GHz out of the band that the search chooses at VDD/2, because the search sees the shifted curve and adjacent bands overlap by more than half.
 The retry is therefore forced by stepping the curve after the search, and the bench reports for the shifted case whether a retry was needed.

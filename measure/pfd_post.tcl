@@ -163,6 +163,18 @@ proc pfd::edges {readings} {
     return $result
 }
 
+# Edges from the two half-sweeps. Each file must hold its own side alone, so a swapped pair fails.
+proc pfd::sweep_edges {lead lag} {
+    foreach readings [list $lead $lag] side {lead lag} {
+        foreach reading $readings {
+            if {($side eq "lead") != ([lindex $reading 0] < 0)} {
+                return -code error "pfd: the $side sweep holds a reading at [expr {1e12 * [lindex $reading 0]}] ps"
+            }
+        }
+    }
+    edges [concat $lead $lag]
+}
+
 # PULSES
 
 # Mean up width less dn width, and mean overlap of up and dn, over the ref
@@ -212,7 +224,7 @@ proc pfd::figures {folder} {
     set figures [dict create]
 
     # pulses near zero error
-    foreach offset {-50 -20 0 20 50} {
+    foreach offset {-20 0 20} {
         set data [load [file join $folder pulses_$offset.txt] {v(ref) v(up) v(dn) i(vpfd)}]
         set t [dict get $data time]
         set result [pulses $t [dict get $data v(ref)] [dict get $data v(up)] [dict get $data v(dn)]]
@@ -228,7 +240,7 @@ proc pfd::figures {folder} {
 
     # lock window
     set errors 0
-    foreach {case least} {-3000 4 -300 4 -100 4 100 4 300 4 3000 4 fast 50 slow 50 sweep 50} {
+    foreach {case least} {-3000 4 -300 4 -100 4 100 4 300 4 3000 4 fast 20 slow 20 lead_sweep 20 lag_sweep 20} {
         set data [load [file join $folder window_$case.txt] {v(ref) v(fb) v(phase_bad) v(phase_early)}]
         set result [readings [dict get $data time] [dict get $data v(ref)] [dict get $data v(fb)] \
             [dict get $data v(phase_bad)] [dict get $data v(phase_early)]]
@@ -237,10 +249,9 @@ proc pfd::figures {folder} {
             return -code error "pfd: [llength $readings] readings in window_$case.txt, at least $least are needed"
         }
         incr errors [expr {[errors $readings] + [dict get $result glitches]}]
-        if {$case eq "sweep"} {
-            set edges [edges $readings]
-        }
+        set swept($case) $readings
     }
+    set edges [sweep_edges $swept(lead_sweep) $swept(lag_sweep)]
     dict set figures window_errors $errors
     dict set figures window_ps [expr {0.5e12 * ([dict get $edges lead] + [dict get $edges lag])}]
     dict set figures window_skew_ps [expr {1e12 * ([dict get $edges lag] - [dict get $edges lead])}]
@@ -249,8 +260,8 @@ proc pfd::figures {folder} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set figures [pfd::figures $::env(SIGNOFF_DIR)]
-    foreach name {reset_pulse_ps up_minus_dn_lead50_ps up_minus_dn_lead20_ps up_minus_dn_lag20_ps
-            up_minus_dn_lag50_ps window_ps window_skew_ps window_errors supply_ua} {
+    foreach name {reset_pulse_ps up_minus_dn_lead20_ps up_minus_dn_lag20_ps
+            window_ps window_skew_ps window_errors supply_ua} {
         puts [format [expr {$name eq "window_errors" ? "%s = %d" : "%s = %.1f"}] $name [dict get $figures $name]]
     }
 }

@@ -45,6 +45,49 @@ proc startup::amplitude {t v from to} {
     wave::amplitude $times $values $from $to
 }
 
+# Half the span between the highest peak and the lowest trough in the window.
+# Each extreme is the vertex of the parabola through the sample at it and its
+# two neighbours. The bare samples fall up to half a step from the true peak,
+# and at 10 ps steps they read one swing 2.5 mV low.
+proc startup::swing {t v from to} {
+    set peaks {}
+    set troughs {}
+    set last [expr {min([Index $t $to] + 1, [llength $t] - 2)}]
+    for {set i [expr {max([Index $t $from], 1)}]} {$i <= $last} {incr i} {
+        set x1 [lindex $t $i]
+        if {$x1 < $from || $x1 > $to} continue
+        set y0 [lindex $v $i-1]
+        set y1 [lindex $v $i]
+        set y2 [lindex $v $i+1]
+        if {$y1 >= $y0 && $y1 > $y2} {
+            lappend peaks [Vertex [lindex $t $i-1] $x1 [lindex $t $i+1] $y0 $y1 $y2]
+        } elseif {$y1 <= $y0 && $y1 < $y2} {
+            lappend troughs [Vertex [lindex $t $i-1] $x1 [lindex $t $i+1] $y0 $y1 $y2]
+        }
+    }
+    if {[llength $peaks] == 0 || [llength $troughs] == 0} {
+        return -code error "startup: no peak and trough of the swing in \[$from, $to\]"
+    }
+    expr {([tcl::mathfunc::max {*}$peaks] - [tcl::mathfunc::min {*}$troughs]) / 2.0}
+}
+
+proc startup::Vertex {x0 x1 x2 y0 y1 y2} {
+    set h0 [expr {$x0 - $x1}]
+    set h2 [expr {$x2 - $x1}]
+    set d0 [expr {$y0 - $y1}]
+    set d2 [expr {$y2 - $y1}]
+    set determinant [expr {$h0 * $h2 * ($h0 - $h2)}]
+    if {$determinant == 0} {
+        return $y1
+    }
+    set a [expr {($d0 * $h2 - $d2 * $h0) / $determinant}]
+    set b [expr {($h0 * $h0 * $d2 - $h2 * $h2 * $d0) / $determinant}]
+    if {$a == 0} {
+        return $y1
+    }
+    expr {$y1 - $b * $b / (4.0 * $a)}
+}
+
 proc startup::mean {t v from to} {
     lassign [Slice $t $v $from $to] times values
     wave::mean $times $values $from $to
@@ -238,8 +281,8 @@ proc startup::sweep {data vdd} {
             return -code error "startup: the sweep goes from code [lindex $codes end] to code $code, it must rise"
         }
         lappend codes $code
-        set swing [amplitude $t $vd [expr {$launch - $swing_window}] $launch]
-        set earlier [amplitude $t $vd [expr {$launch - 3 * $swing_window}] [expr {$launch - 2 * $swing_window}]]
+        set swing [swing $t $vd [expr {$launch - $swing_window}] $launch]
+        set earlier [swing $t $vd [expr {$launch - 3 * $swing_window}] [expr {$launch - 2 * $swing_window}]]
         set settle [expr {max($settle, abs($swing - $earlier))}]
         dict set swings $code $swing
         dict set margins $code [mean $t [dict get $data margin] [expr {$launch - $margin_window}] $launch]
@@ -346,7 +389,7 @@ proc startup::starts {data after} {
             return -code error "startup: vctrl is [format %.3f $held] V for the stress reading at code $code, not $stress_vctrl V"
         }
         set entry [dict create code $code \
-            swing [amplitude $t $vd [expr {$step - $swing_window}] $step] \
+            swing [swing $t $vd [expr {$step - $swing_window}] $step] \
             current [mean $t [dict get $data core_current] [expr {$step - $swing_window}] $step]]
         foreach class $classes {
             dict set entry $class [largest $t [dict get $data $class] $stress_from $to]

@@ -13,7 +13,8 @@ namespace eval coldstart {
     variable dwell 32e-9
     variable vctrl_shares {0.25 0.375 0.5 0.625 0.75}  ;# the pump's window at VDD 1.8 V
     variable fallback_shares {0.33 0.5 0.67}
-    variable pump_shares {0.25 0.5 0.75}
+    variable shape_bands {0 8 15}   ;# full curves at both codes, the ends and middle of the bank
+    variable pump_shares {0.5}
     variable stop 21e-6
     variable lock_limit 20e-6
     variable edge_cycles 10
@@ -549,6 +550,76 @@ proc coldstart::curve_errors {data v_centre v_width lines} {
     dict create max_error $largest rms [expr {sqrt($squares / $count)}]
 }
 
+# Least-squares polynomial y = c0 + c1 u + c2 u^2 ... with u = (x - x_mean) / x_scale, from {x y}
+# points. Returns a dict of x_mean, x_scale and coefficients.
+proc coldstart::polynomial {points degree} {
+    if {![string is integer -strict $degree] || $degree < 0} {
+        return -code error "coldstart::polynomial: degree \"$degree\" is not a whole number"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] || ![string is double -strict [lindex $point 1]]} {
+            return -code error "coldstart::polynomial: point \"$point\" is not {x y}"
+        }
+    }
+    set xs [lmap point $points {lindex $point 0}]
+    set distinct [llength [lsort -unique -real $xs]]
+    if {$distinct < $degree + 1} {
+        return -code error "coldstart::polynomial: $distinct distinct x values for degree $degree"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set scale [expr {max(abs([tcl::mathfunc::max {*}$xs] - $mean), abs([tcl::mathfunc::min {*}$xs] - $mean))}]
+
+    # normal equations
+    set size [expr {$degree + 1}]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach point $points {
+        lassign $point x y
+        set u [expr {($x - $mean) / $scale}]
+        set powers [list 1.0]
+        for {set k 1} {$k < $size} {incr k} { lappend powers [expr {[lindex $powers end] * $u}] }
+        for {set i 0} {$i < $size} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $powers $i] * $y}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
+            }
+        }
+    }
+    set coefficients [fit::Solve $matrix $vector]
+    if {$coefficients eq ""} {
+        return -code error "coldstart::polynomial: the points do not fix a polynomial of degree $degree"
+    }
+    dict create x_mean $mean x_scale $scale coefficients $coefficients
+}
+
+proc coldstart::polynomial_value {polynomial x} {
+    set u [expr {($x - [dict get $polynomial x_mean]) / [dict get $polynomial x_scale]}]
+    set value 0.0
+    foreach coefficient [lreverse [dict get $polynomial coefficients]] {
+        set value [expr {$value * $u + $coefficient}]
+    }
+    return $value
+}
+
+# Centre and span of a band's curve from one {vctrl frequency} point, on the shared v_centre and
+# v_width, with the span given by a polynomial in the centre. Returns {f_centre f_span}.
+proc coldstart::band_from_point {law v_centre v_width point} {
+    lassign $point v f
+    if {![string is double -strict $v] || ![string is double -strict $f]} {
+        return -code error "coldstart::band_from_point: point \"$point\" is not {vctrl frequency}"
+    }
+    set t [expr {tanh(($v - $v_centre) / $v_width)}]
+    set centre $f
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set next [expr {$f + [polynomial_value $law $centre] * $t}]
+        if {abs($next - $centre) < 1.0} {
+            return [list $next [polynomial_value $law $next]]
+        }
+        set centre $next
+    }
+    return -code error "coldstart::band_from_point: the centre does not settle for the point at [format %.4g $v] V"
+}
+
 # CORE SAVING
 
 proc coldstart::core_saving {calibrated fallback} {
@@ -571,6 +642,7 @@ proc coldstart::bench {} {
     variable dwell
     variable vctrl_shares
     variable fallback_shares
+    variable shape_bands
     variable pump_shares
     variable stop
     variable lock_limit
@@ -618,20 +690,16 @@ proc coldstart::bench {} {
     }
 
     # TUNING CURVES
-    # Five vctrl points a band at the calibrated code, three at FALLBACK_TAIL, which share the
-    # calibrated code's v_centre and v_width. The curves are fitted on vctrl less the varactor
-    # gates' offset, which a short run has not yet lost through the gate resistors.
+    # At the calibrated code, five vctrl points in each shape band and one at VDD/2 in every other.
+    # The shape bands fix the shared v_centre and v_width, and their spans a quadratic in the
+    # centre, which gives each other band its span and so, from its one point, its centre. The
+    # curves are fitted on vctrl less the varactor gates' offset, which a short run has not yet
+    # lost through the gate resistors.
+    set half_supply [format %.4f [expr {0.5 * $vdd}]]
     set requests {}
     for {set band 0} {$band < 16} {incr band} {
-        foreach share $vctrl_shares {
+        foreach share [expr {$band in $shape_bands ? $vctrl_shares : 0.5}] {
             lappend requests [list $band $calibrated [format %.4f [expr {$share * $vdd}]]]
-        }
-    }
-    if {$calibrated != $fallback_tail} {
-        for {set band 0} {$band < 16} {incr band} {
-            foreach share $fallback_shares {
-                lappend requests [list $band $fallback_tail [format %.4f [expr {$share * $vdd}]]]
-            }
         }
     }
     set tuning [fit::tuning [file join $folder tuning] $requests]
@@ -649,31 +717,80 @@ proc coldstart::bench {} {
         dict set currents $code $band $vctrl [dict get $result core_current]
         lappend offsets [dict get $result gate_offset]
     }
-    set fit [fit_curves [dict get $curves $calibrated]]
+    set shape_data [dict filter [dict get $curves $calibrated] script {band points} {expr {$band in $shape_bands}}]
+    set fit [fit_curves $shape_data]
     set v_centre [dict get $fit v_centre]
     set v_width [dict get $fit v_width]
+    set law [polynomial [lmap {band line} [dict get $fit bands] {set line}] 2]
+    set lines [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        if {$band in $shape_bands} {
+            dict set lines $band [dict get $fit bands $band]
+        } else {
+            dict set lines $band [band_from_point $law $v_centre $v_width [lindex [dict get $curves $calibrated $band] 0]]
+        }
+    }
     set parameters [logic::parameters [file join $root model params_tt.spice]]
     dict set parameters supply $vdd
     dict set parameters v_centre [format %.6g $v_centre]
     dict set parameters v_width [format %.6g $v_width]
     dict set parameters tail_reference $calibrated
-    if {$calibrated != $fallback_tail} {
-        set fallback_data [dict get $curves $fallback_tail]
-        lassign [band_lines $fallback_data $v_centre $v_width] sum fallback_lines
-        set fallback_errors [curve_errors $fallback_data $v_centre $v_width $fallback_lines]
-    }
-    dict for {band line} [dict get $fit bands] {
+    dict for {band line} $lines {
         lassign $line centre span
         dict set parameters f_centre_$band [format %.6g $centre]
         dict set parameters f_span_$band [format %.6g $span]
-        if {$calibrated != $fallback_tail} {
+        dict set parameters f_centre_code_$band 0
+        dict set parameters f_span_code_$band 0
+    }
+    set search [logic::search_band $parameters $calibrated]
+
+    # FALLBACK CURVES
+    # Three vctrl points at FALLBACK_TAIL in each shape band give the code's shift of centre and
+    # span there, and a quadratic in the band gives it elsewhere. VDD/2 in the search band and
+    # its neighbours gives the core current at both codes for the saving, and checks the shift.
+    if {$calibrated != $fallback_tail} {
+        set fallback_requests {}
+        for {set band 0} {$band < 16} {incr band} {
+            if {$band in $shape_bands} {
+                foreach share $fallback_shares {
+                    lappend fallback_requests [list $band $fallback_tail [format %.4f [expr {$share * $vdd}]]]
+                }
+            } elseif {abs($band - $search) <= 1} {
+                lappend fallback_requests [list $band $fallback_tail $half_supply]
+            }
+        }
+        set fallback_results [fit::tuning [file join $folder fallback] $fallback_requests]
+        dict set cpu tuning [expr {[dict get $cpu tuning] + $fit::last_cpu}]
+        if {[llength $fallback_results] != [llength $fallback_requests]} {
+            return -code error "fit::tuning returned [llength $fallback_results] points for [llength $fallback_requests]"
+        }
+        foreach request $fallback_requests result $fallback_results {
+            lassign $request band code vctrl
+            set pairs [expr {[dict exists $curves $code $band] ? [dict get $curves $code $band] : {}}]
+            dict set curves $code $band [linsert $pairs end [list [dict get $result vctrl_effective] [dict get $result frequency]]]
+            dict set currents $code $band $vctrl [dict get $result core_current]
+            lappend offsets [dict get $result gate_offset]
+        }
+        lappend requests {*}$fallback_requests
+        lappend tuning {*}$fallback_results
+
+        set fallback_data [dict filter [dict get $curves $fallback_tail] script {band points} {expr {$band in $shape_bands}}]
+        lassign [band_lines $fallback_data $v_centre $v_width] sum fallback_lines
+        set fallback_errors [curve_errors $fallback_data $v_centre $v_width $fallback_lines]
+        set centre_shifts {}
+        set span_shifts {}
+        foreach band $shape_bands {
+            lassign [dict get $lines $band] centre span
             lassign [dict get $fallback_lines $band] fallback_centre fallback_span
-            set steps [expr {double($fallback_tail - $calibrated)}]
-            dict set parameters f_centre_code_$band [format %.6g [expr {($fallback_centre - $centre) / $steps}]]
-            dict set parameters f_span_code_$band [format %.6g [expr {($fallback_span - $span) / $steps}]]
-        } else {
-            dict set parameters f_centre_code_$band 0
-            dict set parameters f_span_code_$band 0
+            lappend centre_shifts [list $band [expr {$fallback_centre - $centre}]]
+            lappend span_shifts [list $band [expr {$fallback_span - $span}]]
+        }
+        set centre_shift [polynomial $centre_shifts 2]
+        set span_shift [polynomial $span_shifts 2]
+        set steps [expr {double($fallback_tail - $calibrated)}]
+        for {set band 0} {$band < 16} {incr band} {
+            dict set parameters f_centre_code_$band [format %.6g [expr {[polynomial_value $centre_shift $band] / $steps}]]
+            dict set parameters f_span_code_$band [format %.6g [expr {[polynomial_value $span_shift $band] / $steps}]]
         }
     }
     foreach name {tail_start swing_offset swing_slope swing_ceiling swing_knee swing_target} {
@@ -698,8 +815,7 @@ proc coldstart::bench {} {
     close $channel
 
     # DIVIDER AND PUMP
-    set band [logic::search_band $parameters $calibrated]
-    set delay [fit::divider_delay [file join $folder divider] -band $band -tail $calibrated -vctrl [expr {$vdd / 2.0}]]
+    set delay [fit::divider_delay [file join $folder divider] -band $search -tail $calibrated -vctrl [expr {$vdd / 2.0}]]
     dict set cpu divider $fit::last_cpu
     dict set parameters divider_delay [format %.6g $delay]
     set levels [lmap share $pump_shares {format %.4f [expr {$share * $vdd}]}]
@@ -713,7 +829,8 @@ proc coldstart::bench {} {
     dict set parameters pump_current [format %.6g $pump_current]
 
     set comment "Fitted by the model bench at $corner (schematic, VDD $vdd V, [dict get $context temp] C).
-        Tuning curves at tail codes $calibrated and $fallback_tail, swing from band 8, divider delay and pump current.
+        Tuning curves at tail codes $calibrated and $fallback_tail, in full in bands [join $shape_bands {, }] and from one point elsewhere,
+        swing from band 8, divider delay and pump current.
         swing_time, comparator_delay, the detector's window, the pump's window and varactor_load are not fitted."
     fit::write_parameters $parameters [file join $folder params_$corner.spice] $comment
 
@@ -734,8 +851,12 @@ proc coldstart::bench {} {
     set megahertz [expr {1e3 * [logic::mean $t [dict get $run analog v(frequency)] [expr {[lindex $t end] - 0.5e-6}] [lindex $t end]]}]
     set phase_error [model_phase_error [dict get $run analog] $parameters $windows]
     set edge_error [phase_error [dict get $run log] $windows]
-    set saving [core_saving [dict get $currents $calibrated $lock_band [format %.4f [expr {0.5 * $vdd}]]] \
-        [dict get $currents $fallback_tail $lock_band [format %.4f [expr {0.5 * $vdd}]]]]
+    foreach code [list $calibrated $fallback_tail] {
+        if {![dict exists $currents $code $lock_band $half_supply]} {
+            return -code error "the model locked in band $lock_band, where no run measured the core current at code $code"
+        }
+    }
+    set saving [core_saving [dict get $currents $calibrated $lock_band $half_supply] [dict get $currents $fallback_tail $lock_band $half_supply]]
     write_trace [file join $folder cold_start_$corner.txt] $run
 
     # FIGURES
@@ -758,6 +879,7 @@ proc coldstart::bench {} {
         puts [format "fallback_curve_error_mhz = %.3f" [expr {1e-6 * [dict get $fallback_errors max_error]}]]
     }
     puts [format "model_error_mhz = %.3f" [expr {1e-6 * $model_error}]]
+    puts "tuning_runs = [llength $requests]"
     puts [format "band7_code_shift_mhz = %.2f" [expr {1e-6 * ([logic::frequency $parameters 7 [expr {$vdd / 2.0}] $fallback_tail] \
         - [logic::frequency $parameters 7 [expr {$vdd / 2.0}] $calibrated])}]]
     puts [format "gate_offset_max_mv = %.1f" [expr {1e3 * [logic::largest $offsets]}]]

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] .. measure div_p
 namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable step 5e-12             ;# largest time step on the tank, 50 a cycle at 4 GHz
-    variable code_edge 10e-12
+    variable code_edge 100e-12      ;# a kit buffer's edge on a code line's load
+    variable line_resistance 1e3    ;# output resistance of the kit buffer that a code line stands for
     variable vctrl_edge 50e-12
     variable logic_cycle 16e-9
     variable clock_lead 2e-9        ;# pd_clk rises this long before its segment ends
@@ -376,6 +377,14 @@ proc fit::bits {value count} {
     return $result
 }
 
+# A static line from its source through a kit buffer's output resistance. Nine kit buffers holding
+# the code lines took about 40 % of a tuning run's CPU time, and the line needs only a real source impedance.
+proc fit::driven_line {out name level} {
+    variable line_resistance
+    puts $out "v_$name ${name}_drive 0 $level"
+    puts $out "r_$name ${name}_drive $name [format %g $line_resistance]"
+}
+
 # The oscillator level of circuits/vco.spice, with a 0 V source between the supply and the core
 # so that the core's current (the tail current) can be read.
 proc fit::sensed_vco {} {
@@ -421,7 +430,7 @@ proc fit::pwl {name plus minus points} {
 # The supplies, reference and bias of the oscillator decks.
 proc fit::supplies {out vdd} {
     puts $out "\n* SUPPLIES AND REFERENCE"
-    puts $out "* The code and clock buffers have their own supply, so vdd carries the analog part alone."
+    puts $out "* The logic's cells have their own supply, so vdd carries the analog part alone."
     puts $out "vdd vdd 0 $vdd"
     puts $out "vdd_logic vdd_logic 0 $vdd"
     puts $out "iref vdd iref 20u"
@@ -447,11 +456,22 @@ proc fit::tank_loads {out} {
     puts $out "coutn out_n 0 100f"
 }
 
-# The peak detector behind its clock buffer, with the logic's input on its output.
-proc fit::detector {out} {
-    puts $out "x_clk clk_drive 0 0 vdd_logic vdd_logic pd_clk sky130_fd_sc_hd__buf_2"
+# The peak detector with the logic's input on its output. A clocked pd_clk comes from its kit
+# buffer, whose edges set the decision. With pd_clk held low, pd_clk is a static line and pd_out
+# stays put, so the synchroniser's inverter is its input capacitance alone.
+proc fit::detector {out {clocked 1}} {
+    variable line_resistance
+    if {$clocked} {
+        puts $out "x_clk clk_drive 0 0 vdd_logic vdd_logic pd_clk sky130_fd_sc_hd__buf_2"
+    } else {
+        puts $out "r_clk clk_drive pd_clk [format %g $line_resistance]"
+    }
     puts $out "xpeak p n pd_clk pd_out ib_peak vdd 0 peak"
-    puts $out "x_sync pd_out 0 0 vdd_logic vdd_logic sync sky130_fd_sc_hd__inv_1    \$ input of the logic's synchroniser"
+    if {$clocked} {
+        puts $out "x_sync pd_out 0 0 vdd_logic vdd_logic sync sky130_fd_sc_hd__inv_1    \$ input of the logic's synchroniser"
+    } else {
+        puts $out "csync pd_out 0 2.3f          \$ input of the logic's synchroniser, inv_1 in the kit's typical liberty"
+    }
     puts $out "cpd pd_out 0 5f           \$ 50 um to the logic"
 }
 
@@ -512,6 +532,7 @@ proc fit::oscillator {folder segments args} {
     variable vctrl_edge
     variable logic_cycle
     variable clock_lead
+    variable line_resistance
 
     if {[llength $args] % 2} {
         return -code error "fit::oscillator: option without a value"
@@ -559,7 +580,7 @@ proc fit::oscillator {folder segments args} {
             set level $bit
         }
         puts $out [pwl v_$line ${line}_drive 0 $points]
-        puts $out "x_$line ${line}_drive 0 0 vdd_logic vdd_logic $line sky130_fd_sc_hd__buf_2"
+        puts $out "r_$line ${line}_drive $line [format %g $line_resistance]"
     }
 
     puts $out "\n* CONTROL VOLTAGE"
@@ -603,7 +624,7 @@ proc fit::oscillator {folder segments args} {
         }
     }
     puts $out [pwl v_clk clk_drive 0 $points]
-    detector $out
+    detector $out $decision
 
     run_lines $out {v(p) v(n) v(vctrl) v(xvco.xbank.gp) v(xvco.xbank.gn) v(xvco.xbank.vg) i(v_sense) i(vdd) i(v.xvco.vcore) v(pd_out)} $step $stop
     puts $out "let vd = v(p) - v(n)"
@@ -794,12 +815,10 @@ proc fit::tuning {folder points args} {
     }
 
     file mkdir $folder
-    kit_cells $folder {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1}
     set out [open [file join $folder tuning.sp] w]
     puts $out "fit tuning testbench"
     puts $out ".include [dict get $context header]"
     puts $out ".include [dict get $context netlist]"
-    puts $out ".include [file join [file normalize $folder] bench_cells.spice]"
     puts $out [sensed_vco]
     set lines {b0 b1 b2 b3 t0 t1 t2 t3 t4}
     puts $out ".param [join [lmap line $lines {string cat code_ $line =0}]] level_vctrl=0.9"
@@ -807,8 +826,7 @@ proc fit::tuning {folder points args} {
 
     puts $out "\n* CODE LINES"
     foreach line $lines {
-        puts $out "v_$line ${line}_drive 0 {$vdd*code_$line}"
-        puts $out "x_$line ${line}_drive 0 0 vdd_logic vdd_logic $line sky130_fd_sc_hd__buf_2"
+        driven_line $out $line "{$vdd*code_$line}"
     }
 
     puts $out "\n* CONTROL VOLTAGE"
@@ -826,7 +844,7 @@ proc fit::tuning {folder points args} {
     puts $out "\n* DETECTOR"
     puts $out "* pd_clk stays low."
     puts $out "v_clk clk_drive 0 0"
-    detector $out
+    detector $out 0
 
     puts $out "\n* RUNS"
     puts $out ".options method=trap klu"
@@ -937,32 +955,29 @@ proc fit::divider_delay {folder args} {
     Segments [list [list [dict get $options -band] [dict get $options -tail] [dict get $options -vctrl] 40e-9]] $vdd 0
     set band [dict get $options -band]
     set tail [dict get $options -tail]
-    set settle 14e-9
-    set stop 46e-9
+    # fb rises every 8 ns, so two rises fall between the settling and the stop. On the last 46 ns
+    # runs, the rises in this window gave the mean delay of those after 14 ns within 0.1 ps at each corner.
+    set settle 12e-9
+    set stop 29e-9
 
     file mkdir $folder
-    kit_cells $folder {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1}
     set out [open [file join $folder divider.sp] w]
     puts $out "fit divider testbench"
     puts $out ".include [dict get $context header]"
     puts $out ".include [dict get $context netlist]"
-    puts $out ".include [file join [file normalize $folder] bench_cells.spice]"
     puts $out ".include [file join $root circuits vco.spice]"
     puts $out ".include [file join $root circuits divider.spice]"
 
     puts $out "\n* SUPPLIES AND REFERENCE"
     puts $out "vdd vdd 0 $vdd"
-    puts $out "vdd_logic vdd_logic 0 $vdd"
     puts $out "iref vdd iref 20u"
     puts $out "xbias iref ib_tail ib_div1 ib_div2 ib_c2c ib_peak ib_buf vdd 0 bias"
 
     puts $out "\n* CODE LINES"
     foreach bit [concat [bits $band 4] [bits $tail 5]] line {b0 b1 b2 b3 t0 t1 t2 t3 t4} {
-        puts $out "v_$line ${line}_drive 0 [expr {$bit * $vdd}]"
-        puts $out "x_$line ${line}_drive 0 0 vdd_logic vdd_logic $line sky130_fd_sc_hd__buf_2"
+        driven_line $out $line [expr {$bit * $vdd}]
     }
-    puts $out "v_pd_clk pd_clk_drive 0 0"
-    puts $out "x_pd_clk pd_clk_drive 0 0 vdd_logic vdd_logic pd_clk sky130_fd_sc_hd__buf_2"
+    driven_line $out pd_clk 0
     puts $out "v_vctrl vctrl 0 [dict get $options -vctrl]"
 
     puts $out "\n* OSCILLATOR AND CHAIN"
@@ -1049,7 +1064,7 @@ proc fit::pump_currents {folder levels} {
     }
 
     file mkdir $folder
-    kit_cells $folder {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1}
+    kit_cells $folder {sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1}
     set out [open [file join $folder pump.sp] w]
     puts $out "fit pump testbench"
     puts $out ".include [dict get $context header]"
@@ -1070,10 +1085,8 @@ proc fit::pump_currents {folder levels} {
     puts $out "x_fb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4"
 
     puts $out "\n* CONTROL LINES"
-    puts $out "v_cp_en cp_en_drive 0 $vdd"
-    puts $out "x_cp_en cp_en_drive 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2"
-    puts $out "v_vc_hold vc_hold_drive 0 0"
-    puts $out "x_vc_hold vc_hold_drive 0 0 vdd vdd vc_hold sky130_fd_sc_hd__buf_2"
+    driven_line $out cp_en $vdd
+    driven_line $out vc_hold 0
 
     puts $out "\n* PFD, PUMP AND FILTER"
     puts $out "xpfd ref fb up dn phase_bad phase_early vdd 0 pfd"

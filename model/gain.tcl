@@ -243,9 +243,11 @@ proc gain::fit_doublet {trace f_before {skip 1e-9}} {
     }
     set span [expr {[lindex $times end] - [lindex $times 0]}]
 
+    # The slow part can settle for longer than the trace, and a minimum just inside the span has
+    # its best grid point at the span, so the grid runs on to ten times the span.
     set grid {}
-    for {set k 0} {$k <= 60} {incr k} {
-        lappend grid [expr {$span * 1e-3 * pow(1e3, $k / 60.0)}]
+    for {set k 0} {$k <= 80} {incr k} {
+        lappend grid [expr {$span * 1e-3 * pow(1e4, $k / 80.0)}]
     }
     set best ""
     set index 0
@@ -447,11 +449,12 @@ proc gain::bench {} {
     set f_middle [dict get [dict get $search_points $band] frequency]
 
     # TUNING CURVE
-    # 4.0 GHz is first placed with a 200 MHz/V guess, and the points bracket it.
+    # 4.0 GHz is first placed with a 200 MHz/V guess, and four points bracket it. The search's
+    # point at VDD/2 in the chosen band is the fifth.
     set guess [expr {$middle + ($f_middle - $target) / 200e6}]
     set centre [expr {min(max($guess, 0.7), 1.1)}]
     set points {}
-    foreach offset {-0.2 -0.1 0.0 0.1 0.2} {
+    foreach offset {-0.2 -0.1 0.1 0.2} {
         lappend points [list $band $tail [format %.4f [expr {$centre + $offset}]]]
     }
     set results [fit::tuning [file join $dir tuning] $points]

@@ -9,16 +9,30 @@ namespace eval settle {
     variable step_edge 1            ;# first ref edge of the ten cycles that carries the step
     variable edges 11               ;# ref edges of the ten-cycle runs
     variable fallback_tail 25
-    variable trim_tolerance 0.1e6
-    variable trim_trials 4
     variable settle_stop 1e-6
     variable settle_error 1e-9      ;# phase error handed over by the cold start
     variable transistor_step 5e-12  ;# 50 steps a tank cycle
     variable model_step 25e-12
     variable settle_step 200e-12
+    variable trim_tolerance 0.1e6
+    variable trim_trials 4
 
     # Band and tail code of the osc and startup benches, where the local searches start.
     variable starts {tt {9 15} slow_hot {5 16} fast_cold {13 14}}
+
+    # Divider stages of the whole loop under the names of fit::chain_delay, as node pairs or nodes.
+    variable chain_nodes {
+        stage1_p v(xpll.xdivider.clk2g_p) stage1_n v(xpll.xdivider.clk2g_n)
+        stage2_p v(xpll.xdivider.clk1g_p) stage2_n v(xpll.xdivider.clk1g_n)
+        clk1g v(xpll.xdivider.clk1g) clk500m v(xpll.xdivider.clk500m)
+    }
+
+    # Storage nodes of the TSPC stage and of div4's two flip-flops (master and slave)
+    variable divider_nodes {
+        v(xpll.xdivider.xtspc.stage1) v(xpll.xdivider.xtspc.stage2) v(xpll.xdivider.xtspc.qn)
+        v(xpll.xdivider.xdiv4.xff1.a_466_413#) v(xpll.xdivider.xdiv4.xff1.a_891_413#)
+        v(xpll.xdivider.xdiv4.xff2.a_466_413#) v(xpll.xdivider.xdiv4.xff2.a_891_413#)
+    }
 }
 
 # EDGE MEASUREMENTS
@@ -143,6 +157,27 @@ proc settle::drift {phases} {
     return $largest
 }
 
+# Offset of a preset that cancels the phases of a late window, by least squares on two runs that
+# differ only in that preset: phases without it, and with it moved by step.
+proc settle::preset_offset {unmoved moved step} {
+    Numbers settle::preset_offset "the unmoved run's phases" $unmoved
+    Numbers settle::preset_offset "the moved run's phases" $moved
+    if {[llength $unmoved] == 0 || [llength $unmoved] != [llength $moved]} {
+        return -code error "settle::preset_offset: [llength $unmoved] and [llength $moved] phases, equal counts are needed"
+    }
+    set product 0.0
+    set square 0.0
+    foreach a $unmoved b $moved {
+        set gain [expr {$b - $a}]
+        set product [expr {$product + $a * $gain}]
+        set square [expr {$square + $gain * $gain}]
+    }
+    if {$square == 0.0} {
+        return -code error "settle::preset_offset: moving the preset does not move the phases"
+    }
+    expr {-$step * $product / $square}
+}
+
 # Band whose frequency lies nearest the target, from {band frequency} pairs. With frequencies
 # falling as the code rises, a band nearer than both neighbours is the nearest of all bands.
 proc settle::nearest_band {pairs target} {
@@ -258,10 +293,13 @@ proc settle::Header {out context title} {
     puts $out ".include [dict get $context netlist]"
 }
 
-proc settle::CodeLines {out vdd supply band tail} {
+proc settle::StaticLine {out vdd line level} {
+    fit::driven_line $out $line [expr {$level * $vdd}]
+}
+
+proc settle::CodeLines {out vdd band tail} {
     foreach bit [concat [fit::bits $band 4] [fit::bits $tail 5]] line {b0 b1 b2 b3 t0 t1 t2 t3 t4} {
-        puts $out "v_$line ${line}_drive 0 [expr {$bit * $vdd}]"
-        puts $out "x_$line ${line}_drive 0 0 $supply $supply $line sky130_fd_sc_hd__buf_2"
+        StaticLine $out $vdd $line $bit
     }
 }
 
@@ -322,10 +360,9 @@ proc settle::write_transistor_deck {path context state rises stop cp_en} {
     puts $out "vdd vdd 0 $vdd"
     puts $out "vdd_logic vdd_logic 0 $vdd"
     puts $out "iiref vdd iref 20u"
-    CodeLines $out $vdd vdd_logic [dict get $state band] [dict get $state tail]
+    CodeLines $out $vdd [dict get $state band] [dict get $state tail]
     foreach {line level} [list vc_hold 0 pd_clk 0 cp_en $cp_en] {
-        puts $out "v_$line ${line}_drive 0 [expr {$level * $vdd}]"
-        puts $out "x_$line ${line}_drive 0 0 vdd_logic vdd_logic $line sky130_fd_sc_hd__buf_2"
+        StaticLine $out $vdd $line $level
     }
     Reference $out $vdd vdd_logic $rises
 
@@ -352,22 +389,69 @@ proc settle::write_transistor_deck {path context state rises stop cp_en} {
     }
     puts $out ".ic v(xpll.xdivider.xcml4g.masterp)=$vdd v(xpll.xdivider.xcml4g.mastern)=[expr {$vdd - 0.6}]"
     puts $out ".ic v(xpll.xdivider.xcml2g.masterp)=$vdd v(xpll.xdivider.xcml2g.mastern)=[expr {$vdd - 0.5}]"
+    if {[dict exists $state divider]} {
+        puts $out "* The operating point settles the TSPC stage and div4's flip-flops either way, and at"
+        puts $out "* fast_cold a ten-cycle run once started half an fb period from its anchor, so this run"
+        puts $out "* starts them at the values of an earlier run's start."
+        foreach {node value} [dict get $state divider] {
+            puts $out ".ic $node=[format %.6f $value]"
+        }
+    }
 
     puts $out "\n* RUN"
+    variable divider_nodes
     if {$stop == 0} {
         puts $out ".control"
         puts $out "op"
         puts $out "set wr_singlescale"
         puts $out "set wr_vecnames"
         puts $out "set numdgt=9"
-        puts $out "wrdata waves.txt v(xpll.xvco.xbank.vg)"
+        puts $out "wrdata waves.txt v(xpll.xvco.xbank.vg) [join $divider_nodes]"
         puts $out ".endc"
         puts $out ".end"
         close $out
         return
     }
-    Control $out {v(ref) v(fb) v(xpll.p) v(xpll.n) v(xpll.vctrl) v(xpll.xvco.xbank.gp) v(xpll.xvco.xbank.gn) v(xpll.xvco.xbank.vg) i(vdd)} $transistor_step $stop 1e-3
+    variable chain_nodes
+    Control $out [concat {v(ref) v(fb) v(xpll.p) v(xpll.n) v(xpll.vctrl) v(xpll.xvco.xbank.gp) v(xpll.xvco.xbank.gn) v(xpll.xvco.xbank.vg) i(vdd)} \
+        [dict values $chain_nodes] $divider_nodes] $transistor_step $stop 1e-3
     close $out
+}
+
+# The divider's storage nodes at a run's first point, as {node value} pairs for the state of a deck.
+proc settle::divider_state {data} {
+    variable divider_nodes
+    set pairs {}
+    foreach node $divider_nodes {
+        if {![dict exists $data $node]} {
+            return -code error "settle::divider_state: the run has no column $node"
+        }
+        set value [lindex [dict get $data $node] 0]
+        Numbers settle::divider_state $node [list $value]
+        lappend pairs $node $value
+    }
+    return $pairs
+}
+
+# Divider delay of a run of the whole transistor loop, traced from its fb rising edges after
+# settle back to the tank, as fit::divider_delay does on the oscillator and divider alone.
+proc settle::loop_divider_delay {data vdd settle} {
+    variable chain_nodes
+    foreach column [concat time v(xpll.p) v(xpll.n) v(fb) [dict values $chain_nodes]] {
+        if {![dict exists $data $column]} {
+            return -code error "settle::loop_divider_delay: the run has no column $column"
+        }
+    }
+    set chain [dict create time [dict get $data time] fb [dict get $data v(fb)]]
+    foreach {name plus minus} [list tank v(xpll.p) v(xpll.n) \
+            stage1 [dict get $chain_nodes stage1_p] [dict get $chain_nodes stage1_n] \
+            stage2 [dict get $chain_nodes stage2_p] [dict get $chain_nodes stage2_n]] {
+        dict set chain $name [lmap a [dict get $data $plus] b [dict get $data $minus] { expr {$a - $b} }]
+    }
+    foreach name {clk1g clk500m} {
+        dict set chain $name [dict get $data [dict get $chain_nodes $name]]
+    }
+    fit::chain_delay $chain $vdd $settle
 }
 
 proc settle::run {folder name} {
@@ -462,8 +546,7 @@ proc settle::write_settling_deck {path context parameters rises stop} {
     puts $out "vdd vdd 0 $vdd"
     puts $out "vdd_logic vdd_logic 0 $vdd"
     foreach {line level} {vc_hold 0 cp_en 1} {
-        puts $out "v_$line ${line}_drive 0 [expr {$level * $vdd}]"
-        puts $out "x_$line ${line}_drive 0 0 vdd_logic vdd_logic $line sky130_fd_sc_hd__buf_2"
+        StaticLine $out $vdd $line $level
     }
     Reference $out $vdd vdd_logic $rises
     Oscillator $out $parameters $vdd
@@ -496,20 +579,23 @@ proc settle::write_settling_deck {path context parameters rises stop} {
 
 # FITS
 
-# The model's parameters besides the curve, measured at vctrl: divider delay, pump current and the
-# varactors' load on vctrl. Returns them merged with the curve, with the CPU seconds as cpu.
-proc settle::model_parameters {dir band tail vctrl curve} {
+# The model's parameters besides the curve, measured at vctrl: divider delay (unless the loop's
+# own run gave it), pump current and the varactors' load on vctrl. Returns them merged with the
+# curve, with the CPU seconds as cpu.
+proc settle::model_parameters {dir band tail vctrl curve {delay {}}} {
     variable root
     set cpu 0.0
-    set delay [fit::divider_delay [file join $dir divider] -band $band -tail $tail -vctrl $vctrl]
-    set cpu [expr {$cpu + $fit::last_cpu}]
+    if {$delay eq ""} {
+        set delay [fit::divider_delay [file join $dir divider] -band $band -tail $tail -vctrl $vctrl]
+        set cpu [Spend $cpu "divider delay fit" $fit::last_cpu]
+    }
     set currents [fit::pump_currents [file join $dir pump] [list $vctrl]]
-    set cpu [expr {$cpu + $fit::last_cpu}]
+    set cpu [Spend $cpu "pump currents" $fit::last_cpu]
     set pump_current [expr {([lindex [dict get $currents up] 0] + [lindex [dict get $currents dn] 0]) / 2.0}]
 
     # The charge into vctrl over a 100 mV step, the gates' settling included, gives the load.
     set results [fit::oscillator [file join $dir load] [list [list $band $tail [expr {$vctrl - 0.05}] 20e-9] [list $band $tail [expr {$vctrl + 0.05}] 50e-9]] -decision 0]
-    set cpu [expr {$cpu + $fit::last_cpu}]
+    set cpu [Spend $cpu "varactor load" $fit::last_cpu]
     set varactor_load [expr {[dict get [lindex $results 1] charge] / 0.1}]
     Note [format "divider delay %.1f ps, pump current %.1f uA, varactor load %.3f pF" [expr {$delay * 1e12}] [expr {$pump_current * 1e6}] [expr {$varactor_load * 1e12}]]
 
@@ -539,6 +625,12 @@ proc settle::Note {text} {
     puts stderr "settle: $text"
 }
 
+# Notes the CPU seconds of one run and returns the total with them.
+proc settle::Spend {total name seconds} {
+    Note [format "%s %.1f CPU-s" $name $seconds]
+    expr {$total + $seconds}
+}
+
 proc settle::bench {} {
     variable root
     variable starts
@@ -549,10 +641,10 @@ proc settle::bench {} {
     variable step_edge
     variable edges
     variable fallback_tail
-    variable trim_tolerance
-    variable trim_trials
     variable settle_stop
     variable settle_error
+    variable trim_tolerance
+    variable trim_trials
 
     set context [fit::context]
     set vdd [dict get $context vdd]
@@ -580,7 +672,7 @@ proc settle::bench {} {
             return -code error "settle::bench: no calibrated code found within four steps of the startup bench's"
         }
         set results [fit::oscillator $folder [list [list 8 [expr {$tail - 1}] $middle 40e-9] [list 8 $tail $middle 40e-9]] -kick 1 -decision 1]
-        set cpu [expr {$cpu + $fit::last_cpu}]
+        set cpu [Spend $cpu "calibrated code" $fit::last_cpu]
         set decisions [lmap result $results { dict get $result decision }]
         Note "tail codes [expr {$tail - 1}] and $tail decide $decisions"
         if {$decisions eq {0 1}} break
@@ -609,7 +701,7 @@ proc settle::bench {} {
                 dict set measured [lindex $point 0] [dict get $result frequency]
                 dict set effective [lindex $point 0] [dict get $result vctrl_effective]
             }
-            set cpu [expr {$cpu + $fit::last_cpu}]
+            set cpu [Spend $cpu "band" $fit::last_cpu]
         }
         set pairs {}
         foreach candidate [list [expr {$band - 1}] $band [expr {$band + 1}]] {
@@ -625,7 +717,7 @@ proc settle::bench {} {
     # on the effective vctrl, the applied less the gates' offset, which is where the frequency of a
     # short run has settled and where a long run ends
     set curve [tuning_curve [file join $dir tuning] $band $tail $middle [list [list [dict get $effective $band] [dict get $measured $band]]]]
-    set cpu [expr {$cpu + [dict get $curve cpu]}]
+    set cpu [Spend $cpu "tuning curve" [dict get $curve cpu]]
 
     # TRIM
     # Secant steps on the transistor oscillator from the curve's vctrl for 4.0 GHz.
@@ -637,12 +729,12 @@ proc settle::bench {} {
             return -code error "settle::bench: vctrl is not trimmed to 4000 +- 0.1 MHz in $trim_trials trials: $trials"
         }
         set result [lindex [fit::tuning $folder [list [list $band $tail $vctrl]]] 0]
-        set cpu [expr {$cpu + $fit::last_cpu}]
+        set cpu [Spend $cpu "trim run" $fit::last_cpu]
         # the frequency once the gates' offset has decayed, from the curve's slope
         set offset [dict get $result gate_offset]
         set frequency [expr {[dict get $result frequency] + [slope $curve $vctrl] * $offset}]
         lappend trials [list $vctrl $frequency]
-        Note [format "trim trial vctrl %.5f V, %.4f MHz in the run's window with a gate offset of %.2f mV, %.4f MHz settled" \
+        Note [format "trim run vctrl %.5f V, %.4f MHz in the run's window with a gate offset of %.2f mV, %.4f MHz settled" \
             $vctrl [expr {[dict get $result frequency] / 1e6}] [expr {$offset * 1e3}] [expr {$frequency / 1e6}]]
         if {abs($frequency - $target) <= $trim_tolerance} break
         set vctrl [next_vctrl $trials [slope $curve $vctrl] $target]
@@ -655,35 +747,40 @@ proc settle::bench {} {
     lassign [gate_lift [dict get $data time] [dict get $data gate_offset]] lift gate_time
     Note [format "gate offset decaying in %.1f ns, lift %.2f mV" [expr {$gate_time * 1e9}] [expr {$lift * 1e3}]]
 
-    set parameters [model_parameters $dir $band $tail $vctrl $curve]
-    set cpu [expr {$cpu + [dict get $parameters cpu]}]
-    set delay [dict get $parameters divider_delay]
-    set pump_current [dict get $parameters pump_current]
-    set varactor_load [dict get $parameters varactor_load]
-    dict set parameters vctrl [fit::vctrl_at $curve $target]
-
     # ANCHOR
     # With the pump off and ref held low, the first run gives the fb edges of the lock state; ref
-    # is then placed on them. The ref buffer's delay is taken from one late edge.
+    # is then placed on them. The ref buffer's delay is taken from one late edge. The run goes on
+    # to two fb edges after 14 ns, from which the divider delay is traced as fit::divider_delay
+    # traces it, with the PFD as fb's load and ref low there too.
     set folder [file join $dir transistor]
     file mkdir $folder
-    fit::kit_cells $folder {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+    fit::kit_cells $folder {sky130_fd_sc_hd__buf_4}
     set state [dict create band $band tail $tail vctrl $vctrl filter_nodes $filter_nodes]
     write_transistor_deck [file join $folder bias.sp] $context $state {} 0 0
     lassign [run $folder bias] run_cpu data
-    set cpu [expr {$cpu + $run_cpu}]
+    set cpu [Spend $cpu "bias point" $run_cpu]
     dict set state gates [expr {[lindex [dict get $data v(xpll.xvco.xbank.vg)] 0] - $lift}]
-    set anchor_stop 24e-9
-    write_transistor_deck [file join $folder anchor.sp] $context $state [list [expr {$anchor_stop - 2e-9}]] $anchor_stop 0
+    set anchor_edge 22e-9
+    set anchor_stop 31e-9
+    write_transistor_deck [file join $folder anchor.sp] $context $state [list $anchor_edge] $anchor_stop 0
     lassign [run $folder anchor] run_cpu data
-    set cpu [expr {$cpu + $run_cpu}]
+    set cpu [Spend $cpu "anchor" $run_cpu]
     set t [dict get $data time]
     set fb [wave::crossings $t [dict get $data v(fb)] $middle rise]
     set ref [wave::crossings $t [dict get $data v(ref)] $middle rise]
     if {[llength $fb] == 0 || [llength $ref] != 1} {
         return -code error "settle::bench: the anchor run shows [llength $fb] fb and [llength $ref] ref edges"
     }
-    set buffer_delay [expr {[lindex $ref 0] - ($anchor_stop - 2e-9)}]
+    set buffer_delay [expr {[lindex $ref 0] - $anchor_edge}]
+    set delay [loop_divider_delay $data $vdd 14e-9]
+    # the later runs start the divider where the anchor started it, at its first time point
+    dict set state divider [divider_state $data]
+
+    set parameters [model_parameters $dir $band $tail $vctrl $curve $delay]
+    set cpu [expr {$cpu + [dict get $parameters cpu]}]
+    set pump_current [dict get $parameters pump_current]
+    set varactor_load [dict get $parameters varactor_load]
+    dict set parameters vctrl [fit::vctrl_at $curve $target]
     set first [lindex $fb 0]
     Note "anchor fb edges (ns): [lmap edge $fb { format %.4f [expr {$edge * 1e9}] }], ref buffer delay [format %.1f [expr {$buffer_delay * 1e12}]] ps"
     if {$first - $buffer_delay < 0.5e-9} {
@@ -692,12 +789,12 @@ proc settle::bench {} {
 
     # LOOP TRIM
     # In the loop the varactors' charge under swing comes from the filter, not from a source, and
-    # lifts vctrl by some 40 mV in the first cycles, so the frequency of the anchor's later half
+    # lifts vctrl by some 40 mV in the first cycles, so the frequency of the anchor from 12 to 24 ns
     # corrects the preset once more on the curve's slope. The fb edges follow the frequency.
     set tank [lmap p [dict get $data v(xpll.p)] n [dict get $data v(xpll.n)] { expr {$p - $n} }]
-    set loop_frequency [wave::frequency $t $tank 0.0 [expr {$anchor_stop / 2}] $anchor_stop]
+    set loop_frequency [wave::frequency $t $tank 0.0 12e-9 24e-9]
     set correction [expr {($target - $loop_frequency) / [slope $curve $vctrl]}]
-    Note [format "anchor tank %.4f MHz over its later half, vctrl preset moved by %.2f mV" [expr {$loop_frequency / 1e6}] [expr {$correction * 1e3}]]
+    Note [format "anchor tank %.4f MHz from 12 to 24 ns, vctrl preset moved by %.2f mV" [expr {$loop_frequency / 1e6}] [expr {$correction * 1e3}]]
     set vctrl [expr {$vctrl + $correction}]
     dict set state vctrl $vctrl
     set first [expr {$first * $loop_frequency / $target}]
@@ -738,7 +835,7 @@ proc settle::bench {} {
     set rises [lmap k {0 1} { expr {$first - $buffer_delay + $k * $period} }]
     write_transistor_deck [file join $folder fallback.sp] $context $fallback $rises $short_stop 1
     lassign [run $folder fallback] run_cpu data
-    set cpu [expr {$cpu + $run_cpu}]
+    set cpu [Spend $cpu "fallback power" $run_cpu]
     set t [dict get $data time]
     set supply [lmap current [dict get $data i(vdd)] { expr {-$current} }]
     set fallback_power [expr {$vdd * [wave::mean $t $supply $first [expr {$first + $period}]]}]
@@ -755,7 +852,7 @@ proc settle::bench {} {
         }
         write_model_deck [file join $folder $name.sp] $context $parameters $rises $stop
         lassign [run $folder $name] run_cpu data
-        set cpu [expr {$cpu + $run_cpu}]
+        set cpu [Spend $cpu "model run" $run_cpu]
         set t [dict get $data time]
         dict set runs model_$name [phases [wave::crossings $t [dict get $data v(ref)] $middle rise] \
             [wave::crossings $t [dict get $data v(fb)] $middle rise] $period]
@@ -766,7 +863,7 @@ proc settle::bench {} {
     # SETTLING RUN
     set folder [file join $dir settling]
     file mkdir $folder
-    fit::kit_cells $folder {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1}
+    fit::kit_cells $folder {sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1}
     set start_frequency [expr {[dict get $curve f_centre] - [dict get $curve f_span] * tanh(($middle - [dict get $curve v_centre]) / [dict get $curve v_width])}]
     set first_settle [model_first_edge $start_frequency $delay]
     set rises {}
@@ -798,7 +895,6 @@ proc settle::bench {} {
     puts "band = $band"
     puts "tail_code = $tail"
     puts [format "vctrl_v = %.5f" $vctrl]
-    puts [format "trim_trials = %d" [llength $trials]]
     puts [format "divider_delay_ps = %.1f" [expr {$delay * 1e12}]]
     puts [format "pump_current_ua = %.1f" [expr {$pump_current * 1e6}]]
     puts [format "varactor_load_pf = %.3f" [expr {$varactor_load * 1e12}]]
@@ -807,6 +903,8 @@ proc settle::bench {} {
     puts [format "phase_max_rad = %.1f" $deviation]
     puts [format "divide_ratio = %d" [divide_ratio $counts $ratio]]
     puts [format "correction_sign = %d" [correction_sign $transistor]]
+    puts [format "trim_trials = %d" [llength $trials]]
+    puts [format "trim_error_mhz = %.4f" [expr {([lindex $trials end 1] - $target) / 1e6}]]
     puts [format "drift_ps = %.2f" [expr {[drift $unstepped] * 1e12}]]
     puts [format "step_error_pct = %.2f" [step_error_pct $model $transistor]]
     puts [format "power_mw = %.3f" [expr {$power * 1e3}]]

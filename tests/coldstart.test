@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model fit.tcl]
 source [file join $root model coldstart.tcl]
 set cases [file join $root tests cases]
 
@@ -124,6 +125,52 @@ test lines-1 {three points a band at a fixed v_centre and v_width} -body {
     lassign [dict get $lines 5] centre span
     list [within $centre 4.0e9 1] [within $span 50e6 1] [within $sum 0 1]
 } -result {ok ok ok}
+
+# SPAN LAW AND ONE-POINT BANDS
+
+test polynomial-1 {a quadratic through three points, read between them} -body {
+    set polynomial [coldstart::polynomial {{0 2.0} {8 10.0} {15 69.5}} 2]
+    list [within [coldstart::polynomial_value $polynomial 4] -2.0 1e-9] \
+        [within [coldstart::polynomial_value $polynomial 12] 38.0 1e-9]
+} -result {ok ok}
+
+test polynomial-2 {a falling line by least squares over four points} -body {
+    set polynomial [coldstart::polynomial {{1 3.0} {2 1.0} {4 -3.0} {7 -9.0}} 1]
+    within [coldstart::polynomial_value $polynomial 10] -15.0 1e-9
+} -result ok
+
+test polynomial-3 {two distinct x values do not fix a quadratic} -body {
+    coldstart::polynomial {{0 1.0} {8 2.0} {8 3.0}} 2
+} -returnCodes error -match glob -result {*2 distinct x values*}
+
+test polynomial-4 {a garbled point fails} -body {
+    coldstart::polynomial {{0 1.0} {8 x} {15 3.0}} 2
+} -returnCodes error -match glob -result {*is not {x y}*}
+
+test polynomial-5 {a negative degree fails} -body {
+    coldstart::polynomial {{0 1.0} {8 2.0}} -1
+} -returnCodes error -match glob -result {*not a whole number*}
+
+# A span of 100 MHz at 4 GHz that grows by 0.05 of the centre, on v_centre 0.9 V and v_width 0.4 V.
+proc span_law {} {
+    coldstart::polynomial {{3.8e9 0.9e8} {4.0e9 1.0e8} {4.4e9 1.2e8}} 1
+}
+
+test point-1 {centre and span from a point below v_centre} -body {
+    set f [expr {4.2e9 - 1.1e8 * tanh((0.5 - 0.9) / 0.4)}]
+    lassign [coldstart::band_from_point [span_law] 0.9 0.4 [list 0.5 $f]] centre span
+    list [within $centre 4.2e9 1e3] [within $span 1.1e8 1e3]
+} -result {ok ok}
+
+test point-2 {centre and span from a point above v_centre} -body {
+    set f [expr {3.9e9 - 0.95e8 * tanh((1.3 - 0.9) / 0.4)}]
+    lassign [coldstart::band_from_point [span_law] 0.9 0.4 [list 1.3 $f]] centre span
+    list [within $centre 3.9e9 1e3] [within $span 0.95e8 1e3]
+} -result {ok ok}
+
+test point-3 {a garbled point fails} -body {
+    coldstart::band_from_point [span_law] 0.9 0.4 {0.5 x}
+} -returnCodes error -match glob -result {*is not {vctrl frequency}*}
 
 # CORE SAVING
 

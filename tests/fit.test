@@ -373,6 +373,35 @@ test point-error-6 {a window outside the run fails} -body {
     fit::measure_point [file join $cases fit_point.txt] 2e-9 6e-9
 } -returnCodes error -match glob -result {*outside the data*}
 
+# DECK LINES
+
+proc deck_text {script} {
+    set path [file join [::tcltest::temporaryDirectory] deck_lines.sp]
+    set out [open $path w]
+    uplevel 1 [list set out $out]
+    uplevel 1 $script
+    close $out
+    set text [read [set channel [open $path]]][close $channel]
+    file delete $path
+    return $text
+}
+
+test line-1 {a static line is its source behind 1 kohm} -body {
+    deck_text {fit::driven_line $out b3 1.8}
+} -result "v_b3 b3_drive 0 1.8\nr_b3 b3_drive b3 1000\n"
+
+test detector-1 {a held pd_clk has no kit cell and loads pd_out with the inverter's input} -body {
+    set text [deck_text {fit::detector $out 0}]
+    list [regexp {sky130_fd_sc_hd} $text] [regexp {(?n)^r_clk clk_drive pd_clk 1000$} $text] \
+        [regexp {(?n)^csync pd_out 0 2.3f} $text]
+} -result {0 1 1}
+
+test detector-2 {a clocked pd_clk keeps its kit buffer and the synchroniser's inverter} -body {
+    set text [deck_text {fit::detector $out 1}]
+    list [regexp {(?n)^x_clk clk_drive .* sky130_fd_sc_hd__buf_2$} $text] \
+        [regexp {(?n)^x_sync pd_out .* sky130_fd_sc_hd__inv_1} $text] [regexp {(?n)^r_clk } $text]
+} -result {1 1 0}
+
 test tuning-error-1 {a point that is not {band tail vctrl} fails before any run} -body {
     fit::tuning $scratch {{8 15 0.9 1}}
 } -returnCodes error -match glob -result {*not {band tail vctrl}*}

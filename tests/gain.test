@@ -232,6 +232,21 @@ test doublet-half {a share of 0.5 and 20 ns, from a baseline of 4 GHz} -body {
         [within [dict get $fit change] 2e6 100.0]
 } -result {ok ok ok}
 
+test doublet-long {a tau just inside the trace's span is found} -body {
+    set fit [gain::fit_doublet [settling 0.87 61e-9 -3.6e6 0.25e-9 256] 0.0]
+    list [within [dict get $fit fast_share] 0.87 1e-4] [within [dict get $fit tau] 61e-9 0.1e-9] \
+        [within [dict get $fit change] -3.6e6 100.0]
+} -result {ok ok ok}
+
+test doublet-ramp {a trace that ramps without settling fails} -body {
+    set trace {}
+    for {set k 0} {$k < 256} {incr k} {
+        set t [expr {$k * 0.25e-9}]
+        lappend trace [list $t [expr {-3.0e6 - 1.0e13 * $t}]]
+    }
+    gain::fit_doublet $trace 0.0
+} -returnCodes error -match glob -result {*settling time lies outside*}
+
 test doublet-few {fewer than 20 points after the skip fail} -body {
     gain::fit_doublet [settling 0.9 58e-9 -4.4e6 0.25e-9 10] 0.0
 } -returnCodes error -match glob -result {*at least 20*}

@@ -206,6 +206,27 @@ test edges-5 {a wide gap at the edge must fail} -body {
     pfd::edges $readings
 } -returnCodes error -match glob -result {*lag window edge lies in a gap*}
 
+proc half_sweep {lead lag side} {
+    lmap reading [sweep $lead $lag] {
+        set ps [expr {round(1e12 * [lindex $reading 0])}]
+        if {abs($ps) < 100 || ($side eq "lead") != ($ps < 0)} continue
+        set reading
+    }
+}
+
+test sweep-edges-1 {two half-sweeps give each side its own edge} -body {
+    set edges [pfd::sweep_edges [half_sweep 145 165 lead] [half_sweep 145 165 lag]]
+    list [within [dict get $edges lead] 145e-12 1e-15] [within [dict get $edges lag] 165e-12 1e-15]
+} -result {ok ok}
+
+test sweep-edges-2 {swapped half-sweeps must fail} -body {
+    pfd::sweep_edges [half_sweep 145 165 lag] [half_sweep 145 165 lead]
+} -returnCodes error -match glob -result {*lead sweep holds a reading at 100*}
+
+test sweep-edges-3 {a half-sweep that starts outside the window must fail} -body {
+    pfd::sweep_edges [half_sweep 90 165 lead] [half_sweep 90 165 lag]
+} -returnCodes error -match glob -result {*lead side of the sweep does not cross*}
+
 # PULSES
 
 # Up from 100 ps to 600 ps after each ref edge and dn from dn_start to 610 ps.
@@ -261,6 +282,6 @@ test figures-1 {an empty run folder must fail} -setup {
     pfd::figures $folder
 } -cleanup {
     removeDirectory pfd_empty
-} -returnCodes error -match glob -result {*no such file*pulses_-50.txt}
+} -returnCodes error -match glob -result {*no such file*pulses_-20.txt}
 
 cleanupTests

@@ -105,4 +105,50 @@ test input-4 {a garbled value must fail} -setup {
     removeFile pump_garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
 
+# MISMATCH SAMPLE FLAG
+
+test sample-1 {a mismatch sample reads 1} -setup {
+    makeFile "static_error_ps = 1.2\nmismatch_sample = 1\nicp_up_ua = 400" pump_sample.log
+} -body {
+    pump::mismatch_sample pump_sample.log
+} -cleanup {
+    removeFile pump_sample.log
+} -result 1
+
+test sample-2 {a nominal run reads 0} -setup {
+    makeFile "mismatch_sample = 0.000000e+00\nstatic_error_ps = 0.66" pump_nominal.log
+} -body {
+    pump::mismatch_sample pump_nominal.log
+} -cleanup {
+    removeFile pump_nominal.log
+} -result 0
+
+test sample-3 {a log without the flag must fail} -setup {
+    makeFile "static_error_ps = 0.66" pump_noflag.log
+} -body {
+    pump::mismatch_sample pump_noflag.log
+} -cleanup {
+    removeFile pump_noflag.log
+} -returnCodes error -match glob -result {*0 mismatch_sample lines*}
+
+test sample-4 {a flag other than 0 or 1 must fail} -setup {
+    makeFile "mismatch_sample = 0.5" pump_half.log
+} -body {
+    pump::mismatch_sample pump_half.log
+} -cleanup {
+    removeFile pump_half.log
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test sample-5 {two flags must fail} -setup {
+    makeFile "mismatch_sample = 0\nmismatch_sample = 1" pump_two.log
+} -body {
+    pump::mismatch_sample pump_two.log
+} -cleanup {
+    removeFile pump_two.log
+} -returnCodes error -match glob -result {*2 mismatch_sample lines*}
+
+test sample-6 {a missing log must fail} -body {
+    pump::mismatch_sample no_such_pump_run.log
+} -returnCodes error -match glob -result {*no no_such_pump_run.log*}
+
 cleanupTests

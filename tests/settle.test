@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root measure wave.tcl]
 source [file join $root model settle.tcl]
+source [file join $root model fit.tcl]
 
 proc within {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance} {
@@ -263,5 +264,123 @@ test preset-filter {cp, vctrl and each filter node under the prefix} -body {
     file delete $path
     set text
 } -result ".ic v(xpll.cp)=0.825000 v(xpll.vctrl)=0.825000\n.ic v(xpll.xfilter.r1a)=0.825000\n.ic v(xpll.xfilter.c1)=0.825000"
+
+# PRESET OFFSET
+
+test preset-offset-known {the offset that brings the late phases to zero along the measured gain} -body {
+    within [settle::preset_offset {10e-12 20e-12 30e-12} {5e-12 10e-12 15e-12} 0.02] 0.04 1e-12
+} -result ok
+
+test preset-offset-order {the runs swapped give the offset from the other run's side} -body {
+    within [settle::preset_offset {5e-12 10e-12 15e-12} {10e-12 20e-12 30e-12} 0.02] -0.02 1e-12
+} -result ok
+
+test preset-offset-step-sign {a step the other way gives the offset the other way} -body {
+    within [settle::preset_offset {10e-12 20e-12 30e-12} {5e-12 10e-12 15e-12} -0.02] -0.04 1e-12
+} -result ok
+
+test preset-offset-least-squares {phases that no offset cancels give the least-squares offset} -body {
+    within [settle::preset_offset {10e-12 10e-12} {20e-12 0.0} 0.01] 0.0 1e-12
+} -result ok
+
+test preset-offset-counts {unequal counts fail} -body {
+    settle::preset_offset {1e-12 2e-12} {1e-12} 0.02
+} -returnCodes error -match glob -result {*equal counts*}
+
+test preset-offset-still {a preset that moves no phase fails} -body {
+    settle::preset_offset {1e-12 2e-12} {1e-12 2e-12} 0.02
+} -returnCodes error -match glob -result {*does not move*}
+
+test preset-offset-garbled {a phase that is not a number fails} -body {
+    settle::preset_offset {1e-12 x} {1e-12 2e-12} 0.02
+} -returnCodes error -match glob -result {*not a number*}
+
+# LOOP DIVIDER DELAY
+
+# A square wave between low and high with 20 ps ramps that toggles at each edge time, on sorted
+# times and edges.
+proc square {times edges low high} {
+    set values {}
+    set index 0
+    set level 0.0
+    set count [llength $edges]
+    foreach time $times {
+        while {$index < $count && $time >= [lindex $edges $index] + 10e-12} {
+            set level [expr {1.0 - $level}]
+            incr index
+        }
+        set share 0.0
+        if {$index < $count && $time > [lindex $edges $index] - 10e-12} {
+            set share [expr {($time - [lindex $edges $index] + 10e-12) / 20e-12}]
+        }
+        set value [expr {$level + ($level < 0.5 ? $share : -$share)}]
+        lappend values [expr {$low + $value * ($high - $low)}]
+    }
+    return $values
+}
+
+# Tank at 4.0 GHz for 30 ns, the stages toggling 1/8, 2/8, 4/8 and 6/8 of the delay after each
+# tank rise, and fb rising the delay after every 32nd tank rise.
+proc chain_run {fb_delay} {
+    set times {}
+    for {set i 0} {$i <= 6000} {incr i} { lappend times [expr {$i * 5e-12}] }
+    set rises {}
+    for {set k 0} {$k < 120} {incr k} { lappend rises [expr {$k * 250e-12}] }
+    set data [dict create time $times]
+    dict set data v(xpll.p) [lmap t $times { expr {0.9 + 0.3 * sin(2 * acos(-1) * 4e9 * $t)} }]
+    dict set data v(xpll.n) [lmap t $times { expr {0.9 - 0.3 * sin(2 * acos(-1) * 4e9 * $t)} }]
+    foreach {name share} {stage1 0.125 stage2 0.25} {
+        set edges [lmap rise $rises { expr {$rise + $share * $fb_delay} }]
+        dict set data [dict get $settle::chain_nodes ${name}_p] [square $times $edges 0.6 1.2]
+        dict set data [dict get $settle::chain_nodes ${name}_n] [square $times $edges 1.2 0.6]
+    }
+    foreach {name share} {clk1g 0.5 clk500m 0.75} {
+        dict set data [dict get $settle::chain_nodes $name] [square $times [lmap rise $rises { expr {$rise + $share * $fb_delay} }] 0.0 1.8]
+    }
+    set fb_edges {}
+    foreach k {0 16 32 48 64 80 96 112} {
+        lappend fb_edges [expr {$k * 250e-12 + $fb_delay}]
+    }
+    dict set data v(fb) [square $times $fb_edges 0.0 1.8]
+    return $data
+}
+
+test loop-divider-delay-known {fb rising 400 ps after a tank rise gives 400 ps} -body {
+    within [settle::loop_divider_delay [chain_run 400e-12] 1.8 14e-9] 400e-12 1e-12
+} -result ok
+
+test loop-divider-delay-shorter {a chain twice as fast is read half as long} -body {
+    within [settle::loop_divider_delay [chain_run 200e-12] 1.8 14e-9] 200e-12 1e-12
+} -result ok
+
+test loop-divider-delay-missing {a run without a divider node fails} -body {
+    set data [chain_run 400e-12]
+    settle::loop_divider_delay [dict remove $data [dict get $settle::chain_nodes clk1g]] 1.8 14e-9
+} -returnCodes error -match glob -result {*no column v(xpll.xdivider.clk1g)*}
+
+# DIVIDER STATE
+
+test divider-state-known {each storage node's value at the run's first point, in the nodes' order} -body {
+    set data [dict create]
+    set index 0
+    foreach node $settle::divider_nodes {
+        dict set data $node [list [expr {$index * 0.25}] 9.0]
+        incr index
+    }
+    set values {}
+    foreach {node value} [settle::divider_state $data] { lappend values $value }
+    set values
+} -result {0.0 0.25 0.5 0.75 1.0 1.25 1.5}
+
+test divider-state-missing {a run without a storage node fails} -body {
+    settle::divider_state [dict create v(xpll.xdivider.xtspc.stage1) {0.1}]
+} -returnCodes error -match glob -result {*no column v(xpll.xdivider.xtspc.stage2)*}
+
+test divider-state-garbled {a storage node that is not a number fails} -body {
+    set data [dict create]
+    foreach node $settle::divider_nodes { dict set data $node {1.8} }
+    dict set data v(xpll.xdivider.xtspc.qn) {nan?}
+    settle::divider_state $data
+} -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests

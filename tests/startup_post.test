@@ -190,6 +190,59 @@ set good [folder good]
 write_run [file join $good calibration.txt] 706e-9 {*}[calibration_run 17 22]
 sweep_run [file join $good sweep.txt]
 
+# SWING
+
+# A sine of 4 GHz on a 10 ps grid, with its peaks half a step from the
+# samples. envelope gives its amplitude at a time.
+proc grid_sine {amplitude {offset 0.0} {envelope {}}} {
+    global pi
+    set phase [expr {$pi / 2.0 - 2.0 * $pi * 4e9 * 5e-12}]
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 10e-12}]
+        set size $amplitude
+        if {$envelope ne ""} {set size [{*}$envelope $time]}
+        lappend times $time
+        lappend values [expr {$offset + $size * sin(2.0 * $pi * 4e9 * $time + $phase)}]
+    }
+    list $times $values
+}
+
+proc rising {time} {expr {0.9 + 0.1 * $time / 4e-9}}
+proc falling {time} {expr {1.0 - 0.1 * $time / 4e-9}}
+
+test swing-1 {peaks between samples read the whole swing} -body {
+    lassign [grid_sine 1.0] times values
+    list [within [startup::swing $times $values 0.5e-9 3.5e-9] 1.0 0.3e-3] \
+        [expr {[wave::amplitude $times $values 0.5e-9 3.5e-9] < 0.997}]
+} -result {ok 1}
+
+test swing-2 {half the amplitude reads half the swing} -body {
+    lassign [grid_sine 0.5] times values
+    within [startup::swing $times $values 0.5e-9 3.5e-9] 0.5 0.2e-3
+} -result ok
+
+test swing-3 {an offset does not move the swing} -body {
+    lassign [grid_sine 0.8 0.3] times values
+    within [startup::swing $times $values 0.5e-9 3.5e-9] 0.8 0.3e-3
+} -result ok
+
+# The last peak and trough of the rising swing are at 3.255 and 3.38 ns, the
+# first of the falling swing at 0.505 and 0.63 ns.
+test swing-4 {the largest swing is read whether it comes first or last} -body {
+    lassign [grid_sine 0 0 rising] times values
+    set up [startup::swing $times $values 0.495e-9 3.505e-9]
+    lassign [grid_sine 0 0 falling] times values
+    set down [startup::swing $times $values 0.495e-9 3.505e-9]
+    list [within $up [expr {([rising 3.255e-9] + [rising 3.38e-9]) / 2.0}] 0.5e-3] \
+        [within $down [expr {([falling 0.505e-9] + [falling 0.63e-9]) / 2.0}] 0.5e-3]
+} -result {ok ok}
+
+test swing-5 {a window without a peak fails} -body {
+    startup::swing {0 1e-9 2e-9 3e-9} {0.1 0.2 0.3 0.4} 0.5e-9 2.5e-9
+} -returnCodes error -match glob -result {*no peak and trough*}
+
 # LINES AND KNEE
 
 test line-1 {a line through three points} -body {
