@@ -33,7 +33,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The ten-cycle transistor run measured the handover from the fitted curve (about 11 MHz off, 220 ps of drift in ten cycles) rather than the response to a 30 ps step.
      - high
      - Curves fitted on at least five points a band, the chain delay from the ``div`` bench, vctrl trimmed on the transistor oscillator to 4000 ± 0.1 MHz, two runs with and without a 200 ps step judged on their difference.
-     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (4.7 to 10.7 ps) and listed as open. The 5 mV preset test is not run yet and is listed as open.
+     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (7.1 to 10.2 ps in the CI run on ce1ac99) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). The 5 mV preset test is not run yet and is listed as open.
    * - DR-4
      - An inversion-mode pfet_01v8 with its gate on the tank forms no channel below vctrl of about 0.95 V, so VDD/2 sits at the top edge of every band.
      - high
@@ -53,7 +53,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - At fast_cold the model oscillator's phase deviation reaches about 2.7·10³ rad in a cold start, and reltol 1e-3 leaves it good to about 62 ps.
      - medium
      - Model decks run at reltol 1e-6 or tighter and print the largest phase deviation.
-     - The logic and ``model`` benches run the model at reltol 1e-6 and print the largest phase deviation. ``make dr7`` repeats the ``model`` bench's fast_cold cold start at reltol 1e-7 on the same fitted parameters. The lock time agreed to 1 ns (13.064 µs both), but the phase error over the last ten cycles moved from −14.0 to −0.4 ps, more than the 5 ps asked, and the repeat is listed as open.
+     - The logic and ``model`` benches run the model at reltol 1e-6 and print the largest phase deviation. ``make dr7`` repeats the ``model`` bench's fast_cold cold start at reltol 1e-7 on the same fitted parameters. With the first fits the lock time agreed (13.064 µs both) but the phase error over the last ten cycles moved from −14.0 to −0.4 ps, more than the 5 ps asked. With the joint fit of ce1ac99 the repeat, made with the environment that ``make dr7`` sets in a separate run folder, again locks at 13.064 µs, and the phase error moves from −4.42 ps (the CI run at 1e-6) to −0.43 ps, within the 5 ps asked.
    * - DR-8
      - The register port was timed on ref/2, a clock made inside ``pll_ctrl``, so half of the one-cycle writes were lost.
      - medium

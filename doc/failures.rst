@@ -283,3 +283,10 @@ CPU budget
 - The first attempt at the 180 CPU-minute budget cut the pump bench's nine-step bisection to a secant search of one or two runs, and the osc bench's ramps to the vctrl span that its rows read.
   Those two benches fell from about 104 to about 54 CPU minutes, but the new model, loop and gain benches added about 177, and the clean-clone CI job used 425 CPU minutes.
   The model bench's short oscillator runs (24 ns each, 128 a corner) and the two ten-cycle transistor runs of the loop bench are the next places to cut.
+- The second attempt started from a profile of one tuning run (24 ns of the oscillator with its loads).
+  The nine kit buffers that held its static code lines took about 40 % of its CPU time, so every static code and control line of the oscillator, pump and loop decks now comes from its source through 1 kΩ, with 100 ps edges where it steps.
+  A larger time step on the tank was no lever, because trap at 10 ps moved the frequency by −25 MHz against 5 ps.
+  The model bench now fits f(band, vctrl, code) from 39 or 40 runs a corner, the lock run is 280 ns, and the pfd, buffer, div, osc, startup and pump benches run shorter or at larger steps where their figures hold.
+  One stepped transient a band was tried for the tuning points and dropped, because after a band or code step the frequency had not settled within 4 to 6 ns, and after a vctrl step the points sat up to 5 MHz off the fresh-run curve.
+  The clean-clone CI job on ce1ac99 used 193.6 CPU minutes, against 425 before and the 180 allowed, and took 30.6 minutes on 8 cores.
+  The loop bench (43.6 CPU minutes, of which the two ten-cycle runs, the settling run and the anchor are about two thirds) and the pump's thirty samples are the largest items left.

@@ -301,7 +301,7 @@ The eight runs took 381 s of CPU time in all.
 
 The reset test reports no unknown output after reset.
 
-The ``model`` bench fits the model at each corner and runs the normal cold start on it (CI run, model fitted to the schematic).
+The ``model`` bench fits the model at each corner and runs the normal cold start on it (clean-clone CI run on ce1ac99, model fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -315,21 +315,21 @@ The ``model`` bench fits the model at each corner and runs the normal cold start
    * - tt
      - 13.064
      - 9, 15
-     - 2682
-     - −0.9
+     - 2667
+     - 0.0
      - 36.91
    * - slow_hot
      - 13.064
      - 5, 16
-     - 3692
-     - −2.1
+     - 3689
+     - −0.7
      - 32.06
    * - fast_cold
      - 13.064
      - 12, 14
-     - 5323
-     - −14.0
-     - 40.12
+     - 5328
+     - −4.4
+     - 40.11
 
 The calibrated codes are the transistors' at every corner.
 At fast_cold the model chooses band 12 while the ``gain`` and ``loop`` benches choose band 13 from their own short runs, because the two bands sit nearly equally far from 4.0 GHz at VDD/2 there (4024.7 and 3977.5 MHz in the fit), and both hold 4.0 GHz.

@@ -50,10 +50,10 @@ gnuplot $plot
 
 # LOCK TRANSIENT
 if {"lock" in $sections} {
-if {![file exists [file join [bench_dir lock] lock.txt]] || "fresh" in $argv} {
+if {![file exists [file join [bench_dir lock] transistor lock.txt]] || "fresh" in $argv} {
     exec signoff sim signoff/pll.toml lock --corner tt >@stdout 2>@stderr
 }
-set waves [wave::read [file join [bench_dir lock] lock.txt]]
+set waves [wave::read [file join [bench_dir lock] transistor lock.txt]]
 # vctrl carries the varactors' ripple at twice the tank frequency, so it is plotted as a mean over each reference cycle
 set t [dict get $waves time]
 set out [open build/lock_vctrl.txt w]

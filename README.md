@@ -67,21 +67,21 @@ The gain, model and loop benches fit the behavioural model to the schematic at e
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3815.3 MHz | fast_cold | osc |
+| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3813.8 MHz | fast_cold | osc |
 | Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4470.2 MHz | slow_hot | osc |
-| Least overlap of adjacent bands | ≥ 30 % | 56.11 % | slow_hot | osc |
-| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 144.6 to 209.0 MHz/V | fast_cold, tt | osc |
-| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.49 step | fast_cold | osc |
+| Least overlap of adjacent bands | ≥ 30 % | 56.02 % | slow_hot | osc |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 143.2 to 208.9 MHz/V | fast_cold, tt | osc |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.47 step | fast_cold | osc |
 | Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.61 dBc | fast_cold | pump |
-| Static phase error before trim, mismatch | ≤ 50 ps | 9.90 ps | slow_hot | pump |
+| Static phase error before trim, mismatch | ≤ 50 ps | 8.87 ps | slow_hot | pump |
 | Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.64 % | slow_hot | buffer |
 | Divide ratio, 4.9 GHz input | 32 | 32 | all | div |
 | Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd |
-| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 0.29 mV | fast_cold | startup |
-| Calibrated code less knee | within ±1 code | −1.115 (not met, open) | fast_cold | startup |
-| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.62 (not met, open) | crossing | startup |
-| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.08 | crossing | startup |
-| Core current, calibrated over fallback code | ≤ 0.8 | 0.632 (codes 15 and 25) | tt | startup |
+| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 0.31 mV | fast_cold | startup |
+| Calibrated code less knee | within ±1 code | −1.122 (not met, open) | fast_cold | startup |
+| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.61 (not met, open) | crossing | startup |
+| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.09 | crossing | startup |
+| Core current, calibrated over fallback code | ≤ 0.8 | 0.631 (codes 15 and 25) | tt | startup |
 | Calibration decision against measured swing | ≤ 1 code | 1 code | fast_cold | startup |
 | Largest NMOS pair voltage at vctrl 1.35 V | ≤ 1.95 V | 1.875 V | fast_cold | startup |
 | Largest varactor voltage (gate to n-well) at vctrl 1.35 V | ≤ 1.95 V | 2.37 V (not met, open) | fast_cold | startup |
@@ -89,25 +89,25 @@ The gain, model and loop benches fit the behavioural model to the schematic at e
 | Logic bench failed checks (eight cases against the model) | 0 | 0 | model | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic |
 | Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | model | logic |
-| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.774 to 3.134 MHz | fast_cold, tt | gain |
-| Phase margin | ≥ 55° | 63.11° | slow_hot | gain |
-| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 62.47° at 220 MHz/V | slow_hot | gain |
+| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.735 to 3.103 MHz | fast_cold, tt | gain |
+| Phase margin | ≥ 55° | 63.04° | slow_hot | gain |
+| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 62.42° at 220 MHz/V | slow_hot | gain |
 | Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model |
 | Core current saved against FALLBACK_TAIL | ≥ 20 % | 36.91 % (codes 15 and 25, band 9) | tt | model |
-| Power in lock, calibrated mode | ≤ 40 mW | 14.43 mW (17.01 mW in fallback mode) | tt | loop |
-| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.737 MHz | slow_hot | loop |
-| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 25.37 ps | slow_hot | loop |
+| Power in lock, calibrated mode | ≤ 40 mW | 14.43 mW (17.02 mW in fallback mode) | tt | loop |
+| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.747 MHz | slow_hot | loop |
+| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 24.64 ps | slow_hot | loop |
 | Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop |
 | Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop |
-| Model against transistors after a 200 ps step | ≤ 20 % | 6.40 % | slow_hot | loop |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 3999.909 MHz | tt | lock |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 20.98 ps | tt | lock |
-| Lock, model against transistors over the whole run | ≤ 20 % | 13.63 % | tt | lock |
+| Model against transistors after a 200 ps step | ≤ 20 % | 6.62 % | slow_hot | loop |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4000.451 MHz | tt | lock |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 9.66 ps | tt | lock |
+| Lock, model against transistors over the whole run | ≤ 20 % | 8.84 % | tt | lock |
 
-The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt), vctrl at 0.80 V and a 1 ns phase error, and runs 1.3 µs at 5 ps steps. It then fits the model at tt and runs the same start on it.
+The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
 The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
 The power row is the supply power of those transistor runs in lock at the calibrated code.
-The run without the step still drifts 4.7 to 10.7 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
+The run without the step still drifts 7.1 to 10.2 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
 The startup bench's knee row misses at fast_cold and at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs are recorded in the design-failure notes.
 The varactors' gate to n-well voltage exceeds the 1.95 V operating range of the SKY130 PDK documentation (Device Details) at every condition, and its repair (the n-well tied to vctrl) is not yet tried with the re-balanced filter.
 Every row that is not met, and every bench, cell and fault of the specification not built yet, is listed in `signoff/pending` with its reason.
@@ -120,34 +120,35 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Open-loop Bode plot at the three corners](plots/bode.png)
 
-The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model). The lock and cold-start plots were made before the filter's re-balance and the model's fits, and are not remade yet. The Bode plot is made by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains, from `signoff sim` runs of the gain bench on the committed circuits, the same figures as the CI run).
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model). The tuning curves come from an osc bench run before the re-balanced filter. The lock and cold-start plots were remade from the files of the clean-clone CI run on ce1ac99. The Bode plot is made by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains, from `signoff sim` runs of the gain bench on the committed circuits, the same figures as the CI run).
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on 8 cores, summed over its runs.
+The table gives each bench's time in the clean-clone CI run on ce1ac99 on 8 cores, summed over its runs.
 Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, on a machine running eight runs at once.
 
 | Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
 |---|---|---|---|
-| model | 3 | 103.4 | 102.3 (2064, 2006 and 2067 s) |
-| loop | 3 | 57.9 | 57.4 (1238, 1055 and 1152 s) |
-| lock | 1 (transistor run of 1.3 µs and the model's run) | 51.6 | |
-| startup | 5 (3 corners and 2 crossings) | 50.2 | |
-| pump | 33 (3 corners and 30 mismatch samples) | 48.9 | |
-| osc | 3 | 27.9 | |
-| buffer | 30 mismatch samples | 18.5 | |
-| gain | 3 | 17.6 | 17.4 (393, 252 and 397 s) |
-| pfd | 3 | 17.2 | |
-| logic | 1 (eight cases and the reset test) | 6.4 | 6.4 (381 s) |
-| div | 3 | 5.3 | |
-| tail | 3 | under 0.5 | |
-| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | 8.6 wall minutes in all | |
-| Total | | about 405 for the benches | 425 CPU minutes for the whole CI job (bash's `times`: 422.3 user, 3.0 system) |
+| loop | 3 | 44.0 | 43.6 (913, 798 and 903 s) |
+| model | 3 | 28.1 | 27.6 (485, 554 and 617 s) |
+| pump | 33 (3 corners and 30 mismatch samples) | 26.3 | |
+| startup | 5 (3 corners and 2 crossings) | 22.8 | |
+| osc | 3 | 14.1 | |
+| lock | 1 (transistor run of 280 ns and the model's run) | 13.0 | 12.9 (775 s) |
+| gain | 3 | 11.0 | 10.8 (232, 212 and 206 s) |
+| buffer | 30 mismatch samples | 8.6 | |
+| logic | 1 (eight cases and the reset test) | 7.1 | 7.1 (425 s) |
+| pfd | 3 | 5.7 | |
+| div | 3 | 3.5 | |
+| tail | 3 | under 0.1 | |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | 7.9 | 7.8 (gain 420 s, logic 48 s) |
+| Total | | 192.7 for the benches | 193.6 CPU minutes for the whole CI job (bash's `times`: 191.7 user, 1.9 system) |
 
-The whole job used 425 CPU minutes against the 180 that the sign-off run is allowed, so a 2-core machine would not finish CI within 120 minutes, and the budget is listed as open in `signoff/pending`.
-The pump and osc benches were cut from about 73 and 31 CPU minutes (measured one run at a time, before the cut) to about 31 and 23 by a secant search in place of a nine-step bisection and by shorter vctrl ramps. The osc rows moved by 1.3 % or less. The pump's spur moved from −58.6 to −67.7 dBc at tt because its varactor stand-in is now a capacitor of the smallest load that the gain bench measures (0.845 pF) instead of about 20 fF.
-The model bench's 128 short oscillator runs a corner are now the largest item.
-The CI run took 79 minutes (4754 s) on 8 cores, against the 30 minutes we aim at, and ended in SIGNOFF OPEN with all three faults caught.
+The whole job used 193.6 CPU minutes against the 180 that the sign-off run is allowed, and the budget stays listed as open in `signoff/pending`.
+It took 30.6 minutes (1834 s) on 8 cores, against the 30 minutes we aim at, and ended in SIGNOFF OPEN with all three faults caught.
+The previous clean-clone run used 425 CPU minutes and 79 minutes on 8 cores.
+The cut came from four changes. Static code and control lines in the oscillator, pump and loop decks come from their source through 1 kΩ in place of a kit buffer each, which took about 40 % of a tuning run's CPU time. The model bench fits f(band, vctrl, code) from 39 or 40 short runs a corner in place of 128. The lock run is 280 ns in place of 1.3 µs. The other benches run shorter or at larger steps where their figures hold (`doc/failures.rst`, CPU budget).
+A run's CPU time grows with the load on the machine. Two pump mismatch samples at tt took 18 and 24 s each in a `signoff sim` run on a lightly loaded machine, and the samples took 25 to 66 s each in CI. The loop bench at tt printed 491 and 699 CPU seconds in two `signoff sim` runs on a lightly loaded machine, and 913 in CI. A 2-core machine runs two at a time, so its total is likely lower than the 8-core figure, but this was not measured.
 
 ## Set-up
 
