@@ -297,54 +297,28 @@ set stop [expr {$preset(stop_ns) * 1e-9}]
 set fits [file join $rundir fits]
 set cpu 0.0
 
-# TUNING CURVE AND TRIM POINT
-# The trim point at the curve's vctrl for 4.0 GHz gives the settled frequency there, and the lift
-# of the varactor gates, as in the loop bench.
+# TUNING CURVE AND TRIM
 set curve [settle::tuning_curve [file join $fits tuning] $band $tail $middle]
 set cpu [settle::Spend $cpu "tuning curve" [dict get $curve cpu]]
-set vctrl [fit::vctrl_at $curve $target]
-set result [lindex [fit::tuning [file join $fits trim] [list [list $band $tail $vctrl]]] 0]
-set cpu [settle::Spend $cpu "trim point" $fit::last_cpu]
-set data [wave::read [file join $fits trim tuning_0.txt]]
-lassign [settle::gate_lift [dict get $data time] [dict get $data gate_offset]] lift
+set trim [settle::trim [file join $fits trim] $band $tail $curve $cpu]
+set vctrl [dict get $trim vctrl]
+set lift [dict get $trim lift]
+set cpu [dict get $trim cpu]
 set slope [settle::slope $curve $vctrl]
-set settled [expr {[dict get $result frequency] + $slope * [dict get $result gate_offset]}]
-set vctrl [expr {$vctrl + ($target - $settled) / $slope}]
-settle::Note [format "trim point %.4f MHz settled, vctrl %.5f V, gate lift %.2f mV" [expr {$settled / 1e6}] $vctrl [expr {$lift * 1e3}]]
 
 # ANCHOR
-# The whole loop with the pump off and ref low until one late edge: the first fb edge, the ref
-# buffer's delay, the divider delay from two fb edges after 14 ns, and the loop's own frequency
-# from 12 to 24 ns, which moves the preset once more on the curve's slope, as in the loop bench.
-set folder [file join $rundir transistor]
-file mkdir $folder
-fit::kit_cells $folder {sky130_fd_sc_hd__buf_4}
+# The loop's own frequency in the anchor moves the preset once more on the curve's slope, as in
+# the loop bench.
 set state [dict create band $band tail $tail vctrl $vctrl \
     filter_nodes [settle::filter_nodes [file join $root circuits filter.spice]]]
-settle::write_transistor_deck [file join $folder bias.sp] $context $state {} 0 0
-lassign [settle::run $folder bias] run_cpu data
-set cpu [settle::Spend $cpu "bias point" $run_cpu]
-dict set state gates [expr {[lindex [dict get $data v(xpll.xvco.xbank.vg)] 0] - $lift}]
-set anchor_edge 22e-9
-settle::write_transistor_deck [file join $folder anchor.sp] $context $state [list $anchor_edge] 31e-9 0
-lassign [settle::run $folder anchor] run_cpu data
-set cpu [settle::Spend $cpu "anchor" $run_cpu]
-set t [dict get $data time]
-set fb [wave::crossings $t [dict get $data v(fb)] $middle rise]
-set ref [wave::crossings $t [dict get $data v(ref)] $middle rise]
-if {[llength $fb] == 0 || [llength $ref] != 1} {
-    error "lock: the anchor run shows [llength $fb] fb and [llength $ref] ref edges"
-}
-set buffer_delay [expr {[lindex $ref 0] - $anchor_edge}]
-set delay [settle::loop_divider_delay $data $vdd 14e-9]
-# the lock run starts the divider where the anchor started it, at its first time point
-dict set state divider [settle::divider_state $data]
-set tank [lmap p [dict get $data v(xpll.p)] n [dict get $data v(xpll.n)] { expr {$p - $n} }]
-set loop_frequency [wave::frequency $t $tank 0.0 12e-9 24e-9]
-set first [expr {[lindex $fb 0] * $loop_frequency / $target}]
+set anchor [settle::anchor [file join $rundir transistor] $context $state $lift $cpu]
+set state [dict get $anchor state]
+set cpu [dict get $anchor cpu]
+set buffer_delay [dict get $anchor buffer_delay]
+set delay [dict get $anchor divider_delay]
+set loop_frequency [dict get $anchor loop_frequency]
+set first [expr {[lindex [dict get $anchor fb] 0] * $loop_frequency / $target}]
 set lock_vctrl [expr {$vctrl + ($target - $loop_frequency) / $slope}]
-settle::Note [format "anchor fb edge %.4f ns, ref buffer delay %.1f ps, divider delay %.1f ps, tank %.4f MHz from 12 to 24 ns" \
-    [expr {[lindex $fb 0] * 1e9}] [expr {$buffer_delay * 1e12}] [expr {$delay * 1e12}] [expr {$loop_frequency / 1e6}]]
 if {$first - $phase - $buffer_delay < 0.2e-9} {
     error "lock: the first fb edge at [format %.3g $first] s leaves no room for a ref edge $preset(phase_ns) ns ahead"
 }
@@ -395,6 +369,7 @@ set rises {}
 for {set rise [expr {$first - $phase - $buffer_delay}]} {$rise < $stop} {set rise [expr {$rise + $period}]} {
     lappend rises $rise
 }
+set folder [file join $rundir transistor]
 settle::write_transistor_deck [file join $folder lock.sp] $context $state $rises $stop 1
 lassign [settle::run $folder lock] run_cpu waves
 set cpu [settle::Spend $cpu "lock run" $run_cpu]

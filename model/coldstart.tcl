@@ -633,6 +633,25 @@ proc coldstart::core_saving {calibrated fallback} {
 
 # BENCH
 
+# Tuning runs of requests {band code vctrl}, added to curves (code band: {vctrl_effective
+# frequency} pairs), currents (code band vctrl: core current) and offsets (gate offsets) in the
+# caller. Returns fit::tuning's results.
+proc coldstart::measure_points {folder requests curves_name currents_name offsets_name} {
+    upvar 1 $curves_name curves $currents_name currents $offsets_name offsets
+    set results [fit::tuning $folder $requests]
+    if {[llength $results] != [llength $requests]} {
+        return -code error "fit::tuning returned [llength $results] points for [llength $requests]"
+    }
+    foreach request $requests result $results {
+        lassign $request band code vctrl
+        set pairs [expr {[dict exists $curves $code $band] ? [dict get $curves $code $band] : {}}]
+        dict set curves $code $band [linsert $pairs end [list [dict get $result vctrl_effective] [dict get $result frequency]]]
+        dict set currents $code $band $vctrl [dict get $result core_current]
+        lappend offsets [dict get $result gate_offset]
+    }
+    return $results
+}
+
 proc coldstart::bench {} {
     variable root
     variable fallback_tail
@@ -702,21 +721,11 @@ proc coldstart::bench {} {
             lappend requests [list $band $calibrated [format %.4f [expr {$share * $vdd}]]]
         }
     }
-    set tuning [fit::tuning [file join $folder tuning] $requests]
-    dict set cpu tuning $fit::last_cpu
-    if {[llength $tuning] != [llength $requests]} {
-        return -code error "fit::tuning returned [llength $tuning] points for [llength $requests]"
-    }
     set curves [dict create]
     set currents [dict create]
     set offsets {}
-    foreach request $requests result $tuning {
-        lassign $request band code vctrl
-        set pairs [expr {[dict exists $curves $code $band] ? [dict get $curves $code $band] : {}}]
-        dict set curves $code $band [linsert $pairs end [list [dict get $result vctrl_effective] [dict get $result frequency]]]
-        dict set currents $code $band $vctrl [dict get $result core_current]
-        lappend offsets [dict get $result gate_offset]
-    }
+    set tuning [measure_points [file join $folder tuning] $requests curves currents offsets]
+    dict set cpu tuning $fit::last_cpu
     set shape_data [dict filter [dict get $curves $calibrated] script {band points} {expr {$band in $shape_bands}}]
     set fit [fit_curves $shape_data]
     set v_centre [dict get $fit v_centre]
@@ -759,18 +768,8 @@ proc coldstart::bench {} {
                 lappend fallback_requests [list $band $fallback_tail $half_supply]
             }
         }
-        set fallback_results [fit::tuning [file join $folder fallback] $fallback_requests]
+        set fallback_results [measure_points [file join $folder fallback] $fallback_requests curves currents offsets]
         dict set cpu tuning [expr {[dict get $cpu tuning] + $fit::last_cpu}]
-        if {[llength $fallback_results] != [llength $fallback_requests]} {
-            return -code error "fit::tuning returned [llength $fallback_results] points for [llength $fallback_requests]"
-        }
-        foreach request $fallback_requests result $fallback_results {
-            lassign $request band code vctrl
-            set pairs [expr {[dict exists $curves $code $band] ? [dict get $curves $code $band] : {}}]
-            dict set curves $code $band [linsert $pairs end [list [dict get $result vctrl_effective] [dict get $result frequency]]]
-            dict set currents $code $band $vctrl [dict get $result core_current]
-            lappend offsets [dict get $result gate_offset]
-        }
         lappend requests {*}$fallback_requests
         lappend tuning {*}$fallback_results
 

@@ -631,6 +631,71 @@ proc settle::Spend {total name seconds} {
     expr {$total + $seconds}
 }
 
+# vctrl trimmed by secant steps on the transistor oscillator in folder, from the curve's vctrl for
+# 4.0 GHz, to 4000 +- 0.1 MHz of the frequency once the gates' offset has decayed. The decay in the
+# last trial, extrapolated back to its start, is the lift that later runs start their gates below
+# their bias. Returns a dict of vctrl, trials {vctrl frequency}, lift and cpu.
+proc settle::trim {folder band tail curve cpu} {
+    variable target
+    variable trim_tolerance
+    variable trim_trials
+    set vctrl [fit::vctrl_at $curve $target]
+    set trials {}
+    while {1} {
+        if {[llength $trials] == $trim_trials} {
+            return -code error "settle::trim: vctrl is not trimmed to 4000 +- 0.1 MHz in $trim_trials trials: $trials"
+        }
+        set result [lindex [fit::tuning $folder [list [list $band $tail $vctrl]]] 0]
+        set cpu [Spend $cpu "trim run" $fit::last_cpu]
+        set offset [dict get $result gate_offset]
+        set frequency [expr {[dict get $result frequency] + [slope $curve $vctrl] * $offset}]
+        lappend trials [list $vctrl $frequency]
+        Note [format "trim run vctrl %.5f V, %.4f MHz in the run's window with a gate offset of %.2f mV, %.4f MHz settled" \
+            $vctrl [expr {[dict get $result frequency] / 1e6}] [expr {$offset * 1e3}] [expr {$frequency / 1e6}]]
+        if {abs($frequency - $target) <= $trim_tolerance} break
+        set vctrl [next_vctrl $trials [slope $curve $vctrl] $target]
+    }
+    set data [wave::read [file join $folder tuning_0.txt]]
+    lassign [gate_lift [dict get $data time] [dict get $data gate_offset]] lift gate_time
+    Note [format "gate offset decaying in %.1f ns, lift %.2f mV" [expr {$gate_time * 1e9}] [expr {$lift * 1e3}]]
+    dict create vctrl $vctrl trials $trials lift $lift cpu $cpu
+}
+
+# Bias point and anchor of the whole transistor loop in folder. With the pump off and ref held
+# low until one late edge, the anchor gives the fb edges of the lock state, the ref buffer's delay,
+# the divider delay traced from two fb edges after 14 ns as fit::divider_delay traces it, and the
+# tank's frequency from 12 to 24 ns. state gains the gates' start below bias by lift and the
+# divider's storage nodes, which every later run takes from the anchor's first time point.
+proc settle::anchor {folder context state lift cpu} {
+    set middle [expr {[dict get $context vdd] / 2.0}]
+    file mkdir $folder
+    fit::kit_cells $folder {sky130_fd_sc_hd__buf_4}
+    write_transistor_deck [file join $folder bias.sp] $context $state {} 0 0
+    lassign [run $folder bias] run_cpu data
+    set cpu [Spend $cpu "bias point" $run_cpu]
+    dict set state gates [expr {[lindex [dict get $data v(xpll.xvco.xbank.vg)] 0] - $lift}]
+    set anchor_edge 22e-9
+    write_transistor_deck [file join $folder anchor.sp] $context $state [list $anchor_edge] 31e-9 0
+    lassign [run $folder anchor] run_cpu data
+    set cpu [Spend $cpu "anchor" $run_cpu]
+    set t [dict get $data time]
+    set fb [wave::crossings $t [dict get $data v(fb)] $middle rise]
+    set ref [wave::crossings $t [dict get $data v(ref)] $middle rise]
+    if {[llength $fb] == 0 || [llength $ref] != 1} {
+        return -code error "settle::anchor: the anchor run shows [llength $fb] fb and [llength $ref] ref edges"
+    }
+    dict set state divider [divider_state $data]
+    set tank [lmap p [dict get $data v(xpll.p)] n [dict get $data v(xpll.n)] { expr {$p - $n} }]
+    set result [dict create state $state cpu $cpu fb $fb \
+        buffer_delay [expr {[lindex $ref 0] - $anchor_edge}] \
+        divider_delay [loop_divider_delay $data [dict get $context vdd] 14e-9] \
+        loop_frequency [wave::frequency $t $tank 0.0 12e-9 24e-9]]
+    Note [format "anchor fb edges (ns): %s, ref buffer delay %.1f ps, divider delay %.1f ps, tank %.4f MHz from 12 to 24 ns" \
+        [lmap edge $fb { format %.4f [expr {$edge * 1e9}] }] [expr {[dict get $result buffer_delay] * 1e12}] \
+        [expr {[dict get $result divider_delay] * 1e12}] [expr {[dict get $result loop_frequency] / 1e6}]]
+    return $result
+}
+
 proc settle::bench {} {
     variable root
     variable starts
@@ -643,8 +708,6 @@ proc settle::bench {} {
     variable fallback_tail
     variable settle_stop
     variable settle_error
-    variable trim_tolerance
-    variable trim_trials
 
     set context [fit::context]
     set vdd [dict get $context vdd]
@@ -720,69 +783,28 @@ proc settle::bench {} {
     set cpu [Spend $cpu "tuning curve" [dict get $curve cpu]]
 
     # TRIM
-    # Secant steps on the transistor oscillator from the curve's vctrl for 4.0 GHz.
-    set folder [file join $dir trim]
-    set vctrl [fit::vctrl_at $curve $target]
-    set trials {}
-    while {1} {
-        if {[llength $trials] == $trim_trials} {
-            return -code error "settle::bench: vctrl is not trimmed to 4000 +- 0.1 MHz in $trim_trials trials: $trials"
-        }
-        set result [lindex [fit::tuning $folder [list [list $band $tail $vctrl]]] 0]
-        set cpu [Spend $cpu "trim run" $fit::last_cpu]
-        # the frequency once the gates' offset has decayed, from the curve's slope
-        set offset [dict get $result gate_offset]
-        set frequency [expr {[dict get $result frequency] + [slope $curve $vctrl] * $offset}]
-        lappend trials [list $vctrl $frequency]
-        Note [format "trim run vctrl %.5f V, %.4f MHz in the run's window with a gate offset of %.2f mV, %.4f MHz settled" \
-            $vctrl [expr {[dict get $result frequency] / 1e6}] [expr {$offset * 1e3}] [expr {$frequency / 1e6}]]
-        if {abs($frequency - $target) <= $trim_tolerance} break
-        set vctrl [next_vctrl $trials [slope $curve $vctrl] $target]
-    }
-
-    # GATE OFFSET
-    # Its decay in the last trim run, extrapolated back to the start, is the lift that the ten
-    # cycles' gates start below their bias.
-    set data [wave::read [file join $folder tuning_0.txt]]
-    lassign [gate_lift [dict get $data time] [dict get $data gate_offset]] lift gate_time
-    Note [format "gate offset decaying in %.1f ns, lift %.2f mV" [expr {$gate_time * 1e9}] [expr {$lift * 1e3}]]
+    set trim [trim [file join $dir trim] $band $tail $curve $cpu]
+    set vctrl [dict get $trim vctrl]
+    set trials [dict get $trim trials]
+    set lift [dict get $trim lift]
+    set cpu [dict get $trim cpu]
 
     # ANCHOR
-    # With the pump off and ref held low, the first run gives the fb edges of the lock state; ref
-    # is then placed on them. The ref buffer's delay is taken from one late edge. The run goes on
-    # to two fb edges after 14 ns, from which the divider delay is traced as fit::divider_delay
-    # traces it, with the PFD as fb's load and ref low there too.
+    # ref is placed on the anchor's fb edges, less the ref buffer's delay.
     set folder [file join $dir transistor]
-    file mkdir $folder
-    fit::kit_cells $folder {sky130_fd_sc_hd__buf_4}
     set state [dict create band $band tail $tail vctrl $vctrl filter_nodes $filter_nodes]
-    write_transistor_deck [file join $folder bias.sp] $context $state {} 0 0
-    lassign [run $folder bias] run_cpu data
-    set cpu [Spend $cpu "bias point" $run_cpu]
-    dict set state gates [expr {[lindex [dict get $data v(xpll.xvco.xbank.vg)] 0] - $lift}]
-    set anchor_edge 22e-9
-    set anchor_stop 31e-9
-    write_transistor_deck [file join $folder anchor.sp] $context $state [list $anchor_edge] $anchor_stop 0
-    lassign [run $folder anchor] run_cpu data
-    set cpu [Spend $cpu "anchor" $run_cpu]
-    set t [dict get $data time]
-    set fb [wave::crossings $t [dict get $data v(fb)] $middle rise]
-    set ref [wave::crossings $t [dict get $data v(ref)] $middle rise]
-    if {[llength $fb] == 0 || [llength $ref] != 1} {
-        return -code error "settle::bench: the anchor run shows [llength $fb] fb and [llength $ref] ref edges"
-    }
-    set buffer_delay [expr {[lindex $ref 0] - $anchor_edge}]
-    set delay [loop_divider_delay $data $vdd 14e-9]
-    # the later runs start the divider where the anchor started it, at its first time point
-    dict set state divider [divider_state $data]
+    set anchor [anchor $folder $context $state $lift $cpu]
+    set state [dict get $anchor state]
+    set cpu [dict get $anchor cpu]
+    set buffer_delay [dict get $anchor buffer_delay]
+    set delay [dict get $anchor divider_delay]
 
     set parameters [model_parameters $dir $band $tail $vctrl $curve $delay]
     set cpu [expr {$cpu + [dict get $parameters cpu]}]
     set pump_current [dict get $parameters pump_current]
     set varactor_load [dict get $parameters varactor_load]
     dict set parameters vctrl [fit::vctrl_at $curve $target]
-    set first [lindex $fb 0]
-    Note "anchor fb edges (ns): [lmap edge $fb { format %.4f [expr {$edge * 1e9}] }], ref buffer delay [format %.1f [expr {$buffer_delay * 1e12}]] ps"
+    set first [lindex [dict get $anchor fb] 0]
     if {$first - $buffer_delay < 0.5e-9} {
         return -code error "settle::bench: the first fb edge at [format %.3g $first] s leaves no room for ref"
     }
@@ -791,10 +813,9 @@ proc settle::bench {} {
     # In the loop the varactors' charge under swing comes from the filter, not from a source, and
     # lifts vctrl by some 40 mV in the first cycles, so the frequency of the anchor from 12 to 24 ns
     # corrects the preset once more on the curve's slope. The fb edges follow the frequency.
-    set tank [lmap p [dict get $data v(xpll.p)] n [dict get $data v(xpll.n)] { expr {$p - $n} }]
-    set loop_frequency [wave::frequency $t $tank 0.0 12e-9 24e-9]
+    set loop_frequency [dict get $anchor loop_frequency]
     set correction [expr {($target - $loop_frequency) / [slope $curve $vctrl]}]
-    Note [format "anchor tank %.4f MHz from 12 to 24 ns, vctrl preset moved by %.2f mV" [expr {$loop_frequency / 1e6}] [expr {$correction * 1e3}]]
+    Note [format "vctrl preset moved by %.2f mV" [expr {$correction * 1e3}]]
     set vctrl [expr {$vctrl + $correction}]
     dict set state vctrl $vctrl
     set first [expr {$first * $loop_frequency / $target}]
