@@ -78,7 +78,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The osc ramps show 0.9 to 1.2 pF of varactor load on vctrl at the lock points against the 0.2 pF the filter was sized for. The second pole falls from 25 MHz to 7 to 11 MHz, and the loop equations give 58 to 60° of phase margin at the lock points and 53° at 220 MHz/V.
      - high
      - Re-balance the filter with the varactors counted in C2, for at least 60° over the whole gain range that ``osc_gain`` allows, at every corner.
-     - The filter is now R1 8 kΩ, C1 57 pF, C2 0.25 pF, R3 1 kΩ and no C3, so the varactors are its shunt capacitance. ``gain`` bench at three corners: rows ``loop_bandwidth`` and ``phase_margin``, with the margin printed at 110 and 220 MHz/V (``phase_margin_low_gain_deg``, ``phase_margin_high_gain_deg``). In the clean-clone CI run the least margin is 63.11° at the measured gain and 62.47° at 220 MHz/V (slow_hot), and the bandwidth is 2.774 to 3.134 MHz. Fault ``filter_r1_bypass`` (R1 cut to one unit) is caught by ``loop_bandwidth`` at every corner (1.077 to 1.275 MHz).
+     - The filter is now R1 8 kΩ, C1 57 pF, C2 0.25 pF, R3 1 kΩ and no C3, so the varactors are its shunt capacitance. ``gain`` bench at three corners: rows ``loop_bandwidth`` and ``phase_margin``, with the margin printed at 110 and 220 MHz/V (``phase_margin_low_gain_deg``, ``phase_margin_high_gain_deg``). In the clean-clone CI run on ce1ac99 the least margin is 63.04° at the measured gain and 62.42° at 220 MHz/V (slow_hot, model with bench-fitted gains), and the bandwidth is 2.735 to 3.103 MHz. Fault ``filter_r1_bypass`` (R1 cut to one unit) is caught by ``loop_bandwidth`` at every corner (1.078 to 1.269 MHz).
    * - D-3
      - Calibration decides 13.5 ns after its kick while the swing settles with a 13 ns time constant, and a target at a fixed share of VDD stops calibration short of the knee at tt and past it at slow_hot.
      - high

@@ -62,6 +62,8 @@ PFD
   A 3.6 fF MIM trim on the delay cell now gives 141, 178 and 230 ps at fast_cold, tt and slow_hot. A 5 fF trim pushed slow_hot to 245 ps, too close to the 300 ps case.
 - The bench's waveform files were overwritten case after case, because ngspice expands ``name_$var.txt`` to ``name_``.
   The file names are written ``name_{$var}.txt``.
+- A shorter lock-window sweep of ±200 ps failed at slow_hot, because the window there is 235 ps, the mean of its two edges, so the lead side never crossed its edge.
+  The sweep runs ±300 ps at 10 ps a cycle, split into two halves from 100 to 300 ps each side.
 
 Charge pump and filter
 ----------------------
@@ -290,3 +292,5 @@ CPU budget
   One stepped transient a band was tried for the tuning points and dropped, because after a band or code step the frequency had not settled within 4 to 6 ns, and after a vctrl step the points sat up to 5 MHz off the fresh-run curve.
   The clean-clone CI job on ce1ac99 used 193.6 CPU minutes, against 425 before and the 180 allowed, and took 30.6 minutes on 8 cores.
   The loop bench (43.6 CPU minutes, of which the two ten-cycle runs, the settling run and the anchor are about two thirds) and the pump's thirty samples are the largest items left.
+  After the loop and lock benches came to share one trim and one anchor procedure (7c898e5, one trim run more in the lock bench), the clean-clone CI job used 178.2 CPU minutes in 27.9 minutes, within the 180 allowed.
+  The two runs did nearly the same work and differ by 8 %, so the budget holds with little margin.

@@ -171,7 +171,7 @@ Against all 128 points of the previous full grid, the joint fit is within 1.94, 
      - calibrated code, chosen band, its curve on five points, divider delay traced in the anchor run, pump current, varactor load
      - the settling run, then ten reference cycles on transistors twice, and the model's run of the same step
    * - ``lock``
-     - the chosen band's curve on five points and one trim point at typical, pump current, varactor load, an anchor run, and two model runs for the filter preset
+     - the chosen band's curve on five points and vctrl trimmed to 4000 ± 0.1 MHz at typical, pump current, varactor load, an anchor run, and two model runs for the filter preset
      - the whole transistor loop for 280 ns from a 1 ns phase error, with the filter preset short of lock by the charge that the error pumps in, then the model's run of the same start to 500 ns
 
 The ``model`` bench places ``swing_target`` halfway between the fitted swings of the two codes where the transistors' decision turns high, so the model calibrates to the transistors' code.

@@ -59,7 +59,7 @@ It was chosen before the core saving was measured.
 
 ## Results
 
-Every figure is from a schematic run of `signoff run signoff/pll.toml` in CI on a clean clone, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+Every figure is from a schematic run of `signoff run signoff/pll.toml` in CI on a clean clone of 7c898e5, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
 The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
 No block is drawn yet, so no figure comes from an extracted layout.
@@ -100,8 +100,8 @@ The gain, model and loop benches fit the behavioural model to the schematic at e
 | Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop |
 | Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop |
 | Model against transistors after a 200 ps step | ≤ 20 % | 6.62 % | slow_hot | loop |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4000.451 MHz | tt | lock |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 9.66 ps | tt | lock |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4000.450 MHz | tt | lock |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 9.65 ps | tt | lock |
 | Lock, model against transistors over the whole run | ≤ 20 % | 8.84 % | tt | lock |
 
 The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
@@ -120,35 +120,35 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Open-loop Bode plot at the three corners](plots/bode.png)
 
-The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model). The tuning curves come from an osc bench run before the re-balanced filter. The lock and cold-start plots were remade from the files of the clean-clone CI run on ce1ac99. The Bode plot is made by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains, from `signoff sim` runs of the gain bench on the committed circuits, the same figures as the CI run).
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model). The tuning curves come from an osc bench run before the re-balanced filter. The lock and cold-start plots were remade from the files of the clean-clone CI run on ce1ac99, whose lock run differs from 7c898e5's by 0.01 ps in its largest phase error. The Bode plot is made by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains, from `signoff sim` runs of the gain bench on the committed circuits, the same figures as the CI run).
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on ce1ac99 on 8 cores, summed over its runs.
+The table gives each bench's time in the clean-clone CI run on 7c898e5 on 8 cores, summed over its runs.
 Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, on a machine running eight runs at once.
 
 | Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
 |---|---|---|---|
-| loop | 3 | 44.0 | 43.6 (913, 798 and 903 s) |
-| model | 3 | 28.1 | 27.6 (485, 554 and 617 s) |
-| pump | 33 (3 corners and 30 mismatch samples) | 26.3 | |
-| startup | 5 (3 corners and 2 crossings) | 22.8 | |
-| osc | 3 | 14.1 | |
-| lock | 1 (transistor run of 280 ns and the model's run) | 13.0 | 12.9 (775 s) |
-| gain | 3 | 11.0 | 10.8 (232, 212 and 206 s) |
-| buffer | 30 mismatch samples | 8.6 | |
-| logic | 1 (eight cases and the reset test) | 7.1 | 7.1 (425 s) |
-| pfd | 3 | 5.7 | |
-| div | 3 | 3.5 | |
+| loop | 3 | 41.0 | 40.7 (832, 773 and 834 s at tt, slow_hot and fast_cold) |
+| model | 3 | 25.5 | 25.1 (475, 502 and 530 s) |
+| startup | 5 (3 corners and 2 crossings) | 22.6 | |
+| pump | 33 (3 corners and 30 mismatch samples) | 22.0 | |
+| osc | 3 | 12.6 | |
+| lock | 1 (transistor run of 280 ns and the model's run) | 12.5 | 12.4 (742 s) |
+| gain | 3 | 9.5 | 9.3 (181, 171 and 204 s) |
+| buffer | 30 mismatch samples | 7.2 | |
+| logic | 1 (eight cases and the reset test) | 6.6 | 6.6 (394 s) |
+| pfd | 3 | 5.2 | |
+| div | 3 | 3.6 | |
 | tail | 3 | under 0.1 | |
-| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | 7.9 | 7.8 (gain 420 s, logic 48 s) |
-| Total | | 192.7 for the benches | 193.6 CPU minutes for the whole CI job (bash's `times`: 191.7 user, 1.9 system) |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | | 8.7 (gain 460 s, logic 59 s) |
+| Total | | 177.0 for the benches and faults | 178.2 CPU minutes for the whole CI job (bash's `times`: 176.4 user, 1.7 system) |
 
-The whole job used 193.6 CPU minutes against the 180 that the sign-off run is allowed, and the budget stays listed as open in `signoff/pending`.
-It took 30.6 minutes (1834 s) on 8 cores, against the 30 minutes we aim at, and ended in SIGNOFF OPEN with all three faults caught.
-The previous clean-clone run used 425 CPU minutes and 79 minutes on 8 cores.
+The whole job used 178.2 CPU minutes, within the 180 that the sign-off run is allowed, and took 27.9 minutes (1673 s) on 8 cores. It ended in SIGNOFF OPEN with all three faults caught.
+The margin is thin. The run before, on ce1ac99, did nearly the same work (one trim run less in the lock bench) and used 193.6 CPU minutes in 30.6 minutes, so the same work moves by about 8 % from run to run on this machine.
+The clean-clone run before the cut used 425 CPU minutes and 79 minutes on 8 cores.
 The cut came from four changes. Static code and control lines in the oscillator, pump and loop decks come from their source through 1 kΩ in place of a kit buffer each, which took about 40 % of a tuning run's CPU time. The model bench fits f(band, vctrl, code) from 39 or 40 short runs a corner in place of 128. The lock run is 280 ns in place of 1.3 µs. The other benches run shorter or at larger steps where their figures hold (`doc/failures.rst`, CPU budget).
-A run's CPU time grows with the load on the machine. Two pump mismatch samples at tt took 18 and 24 s each in a `signoff sim` run on a lightly loaded machine, and the samples took 25 to 66 s each in CI. The loop bench at tt printed 491 and 699 CPU seconds in two `signoff sim` runs on a lightly loaded machine, and 913 in CI. A 2-core machine runs two at a time, so its total is likely lower than the 8-core figure, but this was not measured.
+A run's CPU time grows with the load on the machine. Two pump mismatch samples at tt took 18 and 24 s each in a `signoff sim` run on a lightly loaded machine, and the samples took 25 to 66 s each in the CI run on ce1ac99. The loop bench at tt printed 491 and 699 CPU seconds in two `signoff sim` runs on a lightly loaded machine, and 832 in CI. A 2-core machine runs two at a time, so its total is likely lower than the 8-core figure, but this was not measured.
 
 ## Set-up
 
