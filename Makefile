@@ -1,7 +1,17 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: test unit lock bench crossings plots model rtl reset-test dr7 clean
+OSDI = build/model/oscillator.osdi
+COSIM = build/model/pll_ctrl_cosim.so
+MODEL_LOGIC = model/cosim/pll_ctrl_cosim.sv model/cosim/register_driver.sv $(wildcard rtl/*.sv)
+
+# built files each command bench loads
+NEEDS_lock = $(OSDI)
+NEEDS_loop = $(OSDI)
+NEEDS_model = $(OSDI) $(COSIM)
+NEEDS_logic = $(OSDI) $(COSIM)
+
+.PHONY: test unit lock bench plots model rtl reset-test dr7 clean
 
 # tests, the builds, then the whole sign-off
 test: unit rtl model
@@ -16,39 +26,38 @@ unit:
 	tclsh tests/reset/run.tcl
 
 # whole transistor loop at typical
-lock:
+lock: $(NEEDS_lock)
 	$(SIGNOFF) sim signoff/pll.toml lock --corner tt
 
 # one bench at one corner: make bench BENCH=osc CORNER=slow_hot
-bench:
+bench: $(NEEDS_$(BENCH))
+	$(if $(BENCH),,$(error BENCH is not set, for example make bench BENCH=osc))
 	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
-# the Bode plot takes the gain bench at its three corners
-plots:
+# osc, lock and logic benches at typical, and the gain bench at its three corners for the Bode plot
+plots: $(NEEDS_lock) $(NEEDS_logic)
 	tclsh plots/make_plots.tcl
 	test -f build/signoff/pll.sim.gain/spec/gain/fast_cold/bode.txt || $(SIGNOFF) sim signoff/pll.toml gain
 	tclsh plots/bode.tcl
 
 # DR-7, outside CI: the fast_cold cold start again at reltol 1e-7 on the parameters of the 1e-6 run
-dr7:
+dr7: $(NEEDS_model)
 	$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/base -j 1
 	MODEL_RELTOL=1e-7 MODEL_PARAMETERS=build/dr7/base/spec/model/fast_cold/params_fast_cold.spice \
 		$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/tight -j 1
 
 # behavioural model: the Verilog-A oscillator and pll_ctrl for d_cosim
-MODEL_LOGIC = model/cosim/pll_ctrl_cosim.sv model/cosim/register_driver.sv $(wildcard rtl/*.sv)
+model: $(OSDI) $(COSIM)
 
-model: build/model/oscillator.osdi build/model/pll_ctrl_cosim.so
-
-build/model/oscillator.osdi: model/oscillator.va
+$(OSDI): model/oscillator.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
 # vlnggen names its library after the first .v source, and with .sv sources alone writes .so
-build/model/pll_ctrl_cosim.so: $(MODEL_LOGIC)
+$(COSIM): $(MODEL_LOGIC)
 	rm -rf build/model/cosim
 	mkdir -p build/model/cosim
-	cd build/model/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim $(abspath $(MODEL_LOGIC)) > build.log 2>&1
+	cd build/model/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim $(abspath $(MODEL_LOGIC)) > build.log 2>&1 || (cat build.log; exit 1)
 	mv build/model/cosim/.so $@
 
 # logic synthesis with Yosys, and the Icarus reset test

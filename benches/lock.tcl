@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model fit.tcl]
-source [file join $root model settle.tcl]
+source [file join $root benches settle.tcl]
 
 proc require_env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root model coldstart.tcl]
+source [file join $root benches coldstart.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"

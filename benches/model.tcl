@@ -10,7 +10,7 @@ if {[llength $argv] != 1 || ![dict exists $modes [lindex $argv 0]]} {
 set part [dict get $modes [lindex $argv 0]]
 
 source [file join $root model fit.tcl]
-source [file join $root model $part.tcl]
+source [file join $root benches $part.tcl]
 
 if {[catch {${part}::bench} message]} {
     puts stderr "model: $message"

@@ -136,7 +136,7 @@ What the model leaves out
 Fits
 ----
 
-One Tcl script (``model/fit.tcl``, with ``model/gain.tcl``, ``model/coldstart.tcl`` and ``model/settle.tcl``) measures the transistor blocks at the corner that signoff gives it, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, fits the model and runs it.
+One Tcl script (``model/fit.tcl``, with ``benches/gain.tcl``, ``benches/coldstart.tcl`` and ``benches/settle.tcl``) measures the transistor blocks at the corner that signoff gives it, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, fits the model and runs it.
 ``benches/model.tcl`` runs it as the ``gain``, ``model`` and ``loop`` benches.
 Benches share no results, so each measures only what its own run uses.
 

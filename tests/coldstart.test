@@ -4,7 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model fit.tcl]
-source [file join $root model coldstart.tcl]
+source [file join $root benches coldstart.tcl]
 set cases [file join $root tests cases]
 
 proc within {value expected tolerance} {

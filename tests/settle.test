@@ -5,7 +5,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root measure wave.tcl]
-source [file join $root model settle.tcl]
+source [file join $root benches settle.tcl]
 source [file join $root model fit.tcl]
 
 proc within {value expected tolerance} {

@@ -164,6 +164,7 @@ make test    # tests, the RTL and model builds, then signoff run signoff/pll.tom
 ```
 
 `make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
+Every target first builds the model files that its benches load, so `make lock` compiles the Verilog-A oscillator before its run.
 CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/pending` and runs `make test`.
 
 ## Files
@@ -172,8 +173,8 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/p
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block; `vco.spice`, `divider.spice` and `pll.spice` only connect blocks |
 | `rtl/` | the control logic `pll_ctrl` in SystemVerilog, and its Yosys script |
-| `model/` | the behavioural model (Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the typical parameters `params_tt.spice`, the co-simulation wrapper of `pll_ctrl`) and the Tcl that fits it at a corner and runs the `gain`, `model` and `loop` benches (`fit.tcl`, `gain.tcl`, `coldstart.tcl`, `settle.tcl`) |
-| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`, and `model.tcl` for `gain`, `model` and `loop`) |
+| `model/` | the behavioural model (Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the typical parameters `params_tt.spice`, the co-simulation wrapper of `pll_ctrl`) and `fit.tcl`, which fits it to the transistor blocks at a corner |
+| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`, and `model.tcl` with `gain.tcl`, `coldstart.tcl` and `settle.tcl` for `gain`, `model` and `loop`) |
 | `measure/` | measurements that the benches' post scripts and command benches use, tested in `tests/` |
 | `tests/` | tests of the measurements on synthetic signals, the RTL testbench (`tests/logic/`), the Icarus reset test (`tests/reset/`), test inputs written here (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration `pll.toml`, the locked limits `pll.limits.toml` and `bank.limits.toml` (copies, never edited here) and the open items `pending` |
