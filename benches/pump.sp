@@ -83,11 +83,20 @@ let converged = 0
 let tau_zero = 0
 let current_ma = 0
 let last_run = 0
+let supply = 0
+let shares = vector(4)
+let shares[0] = 0.82
+let shares[1] = 0.83
+let shares[2] = 0.84
+let shares[3] = 0.86
+let sink_now = 0
+let source_now = 0
 
 * CURRENTS AT FIXED CP
 * ref alone parks up high (sink), fb alone parks dn high (source). The dummy node runs to a
 * rail while one side is parked and upsets the bias for about 20 ns, so the mean is taken late.
-* A nominal run reads them at the compliance limits too; a mismatch sample needs 0.9 V alone.
+* A nominal run reads them at the compliance limits too and writes them for the post script;
+* a mismatch sample needs 0.9 V alone.
 alterparam rforce = 1
 alterparam vstart = 0.9
 alterparam ref_on = 1
@@ -120,6 +129,35 @@ if mismatch < 0.5
     meas tran current avg i(v_sense) from=34n to=40n >> search.log
     let source[index] = current
     let index = index + 2
+  end
+  echo "cp sink source" > currents.txt
+  let index = 0
+  while index < 3
+    let level = levels[index]
+    let sink_now = sink[index]
+    let source_now = source[index]
+    echo "$&level $&sink_now $&source_now" >> currents.txt
+    let index = index + 1
+  end
+end
+
+* TOP RAIL
+* The clamp holds cp near 0.83 of VDD, so the source is read with cp forced at shares of VDD
+* on either side of it. The post script interpolates where the net current crosses zero.
+if mismatch < 0.5
+  let supply = v(vdd)[0]
+  echo "cp source" > top_rail.txt
+  let index = 0
+  while index < 4
+    let level = shares[index]*supply
+    alterparam vstart = $&level
+    alterparam ref_on = 0
+    alterparam fb_on = 1
+    reset
+    tran 10p 40n 0 200p
+    meas tran current avg i(v_sense) from=34n to=40n >> search.log
+    echo "$&level $&current" >> top_rail.txt
+    let index = index + 1
   end
 end
 

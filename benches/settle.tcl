@@ -9,7 +9,7 @@ namespace eval settle {
     variable step_edge 1            ;# first ref edge of the ten cycles that carries the step
     variable edges 11               ;# ref edges of the ten-cycle runs
     variable fallback_tail 25
-    variable settle_stop 1e-6
+    variable settle_stop 1.5e-6     ;# the clamp on cp slows the slew, and the error left then decays with R1 C1
     variable settle_error 1e-9      ;# phase error handed over by the cold start
     variable transistor_step 5e-12  ;# 50 steps a tank cycle
     variable model_step 25e-12
@@ -18,7 +18,7 @@ namespace eval settle {
     variable trim_trials 4
 
     # Band and tail code of the osc and startup benches, where the local searches start.
-    variable starts {tt {9 15} slow_hot {5 16} fast_cold {13 14}}
+    variable starts {tt {8 15} slow_hot {5 16} fast_cold {12 14}}
 
     # Divider stages of the whole loop under the names of fit::chain_delay, as node pairs or nodes.
     variable chain_nodes {
@@ -519,7 +519,7 @@ proc settle::write_model_deck {path context parameters rises stop} {
     puts $out "afb_in \[fb\] \[fb_d\] logic_in"
     puts $out ".model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12)"
     puts $out "xpfd ref_d fb_d up dn phase_bad phase_early pfd_behaviour window=150p reset_delay=200p"
-    puts $out [format "xpump up dn cp_en vc_hold cp vdd 0 pump_behaviour icp=%.6g low=0.45 high=[expr {$vdd - 0.45}] hold_resistance=1k" \
+    puts $out [format "xpump up dn cp_en vc_hold cp vdd 0 pump_behaviour icp=%.6g low=0.45 high=[format %.4f [expr {0.831 * $vdd}]] hold_resistance=1k" \
         [dict get $parameters pump_current]]
     puts $out "xfilter cp vctrl 0 filter"
     puts $out "cw_cp cp 0 10f"

@@ -9,11 +9,23 @@ startup testbench
 .param first=60n dwell=32n
 .param sweep_end={first+12*dwell}
 .param rest_start={sweep_end+16n}
-.param calibrated_stress={rest_start+40n}
-.param rest_stop={calibrated_stress+24n}
+.param rest_stop={rest_start+40n}
 .param fallback_start={rest_stop+16n}
-.param fallback_stress={fallback_start+40n}
 .param edge=10p line_edge=100p mode=0
+
+* The stress runs hold vctrl at one of its rails from the operating point on,
+* start band 8 at the calibrated code, and then step to the fallback code, to
+* band 0 and back to the calibrated code. The start takes 40 ns and every
+* later step 24 ns, and the post script reads the last 8 ns of each. Band 0
+* runs 64 ns, because the switch nodes of the eight units that turn off take
+* up to 50 ns to reach the off bias, and the rectified swing holds them low
+* meanwhile.
+.param v_top=1.65              $ typed maximum of the pump bench's top-rail row, the pump's clamp keeps cp below it
+.param v_bottom=0.45
+.param stress=0 top_rail=1 stress_band=0
+.param stress_fallback=40n stress_dwell=24n band_dwell=64n
+.param band_step={stress_fallback+stress_dwell}
+.param stress_return={band_step+band_dwell}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -24,12 +36,16 @@ xc2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 
 * BAND
 * Each code line is a source behind 1 kohm, about the output resistance of the logic's
-* drivers, which simulates far faster than a kit buffer. The tail code lines step with
-* 100 ps edges.
-vb0 b0_drive 0 {vdd*(band_code-2*floor(band_code/2))}
-vb1 b1_drive 0 {vdd*(floor(band_code/2)-2*floor(band_code/4))}
-vb2 b2_drive 0 {vdd*(floor(band_code/4)-2*floor(band_code/8))}
-vb3 b3_drive 0 {vdd*floor(band_code/8)}
+* drivers, which simulates far faster than a kit buffer. The code lines step with
+* 100 ps edges, and the band steps only in the stress runs.
+vb0 b0_drive 0 pwl(0 {vdd*(band_code-2*floor(band_code/2))} {band_step} {vdd*(band_code-2*floor(band_code/2))}
++ {band_step+line_edge} {vdd*(stress*(stress_band-2*floor(stress_band/2))+(1-stress)*(band_code-2*floor(band_code/2)))})
+vb1 b1_drive 0 pwl(0 {vdd*(floor(band_code/2)-2*floor(band_code/4))} {band_step} {vdd*(floor(band_code/2)-2*floor(band_code/4))}
++ {band_step+line_edge} {vdd*(stress*(floor(stress_band/2)-2*floor(stress_band/4))+(1-stress)*(floor(band_code/2)-2*floor(band_code/4)))})
+vb2 b2_drive 0 pwl(0 {vdd*(floor(band_code/4)-2*floor(band_code/8))} {band_step} {vdd*(floor(band_code/4)-2*floor(band_code/8))}
++ {band_step+line_edge} {vdd*(stress*(floor(stress_band/4)-2*floor(stress_band/8))+(1-stress)*(floor(band_code/4)-2*floor(band_code/8)))})
+vb3 b3_drive 0 pwl(0 {vdd*(floor(band_code/8))} {band_step} {vdd*(floor(band_code/8))}
++ {band_step+line_edge} {vdd*(stress*(floor(stress_band/8))+(1-stress)*(floor(band_code/8)))})
 rb0 b0_drive b0 1k
 rb1 b1_drive b1 1k
 rb2 b2_drive b2 1k
@@ -137,13 +153,24 @@ rq2 q2 0 1g
 rq1 q1 0 1g
 rq0 q0 0 1g
 
+* STRESS CODES
+.param cb4={floor(calibrated_code/16)} cb3={floor(calibrated_code/8)-2*floor(calibrated_code/16)}
+.param cb2={floor(calibrated_code/4)-2*floor(calibrated_code/8)} cb1={floor(calibrated_code/2)-2*floor(calibrated_code/4)}
+.param cb0={calibrated_code-2*floor(calibrated_code/2)}
+vstress4 stress4 0 pwl(0 {cb4} {stress_fallback} {cb4} {stress_fallback+line_edge} {fb4} {stress_return} {fb4} {stress_return+line_edge} {cb4})
+vstress3 stress3 0 pwl(0 {cb3} {stress_fallback} {cb3} {stress_fallback+line_edge} {fb3} {stress_return} {fb3} {stress_return+line_edge} {cb3})
+vstress2 stress2 0 pwl(0 {cb2} {stress_fallback} {cb2} {stress_fallback+line_edge} {fb2} {stress_return} {fb2} {stress_return+line_edge} {cb2})
+vstress1 stress1 0 pwl(0 {cb1} {stress_fallback} {cb1} {stress_fallback+line_edge} {fb1} {stress_return} {fb1} {stress_return+line_edge} {cb1})
+vstress0 stress0 0 pwl(0 {cb0} {stress_fallback} {cb0} {stress_fallback+line_edge} {fb0} {stress_return} {fb0} {stress_return+line_edge} {cb0})
+
 * TAIL CODE LINES
-* mode 1 runs the calibration, mode 0 the sweep and the starts.
-bt4 t4_drive 0 v={vdd}*({mode}*(v(pre4)+v(try4)+v(keep4)*v(q4))+(1-{mode})*v(sweep4))
-bt3 t3_drive 0 v={vdd}*({mode}*(v(pre3)+v(try3)+v(keep3)*v(q3))+(1-{mode})*v(sweep3))
-bt2 t2_drive 0 v={vdd}*({mode}*(v(pre2)+v(try2)+v(keep2)*v(q2))+(1-{mode})*v(sweep2))
-bt1 t1_drive 0 v={vdd}*({mode}*(v(pre1)+v(try1)+v(keep1)*v(q1))+(1-{mode})*v(sweep1))
-bt0 t0_drive 0 v={vdd}*({mode}*(v(pre0)+v(try0)+v(keep0)*v(q0))+(1-{mode})*v(sweep0))
+* mode 1 runs the calibration, mode 0 the sweep and the starts, and stress 1
+* the stress runs.
+bt4 t4_drive 0 v={vdd}*({mode}*(v(pre4)+v(try4)+v(keep4)*v(q4))+(1-{mode}-{stress})*v(sweep4)+{stress}*v(stress4))
+bt3 t3_drive 0 v={vdd}*({mode}*(v(pre3)+v(try3)+v(keep3)*v(q3))+(1-{mode}-{stress})*v(sweep3)+{stress}*v(stress3))
+bt2 t2_drive 0 v={vdd}*({mode}*(v(pre2)+v(try2)+v(keep2)*v(q2))+(1-{mode}-{stress})*v(sweep2)+{stress}*v(stress2))
+bt1 t1_drive 0 v={vdd}*({mode}*(v(pre1)+v(try1)+v(keep1)*v(q1))+(1-{mode}-{stress})*v(sweep1)+{stress}*v(stress1))
+bt0 t0_drive 0 v={vdd}*({mode}*(v(pre0)+v(try0)+v(keep0)*v(q0))+(1-{mode}-{stress})*v(sweep0)+{stress}*v(stress0))
 rt0 t0_drive t0 1k
 rt1 t1_drive t1 1k
 rt2 t2_drive t2 1k
@@ -151,12 +178,10 @@ rt3 t3_drive t3 1k
 rt4 t4_drive t4 1k
 
 * CONTROL VOLTAGE
-* vctrl is held at VDD/2 as vc_hold does, and moved to 1.35 V for the stress
-* readings of the second run.
-vhold hold 0 pwl(0 {vdd/2}
-+ {calibrated_stress} {vdd/2} {calibrated_stress+1n} {1.35*(1-mode)+mode*vdd/2}
-+ {rest_stop} {1.35*(1-mode)+mode*vdd/2} {rest_stop+1n} {vdd/2}
-+ {fallback_stress} {vdd/2} {fallback_stress+1n} {1.35*(1-mode)+mode*vdd/2})
+* vctrl is held at VDD/2 as vc_hold does, and at a rail in the stress runs.
+* The level never steps within a run, because the varactor gates settle
+* through their bias resistors for tens of ns and would read low after a step.
+vhold hold 0 {stress*(top_rail*v_top+(1-top_rail)*v_bottom)+(1-stress)*vdd/2}
 xfilter hold vctrl 0 filter
 
 * OSCILLATOR
@@ -167,12 +192,13 @@ xbank p n vctrl b0 b1 b2 b3 vdd 0 bank
 
 * KICKS
 * A noiseless transient does not restart a symmetric oscillator, so 5 fC
-* (about 5 mV on the tank) goes in at the start of every code. It is too
-* small to move a running oscillator.
+* (about 5 mV on the tank) goes in at the start of every run and of every
+* code of the sweep and the starts. It is too small to move a running
+* oscillator.
 ikick n p pulse(0 0.1m 0.5n 10p 10p 40p 1 1)
 ikick_step n p pulse(0 {0.1m*mode} {preset+0.5n} 10p 10p 40p {step} 5)
-ikick_sweep n p pulse(0 {0.1m*(1-mode)} {first+0.5n} 10p 10p 40p {dwell} 12)
-ikick_rest n p pulse(0 {0.1m*(1-mode)} {rest_start+0.5n} 10p 10p 40p {fallback_start-rest_start} 2)
+ikick_sweep n p pulse(0 {0.1m*(1-mode-stress)} {first+0.5n} 10p 10p 40p {dwell} 12)
+ikick_rest n p pulse(0 {0.1m*(1-mode-stress)} {rest_start+0.5n} 10p 10p 40p {fallback_start-rest_start} 2)
 
 * TANK LOADS
 xdiv1 p n d1p d1n ib_div1 vdd 0 cml_div2_4g
@@ -186,7 +212,7 @@ con outn 0 100f
 * DETECTOR
 * In the sweep pd_clk rises 2 ns before each code ends and stays high for one
 * logic cycle. In the calibration it is high in step cycle 4.
-vclk_sweep clk_drive clk_step pulse(0 {vdd*(1-mode)} {first-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 13)
+vclk_sweep clk_drive clk_step pulse(0 {vdd*(1-mode-stress)} {first-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 13)
 vclk_step clk_step 0 pulse(0 {vdd*mode} {preset+4*cycle} 0.1n 0.1n {cycle-0.1n} {step} 5)
 xclk clk_drive 0 0 vdd vdd pd_clk sky130_fd_sc_hd__buf_2
 xpeak p n pd_clk pd_out ib_peak vdd 0 peak
@@ -203,9 +229,9 @@ cpd pd_out 0 5f                $ 50 um to the logic
 set wr_singlescale
 set wr_vecnames
 set numdgt=7
-save v(p) v(n) v(pd_out) v(pd_clk) v(t0) v(t1) v(t2) v(t3) v(t4) i(vcore) v(tail) v(ib_tail) v(xbank.gp) v(xbank.gn) v(vctrl) v(vdd_core) v(vdd) v(xpeak.peak) v(xpeak.ref)
 
 * CALIBRATION
+save v(p) v(n) v(pd_out) v(pd_clk) v(t0) v(t1) v(t2) v(t3) v(t4) v(vdd)
 alterparam mode=1
 reset
 tran 10p 698n 0 10p
@@ -222,34 +248,37 @@ end
 alterparam calibrated_code = $&next
 destroy all
 
-* SWEEP, STARTS AND STRESS
+* SWEEP AND STARTS
+save i(vcore) v(xpeak.peak) v(xpeak.ref)
 alterparam mode=0
 reset
-tran 10p 604n 0 10p
+tran 10p 556n 0 10p
 let vd = v(p) - v(n)
 let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
 let core_current = i(vcore)
 let margin = v(xpeak.peak) - v(xpeak.ref)
+wrdata sweep.txt vd v(pd_out) v(pd_clk) tail_code core_current margin
+destroy all
 
-* LARGEST VOLTAGE OF EACH DEVICE CLASS
-* max(a, b) is written (a + b + |a - b|) / 2.
-let p_tail = abs(v(p) - v(tail))
-let n_tail = abs(v(n) - v(tail))
-let p_n = abs(v(p) - v(n))
-let pair = (p_tail + n_tail + abs(p_tail - n_tail)) / 2
-let rail = (v(p) + v(n) + abs(v(p) - v(n))) / 2
-let nmos_a = (pair + p_n + abs(pair - p_n)) / 2
-let nmos = (nmos_a + rail + abs(nmos_a - rail)) / 2
-let top = (v(vdd_core) - v(p) + v(vdd_core) - v(n) + abs(v(p) - v(n))) / 2
-let pmos = (top + p_n + abs(top - p_n)) / 2
-let tail_unit = (v(tail) + v(ib_tail) + abs(v(tail) - v(ib_tail))) / 2
-let channel_p = abs(v(xbank.gp) - v(vctrl))
-let channel_n = abs(v(xbank.gn) - v(vctrl))
-let varactor_channel = (channel_p + channel_n + abs(channel_p - channel_n)) / 2
-let well_p = abs(v(vdd) - v(xbank.gp))
-let well_n = abs(v(vdd) - v(xbank.gn))
-let well = (well_p + well_n + abs(well_p - well_n)) / 2
-let varactor = (well + varactor_channel + abs(well - varactor_channel)) / 2
-wrdata sweep.txt vd v(pd_out) v(pd_clk) tail_code v(vctrl) core_current margin nmos pmos tail_unit varactor varactor_channel
+* STRESS AT THE RAILS OF VCTRL
+delete all
+save v(p) v(n) v(t0) v(t1) v(t2) v(t3) v(t4) v(b0) v(b1) v(b2) v(b3) v(vdd) v(vdd_core) v(tail) v(ib_tail)
+save v(hold) v(vctrl) v(xbank.gp) v(xbank.gn) v(xbank.xu0.a) v(xbank.xu0.b) v(xbank.xu3a.a) v(xbank.xu3a.b)
+alterparam stress=1
+foreach top 1 0
+  alterparam top_rail = $top
+  set level = bottom
+  if $top = 1
+    set level = top
+  end
+  reset
+  tran 10p 152n 0 10p
+  * well names the node that the bank ties the varactors' n-well to
+  let well = v(vctrl)
+  let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
+  let band_code = (v(b0) gt vdd/2) + 2*(v(b1) gt vdd/2) + 4*(v(b2) gt vdd/2) + 8*(v(b3) gt vdd/2)
+  wrdata stress_{$level}.txt tail_code band_code v(hold) v(vctrl) v(p) v(n) v(tail) v(ib_tail) v(vdd_core) v(xbank.gp) v(xbank.gn) well v(xbank.xu0.a) v(xbank.xu0.b) v(b0) v(xbank.xu3a.a) v(xbank.xu3a.b) v(b3)
+  destroy all
+end
 .endc
 .end

@@ -183,6 +183,24 @@ xhold_bot hbot hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 xhold_tg_n cp hold hmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ carries the hold alone where |Vtp| nears VDD/2
 xhold_tg_p cp hold_n hmid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* CLAMP
+* A flipped voltage follower holds cp near 0.83 of VDD, so the varactors on vctrl stay under 1.65 V.
+* Its sense current comes from cp, so it is kept near 2 uA, and it still leaks about 0.5 uA at
+* cp = 1.35 V at slow_hot. A dn pulse that slews cp into the clamp overshoots it by about 0.15 V
+* for half a nanosecond, which takes cp to 1.72 V at fast_cold while vctrl stays under 1.58 V.
+xclamp_tap1 vdd clamp_tap vss sky130_fd_pr__res_high_po_0p35 l=8     $ six equal units, 5/6 of VDD less the replica current's drop
+xclamp_tap2 clamp_tap clamp_div2 vss sky130_fd_pr__res_high_po_0p35 l=8
+xclamp_tap3 clamp_div2 clamp_div3 vss sky130_fd_pr__res_high_po_0p35 l=8
+xclamp_tap4 clamp_div3 clamp_div4 vss sky130_fd_pr__res_high_po_0p35 l=8
+xclamp_tap5 clamp_div4 clamp_div5 vss sky130_fd_pr__res_high_po_0p35 l=8
+xclamp_tap6 clamp_div5 vss vss sky130_fd_pr__res_high_po_0p35 l=8
+xclamp_replica clamp_gate clamp_gate clamp_tap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ weak inversion, same density as the sense device
+xclamp_replica_bias clamp_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ about 2 uA, tracks Icp
+xclamp_gate_cap vdd clamp_gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10     $ 0.2 pF, holds the gate against cp's steps
+xclamp_sense clamp_sense clamp_gate cp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp_sense_bias clamp_sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_shunt cp clamp_sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ sinks over 1 mA, small gate for speed
+
 * WIRE LOADS
 cw_div1 div1 vss 1f
 cw_div2 div2 vss 1f
@@ -225,4 +243,11 @@ cw_hold hold vss 3f
 cw_htop htop vss 1f
 cw_hmid hmid vss 2f
 cw_hbot hbot vss 1f
+cw_clamp_tap clamp_tap vss 2f
+cw_clamp_div2 clamp_div2 vss 1f
+cw_clamp_div3 clamp_div3 vss 1f
+cw_clamp_div4 clamp_div4 vss 1f
+cw_clamp_div5 clamp_div5 vss 1f
+cw_clamp_gate clamp_gate vss 3f
+cw_clamp_sense clamp_sense vss 2f
 .ends

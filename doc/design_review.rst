@@ -6,6 +6,8 @@ They worked concrete cases by hand and reported only faults they could show.
 Each finding below was checked by recomputing it, and the plan was fixed before any circuit was drawn.
 A second reading of the plan, also by hand, added the cases R2-1 and R2-2.
 The first cut was reviewed once the loop locked at typical, by reading every circuit, bench and CI result and by three short simulations, which gave the cases D-1 to D-6.
+The repaired oscillator, the logic and the fitted model were reviewed the same way, which gave D-7 to D-11, and a randomised test of the logic gave D-12 and D-13.
+The work plans were read against the specification before the work was filed, which gave WP-1 to WP-10.
 Where a repair changed the architecture, one more reviewer who had no part in it read the change against the specification before it was built and worked the worst corner through it. Its cases are A-1 onwards.
 
 Where the covering test belongs to a bench or part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
@@ -97,8 +99,8 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - D-6
      - Near vctrl = 1.35 V with the full swing coupled to their gates, the varactors see about 2 V between gate and channel, more at the larger codes.
      - low
-     - The ``startup`` bench prints the largest voltage across each class of oscillator device at vctrl = 1.35 V at the calibrated and the fallback codes. Core and tail devices stay within the 1.95 V operating range of the SKY130 PDK documentation (Device Details). The varactor's gate to n-well voltage is 2.1 to 2.4 V at every condition, and its repair (the well tied to vctrl) is held for the filter's re-balance of D-2.
-     - ``startup`` bench rows ``startup_stress_nmos``, ``startup_stress_pmos``, ``startup_stress_tail`` and ``startup_stress_varactor`` (the last not met and listed as open).
+     - The ``startup`` bench prints the largest voltage across each class of oscillator device at vctrl 0.45 V and at the pump's top rail (1.65 V), bands 8 and 0, at the calibrated and the fallback codes. Every class stays within the 1.95 V operating range of the SKY130 PDK documentation (Device Details) once the varactors were repaired (D-10).
+     - ``startup`` bench rows ``startup_stress_nmos``, ``startup_stress_pmos``, ``startup_stress_tail`` and ``startup_stress_varactor``.
    * - A-1
      - With four times the tail's gate area, a group that turns on draws its gate charge from ``ib``. At ss, −40 °C the tail reached only 38 % of its new current 48 ns after a code step, so calibration would judge trial 24 on the current of code 20.
      - high
@@ -134,3 +136,88 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - low
      - Areas and comment corrected.
      - Read in ``circuits/tail.spice``.
+   * - D-7
+     - An off bank unit held its switch nodes at VDD through 40 kΩ, and the 78 fF MIM couples about 0.82 of the tank swing onto them, so the off switch's drain to gate reached 2.19 V at tt (band 8, code 15), 2.40 V (band 0, code 25) and 2.45 V at fast_cold, against the 1.95 V operating range.
+     - high
+     - The code inverters run from ``off_bias``, an nfet_01v8_lvt follower at about 1 V, so an off unit's nodes swing around 1 V. On units hold their nodes at ``on_bias`` (about 90 mV), because with a low-loss coil the tank's common-mode ripple took them 64 mV below ground. The inverter PMOS are pfet_01v8_lvt, because at ss and −40 °C the standard device had too little VSG from ``off_bias`` and a unit that turned off stayed below ground for over 60 ns.
+     - ``startup`` bench rows ``startup_stress_switch_off``, ``startup_stress_switch_on`` and ``startup_switch_junction`` at three corners, read at vctrl 0.45 and 1.65 V, bands 8 and 0, calibrated code and FALLBACK_TAIL. Outside CI, with the coil's resistance scaled by 0.61 at fast_cold and by 1.55 at slow_hot at code 31 (scratch deck, schematic): off switch 1.81 V, on switch 1.91 V, lowest node of an off switch 0.38 V.
+   * - D-8
+     - The coil's series resistance is 3.52 Ω at every corner, so the knee barely moves and FALLBACK_TAIL was chosen in band 15, not at 4.0 GHz.
+     - high
+     - Not built yet: the coil on the kit's met5 resistor model, a calibration that finds the knee at any Q, and FALLBACK_TAIL chosen at 4.0 GHz. The stress repairs of D-7 and D-10 were sized and checked for the met5 coil's extremes.
+     - Listed as open (``startup_knee_offset`` rows in ``signoff/pending``).
+   * - D-9
+     - The calibration target tracks temperature too strongly and the supply the wrong way, so fast_cold calibrates one code low and ss, 1.71 V, −40 °C one to two codes high.
+     - high
+     - Repaired with D-8, not yet built. The detector's tracking diode went from 82 to 90 µm when the varactors' n-well moved to vctrl, because the new tank waveform raised the target by about 11 mV (1 %) and ss, 1.71 V, −40 °C then started 2.5 mV short of it.
+     - ``startup`` bench rows ``startup_knee_offset`` (listed at fast_cold, −1.08) and ``startup_knee_offset_slow_cold`` (listed, +1.60), ``startup_start_slow_cold``.
+   * - D-10
+     - The varactor gates swing to about −0.46 V, the pump drives cp to within 50 mV of VDD (1.86 V at fast_cold with dn held), and during acquisition cp reaches that rail on every long dn pulse, so gate to channel passed 1.95 V and gate to n-well was 2.15 to 2.37 V.
+     - medium
+     - The varactors are pfet_01v8_lvt (7/0.35 µm, 16 fingers a side) with the n-well on vctrl, so gate to well equals gate to channel and the source and drain junctions sit at 0 V. Their C(V) midpoint near 0.5 V of VSG lets the gates sit at 0.21 VDD, and a 0.76 pF coupling capacitor passes about 0.7 of the swing. A flipped voltage follower in the pump holds cp near 0.83 VDD (1.43 to 1.57 V over the corners). The low-threshold device is the 1.8 V PMOS family's, with the same gate oxide and rating as pfet_01v8, and was chosen because pfet_01v8's midpoint near 0.77 V would have left the gates too little bias for the swing.
+     - ``pump`` bench rows ``pump_top_rail`` (at most 1.65 V), ``pump_source_full`` and ``pump_sink_full`` (at least 0.95 of the current at 0.9 V). ``startup`` bench row ``startup_stress_varactor`` at vctrl 1.65 and 0.45 V. Outside CI with the met5 coil extremes at code 31 (scratch deck, schematic): 1.875 V at fast_cold. cp overshoots the clamp to 1.72 V for about 0.5 ns at fast_cold, while vctrl stays under 1.58 V.
+   * - D-11
+     - ``make lock`` on a fresh clone stopped at the model's run, because ``build/model/oscillator.osdi`` was built only by ``make test``.
+     - medium
+     - Every make target builds the model files that its benches load.
+     - ``make lock`` on a copy of the tree without ``build/`` and with an empty HOME compiled the oscillator and ran to the end.
+   * - D-12
+     - A band retry stepped away from 4.0 GHz when the searched band's rail stopped 0.14 % short of it, and the cold start then ended with ``lost_lock`` and no lock.
+     - high
+     - Not built yet (with the calibration rework of D-8).
+     - Listed as open (``review_d12_retry_direction`` in ``signoff/pending``).
+   * - D-13
+     - After a retry the tail stays calibrated for the searched band.
+     - medium
+     - Not built yet (with the calibration rework of D-8).
+     - Listed as open (``review_d13_retry_calibration`` in ``signoff/pending``).
+   * - WP-1
+     - Calibration at the knee and a worst-case fallback could leave the saving row unreachable, because above the tail's saturation a larger code adds little current.
+     - high
+     - The knee is taken from the swing curve, and the core current ratio at tt is a row.
+     - ``startup`` bench row ``startup_core_ratio`` at tt, and the ``model`` bench's ``core_saving``.
+   * - WP-2
+     - Fitting every block in every bench would cost about 195 CPU-minutes more.
+     - high
+     - Each bench measures only what its own run uses.
+     - The README's cost table.
+   * - WP-3
+     - Once the bank is drawn, a unit-count patch to its schematic changes no simulated netlist.
+     - high
+     - The second circuit fault is a slip in the tail array.
+     - Fault ``tail_group_short``.
+   * - WP-4
+     - A low-threshold PMOS pair adds about 0.18 pF, more than the room left at the top band.
+     - high
+     - The fixed bank capacitors were cut to give it back.
+     - ``osc`` bench row ``band_high_edge``.
+   * - WP-5
+     - Gate stress read at code 15 understates the product's codes.
+     - medium
+     - Stress is read at the calibrated code and at FALLBACK_TAIL.
+     - ``startup`` bench stress rows.
+   * - WP-6
+     - A target at a fixed share of the code-31 swing misses the knee by more than one code on today's curves.
+     - high
+     - No rule is built yet (D-8).
+     - Listed with the knee rows.
+   * - WP-7
+     - A cp clamp near 1.4 V and an n-well below VDD would both have to sit in a 150 mV window, and no row checks a clamp.
+     - high
+     - The gates' negative peak was shrunk (D-10), which left room for a clamp at 0.83 VDD, and the pump bench holds its top rail with a typed maximum.
+     - ``pump`` bench rows ``pump_top_rail``, ``pump_source_full`` and ``pump_sink_full``.
+   * - WP-8
+     - Repairs sized on the fixed coil at codes up to 25 would not hold with the met5 coil at code 31.
+     - high
+     - The D-7 and D-10 repairs were checked with the coil's resistance at 0.61 and 1.55 of its value and code 31.
+     - Scratch stress deck outside CI, figures under D-7 and D-10 and in the design-failure notes.
+   * - WP-9
+     - The startup bench has no pump and calibrates only in band 8, and eight settling windows in each of its five runs would cost about 83 % more.
+     - medium
+     - Two short stress runs hold vctrl at 1.65 and 0.45 V from the operating point, and step band 8 to band 0 at the calibrated code and FALLBACK_TAIL.
+     - ``startup`` bench stress rows, and the README's cost table.
+   * - WP-10
+     - The CPU figure moves with the machine's load.
+     - medium
+     - The budget is judged on a quiet machine's ``times``.
+     - The README's cost table.

@@ -220,6 +220,31 @@ Attempt 3 was not run in the bench. Its codes are predicted from attempt 1's swe
 Fitted to the five conditions, the target would have to fall by about 0.6 mV/K and rise by about 0.2 V for each volt of supply.
 The diode reference falls by about 0.7 mV/K but barely moves with the supply, so fast_cold (1.89 V) calibrates one code low and ss at −40 °C one to two codes high.
 
+Tank stress
+-----------
+
+The figures below are from schematic runs of the startup, pump and osc benches through ``signoff sim`` and of short scratch decks of the oscillator with its loads, each at one corner.
+
+- With the varactors' n-well at VDD, gate to well is VDD less the gate's lowest voltage, which stays above 1.95 V for any swing that tunes the tank.
+  The n-well is now on vctrl, so gate to well equals gate to channel and the source and drain junctions sit at 0 V.
+- pfet_01v8 with its well on vctrl has its C(V) midpoint near 0.77 V of VSG and a rise below about 0.2 V (accumulation), so the gates would have had to sit near 0.13 V and a coupling ratio near 0.5 would have needed a varactor about three times larger, with 2 to 3 pF on vctrl.
+  The varactors are pfet_01v8_lvt, whose midpoint near 0.5 V lets the gates sit at 0.21 VDD with a coupling ratio near 0.7.
+- With the gates at 0.22 VDD the lowest vctrl of band 15 at fast_cold tuned at only −4.5 MHz/V, where the accumulation rise begins, and f(VDD/2) sat at 0.637 of the band. At 0.21 VDD the least slope is −11.1 MHz/V and the position 0.608.
+- A divider alone could not hold the off-bias tap while eight units turn off, because they draw about 1.7 pC. The tap is a follower.
+- With a 5 µm follower and 2 µm inverter PMOS a unit, the nodes of a unit that turned off took 59.8 ns to settle within 10 mV at slow_hot, against a 64 ns band-search step. The follower is 20 µm and the PMOS 4 µm a unit, then 47 ns.
+- With the coil's resistance at 0.61 of its value at fast_cold and code 31, an on unit's nodes, biased at 0 V, fell to −64 mV on the tank's common-mode ripple and the on switch's gate to drain reached 1.954 V.
+  On units now hold their nodes at ``on_bias`` (about 90 mV), which gives 1.908 V and +22 mV.
+- At ss, 1.71 V and −40 °C a unit that turned off stayed near −0.1 V mean and −0.6 V peak for over 60 ns, because the inverter's standard PMOS had only about 0.85 V of VSG from the tap and barely conducted, while the rectified swing held the nodes down.
+  The inverter PMOS are pfet_01v8_lvt 8 µm a unit, and the nodes then settle above 0.2 V within about 30 ns.
+- For a few ns after a unit turns off its nodes still dip below ground (−0.36 to −0.67 V), because the swing appears as soon as the switch opens while the DC level takes a few ns to rise. No terminal pair exceeds 1.95 V. This happens only at a band change and is listed as open.
+- The stress bench first read band 0 24 ns after the band change, before those nodes had settled, and read the junction at −0.04 V at tt. Band 0 now runs 64 ns.
+- A passive PMOS shunt on cp, with its gate from a replica at 0.85 VDD, found no window: the kit PMOS's subthreshold slope of 100 to 150 mV/decade against about 150 mV between full current at 1.35 V and the 1.65 V limit. The best sizes reached 1.63 V at fast_cold and leaked 15 to 20 µA at 1.35 V at slow_hot.
+  The clamp is a flipped voltage follower referenced to 5/6 of VDD.
+- The follower with about 0.7 µA of sense current let cp overshoot to 1.72 to 1.77 V at fast_cold, because the shunt's gate charged too slowly. With about 2 µA and a smaller shunt about 0.15 V of overshoot remains, for about 0.5 ns, and vctrl stays under 1.58 V.
+- An NMOS differential pair with a low-threshold mirror, and a follower with a 16 µm sense device, both made a limit cycle on cp (0.93 to 1.77 V and 1.35 to 1.62 V), and a MIM from cp to the shunt's gate made the overshoot worse. All three were dropped.
+- The new tank waveform raised the detector's target by about 11 mV (about 1 %) in swing, and at ss, 1.71 V and −40 °C the calibrated code then started 2.5 mV short of it.
+  The tracking diode went from 82 to 90 µm, which restores the margins (4.5 mV there) and keeps every calibrated code but fast_cold's, which falls from 15 to 14 as it was before the bank changed.
+
 Control logic and model
 -----------------------
 

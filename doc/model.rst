@@ -115,7 +115,7 @@ Its window samples ``fb`` on ``ref`` delayed by ``pfd_window`` and ``ref`` on ``
 On the falling edge of ``ref``, ``phase_bad`` takes the inverse of both samples high, and ``phase_early`` the inverse of the ``ref`` sample, so it is high only when ``fb`` leads by more than the window.
 
 The pump sources ``pump_current`` into cp on dn and sinks it on up, gated by ``cp_en``.
-Each current rolls off over 20 mV as cp passes ``pump_low`` or ``pump_high``.
+The sink rolls off over 20 mV as cp falls past ``pump_low``. The source rolls off as cp rises past ``pump_high``, the pump's top rail, where a clamp term of the same current takes over, so with dn held cp settles at ``pump_high`` as the transistor pump's clamp holds it.
 While ``vc_hold`` is high, cp is pulled to ``supply``/2 through ``hold_resistance``.
 ``varactor_load`` adds the varactors' capacitance on vctrl beside the filter.
 

@@ -5,15 +5,19 @@ namespace eval startup {
     variable clock_cycle 4        ;# pd_clk is high in this step cycle
     variable read_cycle 7         ;# pd_out is read in this step cycle
     variable steps 5
-    variable swing_window 4e-9    ;# settled swing ends here, at pd_clk or at the stress step
+    variable swing_window 4e-9    ;# settled swing ends here, at pd_clk or at the end of a start
     variable margin_window 1e-9
     variable hold_from 8e-9       ;# pd_out must not move from half a cycle after pd_clk
     variable low_codes 12         ;# knee fit: current-limited line up to this code
     variable high_codes 26        ;# and the voltage-limited line from this code
-    variable stress_window 8e-9
-    variable stress_vctrl 1.35
     variable rest_limit 0.02      ;# a start from rest begins below this swing
-    variable classes {nmos pmos tail_unit varactor varactor_channel}
+    variable stress_window 8e-9
+    variable stress_settle 12e-9  ;# a stress segment runs this long before its window
+    variable stress_bands {8 0}
+    variable hold_tolerance 0.02
+    variable running_share 0.5    ;# a stress window swings at least this share of the target
+    variable classes {nmos pmos tail_unit varactor varactor_channel varactor_well}
+    variable switches {xu0 {bit 0 gate v(b0)} xu3a {bit 3 gate v(b3)}}
 }
 
 # WINDOWS
@@ -93,16 +97,31 @@ proc startup::mean {t v from to} {
     wave::mean $times $values $from $to
 }
 
-proc startup::largest {t v from to} {
-    lassign [Slice $t $v $from $to] times values
-    set inside [lmap time $times value $values {
+# Largest (or with sense min, smallest) value in the window, read like the
+# swing from the parabola through the extreme sample and its neighbours.
+proc startup::extreme {t v from to {sense max}} {
+    set sign [expr {$sense eq "min" ? -1.0 : 1.0}]
+    set first [Index $t $from]
+    set last [expr {min([Index $t $to] + 1, [llength $t] - 1)}]
+    set best {}
+    for {set i $first} {$i <= $last} {incr i} {
+        set time [lindex $t $i]
         if {$time < $from || $time > $to} continue
-        set value
-    }]
-    if {[llength $inside] == 0} {
+        if {$best eq "" || $sign * [lindex $v $i] > $sign * [lindex $v $best]} {set best $i}
+    }
+    if {$best eq ""} {
         return -code error "startup: no samples in \[$from, $to\]"
     }
-    tcl::mathfunc::max {*}$inside
+    set y1 [expr {$sign * [lindex $v $best]}]
+    if {$best == 0 || $best == [llength $t] - 1} {
+        return [expr {$sign * $y1}]
+    }
+    set y0 [expr {$sign * [lindex $v $best-1]}]
+    set y2 [expr {$sign * [lindex $v $best+1]}]
+    if {$y0 > $y1 || $y2 > $y1} {
+        return [expr {$sign * $y1}]
+    }
+    expr {$sign * [Vertex [lindex $t $best-1] [lindex $t $best] [lindex $t $best+1] $y0 $y1 $y2]}
 }
 
 proc startup::Columns {data path names} {
@@ -313,57 +332,61 @@ proc startup::sweep {data vdd} {
         monotonic $monotonic stable $stable settle $settle end [lindex $launches end]
 }
 
-# STARTS AND STRESS
+# SEGMENTS
 
-# After the sweep the run stops the oscillator at code 0, starts it from rest
-# at a code, and then raises vctrl for the stress readings. Returns one dict
-# for each started code, in run order.
-proc startup::starts {data after} {
-    variable swing_window
-    variable stress_window
-    variable stress_vctrl
-    variable rest_limit
-    variable classes
-
-    Columns $data sweep [concat {time vd tail_code v(vctrl) core_current} $classes]
-    set t [dict get $data time]
-    set vd [dict get $data vd]
-    set vctrl [dict get $data v(vctrl)]
-    set codes [dict get $data tail_code]
-
-    # SEGMENTS OF ONE CODE
-    # Each is {code first_time last_time} in samples of the run.
+# Splits the run from time after on into segments of one key, each
+# {key first_time last_time}. The code lines switch a few ps apart, so a
+# change can pass through other codes. Segments shorter than 1 ns are
+# dropped and their neighbours joined.
+proc startup::segments {t keys after} {
     set segments {}
     set first [expr {[Index $t $after] + 1}]
+    if {$after < [lindex $t 0]} {set first 0}
+    if {$first >= [llength $t]} {
+        return -code error "startup: no samples after [format %.4g $after] s"
+    }
     set start [lindex $t $first]
-    set code [expr {round([lindex $codes $first])}]
+    set key [lindex $keys $first]
     for {set i [expr {$first + 1}]} {$i < [llength $t]} {incr i} {
-        set value [expr {round([lindex $codes $i])}]
-        if {$value != $code} {
-            lappend segments [list $code $start [lindex $t $i-1]]
-            set code $value
+        set value [lindex $keys $i]
+        if {$value ne $key} {
+            lappend segments [list $key $start [lindex $t $i-1]]
+            set key $value
             set start [lindex $t $i]
         }
     }
-    lappend segments [list $code $start [lindex $t end]]
+    lappend segments [list $key $start [lindex $t end]]
 
-    # The code lines switch a few ps apart, so a change can pass through other
-    # codes. Segments shorter than 1 ns are dropped and their neighbours joined.
     set kept {}
     foreach segment $segments {
-        lassign $segment code from to
+        lassign $segment key from to
         if {$to - $from < 1e-9} continue
-        if {[llength $kept] && [lindex $kept end 0] == $code} {
+        if {[llength $kept] && [lindex $kept end 0] eq $key} {
             lset kept end 2 $to
         } else {
             lappend kept $segment
         }
     }
-    set segments $kept
+    return $kept
+}
+
+# STARTS
+
+# After the sweep the run stops the oscillator at code 0 and starts it from
+# rest at a code. Returns one dict for each started code, in run order, with
+# the swing and core current over the last swing window of the start.
+proc startup::starts {data after} {
+    variable swing_window
+    variable rest_limit
+
+    Columns $data sweep {time vd tail_code core_current}
+    set t [dict get $data time]
+    set vd [dict get $data vd]
+    set codes [lmap value [dict get $data tail_code] {expr {round($value)}}]
 
     set result {}
     set previous {}
-    foreach segment $segments {
+    foreach segment [segments $t $codes $after] {
         lassign $segment code from to
         if {$code == 0 || $previous eq ""} {
             set previous $segment
@@ -376,25 +399,135 @@ proc startup::starts {data after} {
         if {$rest > $rest_limit} {
             return -code error "startup: the oscillator still swings [format %.3f $rest] V before the start at code $code"
         }
-        lassign [Slice $t $vctrl $from $to] times values
-        set base [lindex $values 0]
-        set rises [wave::crossings $times $values [expr {($base + $stress_vctrl) / 2.0}] rise]
-        if {[llength $rises] == 0} {
-            return -code error "startup: vctrl does not step towards $stress_vctrl V after the start at code $code"
+        set read [expr {$to - $swing_window}]
+        lappend result [dict create code $code \
+            swing [swing $t $vd $read $to] \
+            current [mean $t [dict get $data core_current] $read $to]]
+    }
+    return $result
+}
+
+# STRESS
+
+# Voltages of each device class at one sample. max(a, ...) - min(a, ...) is
+# the largest voltage between any two terminals of a switch, its body at 0 V.
+proc startup::Classes {sample} {
+    variable switches
+
+    foreach {name node} {p v(p) n v(n) tail v(tail) ib v(ib_tail) top v(vdd_core)
+            gp v(xbank.gp) gn v(xbank.gn) vctrl v(vctrl) well well} {
+        set $name [dict get $sample $node]
+    }
+    set classes [dict create \
+        nmos [expr {max(abs($p - $tail), abs($n - $tail), abs($p - $n), $p, $n)}] \
+        pmos [expr {max($top - $p, $top - $n, abs($p - $n))}] \
+        tail_unit [expr {max($tail, $ib)}] \
+        varactor_channel [expr {max(abs($gp - $vctrl), abs($gn - $vctrl))}] \
+        varactor_well [expr {max(abs($well - $gp), abs($well - $gn))}]]
+    dict set classes varactor [expr {max([dict get $classes varactor_channel], [dict get $classes varactor_well])}]
+    dict for {unit switch} $switches {
+        set terminals [list [dict get $sample v(xbank.$unit.a)] [dict get $sample v(xbank.$unit.b)] \
+            [dict get $sample [dict get $switch gate]] 0.0]
+        dict set classes switch_$unit [expr {[tcl::mathfunc::max {*}$terminals] - [tcl::mathfunc::min {*}$terminals]}]
+        dict set classes junction_$unit [expr {min([lindex $terminals 0], [lindex $terminals 1])}]
+    }
+    return $classes
+}
+
+proc startup::Bit {code bit} {
+    expr {($code >> $bit) & 1}
+}
+
+# One stress run: vctrl held from the operating point on, band 8 at the
+# calibrated code, the fallback code, band 0 at the fallback code and band 0
+# at the calibrated code. Reads the last stress window of each segment, and
+# returns for each window the largest voltage of each class and of the off
+# and on switches, the lowest junction of an off switch and the swing, with
+# the held vctrl.
+proc startup::stress {data name calibrated fallback target} {
+    variable stress_window
+    variable stress_settle
+    variable stress_bands
+    variable hold_tolerance
+    variable running_share
+    variable classes
+    variable switches
+
+    set nodes {v(hold) v(vctrl) v(p) v(n) v(tail) v(ib_tail) v(vdd_core) v(xbank.gp) v(xbank.gn) well}
+    dict for {unit switch} $switches {
+        lappend nodes v(xbank.$unit.a) v(xbank.$unit.b) [dict get $switch gate]
+    }
+    Columns $data $name [concat {time tail_code band_code} $nodes]
+    set t [dict get $data time]
+    set keys [lmap band [dict get $data band_code] code [dict get $data tail_code] {
+        list [expr {round($band)}] [expr {round($code)}]
+    }]
+
+    # SEQUENCE
+    lassign $stress_bands first_band second_band
+    set expected {}
+    foreach key [list [list $first_band $calibrated] [list $first_band $fallback] \
+            [list $second_band $fallback] [list $second_band $calibrated]] {
+        if {[lindex $expected end] ne $key} {lappend expected $key}
+    }
+    set segments [segments $t $keys [expr {[lindex $t 0] - 1.0}]]
+    set found [lmap segment $segments {lindex $segment 0}]
+    if {$found ne $expected} {
+        return -code error "startup: $name runs band and code [join $found {, }], where [join $expected {, }] are needed"
+    }
+
+    # HELD CONTROL VOLTAGE
+    set vctrl [dict get $data v(vctrl)]
+    set level [mean $t [dict get $data v(hold)] [lindex $t 0] [lindex $t end]]
+    set begin [lindex $vctrl 0]
+    if {abs($begin - $level) > $hold_tolerance} {
+        return -code error "startup: $name starts with vctrl at [format %.3f $begin] V, not at its held [format %.3f $level] V"
+    }
+
+    set vd [lmap p [dict get $data v(p)] n [dict get $data v(n)] {expr {$p - $n}}]
+    set result [dict create level $level swing {}]
+    foreach class $classes {dict set result $class {}}
+    foreach class {switch_off switch_on junction} {dict set result $class {}}
+    foreach segment $segments {
+        lassign $segment key from to
+        lassign $key band code
+        if {$to - $from < $stress_settle + $stress_window} {
+            return -code error "startup: $name holds band $band, code $code for [format %.3g [expr {($to - $from) * 1e9}]] ns, too short for its stress window"
         }
-        set step [lindex $rises 0]
-        set stress_from [expr {$to - $stress_window}]
-        set held [mean $t $vctrl $stress_from $to]
-        if {abs($held - $stress_vctrl) > 0.02} {
-            return -code error "startup: vctrl is [format %.3f $held] V for the stress reading at code $code, not $stress_vctrl V"
+        set window_from [expr {$to - $stress_window}]
+        set held [mean $t $vctrl $window_from $to]
+        if {abs($held - $level) > $hold_tolerance} {
+            return -code error "startup: $name has vctrl at [format %.3f $held] V in band $band, code $code, not at its held [format %.3f $level] V"
         }
-        set entry [dict create code $code \
-            swing [swing $t $vd [expr {$step - $swing_window}] $step] \
-            current [mean $t [dict get $data core_current] [expr {$step - $swing_window}] $step]]
+        set swing [swing $t $vd $window_from $to]
+        if {$swing < $running_share * $target} {
+            return -code error "startup: $name swings [format %.3f $swing] V in band $band, code $code, the oscillator is not running"
+        }
+        dict lappend result swing $swing
+
+        # CLASSES OF THE WINDOW
+        # One sample each side of the window gives the parabola at its edges.
+        set first [Index $t $window_from]
+        set last [expr {min([Index $t $to] + 1, [llength $t] - 1)}]
+        set times [lrange $t $first $last]
+        set series [dict create]
+        for {set i $first} {$i <= $last} {incr i} {
+            set sample [dict create]
+            foreach node $nodes {dict set sample $node [lindex [dict get $data $node] $i]}
+            dict for {class value} [Classes $sample] {dict lappend series $class $value}
+        }
         foreach class $classes {
-            dict set entry $class [largest $t [dict get $data $class] $stress_from $to]
+            dict lappend result $class [extreme $times [dict get $series $class] $window_from $to]
         }
-        lappend result $entry
+        dict for {unit switch} $switches {
+            set voltage [extreme $times [dict get $series switch_$unit] $window_from $to]
+            if {[Bit $band [dict get $switch bit]]} {
+                dict lappend result switch_on $voltage
+            } else {
+                dict lappend result switch_off $voltage
+                dict lappend result junction [extreme $times [dict get $series junction_$unit] $window_from $to min]
+            }
+        }
     }
     return $result
 }
@@ -437,9 +570,24 @@ proc startup::figures {folder vdd} {
         core_calibrated_ma [expr {1e3 * [dict get $calibrated current]}] \
         core_fallback_ma [expr {1e3 * [dict get $fallback current]}] \
         core_ratio [expr {[dict get $calibrated current] / [dict get $fallback current]}]]
-    foreach class $classes {
-        dict set figures stress_${class}_v [expr {max([dict get $calibrated $class], [dict get $fallback $class])}]
+
+    # STRESS AT BOTH RAILS OF VCTRL
+    set runs {}
+    foreach rail {top bottom} {
+        set name stress_$rail.txt
+        dict set runs $rail [stress [wave::read [file join $folder $name]] $name \
+            [dict get $calibrated code] [dict get $fallback code] $target]
     }
+    if {[dict get $runs top level] <= [dict get $runs bottom level]} {
+        return -code error "startup: vctrl is held at [format %.3f [dict get $runs top level]] V in stress_top.txt, not above the [format %.3f [dict get $runs bottom level]] V of stress_bottom.txt"
+    }
+    foreach class [concat $classes switch_off switch_on] {
+        dict set figures stress_${class}_v [tcl::mathfunc::max {*}[dict get $runs top $class] {*}[dict get $runs bottom $class]]
+    }
+    dict set figures switch_junction_v [tcl::mathfunc::min {*}[dict get $runs top junction] {*}[dict get $runs bottom junction]]
+    dict set figures stress_vctrl_top_v [dict get $runs top level]
+    dict set figures stress_vctrl_bottom_v [dict get $runs bottom level]
+    dict set figures stress_swing_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict get $runs top swing] {*}[dict get $runs bottom swing]]}]
     foreach name {decision_code swing_code code_gap monotonic} {
         dict set figures $name [dict get $sweep $name]
     }

@@ -56,9 +56,10 @@
 * DETECTOR AND PUMP
 * Window and reset delay as the architecture sets them (about 150 ps, and 150 to 250 ps), not
 * fitted. Pump current is the mean of the transistor pump's up and dn currents with cp at VDD/2.
-* Compliance window and the 1 kohm hold source as the pump is designed.
+* The sink's compliance limit and the 1 kohm hold source as the pump is designed. pump_high is
+* the transistor pump's top rail at tt, where its clamp holds cp (pump bench, top_rail_v).
 .param pfd_window=1.5e-10 pfd_reset_delay=2e-10
-.param pump_current=0.00039585 pump_low=0.45 pump_high=1.35 hold_resistance=1000
+.param pump_current=0.00039585 pump_low=0.45 pump_high=1.4975 hold_resistance=1000
 
 * VARACTOR LOAD ON VCTRL
 * Mid value of the 0.9 to 1.2 pF that the first cut's osc ramps showed on vctrl at the lock points.

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
 source [file join $root measure pump_post.tcl]
 
 # HELPERS
@@ -104,6 +105,94 @@ test input-4 {a garbled value must fail} -setup {
 } -cleanup {
     removeFile pump_garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
+
+# FULL-CURRENT RATIOS
+
+test ratio-1 {source at 1.35 V and sink at 0.45 V over their values at 0.9 V} -body {
+    set ratios [pump::full_ratios [file join $cases pump_currents.txt]]
+    list [within [dict get $ratios source_full_ratio] 0.75 1e-9] \
+        [within [dict get $ratios sink_full_ratio] 0.9 1e-9]
+} -result {ok ok}
+
+test ratio-2 {the order of the rows does not matter} -body {
+    set ratios [pump::full_ratios [file join $cases pump_currents_unordered.txt]]
+    list [within [dict get $ratios source_full_ratio] 0.75 1e-9] \
+        [within [dict get $ratios sink_full_ratio] 0.9 1e-9]
+} -result {ok ok}
+
+test ratio-3 {a missing level must fail} -body {
+    pump::full_ratios [file join $cases pump_currents_no_top.txt]
+} -returnCodes error -match glob -result {*0 rows at cp = 1.35 V*}
+
+test ratio-4 {a repeated level must fail} -body {
+    pump::full_ratios [file join $cases pump_currents_repeated.txt]
+} -returnCodes error -match glob -result {*2 rows at cp = 0.9 V*}
+
+test ratio-5 {a file without the source must fail} -body {
+    pump::full_ratios [file join $cases pump_currents_no_source.txt]
+} -returnCodes error -match glob -result {*no source column}
+
+test ratio-6 {a garbled value must fail} -body {
+    pump::full_ratios [file join $cases pump_currents_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test ratio-7 {a source that does not source must fail} -body {
+    pump::full_ratios [file join $cases pump_currents_negative.txt]
+} -returnCodes error -match glob -result {*source current at cp = 0.9 V*}
+
+test ratio-8 {a missing file must fail} -body {
+    pump::full_ratios [file join $cases pump_currents_missing.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+# TOP RAIL
+
+test rail-1 {the crossing lies a quarter of the way to the next level} -body {
+    within [pump::top_rail [file join $cases pump_rail.txt]] 1.4985 1e-9
+} -result ok
+
+test rail-2 {levels written from the top down give the same rail} -body {
+    within [pump::top_rail [file join $cases pump_rail_descending.txt]] 1.4985 1e-9
+} -result ok
+
+test rail-3 {a crossing just under the upper level} -body {
+    within [pump::top_rail [file join $cases pump_rail_near_upper.txt]] 1.435 1e-9
+} -result ok
+
+test rail-4 {a level with no net current is the rail} -body {
+    within [pump::top_rail [file join $cases pump_rail_on_level.txt]] 1.42 1e-9
+} -result ok
+
+test rail-5 {a current that never falls through zero must fail} -body {
+    pump::top_rail [file join $cases pump_rail_above.txt]
+} -returnCodes error -match glob -result {*still 1.0e-04 A at the highest level, cp = 1.44 V}
+
+test rail-6 {a current already negative at the lowest level must fail} -body {
+    pump::top_rail [file join $cases pump_rail_below.txt]
+} -returnCodes error -match glob -result {*crossing lies below the levels}
+
+test rail-7 {a current that turns positive again must fail} -body {
+    pump::top_rail [file join $cases pump_rail_twice.txt]
+} -returnCodes error -match glob -result {*turns positive again at cp = 1.44 V*}
+
+test rail-8 {one level must fail} -body {
+    pump::top_rail [file join $cases pump_rail_single.txt]
+} -returnCodes error -match glob -result {*1 level, at least 2 are needed}
+
+test rail-9 {a repeated level must fail} -body {
+    pump::top_rail [file join $cases pump_rail_repeated.txt]
+} -returnCodes error -match glob -result {*cp = 1.42 V twice}
+
+test rail-10 {a file without the source must fail} -body {
+    pump::top_rail [file join $cases pump_rail_no_source.txt]
+} -returnCodes error -match glob -result {*no source column}
+
+test rail-11 {a garbled row must fail} -body {
+    pump::top_rail [file join $cases pump_rail_garbled.txt]
+} -returnCodes error -match glob -result {*line 3*}
+
+test rail-12 {a missing file must fail} -body {
+    pump::top_rail [file join $cases pump_rail_missing.txt]
+} -returnCodes error -match glob -result {*no such file*}
 
 # MISMATCH SAMPLE FLAG
 

@@ -88,23 +88,16 @@ set sweep_codes {6 9 12 13 14 15 16 17 18 19 20 21 23 26 28 31}
 
 proc constant {value time} {return $value}
 
-# Value of a column in the segments after the sweep, where each start
-# segment is {from to code}. Before the stress step at from + 48 ns vctrl is
-# 0.9 V, and after it 1.35 V.
-proc after_sweep {column values starts level time} {
+# Core current in the segments after the sweep, where each start segment is
+# {from to code}.
+proc current_after_sweep {values starts time} {
     foreach start $starts {
         lassign $start from to code
         if {$time >= $from && $time < $to} {
-            if {$column eq "v(vctrl)"} {
-                if {$time < $from + 48e-9} {return 0.9}
-                return [expr {min($level, 0.9 + ($level - 0.9) * ($time - $from - 48e-9) / 1e-9)}]
-            }
-            return [dict get $values $code $column]
+            return [dict get $values $code]
         }
     }
-    if {$column eq "v(vctrl)"} {return 0.9}
-    if {$column eq "core_current"} {return 1e-3}
-    return 1.0
+    return 1e-3
 }
 
 # Margin of the detector: 0.45 of the swing less the target's.
@@ -118,12 +111,11 @@ proc margin_at {segments target time} {
 
 # A whole sweep run. The options set the swing where the margin crosses
 # zero, the codes with a high decision (by default those at the target), the
-# swing while stopped, the two started codes and their swings, and the vctrl
-# of the stress readings.
+# swing while stopped, and the two started codes and their swings.
 proc sweep_run {path args} {
     global sweep_codes
     set options [dict merge {target 0.93 decide {} rest 0.0 calibrated 17 fallback 22
-        start_swings {0.95 1.0} vctrl 1.35 swapped_clock 0 glitch 0} $args]
+        start_swings {0.95 1.0} swapped_clock 0 glitch 0} $args]
     set target [dict get $options target]
     set first 60e-9
     set dwell 32e-9
@@ -145,9 +137,9 @@ proc sweep_run {path args} {
     }
     set calibrated [dict get $options calibrated]
     set fallback [dict get $options fallback]
-    set rest_start [expr {$time + 24e-9}]
-    set fallback_start [expr {$rest_start + 112e-9}]
-    set stop [expr {$fallback_start + 80e-9}]
+    set rest_start [expr {$time + 16e-9}]
+    set fallback_start [expr {$rest_start + 56e-9}]
+    set stop [expr {$fallback_start + 40e-9}]
     lassign [dict get $options start_swings] calibrated_swing fallback_swing
     lappend segments [list $time 0 [dict get $options rest]]
     if {[dict get $options glitch]} {
@@ -156,25 +148,90 @@ proc sweep_run {path args} {
     }
     lappend segments \
         [list [expr {$rest_start + 0.25e-9 * [dict get $options glitch]}] $calibrated $calibrated_swing] \
-        [list [expr {$rest_start + 80e-9}] 0 [dict get $options rest]] \
+        [list [expr {$rest_start + 40e-9}] 0 [dict get $options rest]] \
         [list $fallback_start $fallback $fallback_swing]
-    set starts [list [list $rest_start [expr {$rest_start + 80e-9}] $calibrated] \
+    set starts [list [list $rest_start [expr {$rest_start + 40e-9}] $calibrated] \
         [list $fallback_start $stop $fallback]]
-    set values [dict create \
-        $calibrated {core_current 2.5e-3 nmos 1.5 pmos 1.45 tail_unit 0.7 varactor 2.3 varactor_channel 1.8} \
-        $fallback {core_current 3.3e-3 nmos 1.6 pmos 1.40 tail_unit 0.8 varactor 2.2 varactor_channel 1.85}]
-    set extra [dict create]
-    foreach column {v(vctrl) core_current} {
-        dict set extra $column [list after_sweep $column $values $starts [dict get $options vctrl]]
-    }
-    dict set extra margin [list margin_at $segments $target]
-    foreach column {nmos pmos tail_unit varactor varactor_channel} {
-        dict set extra $column [list after_sweep $column $values $starts [dict get $options vctrl]]
-    }
+    set currents [dict create $calibrated 2.5e-3 $fallback 3.3e-3]
+    set extra [dict create \
+        core_current [list current_after_sweep $currents $starts] \
+        margin [list margin_at $segments $target]]
     if {[dict get $options swapped_clock]} {
         set clocks [concat 0.0 $clocks $stop]
     }
     write_run $path $stop $segments $clocks $outs $extra
+}
+
+# STRESS RUNS
+
+# Node voltages of a stress run at one time, each node a 1 GHz sine about its
+# mean (the tank p = 1.0 + a s and n = 1.0 - a s, the varactor gates
+# gate_mean -/+ gate s, an off switch bias -/+ switch s, an on switch
+# -/+ on s). Unit 0 is off in both bands, unit 3a on in band 8.
+proc stress_nodes {values band level time} {
+    global pi
+    set s [expr {sin(2.0 * $pi * 1e9 * $time)}]
+    dict with values {
+        set p [expr {1.0 + $a * $s}]
+        set n [expr {1.0 - $a * $s}]
+        set off_a [expr {$bias + $switch * $s}]
+        set off_b [expr {$bias - $switch * $s}]
+        set row [list $level $level $p $n $tail $ib 1.8 \
+            [expr {$gate_mean - $gate * $s}] [expr {$gate_mean + $gate * $s}] $well \
+            $off_a $off_b 0.0]
+        if {$band & 8} {
+            lappend row [expr {$on * $s}] [expr {-$on * $s}] 1.8
+        } else {
+            lappend row $off_a $off_b 0.0
+        }
+    }
+    return $row
+}
+
+set stress_defaults {a 0.5 tail 0.3 ib 0.7 gate_mean 0.0 gate 0.4 well 1.8 bias 1.1 switch 0.7 on 0.05}
+
+# A stress run as the deck writes it. Segments are {from band code values},
+# values overriding stress_defaults. vctrl is held at level, at start until
+# step, and at late from late_from on. drop leaves columns out.
+proc stress_run {path level segments args} {
+    global sample stress_defaults
+    set options [dict merge [dict create stop 112e-9 start $level step 0.0 late $level late_from 1.0 drop {}] $args]
+    set names {time tail_code band_code v(hold) v(vctrl) v(p) v(n) v(tail) v(ib_tail) v(vdd_core)
+        v(xbank.gp) v(xbank.gn) well v(xbank.xu0.a) v(xbank.xu0.b) v(b0)
+        v(xbank.xu3a.a) v(xbank.xu3a.b) v(b3)}
+    set keep [lmap name $names {expr {$name ni [dict get $options drop]}}]
+    set channel [open $path w]
+    puts $channel " [join [lmap name $names use $keep {if {!$use} continue; set name}] {  }]"
+    set steps [expr {int(round([dict get $options stop] / $sample))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set time [expr {$k * $sample}]
+        foreach segment $segments {
+            lassign $segment from band code values
+            if {$time >= $from} {set now [list $band $code [dict merge $stress_defaults $values]]}
+        }
+        lassign $now band code values
+        set row [concat $time $code $band [stress_nodes $values $band $level $time]]
+        if {$time < [dict get $options step]} {lset row 4 [dict get $options start]}
+        if {$time >= [dict get $options late_from]} {lset row 4 [dict get $options late]}
+        set row [lmap value $row use $keep {if {!$use} continue; set value}]
+        puts $channel [join [lmap value $row {format %.9e $value}] "  "]
+    }
+    close $channel
+}
+
+# The deck's sequence for calibrated code 17 and fallback code 22, each
+# segment with its own tank amplitude.
+proc stress_sequence {amplitudes {calibrated 17} {fallback 22}} {
+    lassign $amplitudes first second third fourth
+    list [list 0.0 8 $calibrated [list a $first]] [list 40e-9 8 $fallback [list a $second]] \
+        [list 64e-9 0 $fallback [list a $third]] [list 88e-9 0 $calibrated [list a $fourth]]
+}
+
+proc stress_runs {folder {top {}} {bottom {}}} {
+    if {$top eq ""} {set top [stress_sequence {0.5 0.6 0.7 0.55}]}
+    if {$bottom eq ""} {set bottom [stress_sequence {0.52 0.62 0.66 0.57}]}
+    stress_run [file join $folder stress_top.txt] 1.65 $top
+    stress_run [file join $folder stress_bottom.txt] 0.45 $bottom
 }
 
 set work [makeDirectory startup_runs]
@@ -189,6 +246,14 @@ proc folder {name} {
 set good [folder good]
 write_run [file join $good calibration.txt] 706e-9 {*}[calibration_run 17 22]
 sweep_run [file join $good sweep.txt]
+stress_runs $good
+
+# A folder with the good calibration and sweep, for stress runs of its own.
+proc stress_folder {name} {
+    set path [folder $name]
+    file copy -force [file join $::good calibration.txt] [file join $::good sweep.txt] $path
+    return $path
+}
 
 # SWING
 
@@ -379,18 +444,12 @@ test figures-1 {figures of the known runs} -body {
         [within [dict get $figures core_ratio] [expr {2.5 / 3.3}] 1e-9]
 } -result {17 22 ok ok ok ok ok ok ok}
 
-test figures-2 {the largest stress of both codes is kept in either order} -body {
-    set figures [startup::figures $good 1.8]
-    list [dict get $figures stress_nmos_v] [dict get $figures stress_pmos_v] \
-        [dict get $figures stress_varactor_v] [dict get $figures stress_varactor_channel_v]
-} -result {1.6 1.45 2.3 1.85}
-
 test figures-3 {the smaller start swing sets the margin in either order} -body {
     set figures [startup::figures $good 1.8]
     set margin [dict get $figures start_margin_mv]
     # the calibrated start is the smaller in the known run, the fallback here
     set path [folder swapped_starts]
-    file copy -force [file join $good calibration.txt] $path
+    file copy -force {*}[glob -directory $good *.txt] $path
     sweep_run [file join $path sweep.txt] start_swings {1.0 0.91}
     list [within $margin 20.0 1e-3] \
         [within [dict get [startup::figures $path 1.8] start_margin_mv] -20.0 1e-3]
@@ -403,13 +462,6 @@ test figures-4 {a start that does not begin from rest fails} -body {
     startup::figures $path 1.8
 } -returnCodes error -match glob -result {*still swings 0.300 V before the start at code 17*}
 
-test figures-5 {stress read below 1.35 V of vctrl fails} -body {
-    set path [folder low_vctrl]
-    file copy -force [file join $good calibration.txt] $path
-    sweep_run [file join $path sweep.txt] vctrl 1.2
-    startup::figures $path 1.8
-} -returnCodes error -match glob -result {*for the stress reading at code 17*}
-
 test figures-6 {a start at a code other than the calibrated one fails} -body {
     set path [folder other_code]
     file copy -force [file join $good calibration.txt] $path
@@ -419,7 +471,7 @@ test figures-6 {a start at a code other than the calibrated one fails} -body {
 
 test figures-11 {codes that last less than 1 ns between segments are passed over} -body {
     set path [folder glitch]
-    file copy -force [file join $good calibration.txt] $path
+    file copy -force {*}[glob -directory $good *.txt] $path
     sweep_run [file join $path sweep.txt] glitch 1
     set figures [startup::figures $path 1.8]
     list [dict get $figures calibrated_code] [within [dict get $figures start_calibrated_mv] 950.0 1e-3]
@@ -448,6 +500,218 @@ test figures-9 {a missing column fails} -body {
 test figures-10 {a supply that is not a number fails} -body {
     startup::figures $good {}
 } -returnCodes error -match glob -result {*not a positive number*}
+
+# STRESS
+
+test extreme-1 {peaks and troughs between samples are read whole} -body {
+    lassign [grid_sine 1.0 0.3] times values
+    list [within [startup::extreme $times $values 0.5e-9 3.5e-9] 1.3 0.3e-3] \
+        [within [startup::extreme $times $values 0.5e-9 3.5e-9 min] -0.7 0.3e-3] \
+        [expr {[tcl::mathfunc::max {*}$values] < 1.297}]
+} -result {ok ok 1}
+
+test extreme-2 {a ramp reads its end sample, not a vertex outside the window} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    set values {0.0 0.1 0.2 0.3 0.4}
+    list [startup::extreme $times $values 0.5e-9 3.5e-9] [startup::extreme $times $values 0.5e-9 3.5e-9 min]
+} -result {0.3 0.1}
+
+test extreme-3 {a window without samples fails} -body {
+    startup::extreme {0 1e-9 2e-9} {0.0 0.1 0.2} 1.2e-9 1.8e-9
+} -returnCodes error -match glob -result {*no samples*}
+
+proc classes_of {args} {
+    set sample [dict merge {v(p) 1.0 v(n) 1.0 v(tail) 0.3 v(ib_tail) 0.7 v(vdd_core) 1.8
+        v(xbank.gp) 0.0 v(xbank.gn) 0.0 v(vctrl) 0.9 well 1.8
+        v(xbank.xu0.a) 1.1 v(xbank.xu0.b) 1.1 v(b0) 0.0
+        v(xbank.xu3a.a) 0.0 v(xbank.xu3a.b) 0.0 v(b3) 1.8} $args]
+    startup::Classes $sample
+}
+
+test classes-1 {each NMOS term can set the class} -body {
+    lmap values {{v(p) 1.7 v(n) 0.3} {v(p) 0.3 v(n) 1.7} {v(p) 1.2 v(n) 1.2 v(tail) -0.6} {v(p) 1.5 v(n) 1.4}} {
+        format %.3f [dict get [classes_of {*}$values] nmos]
+    }
+} -result {1.700 1.700 1.800 1.500}
+
+test classes-2 {PMOS and tail classes} -body {
+    list [dict get [classes_of v(p) 0.2 v(n) 1.6] pmos] [dict get [classes_of v(p) 1.0 v(n) 0.1] pmos] \
+        [dict get [classes_of v(tail) 0.9 v(ib_tail) 0.7] tail_unit] [dict get [classes_of] tail_unit]
+} -result {1.6 1.7 0.9 0.7}
+
+test classes-3 {either gate sets the varactor, to channel or to well, of either sign} -body {
+    lmap {class values} {
+        varactor_channel {v(xbank.gp) -0.5 v(vctrl) 1.65}
+        varactor_channel {v(xbank.gn) -0.5 v(vctrl) 1.65}
+        varactor_channel {v(xbank.gp) 0.5 v(xbank.gn) 0.6 v(vctrl) 0.45 well 0.45}
+        varactor_well {v(xbank.gp) -0.5 v(vctrl) 0.45 well 1.8}
+        varactor_well {v(xbank.gp) 0.5 v(xbank.gn) 1.3 v(vctrl) 0.45 well 0.45}
+        varactor {v(xbank.gp) -0.5 v(vctrl) 0.45 well 1.8}
+        varactor {v(xbank.gn) -0.5 v(vctrl) 1.65 well 1.65}
+    } {
+        format %.3f [dict get [classes_of {*}$values] $class]
+    }
+} -result {2.150 2.150 0.150 2.300 0.850 2.300 2.150}
+
+test classes-4 {a switch reads its widest pair of terminals, body at 0 V} -body {
+    list [dict get [classes_of v(xbank.xu0.a) 1.9 v(xbank.xu0.b) 0.4] switch_xu0] \
+        [dict get [classes_of v(xbank.xu0.a) 0.4 v(xbank.xu0.b) 1.9] switch_xu0] \
+        [dict get [classes_of v(xbank.xu0.a) 1.5 v(xbank.xu0.b) -0.3] switch_xu0] \
+        [dict get [classes_of v(xbank.xu0.a) 1.2 v(xbank.xu0.b) 1.3 v(b0) -0.8] switch_xu0] \
+        [dict get [classes_of v(xbank.xu3a.a) -0.2 v(xbank.xu3a.b) 0.1] switch_xu3a]
+} -result {1.9 1.9 1.8 2.1 2.0}
+
+test classes-5 {the junction is the lower of a and b, with its sign} -body {
+    list [dict get [classes_of v(xbank.xu0.a) 0.4 v(xbank.xu0.b) 1.9] junction_xu0] \
+        [dict get [classes_of v(xbank.xu0.a) 1.9 v(xbank.xu0.b) -0.1] junction_xu0] \
+        [dict get [classes_of v(xbank.xu3a.a) 0.8 v(xbank.xu3a.b) 0.6] junction_xu3a]
+} -result {0.4 -0.1 0.6}
+
+test stress-1 {figures of the known stress runs} -body {
+    set figures [startup::figures $good 1.8]
+    lmap {name value} {stress_nmos_v 1.7 stress_pmos_v 1.5 stress_tail_unit_v 0.7
+            stress_varactor_v 2.2 stress_varactor_channel_v 2.05 stress_varactor_well_v 2.2
+            stress_switch_off_v 1.8 stress_switch_on_v 1.85 switch_junction_v 0.4
+            stress_vctrl_top_v 1.65 stress_vctrl_bottom_v 0.45 stress_swing_min_mv 1000.0} {
+        within [dict get $figures $name] $value 1e-6
+    }
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok}
+
+# The largest tank amplitude of 0.8 sits in the first or last segment of
+# the top or the bottom run, and the smallest of 0.3 in another.
+test stress-2 {the largest stress is kept from either run and any segment} -body {
+    set result {}
+    foreach case {
+        {top {0.8 0.5 0.5 0.5} bottom {0.5 0.5 0.5 0.3}}
+        {top {0.3 0.5 0.5 0.8} bottom {0.5 0.5 0.5 0.5}}
+        {top {0.5 0.5 0.5 0.5} bottom {0.8 0.5 0.3 0.5}}
+        {top {0.5 0.5 0.3 0.5} bottom {0.5 0.5 0.5 0.8}}
+    } {
+        set path [stress_folder order]
+        stress_runs $path [stress_sequence [dict get $case top]] [stress_sequence [dict get $case bottom]]
+        set figures [startup::figures $path 1.8]
+        lappend result [within [dict get $figures stress_nmos_v] 1.8 1e-6] \
+            [within [dict get $figures stress_pmos_v] 1.6 1e-6] \
+            [within [dict get $figures stress_swing_min_mv] 600.0 1e-6]
+    }
+    return $result
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok}
+
+# A wider gate swing in one segment of either run sets the varactor; at the
+# top rail it sets the channel, at the bottom the well.
+test stress-3 {the varactor stress is kept from either run} -body {
+    set path [stress_folder varactor_top]
+    stress_runs $path [linsert [lrange [stress_sequence {0.5 0.6 0.7 0.55}] 0 2] end {88e-9 0 17 {a 0.55 gate 0.6}}]
+    set top [startup::figures $path 1.8]
+    set path [stress_folder varactor_bottom]
+    stress_runs $path {} [linsert [lrange [stress_sequence {0.52 0.62 0.66 0.57}] 1 end] 0 {0.0 8 17 {a 0.52 gate 0.6}}]
+    set bottom [startup::figures $path 1.8]
+    list [within [dict get $top stress_varactor_channel_v] 2.25 1e-6] [within [dict get $top stress_varactor_v] 2.4 1e-6] \
+        [within [dict get $bottom stress_varactor_channel_v] 2.05 1e-6] [within [dict get $bottom stress_varactor_v] 2.4 1e-6]
+} -result {ok ok ok ok}
+
+# Unit 3a is on in band 8, so its wide swing there counts as on and not as
+# off, and in band 0 the other way round.
+test stress-4 {on and off switches are told apart by the band} -body {
+    set path [stress_folder switches]
+    stress_runs $path [stress_sequence {0.5 0.6 0.7 0.55}] \
+        [list {0.0 8 17 {a 0.52 on 0.3}} {40e-9 8 22 {a 0.62}} {64e-9 0 22 {a 0.66}} {88e-9 0 17 {a 0.57 switch 0.9 bias 0.8}}]
+    set figures [startup::figures $path 1.8]
+    list [within [dict get $figures stress_switch_on_v] 2.1 1e-6] [within [dict get $figures stress_switch_off_v] 1.8 1e-6] \
+        [within [dict get $figures switch_junction_v] -0.1 1e-6]
+} -result {ok ok ok}
+
+test stress-5 {the lowest junction is kept from either run, with its sign} -body {
+    set result {}
+    foreach {top bottom} {
+        {{0.0 8 17 {a 0.5 bias 0.5 switch 0.6}} {40e-9 8 22 {a 0.6}} {64e-9 0 22 {a 0.7}} {88e-9 0 17 {a 0.55}}} {}
+        {} {{0.0 8 17 {a 0.52}} {40e-9 8 22 {a 0.62}} {64e-9 0 22 {a 0.66}} {88e-9 0 17 {a 0.57 bias 0.5 switch 0.6}}}
+        {{0.0 8 17 {a 0.5 bias 0.9 switch 0.6}} {40e-9 8 22 {a 0.6}} {64e-9 0 22 {a 0.7}} {88e-9 0 17 {a 0.55}}} {}
+    } {
+        set path [stress_folder junction]
+        stress_runs $path $top $bottom
+        lappend result [format %.3f [dict get [startup::figures $path 1.8] switch_junction_v]]
+    }
+    return $result
+} -result {-0.100 -0.100 0.300}
+
+# The tank swings 0.9 for the first 10 ns after the band step, and settles
+# at 0.7 well before the segment's last 8 ns.
+test stress-16 {only the last 8 ns of a segment are read} -body {
+    set path [stress_folder settling]
+    stress_runs $path [lreplace [stress_sequence {0.5 0.6 0.7 0.55}] 2 2 {64e-9 0 22 {a 0.9}} {74e-9 0 22 {a 0.7}}]
+    set figures [startup::figures $path 1.8]
+    list [within [dict get $figures stress_nmos_v] 1.7 1e-6] [within [dict get $figures stress_pmos_v] 1.5 1e-6]
+} -result {ok ok}
+
+test stress-6 {a missing stress run fails} -body {
+    set path [stress_folder no_bottom]
+    stress_runs $path
+    file delete [file join $path stress_bottom.txt]
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*no such file*stress_bottom.txt*}
+
+test stress-7 {a missing column fails} -body {
+    set path [stress_folder no_well]
+    stress_runs $path
+    stress_run [file join $path stress_top.txt] 1.65 [stress_sequence {0.5 0.6 0.7 0.55}] drop well
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_top.txt has no column well*}
+
+test stress-8 {a run cut before its last segment fails} -body {
+    set path [stress_folder cut]
+    stress_runs $path
+    stress_run [file join $path stress_bottom.txt] 0.45 [stress_sequence {0.52 0.62 0.66 0.57}] stop 87e-9
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_bottom.txt runs band and code 8 17, 8 22, 0 22, where 8 17, 8 22, 0 22, 0 17 are needed*}
+
+test stress-9 {a segment too short for its window fails} -body {
+    set path [stress_folder short]
+    stress_runs $path [list {0.0 8 17 {}} {40e-9 8 22 {}} {64e-9 0 22 {}} {96e-9 0 17 {}}]
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*band 0, code 17 for 16 ns, too short*}
+
+test stress-10 {band 8 and band 0 swapped fail} -body {
+    set path [stress_folder bands]
+    stress_runs $path [list {0.0 0 17 {}} {40e-9 0 22 {}} {64e-9 8 22 {}} {88e-9 8 17 {}}]
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*runs band and code 0 17, 0 22, 8 22, 8 17,*}
+
+test stress-11 {vctrl that steps after the operating point fails} -body {
+    set path [stress_folder step]
+    stress_runs $path
+    stress_run [file join $path stress_top.txt] 1.65 [stress_sequence {0.5 0.6 0.7 0.55}] start 0.9 step 2e-9
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_top.txt starts with vctrl at 0.900 V, not at its held 1.65*}
+
+test stress-12 {vctrl away from its level in a window fails} -body {
+    set path [stress_folder sag]
+    stress_runs $path
+    stress_run [file join $path stress_top.txt] 1.65 [stress_sequence {0.5 0.6 0.7 0.55}] late 1.6 late_from 50e-9
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_top.txt has vctrl at 1.600 V in band 8, code 22*}
+
+test stress-13 {the two rails swapped fail} -body {
+    set path [stress_folder rails]
+    stress_run [file join $path stress_top.txt] 0.45 [stress_sequence {0.5 0.6 0.7 0.55}]
+    stress_run [file join $path stress_bottom.txt] 1.65 [stress_sequence {0.52 0.62 0.66 0.57}]
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*held at 0.450 V in stress_top.txt, not above the 1.650 V*}
+
+test stress-14 {an oscillator that is not running fails} -body {
+    set path [stress_folder stopped]
+    stress_runs $path {} [stress_sequence {0.52 0.62 0.66 0.2}]
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_bottom.txt swings 0.400 V in band 0, code 17, the oscillator is not running*}
+
+test stress-15 {a garbled row fails} -body {
+    set path [stress_folder garbled_stress]
+    stress_runs $path
+    set channel [open [file join $path stress_top.txt] a]
+    puts $channel "1.13e-07 17 0 1.65 1.65"
+    close $channel
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_top.txt line*}
 
 # SCRIPT
 

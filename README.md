@@ -38,6 +38,9 @@ The coil is a pi model of 1.4 nH with Q = 10 at 4 GHz, kept outside the IP.
 | outp, outn | out | 4.0 GHz CML output |
 
 The oscillator's gain is negative (a higher vctrl adds varactor capacitance), so the pump sinks current on `up` and sources it on `dn`.
+The varactors are low-threshold PMOS (pfet_01v8_lvt) in inversion mode with their n-well on vctrl, and their gates are AC-coupled to the tank and biased at 0.21 VDD.
+A clamp in the pump holds cp near 0.83 VDD (1.43 to 1.57 V over the corners), so that no varactor sees more than 1.95 V even with the loop at its rail.
+An off unit of the bank holds its switch nodes near 1 V, so that the coupled swing keeps every switch terminal within 1.95 V.
 
 ## Control logic
 
