@@ -216,25 +216,44 @@ if {[go_on shifted_curve]} {
 
 # CASE 4: ONE-BAND RETRY
 # A static shift moves the search point with the lock point, so it takes 4.0 GHz out of
-# the searched band only where adjacent bands overlap little. The curve is therefore stepped
-# by 0.5 V as the loop closes, in the direction that the searched band can't follow.
+# the searched band only where adjacent bands overlap little. The model is therefore pushed
+# in frequency as the loop closes, by the smallest of a half, three quarters and one band
+# step that the searched band can't follow while a neighbour holds 4.0 GHz 0.1 V inside the
+# pump's window. A step of the curve in vctrl does not serve since the clamp's top rail near
+# 1.5 V widened each band's reach: at the typical fit no step of 0.5 V takes 4.0 GHz out of
+# the searched band, and larger steps leave the neighbours on the flat ends of the curve.
+proc pushed_curve {parameters push} {
+    for {set band 0} {$band < 16} {incr band} {
+        dict set parameters f_centre_$band [expr {[dict get $parameters f_centre_$band] + $push}]
+    }
+    return $parameters
+}
+
 if {[go_on band_retry]} {
     set case band_retry
     set searched [logic::search_band $parameters $expected_tail]
-    set retry_shift ""
-    foreach candidate {-0.5 0.5} {
-        set values $parameters
-        dict set values v_shift $candidate
-        if {![logic::band_holds $values $searched $expected_tail]} {
-            set retry_shift $candidate
+    set middle [expr {$supply / 2}]
+    set step [expr {[logic::frequency $parameters [expr {$searched - 1}] $middle $expected_tail] \
+        - [logic::frequency $parameters $searched $middle $expected_tail]}]
+    set retry_push ""
+    foreach share {-0.5 0.5 -0.75 0.75 -1.0 1.0} {
+        set push [expr {$share * $step}]
+        set values [pushed_curve $parameters $push]
+        if {[logic::band_holds $values $searched $expected_tail]} continue
+        set inner $values
+        dict set inner pump_low [expr {[dict get $values pump_low] + 0.1}]
+        dict set inner pump_high [expr {[dict get $values pump_high] - 0.1}]
+        if {[logic::band_holds $inner [expr {$searched - 1}] $expected_tail]
+            || [logic::band_holds $inner [expr {$searched + 1}] $expected_tail]} {
+            set retry_push $push
             break
         }
     }
     set values $parameters
-    if {$retry_shift eq ""} {
-        check $case 0 "no step of 0.5 V takes 4.0 GHz out of band $searched"
+    if {$retry_push eq ""} {
+        check $case 0 "no push of up to one band step takes 4.0 GHz out of band $searched and into a neighbour"
     } else {
-        dict set values v_push $retry_shift
+        dict set values f_push [format %.6g $retry_push]
     }
     set steps {{read 3 0 3} {write 0 1} {closed} {push 0 1} {locked}}
     set run [run_case $case $values $steps 21e-6]
@@ -250,13 +269,12 @@ if {[go_on band_retry]} {
         set later [vcd::number_changes $data $band_bits $first_close [lindex [dict get $run analog time] end]]
         check $case {[llength $later] >= 1} "the band never changed after the loop was first closed"
         if {$times ne ""} {
-            set pushed $values
-            dict set pushed v_shift [dict get $values v_push]
+            set pushed [pushed_curve $parameters [dict get $values f_push]]
             set final [lindex [codes_at $run [dict get $times lock]] 0]
             check $case {[logic::band_holds $pushed $final $expected_tail]} "band $final at lock can't hold 4.0 GHz in the model"
             check $case {abs($final - $first_band) == 1} "band $final at lock, one step from $first_band expected"
-            set summary [format "curve stepped %s V at close, band %s then %s, locked after %.2f us" \
-                $retry_shift $first_band $final [expr {1e6 * ([dict get $times lock] - [dict get $times enable])}]]
+            set summary [format "pushed %.1f MHz at close, band %s then %s, locked after %.2f us" \
+                [expr {$retry_push / 1e6}] $first_band $final [expr {1e6 * ([dict get $times lock] - [dict get $times enable])}]]
         }
     } else {
         check $case 0 "vc_hold never fell"

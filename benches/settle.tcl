@@ -9,7 +9,7 @@ namespace eval settle {
     variable step_edge 1            ;# first ref edge of the ten cycles that carries the step
     variable edges 11               ;# ref edges of the ten-cycle runs
     variable fallback_tail 25
-    variable settle_stop 1.5e-6     ;# the clamp on cp slows the slew, and the error left then decays with R1 C1
+    variable settle_stop 2e-6       ;# the clamp on cp slows the slew, and the error left then decays with R1 C1
     variable settle_error 1e-9      ;# phase error handed over by the cold start
     variable transistor_step 5e-12  ;# 50 steps a tank cycle
     variable model_step 25e-12

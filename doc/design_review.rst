@@ -45,7 +45,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The band nearest 4.0 GHz at VDD/2 can miss 4.0 GHz once the varactor midpoint moves with the tank common mode, and a model centred on VDD/2 cannot show it.
      - medium
      - The ``osc`` bench reports the margin of 4.0 GHz inside the chosen band. The sequencer steps one band when the window still shows one sign after settling.
-     - ``osc`` bench, row ``osc_margin`` (at least 0.2 of a band step at every corner). Logic bench cases ``shifted_curve`` (the model's curve shifted by 0.2 V, lock within 20 µs) and ``band_retry`` (the curve stepped by 0.5 V as the loop closes, so the searched band misses and the one-band retry locks). A static shift of up to ±0.6 V moves the searched band with it in the typical model, so only the second case forces the retry.
+     - ``osc`` bench, row ``osc_margin`` (at least 0.2 of a band step at every corner). Logic bench cases ``shifted_curve`` (the model's curve shifted by 0.2 V, lock within 20 µs) and ``band_retry`` (the model's frequency pushed by up to one band step as the loop closes, so the searched band misses and the one-band retry locks). A static shift moves the searched band with it in the typical model, so only the second case forces the retry.
    * - DR-6
      - A StrongARM precharges both outputs high, so a read while ``pd_clk`` is low says "reached" at every step, calibration ends at code 1 and the oscillator stops. The tank follower's rectification loss also eats the target margin.
      - medium
@@ -154,7 +154,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - D-10
      - The varactor gates swing to about −0.46 V, the pump drives cp to within 50 mV of VDD (1.86 V at fast_cold with dn held), and during acquisition cp reaches that rail on every long dn pulse, so gate to channel passed 1.95 V and gate to n-well was 2.15 to 2.37 V.
      - medium
-     - The varactors are pfet_01v8_lvt (7/0.35 µm, 16 fingers a side) with the n-well on vctrl, so gate to well equals gate to channel and the source and drain junctions sit at 0 V. Their C(V) midpoint near 0.5 V of VSG lets the gates sit at 0.21 VDD, and a 0.76 pF coupling capacitor passes about 0.7 of the swing. A flipped voltage follower in the pump holds cp near 0.83 VDD (1.43 to 1.57 V over the corners). The low-threshold device is the 1.8 V PMOS family's, with the same gate oxide and rating as pfet_01v8, and was chosen because pfet_01v8's midpoint near 0.77 V would have left the gates too little bias for the swing.
+     - The varactors are pfet_01v8_lvt (7/0.35 µm, 16 in parallel a side) with the n-well on vctrl, so gate to well equals gate to channel and the source and drain junctions sit at 0 V. Their C(V) midpoint near 0.5 V of VSG lets the gates sit at 0.21 VDD, and a 0.76 pF coupling capacitor passes about 0.7 of the swing. A flipped voltage follower in the pump holds cp near 0.83 VDD (1.43 to 1.57 V over the corners). The low-threshold device is the 1.8 V PMOS family's, with the same gate oxide and rating as pfet_01v8, and was chosen because pfet_01v8's midpoint near 0.77 V would have left the gates too little bias for the swing.
      - ``pump`` bench rows ``pump_top_rail`` (at most 1.65 V), ``pump_source_full`` and ``pump_sink_full`` (at least 0.95 of the current at 0.9 V). ``startup`` bench row ``startup_stress_varactor`` at vctrl 1.65 and 0.45 V. Outside CI with the met5 coil extremes at code 31 (scratch deck, schematic): 1.875 V at fast_cold. cp overshoots the clamp to 1.72 V for about 0.5 ns at fast_cold, while vctrl stays under 1.58 V.
    * - D-11
      - ``make lock`` on a fresh clone stopped at the model's run, because ``build/model/oscillator.osdi`` was built only by ``make test``.

@@ -230,7 +230,7 @@ It prints ``failures`` (failed checks over all cases), ``reset_unknowns`` (from 
      - tuning curve shifted by 0.2 V
      - lock within 20 µs in a band that holds 4.0 GHz
    * - band_retry
-     - curve stepped by 0.5 V as the loop first closes
+     - frequency pushed by the smallest of a half, three quarters and one band step that the searched band can't follow while a neighbour holds 4.0 GHz 0.1 V inside the pump's window, as the loop first closes
      - the searched band is left by one step, lock within 20 µs
    * - lost_lock
      - auto_restart set, frequency pushed up by two band steps after lock
@@ -251,7 +251,8 @@ A failing case stops the cases after it, and the bench prints their names as not
 A broken logic fails nearly every case at about a minute of CPU each, and the reset test still runs.
 
 A 0.2 V shift of the tuning curve does not take 4.0 GHz out of the band that the search chooses at VDD/2, because the search sees the shifted curve and adjacent bands overlap by more than half.
-The retry is therefore forced by stepping the curve after the search, and the bench reports for the shifted case whether a retry was needed.
+The retry is therefore forced by pushing the frequency after the search, and the bench reports for the shifted case whether a retry was needed.
+A step of the curve in vctrl served until the pump's clamp raised its top rail to about 1.5 V, which widened each band's reach, so that no step of 0.5 V took 4.0 GHz out of the searched band and larger steps left the neighbours on the flat ends of the curve.
 
 Results at typical
 ------------------
@@ -267,37 +268,37 @@ The eight runs took 381 s of CPU time in all.
      - Lock (µs)
      - Largest phase deviation (rad)
    * - normal
-     - pass, band 9, tail code 15, 4000.018 MHz in lock
+     - pass, band 8, tail code 15, 4000.006 MHz in lock
      - 13.06
-     - 2682
+     - 4177
    * - no_target
      - pass, ``cal_failed`` set, FALLBACK_TAIL 25 used
      - 12.42
-     - 3694
+     - 1916
    * - shifted_curve
      - pass, band 9 searched and kept, no retry needed
      - 13.06
-     - 1796
+     - 2058
    * - band_retry
-     - pass, curve stepped by −0.5 V, band 9 then 8
+     - pass, pushed 55.4 MHz (one band step), band 8 then 9
      - 18.01
-     - 3981
+     - 4169
    * - lost_lock
-     - pass, ``locked`` fell 0.10 µs after the push, relock in band 11
+     - pass, ``locked`` fell 0.10 µs after the push, relock in band 10
      - 13.01 after the loss
-     - 2682
+     - 4177
    * - registers
      - pass, nine writes taken in both phases of the logic clock and read back, ``reg_ready`` back after 8 to 11 cycles
      -
-     - 449
+     - 285
    * - late_decision
      - pass, the first calibration keeps code 21
      -
-     - 263
+     - 314
    * - fallback_mode
      - pass, no calibration, tail code 26
      - 11.85
-     - 3392
+     - 1814
 
 The reset test reports no unknown output after reset.
 
