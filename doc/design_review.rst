@@ -35,7 +35,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The ten-cycle transistor run measured the handover from the fitted curve (about 11 MHz off, 220 ps of drift in ten cycles) rather than the response to a 30 ps step.
      - high
      - Curves fitted on at least five points a band, the chain delay from the ``div`` bench, vctrl trimmed on the transistor oscillator to 4000 ± 0.1 MHz, two runs with and without a 200 ps step judged on their difference.
-     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (7.1 to 10.2 ps in the CI run on ce1ac99) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). The 5 mV preset test is not run yet and is listed as open.
+     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (13.5 to 22.3 ps in the clean-clone CI run on 40b920c, 7.1 to 10.2 ps on ce1ac99 before the varactors changed) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). The 5 mV preset test is not run yet and is listed as open.
    * - DR-4
      - An inversion-mode pfet_01v8 with its gate on the tank forms no channel below vctrl of about 0.95 V, so VDD/2 sits at the top edge of every band.
      - high
@@ -55,7 +55,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - At fast_cold the model oscillator's phase deviation reaches about 2.7·10³ rad in a cold start, and reltol 1e-3 leaves it good to about 62 ps.
      - medium
      - Model decks run at reltol 1e-6 or tighter and print the largest phase deviation.
-     - The logic and ``model`` benches run the model at reltol 1e-6 and print the largest phase deviation. ``make dr7`` repeats the ``model`` bench's fast_cold cold start at reltol 1e-7 on the same fitted parameters. With the first fits the lock time agreed (13.064 µs both) but the phase error over the last ten cycles moved from −14.0 to −0.4 ps, more than the 5 ps asked. With the joint fit of ce1ac99 the repeat, made with the environment that ``make dr7`` sets in a separate run folder, again locks at 13.064 µs, and the phase error moves from −4.42 ps (the CI run at 1e-6) to −0.43 ps, within the 5 ps asked.
+     - The logic and ``model`` benches run the model at reltol 1e-6 and print the largest phase deviation. ``make dr7`` repeats the ``model`` bench's fast_cold cold start at reltol 1e-7 on the same fitted parameters. With the first fits the lock time agreed (13.064 µs both) but the phase error over the last ten cycles moved from −14.0 to −0.4 ps, more than the 5 ps asked. With the joint fit of ce1ac99 the repeat, made with the environment that ``make dr7`` sets in a separate run folder, again locks at 13.064 µs, and the phase error moves from −4.42 ps (the CI run at 1e-6) to −0.43 ps, within the 5 ps asked. The repeat was not made again after the varactors changed (40b920c).
    * - DR-8
      - The register port was timed on ref/2, a clock made inside ``pll_ctrl``, so half of the one-cycle writes were lost.
      - medium
@@ -80,7 +80,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The osc ramps show 0.9 to 1.2 pF of varactor load on vctrl at the lock points against the 0.2 pF the filter was sized for. The second pole falls from 25 MHz to 7 to 11 MHz, and the loop equations give 58 to 60° of phase margin at the lock points and 53° at 220 MHz/V.
      - high
      - Re-balance the filter with the varactors counted in C2, for at least 60° over the whole gain range that ``osc_gain`` allows, at every corner.
-     - The filter is now R1 8 kΩ, C1 57 pF, C2 0.25 pF, R3 1 kΩ and no C3, so the varactors are its shunt capacitance. ``gain`` bench at three corners: rows ``loop_bandwidth`` and ``phase_margin``, with the margin printed at 110 and 220 MHz/V (``phase_margin_low_gain_deg``, ``phase_margin_high_gain_deg``). In the clean-clone CI run on ce1ac99 the least margin is 63.04° at the measured gain and 62.42° at 220 MHz/V (slow_hot, model with bench-fitted gains), and the bandwidth is 2.735 to 3.103 MHz. Fault ``filter_r1_bypass`` (R1 cut to one unit) is caught by ``loop_bandwidth`` at every corner (1.078 to 1.269 MHz).
+     - The filter is now R1 8 kΩ, C1 57 pF, C2 0.25 pF, R3 1 kΩ and no C3, so the varactors are its shunt capacitance. ``gain`` bench at three corners: rows ``loop_bandwidth`` and ``phase_margin``, with the margin printed at 110 and 220 MHz/V (``phase_margin_low_gain_deg``, ``phase_margin_high_gain_deg``). In the clean-clone CI run on 40b920c, with the varactors' smaller load (0.34 to 0.41 pF), the least margin is 65.40° at the measured gain and 64.74° at 220 MHz/V (fast_cold, model with bench-fitted gains), and the bandwidth is 2.465 to 3.237 MHz. Fault ``filter_r1_bypass`` (R1 cut to one unit) is caught by ``loop_bandwidth`` at every corner (0.943 to 1.391 MHz).
    * - D-3
      - Calibration decides 13.5 ns after its kick while the swing settles with a 13 ns time constant, and a target at a fixed share of VDD stops calibration short of the knee at tt and past it at slow_hot.
      - high

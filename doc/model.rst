@@ -257,8 +257,8 @@ A step of the curve in vctrl served until the pump's clamp raised its top rail t
 Results at typical
 ------------------
 
-The figures below come from the model with the RTL of ``rtl/`` and the typical fit of ``model/params_tt.spice``, in the logic bench of the clean-clone CI run (``signoff run signoff/pll.toml``).
-The eight runs took 381 s of CPU time in all.
+The figures below come from the model with the RTL of ``rtl/`` and the typical fit of ``model/params_tt.spice``, in the logic bench of the clean-clone CI run on 40b920c (``signoff run signoff/pll.toml``).
+The eight runs took 239 s of CPU time in all, in the clean-clone CI run on 40b920c.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +302,7 @@ The eight runs took 381 s of CPU time in all.
 
 The reset test reports no unknown output after reset.
 
-The ``model`` bench fits the model at each corner and runs the normal cold start on it (clean-clone CI run on ce1ac99, model fitted to the schematic).
+The ``model`` bench fits the model at each corner and runs the normal cold start on it (clean-clone CI run on 40b920c, model fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -315,22 +315,22 @@ The ``model`` bench fits the model at each corner and runs the normal cold start
      - Core saving (%)
    * - tt
      - 13.064
-     - 9, 15
-     - 2667
-     - 0.0
-     - 36.91
+     - 8, 15
+     - 4177
+     - −0.5
+     - 37.13
    * - slow_hot
      - 13.064
-     - 5, 16
-     - 3689
-     - −0.7
-     - 32.06
+     - 4, 16
+     - 5727
+     - −0.5
+     - 31.98
    * - fast_cold
      - 13.064
      - 12, 14
-     - 5328
-     - −4.4
-     - 40.11
+     - 4489
+     - −7.1
+     - 40.57
 
 The calibrated codes are the transistors' at every corner.
 At fast_cold the model chooses band 12 while the ``gain`` and ``loop`` benches choose band 13 from their own short runs, because the two bands sit nearly equally far from 4.0 GHz at VDD/2 there (4024.7 and 3977.5 MHz in the fit), and both hold 4.0 GHz.

@@ -62,7 +62,7 @@ It was chosen before the core saving was measured.
 
 ## Results
 
-Every figure is from a schematic run of `signoff run signoff/pll.toml` in CI on a clean clone of 7c898e5, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+Every figure is from a schematic run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of 40b920c with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
 The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
 No block is drawn yet, so no figure comes from an extracted layout.
@@ -70,49 +70,57 @@ The gain, model and loop benches fit the behavioural model to the schematic at e
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3813.8 MHz | fast_cold | osc |
-| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4470.2 MHz | slow_hot | osc |
-| Least overlap of adjacent bands | ≥ 30 % | 56.02 % | slow_hot | osc |
-| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 143.2 to 208.9 MHz/V | fast_cold, tt | osc |
-| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.47 step | fast_cold | osc |
-| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.61 dBc | fast_cold | pump |
-| Static phase error before trim, mismatch | ≤ 50 ps | 8.87 ps | slow_hot | pump |
-| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.64 % | slow_hot | buffer |
+| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3820.8 MHz | fast_cold | osc |
+| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4384.1 MHz | slow_hot | osc |
+| Least overlap of adjacent bands | ≥ 30 % | 40.87 % | slow_hot | osc |
+| f(VDD/2) inside the middle third of every band | 0.333 to 0.667 | 0.380 to 0.608 | slow_hot, fast_cold | osc |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 163.3 to 175.5 MHz/V | slow_hot, tt | osc |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.641 step | slow_hot | osc |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.88 dBc | fast_cold | pump |
+| Static phase error before trim, mismatch | ≤ 50 ps | 8.73 ps | slow_hot | pump |
+| Pump's top rail with dn held | ≤ 1.65 V | 1.562 V | fast_cold | pump |
+| Source current at 1.35 V, sink current at 0.45 V, over that at 0.9 V | ≥ 0.95 | 1.026 and 0.951 | slow_hot, fast_cold | pump |
+| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 50.48 % | slow_hot | buffer |
 | Divide ratio, 4.9 GHz input | 32 | 32 | all | div |
 | Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd |
-| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 0.31 mV | fast_cold | startup |
-| Calibrated code less knee | within ±1 code | −1.122 (not met, open) | fast_cold | startup |
-| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.61 (not met, open) | crossing | startup |
-| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.09 | crossing | startup |
-| Core current, calibrated over fallback code | ≤ 0.8 | 0.631 (codes 15 and 25) | tt | startup |
-| Calibration decision against measured swing | ≤ 1 code | 1 code | fast_cold | startup |
-| Largest NMOS pair voltage at vctrl 1.35 V | ≤ 1.95 V | 1.875 V | fast_cold | startup |
-| Largest varactor voltage (gate to n-well) at vctrl 1.35 V | ≤ 1.95 V | 2.37 V (not met, open) | fast_cold | startup |
+| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 3.68 mV | fast_cold | startup |
+| Start-up margin, ss at 1.71 V and −40 °C | ≥ 0 mV | 4.51 mV | crossing | startup |
+| Calibrated code less knee | within ±1 code | −1.077 (not met, open) | fast_cold | startup |
+| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.604 (not met, open) | crossing | startup |
+| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.107 | crossing | startup |
+| Core current, calibrated over fallback code | ≤ 0.8 | 0.634 (codes 15 and 25) | tt | startup |
+| Calibration decision against measured swing | ≤ 1 code | 0 codes | all | startup |
+| Largest NMOS pair voltage at vctrl 0.45 and 1.65 V, bands 8 and 0 | ≤ 1.95 V | 1.912 V | fast_cold | startup |
+| Largest varactor voltage (gate to channel and to n-well) at vctrl 0.45 and 1.65 V | ≤ 1.95 V | 1.805 V | slow_hot | startup |
+| Largest voltage across an off bank switch | ≤ 1.95 V | 1.676 V | fast_cold | startup |
+| Largest voltage across an on bank switch | ≤ 1.95 V | 1.904 V | fast_cold | startup |
+| Lowest node of an off bank switch, settled | ≥ 0 V | 0.352 V | slow_hot | startup |
 | Tail step per code, tail node at 0.3 V | 0.8 to 1.2 of the mean | 1.000 | all | tail |
 | Logic bench failed checks (eight cases against the model) | 0 | 0 | model | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic |
 | Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | model | logic |
-| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.735 to 3.103 MHz | fast_cold, tt | gain |
-| Phase margin | ≥ 55° | 63.04° | slow_hot | gain |
-| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 62.42° at 220 MHz/V | slow_hot | gain |
+| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.465 to 3.237 MHz | slow_hot, fast_cold | gain |
+| Phase margin | ≥ 55° | 65.40° | fast_cold | gain |
+| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 64.74° at 220 MHz/V | fast_cold | gain |
 | Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model |
-| Core current saved against FALLBACK_TAIL | ≥ 20 % | 36.91 % (codes 15 and 25, band 9) | tt | model |
-| Power in lock, calibrated mode | ≤ 40 mW | 14.43 mW (17.02 mW in fallback mode) | tt | loop |
-| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.747 MHz | slow_hot | loop |
-| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 24.64 ps | slow_hot | loop |
+| Core current saved against FALLBACK_TAIL | ≥ 20 % | 37.13 % (codes 15 and 25, band 8) | tt | model |
+| Power in lock, calibrated mode | ≤ 40 mW | 14.60 mW (17.19 mW in fallback mode) | tt | loop |
+| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.88 MHz | slow_hot | loop |
+| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 6.98 ps | slow_hot | loop |
 | Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop |
 | Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop |
-| Model against transistors after a 200 ps step | ≤ 20 % | 6.62 % | slow_hot | loop |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4000.450 MHz | tt | lock |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 9.65 ps | tt | lock |
-| Lock, model against transistors over the whole run | ≤ 20 % | 8.84 % | tt | lock |
+| Model against transistors after a 200 ps step | ≤ 20 % | 10.26 % | fast_cold | loop |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4001.0 MHz | tt | lock |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 15.64 ps | tt | lock |
+| Lock, model against transistors over the whole run | ≤ 20 % | 2.4 % | tt | lock |
 
-The lock bench starts the whole loop on transistors from band 9, tail code 15 (the codes that the search and the calibration choose at tt) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
-The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
+The lock bench starts the whole loop on transistors from band 8, tail code 15 (the codes that the search and the calibration choose at tt) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
+The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter for 2 µs from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
+The settling run is 2 µs because the clamp on cp limits the current that reaches C1 while the loop slews, and the phase error left then decays with R1 and C1 (about 0.45 µs).
 The power row is the supply power of those transistor runs in lock at the calibrated code.
-The run without the step still drifts 7.1 to 10.2 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
+The run without the step drifts 13.5 to 22.3 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
 The startup bench's knee row misses at fast_cold and at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs are recorded in the design-failure notes.
-The varactors' gate to n-well voltage exceeds the 1.95 V operating range of the SKY130 PDK documentation (Device Details) at every condition, and its repair (the n-well tied to vctrl) is not yet tried with the re-balanced filter.
+The stress rows are read in two short runs of the startup bench with vctrl held at 0.45 V and at 1.65 V, the pump row's typed maximum, from the operating point, in band 8 and band 0, at the calibrated code and at FALLBACK_TAIL.
 Every row that is not met, and every bench, cell and fault of the specification not built yet, is listed in `signoff/pending` with its reason.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
@@ -123,35 +131,34 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Open-loop Bode plot at the three corners](plots/bode.png)
 
-The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model). The tuning curves come from an osc bench run before the re-balanced filter. The lock and cold-start plots were remade from the files of the clean-clone CI run on ce1ac99, whose lock run differs from 7c898e5's by 0.01 ps in its largest phase error. The Bode plot is made by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains, from `signoff sim` runs of the gain bench on the committed circuits, the same figures as the CI run).
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model), and the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains). All four were made from the files of the clean-clone CI run on 40b920c.
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on 7c898e5 on 8 cores, summed over its runs.
-Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, on a machine running eight runs at once.
+The table gives each bench's time in the clean-clone CI run on 40b920c on 8 cores, summed over its runs, on a machine that ran nothing else.
+Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, with at most eight runs at once.
 
 | Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
 |---|---|---|---|
-| loop | 3 | 41.0 | 40.7 (832, 773 and 834 s at tt, slow_hot and fast_cold) |
-| model | 3 | 25.5 | 25.1 (475, 502 and 530 s) |
-| startup | 5 (3 corners and 2 crossings) | 22.6 | |
-| pump | 33 (3 corners and 30 mismatch samples) | 22.0 | |
-| osc | 3 | 12.6 | |
-| lock | 1 (transistor run of 280 ns and the model's run) | 12.5 | 12.4 (742 s) |
-| gain | 3 | 9.5 | 9.3 (181, 171 and 204 s) |
-| buffer | 30 mismatch samples | 7.2 | |
-| logic | 1 (eight cases and the reset test) | 6.6 | 6.6 (394 s) |
-| pfd | 3 | 5.2 | |
-| div | 3 | 3.6 | |
+| loop | 3 | | 24.0 (497, 490 and 451 s at tt, slow_hot and fast_cold) |
+| model | 3 | | 14.7 (298, 297 and 285 s) |
+| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 13.5 | |
+| pump | 33 (3 corners and 30 mismatch samples) | 11.1 | |
+| osc | 3 | 7.6 | |
+| lock | 1 (transistor run of 280 ns and the model's run) | | 6.1 (366 s) |
+| gain | 3 | | 5.1 (104, 93 and 107 s) |
+| logic | 1 (eight cases and the reset test) | | 4.0 (239 s) |
+| pfd | 3 | 3.2 | |
+| buffer | 30 mismatch samples | 2.8 | |
+| div | 3 | 1.3 | |
 | tail | 3 | under 0.1 | |
-| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | | 8.7 (gain 460 s, logic 59 s) |
-| Total | | 177.0 for the benches and faults | 178.2 CPU minutes for the whole CI job (bash's `times`: 176.4 user, 1.7 system) |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | 3.0 (wall time of the fault check) | |
+| Total | | 96.4 for the benches and faults | 99.9 CPU minutes for the whole CI job (bash's `times`: 98.2 user, 1.7 system) |
 
-The whole job used 178.2 CPU minutes, within the 180 that the sign-off run is allowed, and took 27.9 minutes (1673 s) on 8 cores. It ended in SIGNOFF OPEN with all three faults caught.
-The margin is thin. The run before, on ce1ac99, did nearly the same work (one trim run less in the lock bench) and used 193.6 CPU minutes in 30.6 minutes, so the same work moves by about 8 % from run to run on this machine.
-The clean-clone run before the cut used 425 CPU minutes and 79 minutes on 8 cores.
-The cut came from four changes. Static code and control lines in the oscillator, pump and loop decks come from their source through 1 kΩ in place of a kit buffer each, which took about 40 % of a tuning run's CPU time. The model bench fits f(band, vctrl, code) from 39 or 40 short runs a corner in place of 128. The lock run is 280 ns in place of 1.3 µs. The other benches run shorter or at larger steps where their figures hold (`doc/failures.rst`, CPU budget).
-A run's CPU time grows with the load on the machine. Two pump mismatch samples at tt took 18 and 24 s each in a `signoff sim` run on a lightly loaded machine, and the samples took 25 to 66 s each in the CI run on ce1ac99. The loop bench at tt printed 491 and 699 CPU seconds in two `signoff sim` runs on a lightly loaded machine, and 832 in CI. A 2-core machine runs two at a time, so its total is likely lower than the 8-core figure, but this was not measured.
+The whole job used 99.9 CPU minutes, within the 180 that the sign-off run is allowed, and took 16.3 minutes (978 s) on 8 cores. It ended in SIGNOFF OPEN with all three faults caught.
+The budget is judged on a quiet machine, because a run's CPU time grows with the load: the same work used 178.2 CPU minutes on 7c898e5 in a CI run on a loaded machine, against 100.7 on a quiet one.
+This change added the pump's top-rail runs (about 10 s a corner), the startup bench's two stress runs (about 25 s a run), and 1 µs more of the loop bench's settling run (about 40 s a corner).
+signoff started the pump and osc runs and the buffer samples first, and the loop bench, the longest, about 3 minutes in (listed as a tool row in `signoff/pending`). The loop bench then set the job's length. A 2-core machine runs two runs at a time, so the job should take about 50 minutes there, but this was not measured.
 
 ## Set-up
 
