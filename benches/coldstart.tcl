@@ -827,8 +827,7 @@ proc coldstart::bench {} {
     }
     dict set parameters pump_current [format %.6g $pump_current]
 
-    # The clamp holds the pump's top rail at 0.826 to 0.834 of VDD over the corners (pump bench, top_rail_v).
-    dict set parameters pump_high [format %.4f [expr {0.831 * $vdd}]]
+    dict set parameters pump_high [fit::pump_high $vdd]
 
     set comment "Fitted by the model bench at $corner (schematic, VDD $vdd V, [dict get $context temp] C).
         Tuning curves at tail codes $calibrated and $fallback_tail, in full in bands [join $shape_bands {, }] and from one point elsewhere,

@@ -519,7 +519,7 @@ proc settle::write_model_deck {path context parameters rises stop} {
     puts $out "afb_in \[fb\] \[fb_d\] logic_in"
     puts $out ".model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12)"
     puts $out "xpfd ref_d fb_d up dn phase_bad phase_early pfd_behaviour window=150p reset_delay=200p"
-    puts $out [format "xpump up dn cp_en vc_hold cp vdd 0 pump_behaviour icp=%.6g low=0.45 high=[format %.4f [expr {0.831 * $vdd}]] hold_resistance=1k" \
+    puts $out [format "xpump up dn cp_en vc_hold cp vdd 0 pump_behaviour icp=%.6g low=0.45 high=[fit::pump_high $vdd] hold_resistance=1k" \
         [dict get $parameters pump_current]]
     puts $out "xfilter cp vctrl 0 filter"
     puts $out "cw_cp cp 0 10f"

@@ -304,6 +304,13 @@ The figures below are from schematic runs of the gain, loop and model benches th
   The TSPC stage and div4's flip-flops can settle either way at the operating point, and each deck settled them by its own small differences.
   Every later run now starts the divider's storage nodes where the anchor run started them.
 
+- With the new bank the lock bench, still preset to band 9 at tt, locked at 4013.5 MHz with 217 ps of phase error, because band 9 reaches 4.0 GHz only near vctrl = 0.45 V and the search now chooses band 8.
+  The lock bench starts in band 8, and the loop bench's local searches start from the bands and codes that the osc and startup benches now choose.
+- With the clamp on cp the loop bench's settling run at slow_hot ended 137 ps from lock after 1 µs, because the clamp limits the current that reaches C1 while the loop slews (about 66 µA against 321 µA), and the error left decays with R1 and C1 (about 0.45 µs).
+  The run is 2 µs, which ends at 7 ps.
+- The logic bench's retry case stepped the model's curve by 0.5 V as the loop closed. With the clamp's rail near 1.5 V in the model, no step of 0.5 V took 4.0 GHz out of band 8, and a step of 0.75 V left band 7 holding 4.0 GHz only 0.4 MHz from its flat end, where the loop never locked.
+  The case pushes the frequency instead, by the smallest of a half, three quarters and one band step that the searched band can't follow while a neighbour holds 4.0 GHz 0.1 V inside the pump's window.
+
 CPU budget
 ----------
 

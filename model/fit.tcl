@@ -15,6 +15,13 @@ namespace eval fit {
     variable tuning_window 4e-9     ;# late window of each tuning run
     variable least_swing 0.1        ;# V, half the peak-to-peak tank swing
     variable swing_drift 0.01       ;# share of the swing, window's first half to its second
+    variable pump_rail_share 0.831  ;# the clamp's top rail over VDD, 0.826 to 0.834 over the corners (pump bench, top_rail_v)
+}
+
+# Top rail of the behavioural pump, where the transistor pump's clamp holds cp.
+proc fit::pump_high {vdd} {
+    variable pump_rail_share
+    format %.4f [expr {$pump_rail_share * $vdd}]
 }
 
 # ENVIRONMENT
