@@ -1,5 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
+PYTHON_EXE ?= python3
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 OSDI = build/model/oscillator.osdi
 COSIM = build/model/pll_ctrl_cosim.so
@@ -11,11 +13,12 @@ NEEDS_loop = $(OSDI)
 NEEDS_model = $(OSDI) $(COSIM)
 NEEDS_logic = $(OSDI) $(COSIM)
 
-.PHONY: test unit lock bench plots model rtl reset-test dr7 clean
+.PHONY: test unit lock bench plots model rtl reset-test dr7 layout layout-plot crossings clean
 
-# tests, the builds, then the whole sign-off
-test: unit rtl model
+# tests, the builds, then the whole sign-off of the loop and of the drawn bank
+test: unit rtl model layout-plot
 	$(SIGNOFF) run signoff/pll.toml
+	$(SIGNOFF) run signoff/bank.toml
 
 # measurement tests, the RTL testbench and the reset test
 unit:
@@ -45,6 +48,23 @@ dr7: $(NEEDS_model)
 	$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/base -j 1
 	MODEL_RELTOL=1e-7 MODEL_PARAMETERS=build/dr7/base/spec/model/fast_cold/params_fast_cold.spice \
 		$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/tight -j 1
+
+# the bank drawn in Magic from the kit's generators
+# Magic exits 0 when its script stops on a Tcl error, so the log and the GDS are checked.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/bank.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bank.tcl < /dev/null > build/layout/magic.log 2>&1
+	! grep -i "^error" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+	test -s build/layout/bank.gds || (cat build/layout/magic.log; exit 1)
+
+# picture of the drawn bank
+layout-plot: layout
+	$(PYTHON_EXE) plots/bank_layout.py
+
+# every block's shortest bench at the corner crossings, outside CI
+crossings:
+	tclsh benches/crossings.tcl
 
 # behavioural model: the Verilog-A oscillator and pll_ctrl for d_cosim
 model: $(OSDI) $(COSIM)

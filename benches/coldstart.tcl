@@ -829,7 +829,7 @@ proc coldstart::bench {} {
 
     dict set parameters pump_high [fit::pump_high $vdd]
 
-    set comment "Fitted by the model bench at $corner (schematic, VDD $vdd V, [dict get $context temp] C).
+    set comment "Fitted by the model bench at $corner (transistor blocks with the extracted bank, VDD $vdd V, [dict get $context temp] C).
         Tuning curves at tail codes $calibrated and $fallback_tail, in full in bands [join $shape_bands {, }] and from one point elsewhere,
         swing from band 8, divider delay and pump current.
         swing_time, comparator_delay, the detector's window, the pump's window and varactor_load are not fitted."

@@ -20,8 +20,8 @@ set vdd     [require_env SIGNOFF_VDD]
 # Band and tail code come from the osc and startup benches at typical. vctrl is fitted, except in
 # bring-up, where it is the preset below.
 array set preset {
-    band_code  8
-    tail_code  15
+    band_code  6
+    tail_code  16
     vctrl      0.80
     phase_ns   1.0
     stop_ns    280

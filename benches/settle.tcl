@@ -18,7 +18,7 @@ namespace eval settle {
     variable trim_trials 4
 
     # Band and tail code of the osc and startup benches, where the local searches start.
-    variable starts {tt {8 15} slow_hot {5 16} fast_cold {12 14}}
+    variable starts {tt {6 16} slow_hot {3 16} fast_cold {10 14}}
 
     # Divider stages of the whole loop under the names of fit::chain_delay, as node pairs or nodes.
     variable chain_nodes {

@@ -2,8 +2,8 @@ startup testbench
 .include circuits/coil.spice
 .include circuits/filter.spice
 
-* Codes 6 to 12 and 26 to 31 of the sweep set the two lines of the knee fit,
-* and the codes between them carry the decisions near the knee.
+* The running codes among 6 to 12 and 26 to 31 of the sweep set the two lines
+* of the knee fit, and the codes between them carry the decisions near the knee.
 .param band_code=8 fallback_code=25 calibrated_code=16
 .param cycle=16n step={8*cycle} preset=64n
 .param first=60n dwell=32n

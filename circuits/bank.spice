@@ -4,10 +4,6 @@ xc2 n b sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 xs a on b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ 30 ohm on, unit Q near 34, 7 fF differential off
 xr1 a off vss sky130_fd_pr__res_high_po_0p35 l=40     $ 40 kohm, about 4 % of the tank loss with every unit off
 xr2 b off vss sky130_fd_pr__res_high_po_0p35 l=40
-
-* WIRE LOADS
-cw_a a vss 1f
-cw_b b vss 1f
 .ends
 
 .subckt bank p n vctrl b0 b1 b2 b3 vdd vss
@@ -69,8 +65,8 @@ xvn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 
 
 * FIXED CAPACITANCE
 * Two plates with their bottom plates on opposite sides keep the tank symmetric.
-xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25     $ 0.35 pF differential with xcf2, puts band 15 at 3.82 GHz at fast_cold
-xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
+xcf1 p n sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15     $ 0.35 pF differential with xcf2 and its extracted plate overlap, puts 4.0 GHz within 0.3 band step of a band centre at every corner
+xcf2 n p sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
 
 * VARACTOR GATE BIAS
 * The varactor's C(V) is centred near 0.5 V source to gate, so the gates sit at
@@ -80,15 +76,4 @@ xrgn gn vg vss sky130_fd_pr__res_high_po_0p35 l=14
 xrt vdd vg vss sky130_fd_pr__res_high_po_0p35 l=44.8    $ 45 kohm
 xrb vg vss vss sky130_fd_pr__res_high_po_0p35 l=11      $ 12.1 kohm, vg = 0.38 V
 
-* WIRE LOADS
-cw_bn0 bn0 vss 2f
-cw_bn1 bn1 vss 3f
-cw_bn2 bn2 vss 5f
-cw_bn3 bn3 vss 9f     $ 90 um across eight unit cells
-cw_gp gp vss 2f
-cw_gn gn vss 2f
-cw_vg vg vss 3f
-cw_off_bias off_bias vss 10f     $ 100 um to the four inverters
-cw_on_bias on_bias vss 10f
-cw_follower_gate follower_gate vss 1f
 .ends

@@ -21,8 +21,8 @@ xmclkm1 trackm gaten tailm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 xmclkm2 holdm gatep tailm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmdatam1 mastern outn trackm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ half the first stage at half its current
 xmdatam2 masterp outp trackm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlatchm1 mastern masterp holdm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlatchm2 masterp mastern holdm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlatchm1 mastern masterp holdm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ twice the data pair, so the latch holds at 125 C with the resistors low
+xmlatchm2 masterp mastern holdm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrloadm1 vdd masterp vss sky130_fd_pr__res_high_po_1p41 l=6.2   $ 1.7 kohm, 0.5 V swing
 xrloadm2 vdd mastern vss sky130_fd_pr__res_high_po_1p41 l=6.2
 
@@ -32,8 +32,8 @@ xmclks1 tracks gatep tails vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 xmclks2 holds gaten tails vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmdatas1 outn masterp tracks vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdatas2 outp mastern tracks vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlatchs1 outn outp holds vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlatchs2 outp outn holds vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlatchs1 outn outp holds vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlatchs2 outp outn holds vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrloads1 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=6.2
 xrloads2 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=6.2
 

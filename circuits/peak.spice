@@ -36,7 +36,7 @@ xcb tapb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * above bot1 instead of on a fixed share of VDD. The diode runs at about
 * 5 uA in weak inversion, where its drop falls by about 0.7 mV/K.
 xrfeed vdd tapr vss sky130_fd_pr__res_high_po_0p35 l=120       $ 126 kohm feed
-xmtrack tapr tapr bot1 vss sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ W sets the target, 0.33 V above tapb at tt, 90 for the bank with its n-well on vctrl
+xmtrack tapr tapr bot1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58   $ W sets the target, 0.33 V above tapb at tt, 100 for the extracted bank
 
 * INPUT COUPLING
 * The follower gates sit at tapb whatever the tank common mode, which moves

@@ -84,7 +84,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - D-3
      - Calibration decides 13.5 ns after its kick while the swing settles with a 13 ns time constant, and a target at a fixed share of VDD stops calibration short of the knee at tt and past it at slow_hot.
      - high
-     - The ``startup`` bench steps the codes in the calibration's own order and timing. The knee is where a line fitted to the settled swing at codes 6 to 12 meets a line fitted to codes 26 to 31. The reference follower's gate sits a low-threshold diode drop above a tap of the divider, so the target falls with temperature as the knee's swing does. FALLBACK_TAIL is 25, the calibrated code of band 15 at ss, 1.71 V, −40 °C (23, the worst found) plus two codes.
+     - The ``startup`` bench steps the codes in the calibration's own order and timing. The knee is where a line fitted to the settled swing at the running codes among 6 to 12 meets a line fitted to codes 26 to 31 (a code under the 20 mV rest limit is left out). The reference follower's gate sits a low-threshold diode drop above a tap of the divider, so the target falls with temperature as the knee's swing does. FALLBACK_TAIL is 25, the calibrated code of band 15 at ss, 1.71 V, −40 °C (23, the worst found) plus two codes.
      - ``startup`` bench rows ``startup_knee_offset`` at three corners and the two crossings (within one code, not met at fast_cold and at ss, 1.71 V, −40 °C, and listed as open), ``startup_knee`` (4 to 27) and ``startup_core_ratio`` at tt (at most 0.8).
    * - D-4
      - From tail code 15 to 31 band 7 moves by −37, −15 and −74 MHz at tt, slow_hot and fast_cold, while the osc bench characterises every corner at one code, so a model fitted there misplaces the fallback curves.
@@ -95,7 +95,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - Band 0 reaches 4337.9 MHz at slow_hot with 0.953 pF of tank capacitance, and 4.1 GHz allows 1.066 pF. The 0.113 pF left is about a tenth of the bank's MIM capacitance, within what a drawn bank adds.
      - medium
      - Estimate the layout's capacitance before drawing and re-centre the bands against it. After the repair of D-1 band 0 reaches 4472 MHz at slow_hot (osc bench at tail code 15, schematic), which leaves about 0.17 pF, scaled from the first cut's 0.953 pF at 4337.9 MHz.
-     - ``osc`` bench row ``band_high_edge`` at three corners. The layout estimate and the extracted bank are not built yet.
+     - ``osc`` bench rows ``band_high_edge`` and ``band_low_edge`` at three corners on the extracted bank, in ``signoff/pll.toml`` and in ``signoff/bank.toml``. The estimate before drawing (about 29 fF differential at the top band) and the extraction (85 to 87 fF) are compared in the bank layout note, and the fixed capacitors were resized to re-centre the bands on the extracted bank.
    * - D-6
      - Near vctrl = 1.35 V with the full swing coupled to their gates, the varactors see about 2 V between gate and channel, more at the larger codes.
      - low
@@ -165,7 +165,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - A band retry stepped away from 4.0 GHz when the searched band's rail stopped 0.14 % short of it, and the cold start then ended with ``lost_lock`` and no lock.
      - high
      - Not built yet (with the calibration rework of D-8).
-     - Listed as open (``review_d12_retry_direction`` in ``signoff/pending``).
+     - Listed as open (``review_d12_retry_direction`` in ``signoff/pending``). On the typical fit of the extracted bank the logic bench's ``shifted_curve`` case meets the same mechanism from the fast side and runs as a listed miss (``logic_shifted_curve``).
    * - D-13
      - After a retry the tail stays calibrated for the searched band.
      - medium

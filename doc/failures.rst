@@ -49,6 +49,10 @@ CML dividers and converter
   Wider data pairs (lower VGS) and 1 kΩ loads fixed it.
 - The second stage with W = 3 µm clock pairs and 35 fF coupling steered its tail only in part, so the latches leaked while holding and it failed at 1.7 GHz at slow_hot.
   The clock pairs are 6 µm wide and the coupling 76 fF.
+- At ff, 1.71 V and 125 °C with the resistors low, and at ss, 1.71 V and 125 °C with them low, the second stage's output stayed balanced and ``fb`` had no edge (div bench at the corner crossings outside CI, ``doc/crossings.rst``).
+  Its hold pairs were 3 µm wide, the width of the data pairs, and with low-corner loads and hot devices the latch's loop gain sat near one.
+  The hold pairs are now 6 µm wide, and the row ``div_ratio_fast_hot`` keeps the first of the two cases in CI (divide by 32, delay 0.569 ns).
+  The chain's delay grew by 13 to 18 ps at the three corners and its current did not change.
 - The converter's duty cycle was 53 to 55 % from the slow rise of its mirror load.
   The first inverter's PMOS went from 2 to 3 µm, which gives 49.7 to 52.3 %.
 - The first ``fb`` periods were 3.5 ps short while the bias nodes (21 kΩ with 200 fF) settled.
@@ -216,9 +220,43 @@ Attempt 3 was not run in the bench. Its codes are predicted from attempt 1's swe
      - 15.13, 14, −1.13
      - 16.38, 16, −0.38
      - 15.92, 18, +2.08
+   * - 2 at 90/1 µm, extracted bank
+     - 15.74, 16, +0.26
+     - 15.92, 17, +1.09
+     - 15.12, 15, −0.12
+     - 16.83, 19, +2.17
+     - 15.79, 17, +1.21
+   * - 2 at 100/1 µm, extracted bank (kept)
+     - 15.74, 16, +0.26
+     - 15.92, 16, +0.08
+     - 15.12, 15, −0.12
+     - 16.84, 19, +2.16
+     - 15.79, 16, +0.21
 
 Fitted to the five conditions, the target would have to fall by about 0.6 mV/K and rise by about 0.2 V for each volt of supply.
 The diode reference falls by about 0.7 mV/K but barely moves with the supply, so fast_cold (1.89 V) calibrates one code low and ss at −40 °C one to two codes high.
+
+The diode went from 82 to 90 µm when the stress repairs raised the target by about 1 %.
+On the extracted bank the decisions at code 16 fell 0.4 and 2.8 mV short at slow_hot and at ff, 1.71 V, 125 °C, so both calibrated a code high.
+At 100 µm the target is about 1 % lower, and the knee row holds at the three corners and at ff, 1.71 V, 125 °C, while ss at 1.71 V and −40 °C stays two codes high.
+
+Bank layout
+-----------
+
+The figures below are from ``signoff run signoff/bank.toml --only drc,lvs,pex``, from a small AC deck of the bank alone and from osc bench runs through ``signoff sim``, on the extracted bank unless marked.
+
+- The estimate before drawing gave about 29 fF of differential capacitance at the top band, and the first drawn bank added 98.6 fF.
+  The estimate left out the switch's own source and drain metal, which couples a to b by about 39 fF across 15 units.
+  Staggered switch contacts, off lines moved out from under the plates, resistors fed from the plates' far edge and metal4 straps between the top plates in place of metal5 buses brought it to 80 fF (85 fF against the bare devices).
+- With that wiring, 4.0 GHz at slow_hot fell 0.47 band step from the centre of band 2, where the varactors' curve is flat, and the oscillator gain read 99.0 MHz/V (limit 110).
+  The fixed capacitors went from 9.25 to 9.15 µm, which raises every band by 0.35 % and gives 157.0 MHz/V in band 3.
+- The startup bench stopped with no vector ``xbank.xu3a_a``, because the units of a group are interchangeable in the schematic and the extraction can't name their nodes from the match.
+  The top cell labels xu3a's switch nodes, and the layout's units carry the schematic's instance names.
+- KLayout's deck wants 1.27 µm between n-wells of one net unless they merge (nwell.2a), and the inverter PMOS wells were 1.01 µm apart. The wells are now painted together.
+- The generators leave gate pads of about 0.07 µm² on metal1 (m1.6), and isolated via stacks had metal3 landings of 0.34 to 0.4 µm (m3.6). A bar joins the PMOS pads, the NMOS pad is enlarged, and the landings are 0.5 µm.
+- The li of the vss tap strip ended at its last contacts (li.5), an L joint of two 0.3 µm metal4 lines left a 0.15 µm notch (m4.1), and the vg via stack came within 1.2 µm of xcvp's bottom plate (capm.2b_a). Each was mended where it was drawn.
+- LVS first found the right-hand resistor of each group's top unit open, because the off lines stopped 0.6 µm short of the last row, and then 34 unmatched nets after the resistor strips moved and their vias did not. Both were mended in the script.
+- Magic exits with 0 when its script stops on a Tcl error, so ``make layout`` deletes the GDS first, and fails on an error in the log or on a missing GDS.
 
 Tank stress
 -----------
@@ -264,6 +302,10 @@ Control logic and model
 - Once the model's tuning curve was refitted to the repaired oscillator, the logic bench's retry case stepped from band 9 to band 10, away from 4.0 GHz, and never locked.
   The retry took its direction from ``phase_early``, but a band that can't reach 4.0 GHz leaves a frequency error, so the phase slips and ``phase_early`` follows a sawtooth that a 32-sample block reads either way.
   The retry now counts ``fb`` over the band-search window with the loop closed and steps towards 4.0 GHz from the count.
+- On the typical fit of the extracted bank the shifted-curve case stopped without lock (logic bench, model).
+  The search kept band 7, which reaches 4.0 GHz only at about 0.48 V, on the flat end of its curve and 30 mV above the sink's roll-off.
+  The loop was still acquiring when the lock detector's first block ended, the count read the oscillator fast, and the retry stepped to band 8, which can't reach 4.0 GHz.
+  The count is only right once the loop rests at a rail, which is the open finding D-12. The case stays in the bench as a listed miss and in ``signoff/pending``.
 
 Loop filter and model fits
 --------------------------

@@ -248,10 +248,15 @@ It prints ``failures`` (failed checks over all cases), ``reset_unknowns`` (from 
 Every case but the register case reads STATUS (reset value 0) before its first write, so that its own writes come after the port has left reset.
 
 A failing case stops the cases after it, and the bench prints their names as not run.
+A case on the bench's list of misses runs in full and prints its checks, but its failures are counted in ``listed_failures`` and not in ``failures``, and it stays in ``signoff/pending`` until the design meets it.
 A broken logic fails nearly every case at about a minute of CPU each, and the reset test still runs.
 
 A 0.2 V shift of the tuning curve does not take 4.0 GHz out of the band that the search chooses at VDD/2, because the search sees the shifted curve and adjacent bands overlap by more than half.
 The retry is therefore forced by pushing the frequency after the search, and the bench reports for the shifted case whether a retry was needed.
+On the typical fit of the extracted bank the shifted case is a listed miss.
+The search keeps band 7, whose curve reaches 4.0 GHz only at about 0.48 V, 30 mV above the point where the sink rolls off and on the flat end of the curve.
+The loop is still acquiring when the lock detector's first block ends, the retry's count reads the oscillator fast, and the retry steps to band 8, which can't reach 4.0 GHz, so the cold start ends without lock.
+This is the mechanism of D-12, whose repair gives the retry a direction that resolves a narrow miss.
 A step of the curve in vctrl served until the pump's clamp raised its top rail to about 1.5 V, which widened each band's reach, so that no step of 0.5 V took 4.0 GHz out of the searched band and larger steps left the neighbours on the flat ends of the curve.
 
 Results at typical

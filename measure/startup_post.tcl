@@ -10,7 +10,7 @@ namespace eval startup {
     variable hold_from 8e-9       ;# pd_out must not move from half a cycle after pd_clk
     variable low_codes 12         ;# knee fit: current-limited line up to this code
     variable high_codes 26        ;# and the voltage-limited line from this code
-    variable rest_limit 0.02      ;# a start from rest begins below this swing
+    variable rest_limit 0.02      ;# a stopped oscillator swings less than this
     variable stress_window 8e-9
     variable stress_settle 12e-9  ;# a stress segment runs this long before its window
     variable stress_bands {8 0}
@@ -236,16 +236,30 @@ proc startup::line {points} {
 }
 
 # The knee is the code where the current-limited and the voltage-limited
-# lines of the settled swing cross.
+# lines of the settled swing cross. A code that swings less than the rest
+# limit has not started, so it is left out of both lines. Kept, a stopped
+# low code pulls the current-limited line down and reads the knee low.
 proc startup::knee {swings} {
     variable low_codes
     variable high_codes
+    variable rest_limit
 
     set low {}
     set high {}
+    set stopped {}
     dict for {code swing} $swings {
+        if {$swing < $rest_limit} {
+            lappend stopped $code
+            continue
+        }
         if {$code <= $low_codes} {lappend low [list $code $swing]}
         if {$code >= $high_codes} {lappend high [list $code $swing]}
+    }
+    foreach {name points} [list current-limited $low voltage-limited $high] {
+        if {[llength $points] < 2} {
+            set note [expr {[llength $stopped] ? " (not started: [join $stopped {, }])" : ""}]
+            return -code error "startup: the $name line of the knee needs two running codes and has [llength $points]$note"
+        }
     }
     lassign [line $low] low_slope low_intercept
     lassign [line $high] high_slope high_intercept
@@ -453,8 +467,15 @@ proc startup::stress {data name calibrated fallback target} {
     variable classes
     variable switches
 
+    # The extracted bank names a unit's nodes xu0_a where the schematic has xu0.a.
     set nodes {v(hold) v(vctrl) v(p) v(n) v(tail) v(ib_tail) v(vdd_core) v(xbank.gp) v(xbank.gn) well}
     dict for {unit switch} $switches {
+        foreach node {a b} {
+            set drawn v(xbank.${unit}_$node)
+            if {![dict exists $data v(xbank.$unit.$node)] && [dict exists $data $drawn]} {
+                dict set data v(xbank.$unit.$node) [dict get $data $drawn]
+            }
+        }
         lappend nodes v(xbank.$unit.a) v(xbank.$unit.b) [dict get $switch gate]
     }
     Columns $data $name [concat {time tail_code band_code} $nodes]

@@ -4,6 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root measure startup_post.tcl]
+set cases [file join $root tests cases]
 source $script
 
 # HELPERS
@@ -111,11 +112,12 @@ proc margin_at {segments target time} {
 
 # A whole sweep run. The options set the swing where the margin crosses
 # zero, the codes with a high decision (by default those at the target), the
-# swing while stopped, and the two started codes and their swings.
+# swing while stopped, the two started codes and their swings, and swings
+# that replace those of swing_of at some codes.
 proc sweep_run {path args} {
     global sweep_codes
     set options [dict merge {target 0.93 decide {} rest 0.0 calibrated 17 fallback 22
-        start_swings {0.95 1.0} swapped_clock 0 glitch 0} $args]
+        start_swings {0.95 1.0} swapped_clock 0 glitch 0 swings {}} $args]
     set target [dict get $options target]
     set first 60e-9
     set dwell 32e-9
@@ -124,11 +126,13 @@ proc sweep_run {path args} {
     set outs {}
     set time 0.0
     foreach code $sweep_codes {
-        lappend segments [list $time $code [swing_of $code]]
+        set swing [swing_of $code]
+        if {[dict exists $options swings $code]} {set swing [dict get $options swings $code]}
+        lappend segments [list $time $code $swing]
         set end [expr {$time == 0.0 ? $first : $time + $dwell}]
         lappend clocks [expr {$end - 2e-9}] [expr {$end + 14e-9}]
         if {[dict get $options decide] eq ""} {
-            set reached [expr {[swing_of $code] >= $target}]
+            set reached [expr {$swing >= $target}]
         } else {
             set reached [expr {$code in [dict get $options decide]}]
         }
@@ -195,10 +199,13 @@ set stress_defaults {a 0.5 tail 0.3 ib 0.7 gate_mean 0.0 gate 0.4 well 1.8 bias 
 # step, and at late from late_from on. drop leaves columns out.
 proc stress_run {path level segments args} {
     global sample stress_defaults
-    set options [dict merge [dict create stop 112e-9 start $level step 0.0 late $level late_from 1.0 drop {}] $args]
+    set options [dict merge [dict create stop 112e-9 start $level step 0.0 late $level late_from 1.0 drop {} drawn 0] $args]
     set names {time tail_code band_code v(hold) v(vctrl) v(p) v(n) v(tail) v(ib_tail) v(vdd_core)
         v(xbank.gp) v(xbank.gn) well v(xbank.xu0.a) v(xbank.xu0.b) v(b0)
         v(xbank.xu3a.a) v(xbank.xu3a.b) v(b3)}
+    if {[dict get $options drawn]} {
+        set names [string map {xu0.a xu0_a xu0.b xu0_b xu3a.a xu3a_a xu3a.b xu3a_b} $names]
+    }
     set keep [lmap name $names {expr {$name ni [dict get $options drop]}}]
     set channel [open $path w]
     puts $channel " [join [lmap name $names use $keep {if {!$use} continue; set name}] {  }]"
@@ -331,6 +338,40 @@ test knee-2 {a swing that keeps rising has no knee} -body {
     startup::knee $swings
 } -returnCodes error -match glob -result {*no knee*}
 
+# The curves of the cases follow 0.06 c - 0.2 up to code 12 and 0.02 c + 0.44
+# from code 26, which cross at code 16, except at code 6.
+proc swing_curve {name} {
+    set data [wave::read [file join $::cases $name]]
+    set swings [dict create]
+    foreach code [dict get $data time] swing [dict get $data swing] {
+        dict set swings [expr {int($code)}] $swing
+    }
+    return $swings
+}
+
+# Kept, code 6 at 15 mV would read the knee at 14.117.
+test knee-3 {a code stopped under the rest limit is left out of the knee} -body {
+    set swings [swing_curve startup_knee_stopped.txt]
+    list [within [startup::knee $swings] 16.0 1e-9] [within [startup::knee [dict remove $swings 6]] 16.0 1e-9]
+} -result {ok ok}
+
+# Code 6 at 30 mV and at 15 mV in knee-3 lie within a factor of 2 of the
+# 20 mV limit, on either side. Through (6, 0.03), (9, 0.34) and (12, 0.52)
+# the line is 0.081667 c - 0.438333, which meets the upper line at 14.2432.
+test knee-4 {a code swinging just above the rest limit is kept} -body {
+    within [startup::knee [swing_curve startup_knee_faint.txt]] 14.2432 1e-4
+} -result ok
+
+test knee-5 {one running code on the current-limited line fails} -body {
+    startup::knee [swing_curve startup_knee_one_running.txt]
+} -returnCodes error -result {startup: the current-limited line of the knee needs two running codes and has 1 (not started: 6, 9)}
+
+test knee-6 {one running code on the voltage-limited line fails} -body {
+    set swings [swing_curve startup_knee_stopped.txt]
+    dict set swings 26 0.01
+    startup::knee $swings
+} -returnCodes error -result {startup: the voltage-limited line of the knee needs two running codes and has 1 (not started: 6, 26)}
+
 test target-1 {the target lies where the margin changes sign} -body {
     set swings {15 0.9 16 0.96 17 1.0}
     set margins {15 -0.0135 16 0.0135 17 0.03}
@@ -430,6 +471,16 @@ test sweep-5 {pd_clk read on its falling edges fails} -body {
     sweep_run $path swapped_clock 1
     startup::sweep [wave::read $path] 1.8
 } -returnCodes error -match glob -result *
+
+# The synthetic code 6 swings 0.36 on its line. Kept at 8 mV, it would read
+# the knee at 13.42.
+test sweep-6 {a stopped code 6 in the sweep leaves the knee at 16} -body {
+    set path [file join [folder stopped_code] sweep.txt]
+    sweep_run $path swings {6 0.008}
+    set sweep [startup::sweep [wave::read $path] 1.8]
+    list [within [dict get $sweep knee] 16.0 1e-6] [within [dict get [dict get $sweep swings] 6] 0.008 1e-4] \
+        [dict get $sweep decision_code] [dict get $sweep swing_code]
+} -result {ok ok 16 16}
 
 # WHOLE RUN
 
@@ -657,6 +708,24 @@ test stress-7 {a missing column fails} -body {
     stress_run [file join $path stress_top.txt] 1.65 [stress_sequence {0.5 0.6 0.7 0.55}] drop well
     startup::figures $path 1.8
 } -returnCodes error -match glob -result {*stress_top.txt has no column well*}
+
+# Both runs carry only the extracted bank's names of the unit nodes.
+test stress-17 {the extracted bank's node names give the same figures} -body {
+    set path [stress_folder drawn]
+    stress_run [file join $path stress_top.txt] 1.65 [stress_sequence {0.5 0.6 0.7 0.55}] drawn 1
+    stress_run [file join $path stress_bottom.txt] 0.45 [stress_sequence {0.52 0.62 0.66 0.57}] drawn 1
+    set figures [startup::figures $path 1.8]
+    lmap {name value} {stress_switch_off_v 1.8 stress_switch_on_v 1.85 switch_junction_v 0.4} {
+        within [dict get $figures $name] $value 1e-6
+    }
+} -result {ok ok ok}
+
+test stress-18 {a unit node missing under both names fails} -body {
+    set path [stress_folder drawn_missing]
+    stress_runs $path
+    stress_run [file join $path stress_top.txt] 1.65 [stress_sequence {0.5 0.6 0.7 0.55}] drawn 1 drop v(xbank.xu3a_b)
+    startup::figures $path 1.8
+} -returnCodes error -match glob -result {*stress_top.txt has no column v(xbank.xu3a.b)*}
 
 test stress-8 {a run cut before its last segment fails} -body {
     set path [stress_folder cut]

@@ -1,0 +1,5 @@
+include = "tests/cases/crossings_limits.toml"
+
+[[spec]]
+name = "band_low_edge"
+figure: "osc.fmin_mhz"

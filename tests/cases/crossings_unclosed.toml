@@ -1,0 +1,3 @@
+[[spec]]
+name = "band_low_edge
+figure = "osc.fmin_mhz"

@@ -162,7 +162,7 @@ signoff started the pump and osc runs and the buffer samples first, and the loop
 
 ## Set-up
 
-The project needs ngspice 45, the sign-off command `signoff`, OpenVAF, Verilator, Icarus Verilog and Yosys on the PATH, Tcl 8.6, GNU make, g++, and the SKY130 PDK under `$PDK_ROOT`.
+The project needs ngspice 45, the sign-off command `signoff`, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic and Netgen on the PATH, Tcl 8.6, GNU make, g++, the SKY130 PDK under `$PDK_ROOT`, and a Python with KLayout's module (`$PYTHON_EXE`) for the layout plot.
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 The plots also need gnuplot (Debian's `gnuplot-nox`).
 
@@ -170,12 +170,12 @@ From a fresh clone, two commands do all the work:
 
 ```
 make lock    # whole transistor loop at typical, prints its frequency and phase error
-make test    # tests, the RTL and model builds, then signoff run signoff/pll.toml
+make test    # tests, the RTL, model and layout builds, then signoff run on signoff/pll.toml and signoff/bank.toml
 ```
 
-`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
+`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make layout` draws the bank in Magic into `build/layout/bank.gds` and `make layout-plot` makes its picture, `make crossings` runs every block's shortest bench at the four corner crossings outside CI (`doc/crossings.rst`), `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
 Every target first builds the model files that its benches load, so `make lock` compiles the Verilog-A oscillator before its run.
-CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/pending` and runs `make test`.
+CI (`.ci/run`) installs its Debian packages, checks the tools, the kit and the KLayout module, prints `signoff/pending` and runs `make test`.
 
 ## Files
 
@@ -184,12 +184,13 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/p
 | `circuits/` | one hand-written SPICE subcircuit a block; `vco.spice`, `divider.spice` and `pll.spice` only connect blocks |
 | `rtl/` | the control logic `pll_ctrl` in SystemVerilog, and its Yosys script |
 | `model/` | the behavioural model (Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the typical parameters `params_tt.spice`, the co-simulation wrapper of `pll_ctrl`) and `fit.tcl`, which fits it to the transistor blocks at a corner |
-| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`, and `model.tcl` with `gain.tcl`, `coldstart.tcl` and `settle.tcl` for `gain`, `model` and `loop`) |
+| `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`, and `model.tcl` with `gain.tcl`, `coldstart.tcl` and `settle.tcl` for `gain`, `model` and `loop`), and `crossings.tcl`, which runs the crossings |
+| `layout/` | `bank.tcl`, the Magic script that draws the bank from the kit's device generators |
 | `measure/` | measurements that the benches' post scripts and command benches use, tested in `tests/` |
 | `tests/` | tests of the measurements on synthetic signals, the RTL testbench (`tests/logic/`), the Icarus reset test (`tests/reset/`), test inputs written here (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configuration `pll.toml`, the locked limits `pll.limits.toml` and `bank.limits.toml` (copies, never edited here) and the open items `pending` |
-| `doc/` | design notes: review findings, design failures, bring-up, logic and model |
-| `plots/` | PNG plots and `make_plots.tcl`, which generates them |
+| `signoff/` | the sign-off configurations `pll.toml` (every block, the bank extracted) and `bank.toml` (the drawn bank), the locked limits `pll.limits.toml` and `bank.limits.toml` (copies, never edited here) and the open items `pending` |
+| `doc/` | design notes: review findings, design failures, bring-up, logic, model, bank layout and corner crossings |
+| `plots/` | PNG plots with their generators (`make_plots.tcl`, `bode.tcl`, and `bank_layout.py` for the layout) |
 | `build/` | everything built or simulated (not committed) |
 
 ## Documents
@@ -199,3 +200,5 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, prints `signoff/p
 - `doc/bringup.rst`: how the loop was first closed, block by block.
 - `doc/logic.rst`: the control logic, its clocks, registers, cold start and lock detector.
 - `doc/model.rst`: the behavioural model's equations, its fits at each corner, the loop equations and its co-simulation.
+- `doc/layout.rst`: the bank's floorplan, its capacitance estimated before drawing and extracted, and the re-centring of the bands.
+- `doc/crossings.rst`: every block's shortest bench at the four corner crossings, run outside CI.
