@@ -25,7 +25,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The first filter (8 kΩ, 34 pF, 1.8 pF, 4 kΩ, 0.6 pF) gave 53.7° of phase margin at typical and 44° at slow_hot with 220 MHz/V, once the whole filter impedance, the PFD's half-period sampling delay and the varactor load on vctrl were counted. The bandwidth fell to 1.48 MHz at fast_cold with 110 MHz/V.
      - high
      - The pump current is a voltage across a res_high_po matched to R1, so Icp·R1 holds over process and temperature. The filter became R1 8 kΩ, C1 50 pF, C2 0.8 pF, R3 2 kΩ, C3 0.2 pF.
-     - ``gain`` bench at three corners (rows ``loop_bandwidth`` and ``phase_margin``). It measures the pump current, the oscillator gain in the chosen band, the varactors' load and the gate-bias doublet, takes the filter's impedance from ``.ac`` on the kit filter with that load on vctrl, and adds the sampling delay. It prints the margin and bandwidth at both ends of the ``osc_gain`` range, 110 and 220 MHz/V. The runs at both passive crossings outside CI are not made yet and are listed as open.
+     - ``gain`` bench at three corners (rows ``loop_bandwidth`` and ``phase_margin``). It measures the pump current, the oscillator gain in the chosen band, the varactors' load and the gate-bias doublet, takes the filter's impedance from ``.ac`` on the kit filter with that load on vctrl, and adds the sampling delay. It prints the margin and bandwidth at both ends of the ``osc_gain`` range, 110 and 220 MHz/V. Outside CI, ``make crossings`` runs it at both passive crossings and at the two transistor crossings: at both ends of the gain range the bandwidth stays within 1.583 to 3.386 MHz and the margin at or above 57.17° (corner crossings note). At ff, 1.71 V, 125 °C the fitted gain itself falls to 28.3 MHz/V on the flat end of the searched band, which is listed open with the varactors' centring.
    * - DR-2
      - A single flip-flop sampling up or dn after the reference edge sees both low for any lead of fb, so ``locked`` asserts without lock and ``lost_lock`` almost never sets.
      - high
