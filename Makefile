@@ -4,6 +4,7 @@ PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 OSDI = build/model/oscillator.osdi
+LAYOUT = build/layout/bank.gds
 COSIM = build/model/pll_ctrl_cosim.so
 MODEL_LOGIC = model/cosim/pll_ctrl_cosim.sv model/cosim/register_driver.sv $(wildcard rtl/*.sv)
 
@@ -29,41 +30,43 @@ unit:
 	tclsh tests/reset/run.tcl
 
 # whole transistor loop at typical
-lock: $(NEEDS_lock)
+lock: $(NEEDS_lock) $(LAYOUT)
 	$(SIGNOFF) sim signoff/pll.toml lock --corner tt
 
 # one bench at one corner: make bench BENCH=osc CORNER=slow_hot
-bench: $(NEEDS_$(BENCH))
+bench: $(NEEDS_$(BENCH)) $(LAYOUT)
 	$(if $(BENCH),,$(error BENCH is not set, for example make bench BENCH=osc))
 	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 # osc, lock and logic benches at typical, and the gain bench at its three corners for the Bode plot
-plots: $(NEEDS_lock) $(NEEDS_logic)
+plots: $(NEEDS_lock) $(NEEDS_logic) $(LAYOUT)
 	tclsh plots/make_plots.tcl
 	test -f build/signoff/pll.sim.gain/spec/gain/fast_cold/bode.txt || $(SIGNOFF) sim signoff/pll.toml gain
 	tclsh plots/bode.tcl
 
 # DR-7, outside CI: the fast_cold cold start again at reltol 1e-7 on the parameters of the 1e-6 run
-dr7: $(NEEDS_model)
+dr7: $(NEEDS_model) $(LAYOUT)
 	$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/base -j 1
 	MODEL_RELTOL=1e-7 MODEL_PARAMETERS=build/dr7/base/spec/model/fast_cold/params_fast_cold.spice \
 		$(SIGNOFF) sim signoff/pll.toml model --corner fast_cold --out build/dr7/tight -j 1
 
 # the bank drawn in Magic from the kit's generators
 # Magic exits 0 when its script stops on a Tcl error, so the log and the GDS are checked.
-layout:
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/bank.tcl
 	mkdir -p build/layout
-	rm -f build/layout/bank.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bank.tcl < /dev/null > build/layout/magic.log 2>&1
 	! grep -i "^error" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
-	test -s build/layout/bank.gds || (cat build/layout/magic.log; exit 1)
+	test -s $@ || (cat build/layout/magic.log; exit 1)
 
 # picture of the drawn bank
 layout-plot: layout
 	$(PYTHON_EXE) plots/bank_layout.py
 
 # every block's shortest bench at the corner crossings, outside CI
-crossings:
+crossings: $(LAYOUT)
 	tclsh benches/crossings.tcl
 
 # behavioural model: the Verilog-A oscillator and pll_ctrl for d_cosim

@@ -69,7 +69,7 @@ At slow_hot, however, 4.0 GHz fell 0.47 band step from the centre of band 2, whe
 Moving every band by the same share moves the place of 4.0 GHz in its band differently at each corner, because the band step differs (51, 59 and 46 MHz at tt, slow_hot and fast_cold).
 Raising every band by 0.35 % puts 4.0 GHz within 0.3 band step of a band centre at all three corners, and xcf1 and xcf2 at 9.15 µm do that.
 
-With the fixed capacitors at 9.15 µm, the osc bench on the extracted bank (``signoff sim signoff/pll.toml osc`` at each corner) gives:
+With the fixed capacitors at 9.15 µm, the osc bench on the extracted bank gives the figures below (``signoff sim signoff/pll.toml osc`` at each corner, and the same figures in both configurations of the clean-clone CI run on 8012c06):
 
 =========  =========  =========  =======  ===========  ============  ==============
 Corner     fmin       fmax       Overlap  Chosen band  Gain          Margin
@@ -87,6 +87,7 @@ Checks
 
 ``signoff run signoff/bank.toml`` judges the drawn bank: zero DRC errors in the kit's KLayout deck and in Magic's full rules (antennas are not run), an LVS match of the flattened layout against ``circuits/bank.spice`` in netgen (101 devices, 9 ports), and the band rows on the extracted netlist at the three corners.
 Its fault ``bank_layout_short_group`` draws the b3 group with seven units instead of eight, and LVS must fail.
+In the clean-clone CI run on 8012c06 it ended in SIGNOFF PASS, with the fault caught.
 
 .. image:: ../plots/bank_layout.png
 

@@ -262,8 +262,8 @@ A step of the curve in vctrl served until the pump's clamp raised its top rail t
 Results at typical
 ------------------
 
-The figures below come from the model with the RTL of ``rtl/`` and the typical fit of ``model/params_tt.spice``, in the logic bench of the clean-clone CI run on 40b920c (``signoff run signoff/pll.toml``).
-The eight runs took 239 s of CPU time in all, in the clean-clone CI run on 40b920c.
+The figures below come from the model with the RTL of ``rtl/`` and the typical fit of ``model/params_tt.spice`` (fitted on the extracted bank), in the logic bench of the clean-clone CI run on 8012c06 (``signoff run signoff/pll.toml``).
+The eight runs took 201 s of CPU time in all.
 
 .. list-table::
    :header-rows: 1
@@ -273,41 +273,41 @@ The eight runs took 239 s of CPU time in all, in the clean-clone CI run on 40b92
      - Lock (µs)
      - Largest phase deviation (rad)
    * - normal
-     - pass, band 8, tail code 15, 4000.006 MHz in lock
+     - pass, band 6, tail code 16, 4000.030 MHz in lock
      - 13.06
-     - 4177
+     - 2188
    * - no_target
      - pass, ``cal_failed`` set, FALLBACK_TAIL 25 used
      - 12.42
-     - 1916
+     - 3774
    * - shifted_curve
-     - pass, band 9 searched and kept, no retry needed
-     - 13.06
-     - 2058
+     - listed miss, band 7 searched, retry to band 8, no lock
+     -
+     - 1495
    * - band_retry
-     - pass, pushed 55.4 MHz (one band step), band 8 then 9
+     - pass, pushed −53.3 MHz as the loop closes, band 6 then 5
      - 18.01
-     - 4169
+     - 2188
    * - lost_lock
-     - pass, ``locked`` fell 0.10 µs after the push, relock in band 10
+     - pass, ``locked`` fell 0.10 µs after the push, relock in band 8
      - 13.01 after the loss
-     - 4177
+     - 6392
    * - registers
      - pass, nine writes taken in both phases of the logic clock and read back, ``reg_ready`` back after 8 to 11 cycles
      -
-     - 285
+     - 1360
    * - late_decision
      - pass, the first calibration keeps code 21
      -
-     - 314
+     - 1964
    * - fallback_mode
      - pass, no calibration, tail code 26
      - 11.85
-     - 1814
+     - 3572
 
 The reset test reports no unknown output after reset.
 
-The ``model`` bench fits the model at each corner and runs the normal cold start on it (clean-clone CI run on 40b920c, model fitted to the schematic).
+The ``model`` bench fits the model at each corner and runs the normal cold start on it (clean-clone CI run on 8012c06, model fitted to the transistor blocks with the extracted bank).
 
 .. list-table::
    :header-rows: 1
@@ -320,22 +320,21 @@ The ``model`` bench fits the model at each corner and runs the normal cold start
      - Core saving (%)
    * - tt
      - 13.064
-     - 8, 15
-     - 4177
-     - −0.5
-     - 37.13
+     - 6, 16
+     - 2188
+     - −0.1
+     - 32.91
    * - slow_hot
      - 13.064
-     - 4, 16
-     - 5727
-     - −0.5
-     - 31.98
+     - 3, 16
+     - 7532
+     - 0.1
+     - 32.22
    * - fast_cold
      - 13.064
-     - 12, 14
-     - 4489
-     - −7.1
-     - 40.57
+     - 10, 15
+     - 1543
+     - −15.3
+     - 36.65
 
-The calibrated codes are the transistors' at every corner.
-At fast_cold the model chooses band 12 while the ``gain`` and ``loop`` benches choose band 13 from their own short runs, because the two bands sit nearly equally far from 4.0 GHz at VDD/2 there (4024.7 and 3977.5 MHz in the fit), and both hold 4.0 GHz.
+The calibrated codes and the chosen bands are the transistors' at every corner (startup, gain and loop benches of the same run).

@@ -35,7 +35,7 @@ dict for {code points} [osc::read_curves [bench_dir osc]] {
 close $out
 set plot "set terminal pngcairo size 800,560 font ',10'
 set output 'plots/tuning_curves_tt.png'
-set title 'Tuning curves of the 16 bands, schematic, osc bench at tt'
+set title 'Tuning curves of the 16 bands, extracted bank, osc bench at tt'
 set xlabel 'vctrl (V), pump window shaded'
 set xrange \[0.3:1.5\]
 set ylabel 'frequency (GHz)'
@@ -65,7 +65,7 @@ close $out
 set phase [file join [bench_dir lock] lock_phase.txt]
 set plot "set terminal pngcairo size 800,640 font ',10'
 set output 'plots/lock_tt.png'
-set multiplot layout 2,1 title 'Whole transistor loop at tt from a 1 ns phase error, schematic, lock bench'
+set multiplot layout 2,1 title 'Whole transistor loop at tt from a 1 ns phase error, extracted bank, lock bench'
 set grid
 set key off
 set ylabel 'vctrl, mean over each cycle (V)'

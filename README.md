@@ -62,65 +62,71 @@ It was chosen before the core saving was measured.
 
 ## Results
 
-Every figure is from a schematic run of `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of 40b920c with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
-The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C.
+Every figure is from `.ci/run` on a clean clone of 8012c06 with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C, and the div bench at the second.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
-No block is drawn yet, so no figure comes from an extracted layout.
-The gain, model and loop benches fit the behavioural model to the schematic at each corner. The figures of the gain and model benches, the loop bench's settling run and its step agreement come from the model so fitted, and the logic bench runs `pll_ctrl` against the typical fit.
+The bank is drawn, and every bench that holds it (osc, startup, buffer, gain, model, loop and lock) simulates its layout as Magic extracts it, capacitance only, with the other blocks as schematics. The pfd, pump, div and tail benches hold no bank and are schematic.
+The gain, model and loop benches fit the behavioural model to the transistor blocks at each corner. The figures of the gain and model benches, the loop bench's settling run and its step agreement come from the model so fitted, and the logic bench runs `pll_ctrl` against the typical fit (`model/params_tt.spice`, fitted on the extracted bank).
+The From column says which.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3820.8 MHz | fast_cold | osc |
-| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4384.1 MHz | slow_hot | osc |
-| Least overlap of adjacent bands | ≥ 30 % | 40.87 % | slow_hot | osc |
-| f(VDD/2) inside the middle third of every band | 0.333 to 0.667 | 0.380 to 0.608 | slow_hot, fast_cold | osc |
-| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 163.3 to 175.5 MHz/V | slow_hot, tt | osc |
-| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.641 step | slow_hot | osc |
-| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.88 dBc | fast_cold | pump |
-| Static phase error before trim, mismatch | ≤ 50 ps | 8.73 ps | slow_hot | pump |
-| Pump's top rail with dn held | ≤ 1.65 V | 1.562 V | fast_cold | pump |
-| Source current at 1.35 V, sink current at 0.45 V, over that at 0.9 V | ≥ 0.95 | 1.026 and 0.951 | slow_hot, fast_cold | pump |
-| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 50.48 % | slow_hot | buffer |
-| Divide ratio, 4.9 GHz input | 32 | 32 | all | div |
-| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd |
-| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 3.68 mV | fast_cold | startup |
-| Start-up margin, ss at 1.71 V and −40 °C | ≥ 0 mV | 4.51 mV | crossing | startup |
-| Calibrated code less knee | within ±1 code | −1.077 (not met, open) | fast_cold | startup |
-| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +1.604 (not met, open) | crossing | startup |
-| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.107 | crossing | startup |
-| Core current, calibrated over fallback code | ≤ 0.8 | 0.634 (codes 15 and 25) | tt | startup |
-| Calibration decision against measured swing | ≤ 1 code | 0 codes | all | startup |
-| Largest NMOS pair voltage at vctrl 0.45 and 1.65 V, bands 8 and 0 | ≤ 1.95 V | 1.912 V | fast_cold | startup |
-| Largest varactor voltage (gate to channel and to n-well) at vctrl 0.45 and 1.65 V | ≤ 1.95 V | 1.805 V | slow_hot | startup |
-| Largest voltage across an off bank switch | ≤ 1.95 V | 1.676 V | fast_cold | startup |
-| Largest voltage across an on bank switch | ≤ 1.95 V | 1.904 V | fast_cold | startup |
-| Lowest node of an off bank switch, settled | ≥ 0 V | 0.352 V | slow_hot | startup |
-| Tail step per code, tail node at 0.3 V | 0.8 to 1.2 of the mean | 1.000 | all | tail |
-| Logic bench failed checks (eight cases against the model) | 0 | 0 | model | logic |
-| Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic |
-| Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | model | logic |
-| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.465 to 3.237 MHz | slow_hot, fast_cold | gain |
-| Phase margin | ≥ 55° | 65.40° | fast_cold | gain |
-| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 64.74° at 220 MHz/V | fast_cold | gain |
-| Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model |
-| Core current saved against FALLBACK_TAIL | ≥ 20 % | 37.13 % (codes 15 and 25, band 8) | tt | model |
-| Power in lock, calibrated mode | ≤ 40 mW | 14.60 mW (17.19 mW in fallback mode) | tt | loop |
-| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.88 MHz | slow_hot | loop |
-| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 6.98 ps | slow_hot | loop |
-| Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop |
-| Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop |
-| Model against transistors after a 200 ps step | ≤ 20 % | 10.26 % | fast_cold | loop |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4001.0 MHz | tt | lock |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 15.64 ps | tt | lock |
-| Lock, model against transistors over the whole run | ≤ 20 % | 2.4 % | tt | lock |
+| Row | Limit | Worst | Where | Bench | From |
+|---|---|---|---|---|---|
+| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3738.6 MHz | fast_cold | osc | extracted bank |
+| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4234.4 MHz | slow_hot | osc | extracted bank |
+| Least overlap of adjacent bands | ≥ 30 % | 40.72 % | slow_hot | osc | extracted bank |
+| f(VDD/2) inside the middle third of every band | 0.333 to 0.667 | 0.375 to 0.612 | slow_hot, fast_cold | osc | extracted bank |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 155.1 to 173.7 MHz/V | fast_cold, tt | osc | extracted bank |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.766 step | fast_cold | osc | extracted bank |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.88 dBc | fast_cold | pump | schematic |
+| Static phase error before trim, mismatch | ≤ 50 ps | 8.73 ps | slow_hot | pump | schematic |
+| Pump's top rail with dn held | ≤ 1.65 V | 1.562 V | fast_cold | pump | schematic |
+| Source current at 1.35 V, sink current at 0.45 V, over that at 0.9 V | ≥ 0.95 | 1.026 and 0.951 | slow_hot, fast_cold | pump | schematic |
+| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.53 % | slow_hot | buffer | extracted bank |
+| Divide ratio, 4.9 GHz input | 32 | 32 | all, and ff at 1.71 V and 125 °C | div | schematic |
+| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd | schematic |
+| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 7.42 mV | slow_hot | startup | extracted bank |
+| Start-up margin at the two crossings | ≥ 0 mV | 12.57 and 10.49 mV | crossings | startup | extracted bank |
+| Calibrated code less knee | within ±1 code | −0.118 to +0.255 | fast_cold, tt | startup | extracted bank |
+| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +2.163 (not met, open) | crossing | startup | extracted bank |
+| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.210 | crossing | startup | extracted bank |
+| Core current, calibrated over fallback code | ≤ 0.8 | 0.670 (codes 16 and 25) | tt | startup | extracted bank |
+| Calibration decision against measured swing | ≤ 1 code | 0 codes | all | startup | extracted bank |
+| Largest NMOS pair voltage at vctrl 0.45 and 1.65 V, bands 8 and 0 | ≤ 1.95 V | 1.903 V | fast_cold | startup | extracted bank |
+| Largest varactor voltage (gate to channel and to n-well) at vctrl 0.45 and 1.65 V | ≤ 1.95 V | 1.788 V | slow_hot | startup | extracted bank |
+| Largest voltage across an off bank switch | ≤ 1.95 V | 1.604 V | fast_cold | startup | extracted bank |
+| Largest voltage across an on bank switch | ≤ 1.95 V | 1.902 V | fast_cold | startup | extracted bank |
+| Lowest node of an off bank switch, settled | ≥ 0 V | 0.399 V | slow_hot | startup | extracted bank |
+| Tail step per code, tail node at 0.3 V | 0.8 to 1.2 of the mean | 1.000 | all | tail | schematic |
+| Logic bench failed checks (eight cases against the model) | 0 | 0 (one listed miss, below) | tt | logic | model |
+| Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic | RTL |
+| Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | tt | logic | model |
+| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.251 to 2.850 MHz | slow_hot, tt | gain | model |
+| Phase margin | ≥ 55° | 65.30° | fast_cold | gain | model |
+| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 63.79° at 220 MHz/V | fast_cold | gain | model |
+| Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model | model |
+| Core current saved against FALLBACK_TAIL | ≥ 20 % | 32.91 % (codes 16 and 25, band 8) | tt | model | model |
+| Power in lock, calibrated mode | ≤ 40 mW | 14.86 mW (17.19 mW in fallback mode) | tt | loop | extracted bank |
+| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 4000.07 MHz | slow_hot | loop | model with transistor PFD, pump and filter |
+| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 22.6 ps | slow_hot | loop | model with transistor PFD, pump and filter |
+| Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop | extracted bank |
+| Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop | extracted bank |
+| Model against transistors after a 200 ps step | ≤ 20 % | 10.12 % | fast_cold | loop | model and extracted bank |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4001.7 MHz | tt | lock | extracted bank |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 26.59 ps | tt | lock | extracted bank |
+| Lock, model against transistors over the whole run | ≤ 20 % | 4.55 % | tt | lock | model and extracted bank |
 
-The lock bench starts the whole loop on transistors from band 8, tail code 15 (the codes that the search and the calibration choose at tt) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
+`signoff run signoff/bank.toml` judges the drawn bank alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match against `circuits/bank.spice`, and the three band rows on the extracted bank with the same figures as above (3738.6 MHz, 4234.4 MHz, 40.72 %). It ends in SIGNOFF PASS, and its layout fault (a group of seven units in place of eight) is caught by LVS.
+The bank is 79.72 µm by 232.14 µm, 18,498 µm² (`bank.area_um2`). Its wiring adds 85 to 87 fF of differential capacitance at the top band, against about 29 fF estimated before drawing, and the fixed capacitors were resized to re-centre the bands on it (`doc/layout.rst`).
+
+The lock bench starts the whole loop on transistors from band 6, tail code 16 (the codes that the search and the calibration choose at tt on the extracted bank) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
 The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter for 2 µs from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
 The settling run is 2 µs because the clamp on cp limits the current that reaches C1 while the loop slews, and the phase error left then decays with R1 and C1 (about 0.45 µs).
 The power row is the supply power of those transistor runs in lock at the calibrated code.
-The run without the step drifts 13.5 to 22.3 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
-The startup bench's knee row misses at fast_cold and at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs are recorded in the design-failure notes.
+The run without the step drifts 13.1 to 16.1 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
+The startup bench's knee row misses at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs and the trim on the extracted bank are recorded in the design-failure notes.
+The logic bench's shifted-curve case (the model's curve moved by 0.2 V) no longer locks on the typical fit of the extracted bank, through the retry mechanism of the review's D-12, and runs as a listed miss that the bench counts apart.
 The stress rows are read in two short runs of the startup bench with vctrl held at 0.45 V and at 1.65 V, the pump row's typed maximum, from the operating point, in band 8 and band 0, at the calibrated code and at FALLBACK_TAIL.
+Outside CI, `make crossings` runs every block's shortest bench at four corner crossings (`doc/crossings.rst`). The varactors' curve moves off centre at ss, 1.71 V, −40 °C and at ff, 1.71 V, 125 °C, where the band that the search chooses misses 4.0 GHz, and this is listed as open with the passive crossings' knee and pump sink.
 Every row that is not met, and every bench, cell and fault of the specification not built yet, is listed in `signoff/pending` with its reason.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
@@ -131,34 +137,38 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Open-loop Bode plot at the three corners](plots/bode.png)
 
-The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (schematic) and from the logic bench's normal case (model), and the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains). All four were made from the files of the clean-clone CI run on 40b920c.
+![Layout of the bank, turned a quarter with the tank end on the right](plots/bank_layout.png)
+
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (extracted bank) and from the logic bench's normal case (model), and the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains). These four were made from the files of the clean-clone CI run on 8012c06. The layout plot is made by `plots/bank_layout.py` from the bank's GDS (`make layout-plot`).
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on 40b920c on 8 cores, summed over its runs, on a machine that ran nothing else.
+The table gives each bench's time in the clean-clone CI run on 8012c06 on 8 cores, summed over its runs, on a machine that ran nothing else.
 Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, with at most eight runs at once.
 
 | Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
 |---|---|---|---|
-| loop | 3 | | 24.0 (497, 490 and 451 s at tt, slow_hot and fast_cold) |
-| model | 3 | | 14.7 (298, 297 and 285 s) |
-| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 13.5 | |
-| pump | 33 (3 corners and 30 mismatch samples) | 11.1 | |
-| osc | 3 | 7.6 | |
-| lock | 1 (transistor run of 280 ns and the model's run) | | 6.1 (366 s) |
-| gain | 3 | | 5.1 (104, 93 and 107 s) |
-| logic | 1 (eight cases and the reset test) | | 4.0 (239 s) |
-| pfd | 3 | 3.2 | |
-| buffer | 30 mismatch samples | 2.8 | |
-| div | 3 | 1.3 | |
+| loop | 3 | | 23.5 (447, 443 and 520 s at tt, slow_hot and fast_cold) |
+| model | 3 | | 21.2 (427, 416 and 427 s) |
+| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 20.8 | |
+| osc, `signoff/pll.toml` | 3 | 12.4 | |
+| osc, `signoff/bank.toml` | 3 | 12.0 | |
+| pump | 33 (3 corners and 30 mismatch samples) | 9.4 | |
+| gain | 3 | | 7.8 (155, 153 and 160 s) |
+| lock | 1 (transistor run of 280 ns and the model's run) | | 6.1 (365 s) |
+| buffer | 30 mismatch samples | 4.6 | |
+| logic | 1 (eight cases and the reset test) | | 3.4 (201 s) |
+| pfd | 3 | 2.2 | |
+| div | 4 (3 corners and ff at 1.71 V and 125 °C) | 1.4 | |
 | tail | 3 | under 0.1 | |
-| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once | 3.0 (wall time of the fault check) | |
-| Total | | 96.4 for the benches and faults | 99.9 CPU minutes for the whole CI job (bash's `times`: 98.2 user, 1.7 system) |
+| bank DRC, LVS and extraction | 1 | 0.2 | |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once; the bank's LVS once | 5.6 (wall time of the fault checks) | |
+| Total | | 136 for the benches and faults, the gain runs of the faults counted at about 8 CPU minutes | 134.0 CPU minutes for the whole CI job (bash's `times`: 132.5 user, 1.6 system) |
 
-The whole job used 99.9 CPU minutes, within the 180 that the sign-off run is allowed, and took 16.3 minutes (978 s) on 8 cores. It ended in SIGNOFF OPEN with all three faults caught.
+The whole job used 134.0 CPU minutes, within the 180 that the sign-off run is allowed, and took 25.6 minutes (1535 s) on 8 cores. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
 The budget is judged on a quiet machine, because a run's CPU time grows with the load: the same work used 178.2 CPU minutes on 7c898e5 in a CI run on a loaded machine, against 100.7 on a quiet one.
-This change added the pump's top-rail runs (about 10 s a corner), the startup bench's two stress runs (about 25 s a run), and 1 µs more of the loop bench's settling run (about 40 s a corner).
-signoff started the pump and osc runs and the buffer samples first, and the loop bench, the longest, about 3 minutes in (listed as a tool row in `signoff/pending`). The loop bench then set the job's length. A 2-core machine runs two runs at a time, so the job should take about 50 minutes there, but this was not measured.
+Against the run on 40b920c (99.9 CPU minutes), the extracted bank made every bench that holds it slower (the osc bench from 7.6 to 12.4 minutes, startup from 13.5 to 20.8, model from 14.7 to 21.2), and the bank's own configuration added its osc runs (12.0 minutes).
+signoff started the pump and osc runs and the buffer samples first, and the loop bench, the longest, about 4 minutes in (listed as a tool row in `signoff/pending`). The loop bench then set the length of the first configuration. A 2-core machine runs two runs at a time, so the job should take about 70 minutes there, but this was not measured.
 
 ## Set-up
 
@@ -174,7 +184,7 @@ make test    # tests, the RTL, model and layout builds, then signoff run on sign
 ```
 
 `make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make layout` draws the bank in Magic into `build/layout/bank.gds` and `make layout-plot` makes its picture, `make crossings` runs every block's shortest bench at the four corner crossings outside CI (`doc/crossings.rst`), `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
-Every target first builds the model files that its benches load, so `make lock` compiles the Verilog-A oscillator before its run.
+Every target first builds the model files and the layout that its benches load, so `make lock` compiles the Verilog-A oscillator and draws the bank before its run.
 CI (`.ci/run`) installs its Debian packages, checks the tools, the kit and the KLayout module, prints `signoff/pending` and runs `make test`.
 
 ## Files
