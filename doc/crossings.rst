@@ -65,7 +65,7 @@ The 30 runs used 63.0 CPU minutes and took 33 minutes with two runs at a time.
 Two runs printed no figures, and the tables mark 20 misses, 14 of them figures that those two runs could not give.
 The pfd, div, buffer and tail benches met every row at every crossing.
 
-The first run of the script, on the bank's schematic with its estimated wire loads before the layout, found the divider and the knee fit below, which are mended, and the misses that are still open.
+The first run of the script, on the bank's schematic before the layout (commit 0f1a8d1), found the divider and the knee fit below, which are mended, and the misses that are still open.
 Its scratch decks, run apart from the script on copies of the circuits under ``build/crossings/scratch``, used about 16 CPU minutes.
 
 Dividers at 125 °C with low resistors (mended)
