@@ -26,6 +26,8 @@ Measurements
   Every division in interpolation and slope goes through ``double()``.
 - ``wave::tone`` read 3.08 mV for a 3 mV tone on coarse uneven samples, because the DC level leaked through the trapezoid rule.
   The window mean is removed first, which gives 3.0001 mV.
+- At ff, 1.71 V and 125 °C with high passives (startup bench at the corner crossings) the oscillator did not start at code 6 (7.65 mV), and the knee fit still drew its current-limited line through that code, which read the knee 3.2 codes low (offset +2.619).
+  The fit leaves out codes under the 20 mV rest limit and fails with fewer than two running codes on a line. The same run now reads +0.45.
 
 TSPC divider and divide-by-4
 ----------------------------
@@ -257,6 +259,10 @@ The figures below are from ``signoff run signoff/bank.toml --only drc,lvs,pex``,
 - The li of the vss tap strip ended at its last contacts (li.5), an L joint of two 0.3 µm metal4 lines left a 0.15 µm notch (m4.1), and the vg via stack came within 1.2 µm of xcvp's bottom plate (capm.2b_a). Each was mended where it was drawn.
 - LVS first found the right-hand resistor of each group's top unit open, because the off lines stopped 0.6 µm short of the last row, and then 34 unmatched nets after the resistor strips moved and their vias did not. Both were mended in the script.
 - Magic exits with 0 when its script stops on a Tcl error, so ``make layout`` deletes the GDS first, and fails on an error in the log or on a missing GDS.
+- In the first clean-clone CI run the bank configuration's osc runs stopped on an unknown subcircuit, because that configuration lists only the bank, and the osc deck also loads the peak detector, the output buffer and the kit's standard cells that the detector uses.
+  ``signoff/bank.toml`` now includes them as schematics.
+- ``make lock`` on a fresh clone stopped with no ``build/layout/bank.gds``, because only ``make test`` drew the bank.
+  Every target whose benches hold the bank now depends on the GDS as a file target.
 
 Tank stress
 -----------
