@@ -189,58 +189,6 @@ proc crossings::corners {tables} {
 
 # FIGURES
 
-proc crossings::Split {line} {
-    set fields {}
-    while {1} {
-        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $line -> field comma rest]} {
-            lappend fields [string map {\"\" \"} $field]
-        } elseif {[regexp {^([^,"]*)(,|$)(.*)$} $line -> field comma rest]} {
-            lappend fields $field
-        } else {
-            return -code error "a quote is out of place"
-        }
-        if {$comma eq ""} {
-            return $fields
-        }
-        set line $rest
-    }
-}
-
-# Rows of spec/values.csv. A value is a number, or nan where signoff found
-# no figure.
-proc crossings::read_values {path} {
-    variable number
-    if {![file isfile $path]} {
-        return -code error "crossings: no such file $path"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set names {row where value unit netlist}
-    if {[string trimright [lindex $lines 0] \r] ne [join $names ,]} {
-        return -code error "crossings: $path does not begin with the line [join $names ,]"
-    }
-    set result {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set line [string trimright $line \r]
-        if {[catch {Split $line} fields] || [llength $fields] != 5} {
-            return -code error "crossings: $path line $line_number is garbled: $line"
-        }
-        set entry [dict create]
-        foreach name $names field $fields {
-            dict set entry $name $field
-        }
-        set value [dict get $entry value]
-        if {![regexp {^\w+$} [dict get $entry row]] || !([regexp "^$number\$" $value] || [regexp -nocase {^[-+]?(nan|inf)$} $value])} {
-            return -code error "crossings: $path line $line_number is garbled: $line"
-        }
-        lappend result $entry
-    }
-    return $result
-}
-
 # Figures printed as "name = number", the last value of a name kept as
 # signoff keeps it. A failed measure is kept as "failed", and any other text
 # where a number belongs is an error.
@@ -301,59 +249,37 @@ proc crossings::read_run_log {path} {
         cpu_s [expr {60 * $user_minutes + $user + 60 * $system_minutes + $system}]
 }
 
-# LIMITS
+# VERDICTS
 
-proc crossings::limit_text {row} {
-    set parts {}
-    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-    if {[dict exists $row min]} {
-        lappend parts "at least [dict get $row min]$unit"
+# signoff's own verdict lines, "row NAME, VERDICT: ..." a row, from the log of
+# a run. A verdict is met, missed or not measured, and any other wording
+# (a stretch row's) is kept as printed. A row line of another form is an error.
+proc crossings::read_verdicts {path} {
+    if {![file isfile $path]} {
+        return -code error "crossings: no such file $path"
     }
-    if {[dict exists $row max]} {
-        lappend parts "at most [dict get $row max]$unit"
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        if {![string match "row *" $line]} {
+            continue
+        }
+        if {![regexp {^row (\w+), ([^:]+?)(?:: (.*))?$} [string trimright $line] -> name verdict rest]} {
+            return -code error "crossings: $path line $line_number is garbled: [string trim $line]"
+        }
+        switch -glob -- $verdict {
+            "met*" { set kind met }
+            "missed*" { set kind missed }
+            "not measured*" { set kind "not measured" }
+            default { set kind printed }
+        }
+        lappend result [dict create row $name kind $kind text [string range [string trimright $line] [string length "row $name, "] end]]
     }
-    if {[dict exists $row stretch] && [dict get $row stretch]} {
-        return "no limit (stretch)"
-    }
-    if {$parts eq ""} {
-        return "no limit"
-    }
-    set text [join $parts ", "]
-    if {[dict exists $row samples]} {
-        append text ", [dict get $row samples] samples"
-    }
-    if {[dict exists $row corners] && ![dict exists $row at] && ![dict exists $row samples]} {
-        set names [lmap name [regexp -all -inline {"[^"]*"} [dict get $row corners]] {string trim $name \"}]
-        append text ", [join $names { and }] only"
-    }
-    return $text
-}
-
-# Whether a row's limit applies at a crossing: a stretch row and a row held
-# to named corners do not. A crossing row with its own conditions does, and
-# so does a mismatch row, which names the corners because its samples need them.
-proc crossings::binding {row} {
-    if {[dict exists $row stretch] && [dict get $row stretch]} {
-        return 0
-    }
-    if {![dict exists $row min] && ![dict exists $row max]} {
-        return 0
-    }
-    expr {![dict exists $row corners] || [dict exists $row at] || [dict exists $row samples]}
-}
-
-proc crossings::within {row value} {
-    variable number
-    if {![regexp "^$number\$" $value]} {
-        return 0
-    }
-    if {[dict exists $row min] && $value < [dict get $row min]} {
-        return 0
-    }
-    if {[dict exists $row max] && $value > [dict get $row max]} {
-        return 0
-    }
-    return 1
+    return $result
 }
 
 # RUNS
@@ -453,7 +379,7 @@ proc crossings::run_all {} {
 
 # Conditions, figures and state of one run
 proc crossings::gather_run {out bench corner} {
-    set record [dict create bench $bench corner $corner conditions {} values {} state ran detail "" status "" cpu_s ""]
+    set record [dict create bench $bench corner $corner conditions {} verdicts {} state ran detail "" status "" cpu_s ""]
     if {[catch {read_run_log $out.log} run]} {
         dict set record state crashed
         dict set record detail $run
@@ -465,13 +391,10 @@ proc crossings::gather_run {out bench corner} {
     set because [expr {$reason ne "" ? ", $reason" : ""}]
 
     set problems {}
-    set csv [file join $out spec values.csv]
-    if {[file isfile $csv]} {
-        if {[catch {read_values $csv} values]} {
-            lappend problems $values
-        } else {
-            dict set record values $values
-        }
+    if {[catch {read_verdicts $out.log} verdicts]} {
+        lappend problems $verdicts
+    } else {
+        dict set record verdicts $verdicts
     }
     set conditions {}
     foreach directory [lsort [glob -nocomplain -types d -directory [file join $out spec $bench] *]] {
@@ -515,15 +438,11 @@ proc crossings::gather_run {out bench corner} {
     return $record
 }
 
-# One table a bench: a line a figure, a column a condition. A cell is the
-# value with pass or miss against every binding row of its figure. A row
-# without conditions holds at every condition that a run made, and a crossing
-# row only where signoff ran it. A mismatch row is left out by --samples 0,
-# so its limit is put to the nominal run and marked so.
-proc crossings::bench_table {bench records rows} {
-    set bench_rows [lmap row $rows {
-        expr {[string match "$bench.*" [dict get $row figure]] ? $row : [continue]}
-    }]
+# One table a bench of what its runs printed, a line a figure and a column a
+# condition, then signoff's verdict on each row at each crossing as it printed
+# it. Limits and verdicts are signoff's alone. A row that signoff missed or
+# could not measure is a miss.
+proc crossings::bench_table {bench records} {
     set columns {}
     set figures {}
     foreach record $records {
@@ -536,75 +455,37 @@ proc crossings::bench_table {bench records rows} {
             }
         }
     }
-    foreach row $bench_rows {
-        set figure [string range [dict get $row figure] [string length $bench.] end]
-        if {$figure ni $figures} {
-            lappend figures $figure
-        }
-    }
-
-    set header [list Figure Limit]
+    set header [list Figure]
     foreach column $columns {
         lassign $column record name
         lappend header [dict get $record conditions $name where]
     }
     set lines {}
-    set misses {}
     foreach figure $figures {
-        set named [lmap row $bench_rows {expr {[dict get $row figure] eq "$bench.$figure" ? $row : [continue]}}]
-        set limits {}
-        foreach row $named {
-            set text [limit_text $row]
-            if {$text ni $limits} {
-                lappend limits $text
-            }
-        }
-        if {[llength $limits] == 0} {
-            set limits [list "no limit"]
-        }
-        set line [list $figure [join $limits "; "]]
+        set line [list $figure]
         foreach column $columns {
             lassign $column record name
-            set condition [dict get $record conditions $name]
-            set where [dict get $condition where]
-            set printed [dict get $condition figures]
-            set value ""
-            if {[dict exists $printed $figure]} {
-                set value [dict get $printed $figure]
-            }
-            set status {}
-            set applicable 0
-            foreach row $named {
-                set judged [lmap entry [dict get $record values] {
-                    expr {[dict get $entry row] eq [dict get $row name] && [dict get $entry where] eq $where ? $entry : [continue]}
-                }]
-                if {![binding $row] || ([dict exists $row at] && [llength $judged] == 0)} {
-                    continue
-                }
-                incr applicable
-                if {$value eq "" && [llength $judged] > 0} {
-                    set value [dict get [lindex $judged 0] value]
-                }
-                if {$value ne ""} {
-                    lappend status [expr {[within $row $value] ? "pass" : "miss"}][expr {[dict exists $row samples] ? " (nominal)" : ""}]
-                }
-            }
-            if {$value eq ""} {
-                set value none
-                if {$applicable > 0} {
-                    set status [list miss]
-                }
-            }
-            set word [lindex [lsort -unique $status] 0]
-            if {[lsearch -glob $status miss*] >= 0} {
-                set word [lindex $status [lsearch -glob $status miss*]]
-                lappend misses [list $bench $figure $where $value [join $limits "; "]]
-            }
-            lappend line [string trim "$value $word"]
+            set printed [dict get $record conditions $name figures]
+            lappend line [expr {[dict exists $printed $figure] ? [dict get $printed $figure] : "none"}]
         }
         lappend lines $line
     }
-    list [table $header $lines] $misses
+
+    set verdict_lines {}
+    set misses {}
+    foreach record $records {
+        foreach verdict [dict get $record verdicts] {
+            lappend verdict_lines [list [dict get $verdict row] [dict get $record corner] [dict get $verdict text]]
+            if {[dict get $verdict kind] in {missed {not measured}}} {
+                lappend misses [list $bench [dict get $verdict row] [dict get $record corner] [dict get $verdict text]]
+            }
+        }
+    }
+    set result [table $header $lines]
+    if {[llength $verdict_lines] > 0} {
+        lappend result "" {*}[table {Row Crossing "signoff's verdict"} $verdict_lines]
+    }
+    list $result $misses
 }
 
 # Simple table
@@ -635,9 +516,6 @@ proc crossings::results {corners start finish} {
     variable folder
     variable plan
     variable config
-    set tables [read_toml $root $config]
-    set rows [entries $tables spec]
-
     set records {}
     foreach {bench names} $plan {
         foreach corner $names {
@@ -710,7 +588,7 @@ proc crossings::results {corners start finish} {
     set benches [dict keys $plan]
     foreach bench $benches {
         set bench_records [lmap record $records {expr {[dict get $record bench] eq $bench ? $record : [continue]}}]
-        lassign [bench_table $bench $bench_records $rows] bench_lines misses
+        lassign [bench_table $bench $bench_records] bench_lines misses
         lappend all_misses {*}$misses
         lappend lines $bench [string repeat ~ [string length $bench]] "" {*}$bench_lines ""
     }
@@ -774,8 +652,8 @@ proc crossings::main {arguments} {
     splice $text
 
     foreach miss $misses {
-        lassign $miss bench figure where value limit
-        puts "miss: $bench $figure at $where: $value ($limit)"
+        lassign $miss bench row where text
+        puts "miss: $bench $row at $where: $text"
     }
     set broken 0
     foreach record $records {

@@ -52,17 +52,18 @@ The script exits with 1 when a run crashed, printed no figures or could not be r
 
 How signoff treats a corner that it is given:
 
-- ``--corner`` replaces the corners of every row, so a row held to tt (``startup_core_ratio``) is measured too. The tables show its limit as "tt only" and give it no verdict.
-- ``--samples 0`` leaves out the mismatch rows (static phase error and duty cycle). Their limits are put to the nominal run, and the verdict is marked nominal.
+- ``--corner`` replaces the corners of every row, so a row held to tt (``startup_core_ratio``) is judged at the crossing too.
+- ``--samples 0`` leaves out the mismatch rows (static phase error and duty cycle), so signoff gives them no verdict here. The tables show the nominal run's figure.
 - The ``at`` conditions of a row are run at any corner given. The startup bench's crossing rows made each startup run three simulations, at the corner, at the corner and −40 °C, and at the corner, 1.71 V and 125 °C. At ss_passive_low the third repeats the first, and at ff_passive_high the second repeats the first, so about 300 of the bench's 900 CPU seconds went on repeats. The other two are crossings of their own: ss at 1.71 V and −40 °C with low passives, and ff at 1.71 V and 125 °C with high passives.
-- The script compares each printed figure with every binding row that names it, at every condition that a run made. A crossing row is applied only where signoff ran it.
+- The verdicts in the tables are the lines that ``signoff sim`` printed for each row (``row NAME, VERDICT: ...``), copied as printed. The script judges no figure itself. A row that signoff missed or could not measure counts as a miss.
 
 Results
 -------
 
 The runs below were made with ``make crossings`` on the tree of commit 584449c (no circuit, bench, layout or configuration file changed between the runs and that commit, and the tables' own header names the commit before it with those files changed).
 The 30 runs used 63.0 CPU minutes and took 33 minutes with two runs at a time.
-Two runs printed no figures, and the tables mark 20 misses, 14 of them figures that those two runs could not give.
+The tables were written again from the same run folders by ``tclsh benches/crossings.tcl gather`` once the script took its verdicts from signoff's own lines, and no bench was run again for that.
+Two runs printed no figures, and signoff gave 20 verdicts of missed or not measured, 14 of them on rows that those two runs could not give.
 The pfd, div, buffer and tail benches met every row at every crossing.
 
 The first run of the script, on the bank's schematic before the layout (commit 0f1a8d1), found the divider and the knee fit below, which are mended, and the misses that are still open.
@@ -186,221 +187,392 @@ The runs used 63.0 CPU minutes in all, summed from each run's own times.
 startup
 ~~~~~~~
 
-=========================  ======================  ==============  =======================  ================================  ===============  ========================  =================================
-Figure                     Limit                   ss_passive_low  ss_passive_low temp=-40  ss_passive_low temp=125 vdd=1.71  ff_passive_high  ff_passive_high temp=-40  ff_passive_high temp=125 vdd=1.71
-=========================  ======================  ==============  =======================  ================================  ===============  ========================  =================================
-trial                      no limit                1.500000e+01    1.700000e+01             1.500000e+01                      1.500000e+01     1.500000e+01              1.700000e+01
-reached                    no limit                1.710000e+00    1.710000e+00             1.710000e+00                      -8.483191e-08    -8.483191e-08             1.154927e-06
-calibrated_code            no limit                15              17                       15                                16               16                        18
-fallback_code              no limit                25              25                       25                                25               25                        25
-knee_code                  at least 4, at most 27  16.27 pass      15.57 pass               16.27 pass                        15.41 pass       15.41 pass                17.55 pass
-knee_offset                at least -1, at most 1  -1.273 miss     1.432 miss               -1.273 miss                       0.5914 pass      0.5914 pass               0.4538 pass
-target_mv                  no limit                845.8           1101                     845.8                             948              948                       677.1
-start_calibrated_mv        no limit                876.6           1102                     876.6                             967.6            967.6                     707.3
-start_fallback_mv          no limit                1213            1340                     1213                              1235             1235                      922.3
-start_margin_mv            at least 0 mV           30.76 pass      0.3671 pass              30.76 pass                        19.53 pass       19.53 pass                30.14 pass
-core_calibrated_ma         no limit                2.241           2.273                    2.241                             2.473            2.473                     2.596
-core_fallback_ma           no limit                3.488           3.176                    3.488                             3.679            3.679                     3.506
-core_ratio                 at most 0.8, tt only    0.6426          0.7157                   0.6426                            0.6722           0.6722                    0.7406
-stress_nmos_v              at most 1.95 V          1.667 pass      1.69 pass                1.667 pass                        1.888 pass       1.888 pass                1.657 pass
-stress_pmos_v              at most 1.95 V          1.438 pass      1.49 pass                1.438 pass                        1.39 pass        1.39 pass                 1.207 pass
-stress_tail_unit_v         at most 1.95 V          0.7186 pass     0.7918 pass              0.7186 pass                       0.7611 pass      0.7611 pass               0.6777 pass
-stress_varactor_v          at most 1.95 V          1.763 pass      1.776 pass               1.763 pass                        1.761 pass       1.761 pass                1.729 pass
-stress_varactor_channel_v  no limit                1.763           1.776                    1.763                             1.761            1.761                     1.729
-stress_varactor_well_v     no limit                1.763           1.776                    1.763                             1.761            1.761                     1.729
-stress_switch_off_v        at most 1.95 V          1.415 pass      1.348 pass               1.415 pass                        1.629 pass       1.629 pass                1.476 pass
-stress_switch_on_v         at most 1.95 V          1.722 pass      1.717 pass               1.722 pass                        1.903 pass       1.903 pass                1.727 pass
-switch_junction_v          at least 0 V            0.4113 pass     0.2934 pass              0.4113 pass                       0.5298 pass      0.5298 pass               0.5571 pass
-stress_vctrl_top_v         no limit                1.65            1.65                     1.65                              1.65             1.65                      1.65
-stress_vctrl_bottom_v      no limit                0.45            0.45                     0.45                              0.45             0.45                      0.45
-stress_swing_min_mv        no limit                866             1081                     866                               950.9            950.9                     700.5
-decision_code              no limit                15              17                       15                                16               16                        18
-swing_code                 no limit                15              17                       15                                16               16                        18
-code_gap                   at most 1               0 pass          0 pass                   0 pass                            0 pass           0 pass                    0 pass
-monotonic                  at least 1              1 pass          1 pass                   1 pass                            1 pass           1 pass                    1 pass
-stable                     at least 1              1 pass          1 pass                   1 pass                            1 pass           1 pass                    1 pass
-settle_mv                  no limit                4.265           2.914                    4.265                             1.997            1.997                     3.522
-swing_mv_6                 no limit                313.4           418.2                    313.4                             388.6            388.6                     0.1615
-swing_mv_9                 no limit                550.8           667.2                    550.8                             616.7            616.7                     297.2
-swing_mv_12                no limit                729.9           872.5                    729.9                             792.1            792.1                     455.3
-swing_mv_14                no limit                829.5           976.5                    829.5                             885.4            885.4                     546.2
-swing_mv_15                no limit                874.7           1021                     874.7                             927              927                       588.8
-swing_mv_16                no limit                925.1           1067                     925.1                             970              970                       636.4
-swing_mv_17                no limit                960.1           1102                     960.1                             1004             1004                      670.2
-swing_mv_18                no limit                997.5           1138                     997.5                             1038             1038                      706.4
-swing_mv_19                no limit                1033            1171                     1033                              1070             1070                      740.6
-swing_mv_20                no limit                1068            1204                     1068                              1101             1101                      775.1
-swing_mv_22                no limit                1130            1262                     1130                              1158             1158                      836.7
-swing_mv_26                no limit                1243            1365                     1243                              1261             1261                      950.5
-swing_mv_31                no limit                1349            1467                     1349                              1370             1370                      1071
-=========================  ======================  ==============  =======================  ================================  ===============  ========================  =================================
+=========================  ==============  =======================  ================================  ===============  ========================  =================================
+Figure                     ss_passive_low  ss_passive_low temp=-40  ss_passive_low temp=125 vdd=1.71  ff_passive_high  ff_passive_high temp=-40  ff_passive_high temp=125 vdd=1.71
+=========================  ==============  =======================  ================================  ===============  ========================  =================================
+trial                      15.0            17.0                     15.0                              15.0             15.0                      17.0
+reached                    1.71            1.71                     1.71                              -8.483191e-8     -8.483191e-8              1.154927e-6
+calibrated_code            15              17                       15                                16               16                        18
+fallback_code              25              25                       25                                25               25                        25
+knee_code                  16.27           15.57                    16.27                             15.41            15.41                     17.55
+knee_offset                -1.273          1.432                    -1.273                            0.5914           0.5914                    0.4538
+target_mv                  845.8           1101                     845.8                             948              948                       677.1
+start_calibrated_mv        876.6           1102                     876.6                             967.6            967.6                     707.3
+start_fallback_mv          1213            1340                     1213                              1235             1235                      922.3
+start_margin_mv            30.76           0.3671                   30.76                             19.53            19.53                     30.14
+core_calibrated_ma         2.241           2.273                    2.241                             2.473            2.473                     2.596
+core_fallback_ma           3.488           3.176                    3.488                             3.679            3.679                     3.506
+core_ratio                 0.6426          0.7157                   0.6426                            0.6722           0.6722                    0.7406
+stress_nmos_v              1.667           1.69                     1.667                             1.888            1.888                     1.657
+stress_pmos_v              1.438           1.49                     1.438                             1.39             1.39                      1.207
+stress_tail_unit_v         0.7186          0.7918                   0.7186                            0.7611           0.7611                    0.6777
+stress_varactor_v          1.763           1.776                    1.763                             1.761            1.761                     1.729
+stress_varactor_channel_v  1.763           1.776                    1.763                             1.761            1.761                     1.729
+stress_varactor_well_v     1.763           1.776                    1.763                             1.761            1.761                     1.729
+stress_switch_off_v        1.415           1.348                    1.415                             1.629            1.629                     1.476
+stress_switch_on_v         1.722           1.717                    1.722                             1.903            1.903                     1.727
+switch_junction_v          0.4113          0.2934                   0.4113                            0.5298           0.5298                    0.5571
+stress_vctrl_top_v         1.65            1.65                     1.65                              1.65             1.65                      1.65
+stress_vctrl_bottom_v      0.45            0.45                     0.45                              0.45             0.45                      0.45
+stress_swing_min_mv        866             1081                     866                               950.9            950.9                     700.5
+decision_code              15              17                       15                                16               16                        18
+swing_code                 15              17                       15                                16               16                        18
+code_gap                   0               0                        0                                 0                0                         0
+monotonic                  1               1                        1                                 1                1                         1
+stable                     1               1                        1                                 1                1                         1
+settle_mv                  4.265           2.914                    4.265                             1.997            1.997                     3.522
+swing_mv_6                 313.4           418.2                    313.4                             388.6            388.6                     0.1615
+swing_mv_9                 550.8           667.2                    550.8                             616.7            616.7                     297.2
+swing_mv_12                729.9           872.5                    729.9                             792.1            792.1                     455.3
+swing_mv_14                829.5           976.5                    829.5                             885.4            885.4                     546.2
+swing_mv_15                874.7           1021                     874.7                             927              927                       588.8
+swing_mv_16                925.1           1067                     925.1                             970              970                       636.4
+swing_mv_17                960.1           1102                     960.1                             1004             1004                      670.2
+swing_mv_18                997.5           1138                     997.5                             1038             1038                      706.4
+swing_mv_19                1033            1171                     1033                              1070             1070                      740.6
+swing_mv_20                1068            1204                     1068                              1101             1101                      775.1
+swing_mv_22                1130            1262                     1130                              1158             1158                      836.7
+swing_mv_26                1243            1365                     1243                              1261             1261                      950.5
+swing_mv_31                1349            1467                     1349                              1370             1370                      1071
+=========================  ==============  =======================  ================================  ===============  ========================  =================================
+
+=============================  ===============  ============================================================================================
+Row                            Crossing         signoff's verdict
+=============================  ===============  ============================================================================================
+startup_knee_offset            ss_passive_low   missed on the schematic: -1.273 (at least -1, at most 1) at ss_passive_low
+startup_knee_offset_slow_cold  ss_passive_low   missed on the schematic: 1.432 (at least -1, at most 1) at ss_passive_low temp=-40
+startup_knee_offset_fast_hot   ss_passive_low   missed on the schematic: -1.273 (at least -1, at most 1) at ss_passive_low temp=125 vdd=1.71
+startup_knee                   ss_passive_low   met on the schematic: 16.27 (at least 4, at most 27) at ss_passive_low
+startup_start                  ss_passive_low   met on the schematic: 30.76 mV (at least 0) at ss_passive_low
+startup_start_slow_cold        ss_passive_low   met on the schematic: 0.3671 mV (at least 0) at ss_passive_low temp=-40
+startup_start_fast_hot         ss_passive_low   met on the schematic: 30.76 mV (at least 0) at ss_passive_low temp=125 vdd=1.71
+startup_core_ratio             ss_passive_low   met on the schematic: 0.6426 (at most 0.8) at ss_passive_low
+startup_stress_nmos            ss_passive_low   met on the schematic: 1.667 V (at most 1.95) at ss_passive_low
+startup_stress_pmos            ss_passive_low   met on the schematic: 1.438 V (at most 1.95) at ss_passive_low
+startup_stress_tail            ss_passive_low   met on the schematic: 0.7186 V (at most 1.95) at ss_passive_low
+startup_stress_varactor        ss_passive_low   met on the schematic: 1.763 V (at most 1.95) at ss_passive_low
+startup_stress_switch_off      ss_passive_low   met on the schematic: 1.415 V (at most 1.95) at ss_passive_low
+startup_stress_switch_on       ss_passive_low   met on the schematic: 1.722 V (at most 1.95) at ss_passive_low
+startup_switch_junction        ss_passive_low   met on the schematic: 0.4113 V (at least 0) at ss_passive_low
+startup_code_gap               ss_passive_low   met on the schematic: 0 (at most 1) at ss_passive_low
+startup_monotonic              ss_passive_low   met on the schematic: 1 (at least 1) at ss_passive_low
+startup_stable                 ss_passive_low   met on the schematic: 1 (at least 1) at ss_passive_low
+startup_knee_offset            ff_passive_high  met on the schematic: 0.5914 (at least -1, at most 1) at ff_passive_high
+startup_knee_offset_slow_cold  ff_passive_high  met on the schematic: 0.5914 (at least -1, at most 1) at ff_passive_high temp=-40
+startup_knee_offset_fast_hot   ff_passive_high  met on the schematic: 0.4538 (at least -1, at most 1) at ff_passive_high temp=125 vdd=1.71
+startup_knee                   ff_passive_high  met on the schematic: 15.41 (at least 4, at most 27) at ff_passive_high
+startup_start                  ff_passive_high  met on the schematic: 19.53 mV (at least 0) at ff_passive_high
+startup_start_slow_cold        ff_passive_high  met on the schematic: 19.53 mV (at least 0) at ff_passive_high temp=-40
+startup_start_fast_hot         ff_passive_high  met on the schematic: 30.14 mV (at least 0) at ff_passive_high temp=125 vdd=1.71
+startup_core_ratio             ff_passive_high  met on the schematic: 0.6722 (at most 0.8) at ff_passive_high
+startup_stress_nmos            ff_passive_high  met on the schematic: 1.888 V (at most 1.95) at ff_passive_high
+startup_stress_pmos            ff_passive_high  met on the schematic: 1.39 V (at most 1.95) at ff_passive_high
+startup_stress_tail            ff_passive_high  met on the schematic: 0.7611 V (at most 1.95) at ff_passive_high
+startup_stress_varactor        ff_passive_high  met on the schematic: 1.761 V (at most 1.95) at ff_passive_high
+startup_stress_switch_off      ff_passive_high  met on the schematic: 1.629 V (at most 1.95) at ff_passive_high
+startup_stress_switch_on       ff_passive_high  met on the schematic: 1.903 V (at most 1.95) at ff_passive_high
+startup_switch_junction        ff_passive_high  met on the schematic: 0.5298 V (at least 0) at ff_passive_high
+startup_code_gap               ff_passive_high  met on the schematic: 0 (at most 1) at ff_passive_high
+startup_monotonic              ff_passive_high  met on the schematic: 1 (at least 1) at ff_passive_high
+startup_stable                 ff_passive_high  met on the schematic: 1 (at least 1) at ff_passive_high
+=============================  ===============  ============================================================================================
 
 osc
 ~~~
 
-================  =====================================  =========  ==========  ==============  ===============
-Figure            Limit                                  ss_cold    ff_hot_low  ss_passive_low  ff_passive_high
-================  =====================================  =========  ==========  ==============  ===============
-fmin_mhz          at most 3900 MHz                       none miss  none miss   3702.72 pass    3407.27 pass
-fmax_mhz          at least 4100 MHz                      none miss  none miss   4470.93 pass    4335.66 pass
-overlap_pct       at least 30 %                          none miss  none miss   52.76 pass      43.78 pass
-kvco_mhz_per_v    at least 110 MHz/V, at most 220 MHz/V  none miss  none miss   135.36 pass     177.23 pass
-band_4g           no limit                               none       none        8               4
-margin_steps      at least 0.2                           none miss  none miss   0.611 pass      0.973 pass
-mid_position_min  at least 0.3333                        none miss  none miss   0.398 pass      0.600 pass
-mid_position_max  at most 0.6667                         none miss  none miss   0.439 pass      0.624 pass
-f_lo_b0           no limit                               none       none        4470.93         4335.66
-f_mid_b0          no limit                               none       none        4405.17         4283.22
-f_hi_b0           no limit                               none       none        4353.67         4204.52
-f_lo_b1           no limit                               none       none        4415.04         4260.68
-f_mid_b1          no limit                               none       none        4350.77         4210.68
-f_hi_b1           no limit                               none       none        4301.05         4134.96
-f_lo_b2           no limit                               none       none        4359.47         4187.73
-f_mid_b2          no limit                               none       none        4296.71         4140.04
-f_hi_b2           no limit                               none       none        4248.75         4067.18
-f_lo_b3           no limit                               none       none        4307.48         4119.96
-f_mid_b3          no limit                               none       none        4246.10         4074.39
-f_hi_b3           no limit                               none       none        4199.76         4004.11
-f_lo_b4           no limit                               none       none        4255.64         4053.73
-f_mid_b4          no limit                               none       none        4195.66         4010.16
-f_hi_b4           no limit                               none       none        4150.89         3942.43
-f_lo_b5           no limit                               none       none        4206.44         3991.39
-f_mid_b5          no limit                               none       none        4147.75         3949.62
-f_hi_b5           no limit                               none       none        4104.48         3884.20
-f_lo_b6           no limit                               none       none        4157.78         3930.76
-f_mid_b6          no limit                               none       none        4100.39         3890.74
-f_hi_b6           no limit                               none       none        4058.54         3827.52
-f_lo_b7           no limit                               none       none        4111.78         3873.78
-f_mid_b7          no limit                               none       none        4055.61         3835.35
-f_hi_b7           no limit                               none       none        4015.10         3774.22
-f_lo_b8           no limit                               none       none        4066.95         3818.94
-f_mid_b8          no limit                               none       none        4011.92         3781.98
-f_hi_b8           no limit                               none       none        3972.69         3722.79
-f_lo_b9           no limit                               none       none        4023.19         3765.95
-f_mid_b9          no limit                               none       none        3969.28         3730.38
-f_hi_b9           no limit                               none       none        3931.27         3673.07
-f_lo_b10          no limit                               none       none        3979.50         3713.91
-f_mid_b10         no limit                               none       none        3926.71         3679.66
-f_hi_b10          no limit                               none       none        3889.91         3624.11
-f_lo_b11          no limit                               none       none        3938.48         3665.08
-f_mid_b11         no limit                               none       none        3886.68         3632.05
-f_hi_b11          no limit                               none       none        3850.96         3578.16
-f_lo_b12          no limit                               none       none        3897.64         3617.24
-f_mid_b12         no limit                               none       none        3846.85         3585.36
-f_hi_b12          no limit                               none       none        3812.23         3533.07
-f_lo_b13          no limit                               none       none        3858.44         3571.51
-f_mid_b13         no limit                               none       none        3808.60         3540.68
-f_hi_b13          no limit                               none       none        3774.96         3489.88
-f_lo_b14          no limit                               none       none        3819.51         3526.65
-f_mid_b14         no limit                               none       none        3770.57         3496.84
-f_hi_b14          no limit                               none       none        3737.92         3447.49
-f_lo_b15          no limit                               none       none        3782.55         3484.16
-f_mid_b15         no limit                               none       none        3734.45         3455.29
-f_hi_b15          no limit                               none       none        3702.72         3407.27
-================  =====================================  =========  ==========  ==============  ===============
+================  =======  ==========  ==============  ===============
+Figure            ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
+================  =======  ==========  ==============  ===============
+fmin_mhz          none     none        3702.72         3407.27
+fmax_mhz          none     none        4470.93         4335.66
+overlap_pct       none     none        52.76           43.78
+kvco_mhz_per_v    none     none        135.36          177.23
+band_4g           none     none        8               4
+margin_steps      none     none        0.611           0.973
+mid_position_min  none     none        0.398           0.6
+mid_position_max  none     none        0.439           0.624
+f_lo_b0           none     none        4470.93         4335.66
+f_mid_b0          none     none        4405.17         4283.22
+f_hi_b0           none     none        4353.67         4204.52
+f_lo_b1           none     none        4415.04         4260.68
+f_mid_b1          none     none        4350.77         4210.68
+f_hi_b1           none     none        4301.05         4134.96
+f_lo_b2           none     none        4359.47         4187.73
+f_mid_b2          none     none        4296.71         4140.04
+f_hi_b2           none     none        4248.75         4067.18
+f_lo_b3           none     none        4307.48         4119.96
+f_mid_b3          none     none        4246.1          4074.39
+f_hi_b3           none     none        4199.76         4004.11
+f_lo_b4           none     none        4255.64         4053.73
+f_mid_b4          none     none        4195.66         4010.16
+f_hi_b4           none     none        4150.89         3942.43
+f_lo_b5           none     none        4206.44         3991.39
+f_mid_b5          none     none        4147.75         3949.62
+f_hi_b5           none     none        4104.48         3884.2
+f_lo_b6           none     none        4157.78         3930.76
+f_mid_b6          none     none        4100.39         3890.74
+f_hi_b6           none     none        4058.54         3827.52
+f_lo_b7           none     none        4111.78         3873.78
+f_mid_b7          none     none        4055.61         3835.35
+f_hi_b7           none     none        4015.1          3774.22
+f_lo_b8           none     none        4066.95         3818.94
+f_mid_b8          none     none        4011.92         3781.98
+f_hi_b8           none     none        3972.69         3722.79
+f_lo_b9           none     none        4023.19         3765.95
+f_mid_b9          none     none        3969.28         3730.38
+f_hi_b9           none     none        3931.27         3673.07
+f_lo_b10          none     none        3979.5          3713.91
+f_mid_b10         none     none        3926.71         3679.66
+f_hi_b10          none     none        3889.91         3624.11
+f_lo_b11          none     none        3938.48         3665.08
+f_mid_b11         none     none        3886.68         3632.05
+f_hi_b11          none     none        3850.96         3578.16
+f_lo_b12          none     none        3897.64         3617.24
+f_mid_b12         none     none        3846.85         3585.36
+f_hi_b12          none     none        3812.23         3533.07
+f_lo_b13          none     none        3858.44         3571.51
+f_mid_b13         none     none        3808.6          3540.68
+f_hi_b13          none     none        3774.96         3489.88
+f_lo_b14          none     none        3819.51         3526.65
+f_mid_b14         none     none        3770.57         3496.84
+f_hi_b14          none     none        3737.92         3447.49
+f_lo_b15          none     none        3782.55         3484.16
+f_mid_b15         none     none        3734.45         3455.29
+f_hi_b15          none     none        3702.72         3407.27
+================  =======  ==========  ==============  ===============
+
+=====================  ===============  ====================================================================================================================================================================================================
+Row                    Crossing         signoff's verdict
+=====================  ===============  ====================================================================================================================================================================================================
+band_low_edge          ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+band_high_edge         ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+band_overlap           ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+osc_mid_position_low   ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+osc_mid_position_high  ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+osc_gain               ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+osc_margin             ss_cold          not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ss_cold/spec/osc/ss_cold/post.log
+band_low_edge          ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+band_high_edge         ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+band_overlap           ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+osc_mid_position_low   ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+osc_mid_position_high  ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+osc_gain               ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+osc_margin             ff_hot_low       not measured: 1 of 1 runs gave no value: at ff_hot_low, the post of bench osc exited with 1: (file "measure/osc_post.tcl" line 173); see build/crossings/osc_ff_hot_low/spec/osc/ff_hot_low/post.log
+band_low_edge          ss_passive_low   met on the schematic: 3702.72 MHz (at most 3900) at ss_passive_low
+band_high_edge         ss_passive_low   met on the schematic: 4470.93 MHz (at least 4100) at ss_passive_low
+band_overlap           ss_passive_low   met on the schematic: 52.76 % (at least 30) at ss_passive_low
+osc_mid_position_low   ss_passive_low   met on the schematic: 0.398 (at least 0.3333) at ss_passive_low
+osc_mid_position_high  ss_passive_low   met on the schematic: 0.439 (at most 0.6667) at ss_passive_low
+osc_gain               ss_passive_low   met on the schematic: 135.36 MHz/V (at least 110, at most 220) at ss_passive_low
+osc_margin             ss_passive_low   met on the schematic: 0.611 (at least 0.2) at ss_passive_low
+band_low_edge          ff_passive_high  met on the schematic: 3407.27 MHz (at most 3900) at ff_passive_high
+band_high_edge         ff_passive_high  met on the schematic: 4335.66 MHz (at least 4100) at ff_passive_high
+band_overlap           ff_passive_high  met on the schematic: 43.78 % (at least 30) at ff_passive_high
+osc_mid_position_low   ff_passive_high  met on the schematic: 0.6 (at least 0.3333) at ff_passive_high
+osc_mid_position_high  ff_passive_high  met on the schematic: 0.624 (at most 0.6667) at ff_passive_high
+osc_gain               ff_passive_high  met on the schematic: 177.23 MHz/V (at least 110, at most 220) at ff_passive_high
+osc_margin             ff_passive_high  met on the schematic: 0.973 (at least 0.2) at ff_passive_high
+=====================  ===============  ====================================================================================================================================================================================================
 
 gain
 ~~~~
 
-==========================  =================================  ==========  ==========  ==============  ===============
-Figure                      Limit                              ss_cold     ff_hot_low  ss_passive_low  ff_passive_high
-==========================  =================================  ==========  ==========  ==============  ===============
-band                        no limit                           5           6           8               4
-tail_code                   no limit                           18          16          15              15
-lock_vctrl_v                no limit                           0.9681      1.0443      0.9128          0.9073
-kvco_mhz_per_v              no limit                           146.60      28.32       148.66          190.86
-kvco_step_mhz_per_v         no limit                           154.15      31.55       149.15          192.64
-curve_rms_mhz               no limit                           0.013       0.013       0.031           0.028
-icp_ua                      no limit                           341.53      414.51      421.31          381.56
-icp_up_ua                   no limit                           341.43      414.30      421.33          381.61
-icp_dn_ua                   no limit                           341.63      414.72      421.29          381.51
-varactor_load_pf            no limit                           0.387       0.626       0.476           0.382
-doublet_fast_share          no limit                           0.7124      0.5870      0.7548          0.7852
-doublet_tau_ns              no limit                           42.19       35.54       24.28           35.50
-bandwidth_mhz               at least 1.5 MHz, at most 4.5 MHz  2.048 pass  0.533 miss  2.180 pass      2.985 pass
-phase_margin_deg            at least 55 deg                    66.25 pass  45.94 miss  66.11 pass      66.03 pass
-bandwidth_low_gain_mhz      no limit                           1.583       1.605       1.654           1.806
-phase_margin_low_gain_deg   no limit                           67.17       60.31       65.53           69.23
-bandwidth_high_gain_mhz     no limit                           2.919       2.905       3.121           3.386
-phase_margin_high_gain_deg  no limit                           63.44       57.17       64.58           64.63
-closed_loop_mhz             no limit                           2.999       0.812       3.201           4.513
-cpu_s                       no limit                           161.2       155.0       163.5           166.7
-==========================  =================================  ==========  ==========  ==============  ===============
+==========================  =======  ==========  ==============  ===============
+Figure                      ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
+==========================  =======  ==========  ==============  ===============
+band                        5        6           8               4
+tail_code                   18       16          15              15
+lock_vctrl_v                0.9681   1.0443      0.9128          0.9073
+kvco_mhz_per_v              146.6    28.32       148.66          190.86
+kvco_step_mhz_per_v         154.15   31.55       149.15          192.64
+curve_rms_mhz               0.013    0.013       0.031           0.028
+icp_ua                      341.53   414.51      421.31          381.56
+icp_up_ua                   341.43   414.3       421.33          381.61
+icp_dn_ua                   341.63   414.72      421.29          381.51
+varactor_load_pf            0.387    0.626       0.476           0.382
+doublet_fast_share          0.7124   0.587       0.7548          0.7852
+doublet_tau_ns              42.19    35.54       24.28           35.5
+bandwidth_mhz               2.048    0.533       2.18            2.985
+phase_margin_deg            66.25    45.94       66.11           66.03
+bandwidth_low_gain_mhz      1.583    1.605       1.654           1.806
+phase_margin_low_gain_deg   67.17    60.31       65.53           69.23
+bandwidth_high_gain_mhz     2.919    2.905       3.121           3.386
+phase_margin_high_gain_deg  63.44    57.17       64.58           64.63
+closed_loop_mhz             2.999    0.812       3.201           4.513
+cpu_s                       161.2    155.0       163.5           166.7
+==========================  =======  ==========  ==============  ===============
+
+==============  ===============  ==============================================================================
+Row             Crossing         signoff's verdict
+==============  ===============  ==============================================================================
+loop_bandwidth  ss_cold          met on the schematic: 2.048 MHz (at least 1.5, at most 4.5) at ss_cold
+phase_margin    ss_cold          met on the schematic: 66.25 deg (at least 55) at ss_cold
+loop_bandwidth  ff_hot_low       missed on the schematic: 0.533 MHz (at least 1.5, at most 4.5) at ff_hot_low
+phase_margin    ff_hot_low       missed on the schematic: 45.94 deg (at least 55) at ff_hot_low
+loop_bandwidth  ss_passive_low   met on the schematic: 2.18 MHz (at least 1.5, at most 4.5) at ss_passive_low
+phase_margin    ss_passive_low   met on the schematic: 66.11 deg (at least 55) at ss_passive_low
+loop_bandwidth  ff_passive_high  met on the schematic: 2.985 MHz (at least 1.5, at most 4.5) at ff_passive_high
+phase_margin    ff_passive_high  met on the schematic: 66.03 deg (at least 55) at ff_passive_high
+==============  ===============  ==============================================================================
 
 pump
 ~~~~
 
-=================  =========================  =====================  ======================  ======================  ======================
-Figure             Limit                      ss_cold                ff_hot_low              ss_passive_low          ff_passive_high
-=================  =========================  =====================  ======================  ======================  ======================
-static_error_ps    at most 50 ps, 10 samples  17.133 pass (nominal)  17.2912 pass (nominal)  1.80964 pass (nominal)  3.48326 pass (nominal)
-static_offset_ps   no limit                   -17.133                17.2912                 -1.80964                3.48326
-icp_up_ua          no limit                   339.702                410.009                 420.967                 381.355
-icp_dn_ua          no limit                   339.913                410.348                 420.916                 381.251
-mismatch_sample    no limit                   0                      0                       0                       0
-icp_up_low_ua      no limit                   324.745                390.192                 402.028                 362.065
-icp_dn_low_ua      no limit                   324.736                390.413                 401.74                  361.919
-icp_up_high_ua     no limit                   350.396                423.141                 432.274                 395.551
-icp_dn_high_ua     no limit                   340.249                422.778                 430.287                 395.163
-current_ma         no limit                   0.936943               1.15412                 1.16887                 1.05509
-kvco_mhz_per_v     no limit                   220                    220                     220                     220
-ripple_tone_mv     no limit                   0.7928                 0.5019                  0.4818                  0.4384
-spur_dbc           at most -40 dBc            -63.13 pass            -67.10 pass             -67.45 pass             -68.27 pass
-source_full_ratio  at least 0.95              1.0010 pass            1.0303 pass             1.0223 pass             1.0365 pass
-sink_full_ratio    at least 0.95              0.9560 pass            0.9517 pass             0.9550 pass             0.9494 miss
-top_rail_v         at most 1.65 V             1.4270 pass            1.4151 pass             1.4308 pass             1.5575 pass
-=================  =========================  =====================  ======================  ======================  ======================
+=================  ========  ==========  ==============  ===============
+Figure             ss_cold   ff_hot_low  ss_passive_low  ff_passive_high
+=================  ========  ==========  ==============  ===============
+static_error_ps    17.133    17.2912     1.80964         3.48326
+static_offset_ps   -17.133   17.2912     -1.80964        3.48326
+icp_up_ua          339.702   410.009     420.967         381.355
+icp_dn_ua          339.913   410.348     420.916         381.251
+mismatch_sample    0         0           0               0
+icp_up_low_ua      324.745   390.192     402.028         362.065
+icp_dn_low_ua      324.736   390.413     401.74          361.919
+icp_up_high_ua     350.396   423.141     432.274         395.551
+icp_dn_high_ua     340.249   422.778     430.287         395.163
+current_ma         0.936943  1.15412     1.16887         1.05509
+kvco_mhz_per_v     220       220         220             220
+ripple_tone_mv     0.7928    0.5019      0.4818          0.4384
+spur_dbc           -63.13    -67.1       -67.45          -68.27
+source_full_ratio  1.001     1.0303      1.0223          1.0365
+sink_full_ratio    0.956     0.9517      0.955           0.9494
+top_rail_v         1.427     1.4151      1.4308          1.5575
+=================  ========  ==========  ==============  ===============
+
+================  ===============  ==================================================================
+Row               Crossing         signoff's verdict
+================  ===============  ==================================================================
+reference_spur    ss_cold          met on the schematic: -63.13 dBc (at most -40) at ss_cold
+pump_top_rail     ss_cold          met on the schematic: 1.427 V (at most 1.65) at ss_cold
+pump_source_full  ss_cold          met on the schematic: 1.001 (at least 0.95) at ss_cold
+pump_sink_full    ss_cold          met on the schematic: 0.956 (at least 0.95) at ss_cold
+reference_spur    ff_hot_low       met on the schematic: -67.1 dBc (at most -40) at ff_hot_low
+pump_top_rail     ff_hot_low       met on the schematic: 1.4151 V (at most 1.65) at ff_hot_low
+pump_source_full  ff_hot_low       met on the schematic: 1.0303 (at least 0.95) at ff_hot_low
+pump_sink_full    ff_hot_low       met on the schematic: 0.9517 (at least 0.95) at ff_hot_low
+reference_spur    ss_passive_low   met on the schematic: -67.45 dBc (at most -40) at ss_passive_low
+pump_top_rail     ss_passive_low   met on the schematic: 1.4308 V (at most 1.65) at ss_passive_low
+pump_source_full  ss_passive_low   met on the schematic: 1.0223 (at least 0.95) at ss_passive_low
+pump_sink_full    ss_passive_low   met on the schematic: 0.955 (at least 0.95) at ss_passive_low
+reference_spur    ff_passive_high  met on the schematic: -68.27 dBc (at most -40) at ff_passive_high
+pump_top_rail     ff_passive_high  met on the schematic: 1.5575 V (at most 1.65) at ff_passive_high
+pump_source_full  ff_passive_high  met on the schematic: 1.0365 (at least 0.95) at ff_passive_high
+pump_sink_full    ff_passive_high  missed on the schematic: 0.9494 (at least 0.95) at ff_passive_high
+================  ===============  ==================================================================
 
 pfd
 ~~~
 
-=====================  ===============================  ==========  ==========  ==============  ===============
-Figure                 Limit                            ss_cold     ff_hot_low  ss_passive_low  ff_passive_high
-=====================  ===============================  ==========  ==========  ==============  ===============
-reset_pulse_ps         at least 150 ps, at most 600 ps  288.9 pass  247.9 pass  319.8 pass      177.4 pass
-up_minus_dn_lead20_ps  at least -30 ps, at most -10 ps  -18.6 pass  -19.0 pass  -18.5 pass      -18.8 pass
-up_minus_dn_lag20_ps   at least 10 ps, at most 30 ps    21.1 pass   20.6 pass   20.6 pass       20.3 pass
-window_ps              at least 120 ps, at most 280 ps  276.7 pass  175.8 pass  215.6 pass      150.5 pass
-window_skew_ps         no limit (stretch)               0.5         1.0         0.9             -9.1
-window_errors          at most 0                        0 pass      0 pass      0 pass          0 pass
-supply_ua              at most 150 uA                   70.3 pass   72.0 pass   68.3 pass       77.7 pass
-=====================  ===============================  ==========  ==========  ==============  ===============
+=====================  =======  ==========  ==============  ===============
+Figure                 ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
+=====================  =======  ==========  ==============  ===============
+reset_pulse_ps         288.9    247.9       319.8           177.4
+up_minus_dn_lead20_ps  -18.6    -19.0       -18.5           -18.8
+up_minus_dn_lag20_ps   21.1     20.6        20.6            20.3
+window_ps              276.7    175.8       215.6           150.5
+window_skew_ps         0.5      1.0         0.9             -9.1
+window_errors          0        0           0               0
+supply_ua              70.3     72.0        68.3            77.7
+=====================  =======  ==========  ==============  ===============
+
+=================  ===============  =============================================================================
+Row                Crossing         signoff's verdict
+=================  ===============  =============================================================================
+pfd_window_errors  ss_cold          met on the schematic: 0 (at most 0) at ss_cold
+pfd_window         ss_cold          met on the schematic: 276.7 ps (at least 120, at most 280) at ss_cold
+pfd_reset_pulse    ss_cold          met on the schematic: 288.9 ps (at least 150, at most 600) at ss_cold
+pfd_current        ss_cold          met on the schematic: 70.3 uA (at most 150) at ss_cold
+pfd_net_lag20      ss_cold          met on the schematic: 21.1 ps (at least 10, at most 30) at ss_cold
+pfd_net_lead20     ss_cold          met on the schematic: -18.6 ps (at least -30, at most -10) at ss_cold
+pfd_skew           ss_cold          measured on the schematic: 0.5 ps (no limit) at ss_cold
+pfd_window_errors  ff_hot_low       met on the schematic: 0 (at most 0) at ff_hot_low
+pfd_window         ff_hot_low       met on the schematic: 175.8 ps (at least 120, at most 280) at ff_hot_low
+pfd_reset_pulse    ff_hot_low       met on the schematic: 247.9 ps (at least 150, at most 600) at ff_hot_low
+pfd_current        ff_hot_low       met on the schematic: 72 uA (at most 150) at ff_hot_low
+pfd_net_lag20      ff_hot_low       met on the schematic: 20.6 ps (at least 10, at most 30) at ff_hot_low
+pfd_net_lead20     ff_hot_low       met on the schematic: -19 ps (at least -30, at most -10) at ff_hot_low
+pfd_skew           ff_hot_low       measured on the schematic: 1 ps (no limit) at ff_hot_low
+pfd_window_errors  ss_passive_low   met on the schematic: 0 (at most 0) at ss_passive_low
+pfd_window         ss_passive_low   met on the schematic: 215.6 ps (at least 120, at most 280) at ss_passive_low
+pfd_reset_pulse    ss_passive_low   met on the schematic: 319.8 ps (at least 150, at most 600) at ss_passive_low
+pfd_current        ss_passive_low   met on the schematic: 68.3 uA (at most 150) at ss_passive_low
+pfd_net_lag20      ss_passive_low   met on the schematic: 20.6 ps (at least 10, at most 30) at ss_passive_low
+pfd_net_lead20     ss_passive_low   met on the schematic: -18.5 ps (at least -30, at most -10) at ss_passive_low
+pfd_skew           ss_passive_low   measured on the schematic: 0.9 ps (no limit) at ss_passive_low
+pfd_window_errors  ff_passive_high  met on the schematic: 0 (at most 0) at ff_passive_high
+pfd_window         ff_passive_high  met on the schematic: 150.5 ps (at least 120, at most 280) at ff_passive_high
+pfd_reset_pulse    ff_passive_high  met on the schematic: 177.4 ps (at least 150, at most 600) at ff_passive_high
+pfd_current        ff_passive_high  met on the schematic: 77.7 uA (at most 150) at ff_passive_high
+pfd_net_lag20      ff_passive_high  met on the schematic: 20.3 ps (at least 10, at most 30) at ff_passive_high
+pfd_net_lead20     ff_passive_high  met on the schematic: -18.8 ps (at least -30, at most -10) at ff_passive_high
+pfd_skew           ff_passive_high  measured on the schematic: -9.1 ps (no limit) at ff_passive_high
+=================  ===============  =============================================================================
 
 div
 ~~~
 
-==========  =======================  ========  =========================  ==========  ============================  ==============  ================================  ===============  =================================
-Figure      Limit                    ss_cold   ss_cold temp=125 vdd=1.71  ff_hot_low  ff_hot_low temp=125 vdd=1.71  ss_passive_low  ss_passive_low temp=125 vdd=1.71  ff_passive_high  ff_passive_high temp=125 vdd=1.71
-==========  =======================  ========  =========================  ==========  ============================  ==============  ================================  ===============  =================================
-fb_mhz      no limit                 153.1246  153.1273                   153.1253    153.1253                      153.1264        153.1264                          153.1248         153.1278
-ratio       at least 32, at most 32  32 pass   32 pass                    32 pass     32 pass                       32 pass         32 pass                           32 pass          32 pass
-delay_ns    no limit (stretch)       0.8156    0.8191                     0.5688      0.5688                        0.8194          0.8194                            0.4815           0.5823
-current_ma  no limit                 1.9488    1.8936                     1.8894      1.8894                        1.7822          1.7822                            2.0715           1.9425
-==========  =======================  ========  =========================  ==========  ============================  ==============  ================================  ===============  =================================
+==========  ========  =========================  ==========  ============================  ==============  ================================  ===============  =================================
+Figure      ss_cold   ss_cold temp=125 vdd=1.71  ff_hot_low  ff_hot_low temp=125 vdd=1.71  ss_passive_low  ss_passive_low temp=125 vdd=1.71  ff_passive_high  ff_passive_high temp=125 vdd=1.71
+==========  ========  =========================  ==========  ============================  ==============  ================================  ===============  =================================
+fb_mhz      153.1246  153.1273                   153.1253    153.1253                      153.1264        153.1264                          153.1248         153.1278
+ratio       32        32                         32          32                            32              32                                32               32
+delay_ns    0.8156    0.8191                     0.5688      0.5688                        0.8194          0.8194                            0.4815           0.5823
+current_ma  1.9488    1.8936                     1.8894      1.8894                        1.7822          1.7822                            2.0715           1.9425
+==========  ========  =========================  ==========  ============================  ==============  ================================  ===============  =================================
+
+==================  ===============  =======================================================================================
+Row                 Crossing         signoff's verdict
+==================  ===============  =======================================================================================
+div_ratio           ss_cold          met on the schematic: 32 (at least 32, at most 32) at ss_cold
+div_ratio_fast_hot  ss_cold          met on the schematic: 32 (at least 32, at most 32) at ss_cold temp=125 vdd=1.71
+div_delay           ss_cold          measured on the schematic: 0.8156 ns (no limit) at ss_cold
+div_ratio           ff_hot_low       met on the schematic: 32 (at least 32, at most 32) at ff_hot_low
+div_ratio_fast_hot  ff_hot_low       met on the schematic: 32 (at least 32, at most 32) at ff_hot_low temp=125 vdd=1.71
+div_delay           ff_hot_low       measured on the schematic: 0.5688 ns (no limit) at ff_hot_low
+div_ratio           ss_passive_low   met on the schematic: 32 (at least 32, at most 32) at ss_passive_low
+div_ratio_fast_hot  ss_passive_low   met on the schematic: 32 (at least 32, at most 32) at ss_passive_low temp=125 vdd=1.71
+div_delay           ss_passive_low   measured on the schematic: 0.8194 ns (no limit) at ss_passive_low
+div_ratio           ff_passive_high  met on the schematic: 32 (at least 32, at most 32) at ff_passive_high
+div_ratio_fast_hot  ff_passive_high  met on the schematic: 32 (at least 32, at most 32) at ff_passive_high temp=125 vdd=1.71
+div_delay           ff_passive_high  measured on the schematic: 0.4815 ns (no limit) at ff_passive_high
+==================  ===============  =======================================================================================
 
 buffer
 ~~~~~~
 
-==========  =======================================  =====================  =====================  =====================  =====================
-Figure      Limit                                    ss_cold                ff_hot_low             ss_passive_low         ff_passive_high
-==========  =======================================  =====================  =====================  =====================  =====================
-current_ma  no limit                                 2.5642982255e+00       2.2186270695e+00       2.3321672947e+00       2.4218848289e+00
-duty_pct    at least 47 %, at most 53 %, 10 samples  50.002 pass (nominal)  50.000 pass (nominal)  50.001 pass (nominal)  50.001 pass (nominal)
-swing_mv    no limit                                 591.7                  406.7                  470.8                  552.3
-==========  =======================================  =====================  =====================  =====================  =====================
+==========  ============  ============  ==============  ===============
+Figure      ss_cold       ff_hot_low    ss_passive_low  ff_passive_high
+==========  ============  ============  ==============  ===============
+current_ma  2.5642982255  2.2186270695  2.3321672947    2.4218848289
+duty_pct    50.002        50.0          50.001          50.001
+swing_mv    591.7         406.7         470.8           552.3
+==========  ============  ============  ==============  ===============
 
 tail
 ~~~~
 
-=============  ============  ===========  ===========  ==============  ===============
-Figure         Limit         ss_cold      ff_hot_low   ss_passive_low  ff_passive_high
-=============  ============  ===========  ===========  ==============  ===============
-unit_ua        no limit      128.80       134.18       143.27          134.76
-step_min       at least 0.8  1.0000 pass  1.0000 pass  1.0000 pass     1.0000 pass
-step_min_code  no limit      11           31           31              31
-step_max       at most 1.2   1.0000 pass  1.0000 pass  1.0000 pass     1.0000 pass
-step_max_code  no limit      9            17           7               12
-current_ma_31  no limit      3.993        4.160        4.442           4.178
-=============  ============  ===========  ===========  ==============  ===============
+=============  =======  ==========  ==============  ===============
+Figure         ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
+=============  =======  ==========  ==============  ===============
+unit_ua        128.8    134.18      143.27          134.76
+step_min       1.0      1.0         1.0             1.0
+step_min_code  11       31          31              31
+step_max       1.0      1.0         1.0             1.0
+step_max_code  9        17          7               12
+current_ma_31  3.993    4.16        4.442           4.178
+=============  =======  ==========  ==============  ===============
+
+=============  ===============  =========================================================
+Row            Crossing         signoff's verdict
+=============  ===============  =========================================================
+tail_step_min  ss_cold          met on the schematic: 1 (at least 0.8) at ss_cold
+tail_step_max  ss_cold          met on the schematic: 1 (at most 1.2) at ss_cold
+tail_step_min  ff_hot_low       met on the schematic: 1 (at least 0.8) at ff_hot_low
+tail_step_max  ff_hot_low       met on the schematic: 1 (at most 1.2) at ff_hot_low
+tail_step_min  ss_passive_low   met on the schematic: 1 (at least 0.8) at ss_passive_low
+tail_step_max  ss_passive_low   met on the schematic: 1 (at most 1.2) at ss_passive_low
+tail_step_min  ff_passive_high  met on the schematic: 1 (at least 0.8) at ff_passive_high
+tail_step_max  ff_passive_high  met on the schematic: 1 (at most 1.2) at ff_passive_high
+=============  ===============  =========================================================
 
 .. crossings results end

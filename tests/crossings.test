@@ -70,29 +70,25 @@ test corners-2 {a configuration without fast_cold fails} -body {
     crossings::corners [crossings::read_toml $root $cases/crossings_missing_corner.toml]
 } -returnCodes error -match glob -result {*no corner fast_cold}
 
-# VALUES
+# VERDICTS
 
-test values-1 {rows, conditions with spaces, a quoted field and nan are read} -body {
-    set values [crossings::read_values [case crossings_values.csv]]
-    list [llength $values] [dict get [lindex $values 1] where] [dict get [lindex $values 1] value] \
-        [dict get [lindex $values 2] unit] [dict get [lindex $values 3] where] [dict get [lindex $values 4] value]
-} -result {5 {ss_passive_low temp=-40} 1.604 mV {ff_hot_low, quoted} nan}
+test verdicts-1 {met, missed, not measured and a stretch row, as signoff printed them} -body {
+    lmap verdict [crossings::read_verdicts [case crossings_verdicts.log]] {
+        list [dict get $verdict row] [dict get $verdict kind] [dict get $verdict text]
+    }
+} -result [list \
+    {reference_spur met {met on the schematic: -68.27 dBc (at most -40) at ff_passive_high}} \
+    {pump_sink_full missed {missed on the schematic: 0.9494 (at least 0.95) at ff_passive_high}} \
+    {band_low_edge {not measured} {not measured: 1 of 1 runs gave no value: at ss_cold, the post of bench osc exited with 1}} \
+    {power_corners printed {measured on the schematic (stretch): 13.74 mW at ff_passive_high}}]
 
-test values-2 {a missing file fails} -body {
-    crossings::read_values [case crossings_values_absent.csv]
+test verdicts-2 {a row line of another form fails with its number} -body {
+    crossings::read_verdicts [case crossings_verdicts_garbled.log]
+} -returnCodes error -match glob -result {*line 2 is garbled: row pump sink full missed}
+
+test verdicts-3 {a missing log fails} -body {
+    crossings::read_verdicts [case crossings_verdicts_absent.log]
 } -returnCodes error -match glob -result {*no such file*}
-
-test values-3 {a value with text in it fails with its line} -body {
-    crossings::read_values [case crossings_values_garbled.csv]
-} -returnCodes error -match glob -result {*line 3 is garbled*}
-
-test values-4 {a short row fails} -body {
-    crossings::read_values [case crossings_values_short.csv]
-} -returnCodes error -match glob -result {*line 2 is garbled*}
-
-test values-5 {columns in another order fail} -body {
-    crossings::read_values [case crossings_values_header.csv]
-} -returnCodes error -match glob -result {*does not begin with the line row,where,value,unit,netlist}
 
 # PRINTED FIGURES
 
@@ -127,97 +123,50 @@ test run-4 {a missing log fails} -body {
     crossings::read_run_log [case crossings_run_absent.log]
 } -returnCodes error -match glob -result {*no such file*}
 
-# LIMITS
-
-test within-1 {both edges, a value past each, the wrong sign and nan} -body {
-    set lead [row name pfd_net_lead20 figure pfd.up_minus_dn_lead20_ps min -30 max -10]
-    lmap value {-20 -30 -10 -30.1 -9.9 20 nan} {crossings::within $lead $value}
-} -result {1 1 1 0 0 0 0}
-
-test limit-1 {limits as the tables print them} -body {
-    list [crossings::limit_text [row min 110 max 220 unit MHz/V]] \
-        [crossings::limit_text [row max 50 unit ps samples 10 corners {["tt", "slow_hot", "fast_cold"]}]] \
-        [crossings::limit_text [row max 0.8 corners {["tt"]}]] \
-        [crossings::limit_text [row min -1 max 1 corners {["slow_hot"]} at {{temp = [-40]}}]] \
-        [crossings::limit_text [row stretch 1 unit ps]] \
-        [crossings::limit_text [row unit ns]]
-} -result {{at least 110 MHz/V, at most 220 MHz/V} {at most 50 ps, 10 samples} {at most 0.8, tt only} {at least -1, at most 1} {no limit (stretch)} {no limit}}
-
-test binding-1 {which rows hold at a crossing} -body {
-    list [crossings::binding [row max 1]] [crossings::binding [row max 1 stretch 1]] \
-        [crossings::binding [row max 0.8 corners {["tt"]}]] [crossings::binding [row max 1 corners {["slow_hot"]} at {{temp = [-40]}}]] \
-        [crossings::binding [row max 50 samples 10 corners {["tt"]}]] [crossings::binding [row unit ps]]
-} -result {1 0 0 1 1 0}
-
 # TABLES
 
-# Two conditions of a pfd run. Two rows judge window_ps with different limits,
-# so that one passes and one misses at the first condition.
-proc pfd_record {} {
-    set figures_low [dict create window_ps 200.0 skew_ps 4.0 reset_pulse_ps 700.0]
-    set figures_high [dict create window_ps 290.0 skew_ps 5.0]
-    dict create bench pfd corner ss_cold status 1 cpu_s 10 state ran \
+# Two runs of the pfd bench, one with a condition at 125 C. Each has a
+# verdict met and one missed or not measured, in opposite orders.
+proc pfd_records {} {
+    set first [dict create bench pfd corner ss_cold status 1 cpu_s 10 state ran \
         conditions [dict create \
-            ss_cold [dict create where ss_cold figures $figures_low] \
-            ss_cold_temp_125 [dict create where "ss_cold temp=125" figures $figures_high]] \
-        values [list \
-            [row row window_wide where ss_cold value 200.0] [row row window_narrow where ss_cold value 200.0] \
-            [row row window_wide where "ss_cold temp=125" value 290.0] [row row window_narrow where "ss_cold temp=125" value 290.0] \
-            [row row reset where ss_cold value 700.0]]
+            ss_cold [dict create where ss_cold figures [dict create window_ps 200.0 skew_ps 4.0]] \
+            ss_cold_temp_125 [dict create where "ss_cold temp=125" figures [dict create window_ps 290.0]]] \
+        verdicts [list \
+            [row row pfd_window kind missed text "missed on the schematic: 290 ps (at least 120, at most 280) at ss_cold temp=125"] \
+            [row row pfd_reset_pulse kind met text "met on the schematic: 300 ps (at least 150, at most 600) at ss_cold"]]]
+    set second [dict create bench pfd corner ff_hot_low status 0 cpu_s 8 state ran \
+        conditions [dict create ff_hot_low [dict create where ff_hot_low figures [dict create window_ps 150.0 reset_pulse_ps 700.0]]] \
+        verdicts [list \
+            [row row pfd_window kind met text "met on the schematic: 150 ps (at least 120, at most 280) at ff_hot_low"] \
+            [row row pfd_reset_pulse kind {not measured} text "not measured: 1 of 1 runs gave no value"]]]
+    list $first $second
 }
 
-set wide [row name window_wide figure pfd.window_ps min 120 max 280 unit ps]
-set narrow [row name window_narrow figure pfd.window_ps min 120 max 150 unit ps]
-set reset [row name reset figure pfd.reset_pulse_ps min 150 max 600 unit ps]
-
-test table-1 {a miss of either row shows, whichever row comes first} -body {
-    lassign [crossings::bench_table pfd [list [pfd_record]] [list $wide $narrow $reset]] first
-    lassign [crossings::bench_table pfd [list [pfd_record]] [list $narrow $wide $reset]] second
-    list [lsearch -inline $first "window_ps *"] [lsearch -inline $second "window_ps *"]
+test table-1 {figures by condition, a figure missing at one condition, and no limit of the script's own} -body {
+    lassign [crossings::bench_table pfd [pfd_records]] lines
+    list [lsearch -inline $lines "window_ps *"] [lsearch -inline $lines "skew_ps *"] [lsearch -inline $lines "reset_pulse_ps *"]
 } -result [list \
-    "window_ps       at least 120 ps, at most 280 ps; at least 120 ps, at most 150 ps  200.0 miss  290.0 miss" \
-    "window_ps       at least 120 ps, at most 150 ps; at least 120 ps, at most 280 ps  200.0 miss  290.0 miss"]
+    "window_ps       200.0    290.0             150.0" \
+    "skew_ps         4.0      none              none" \
+    "reset_pulse_ps  none     none              700.0"]
 
-test table-2 {a figure with no row, a missing figure and a miss past the max} -body {
-    lassign [crossings::bench_table pfd [list [pfd_record]] [list $wide $reset]] lines misses
-    list [lsearch -inline $lines "window_ps *"] [lsearch -inline $lines "skew_ps *"] \
-        [lsearch -inline $lines "reset_pulse_ps *"] [lsort $misses]
-} -result [list \
-    "window_ps       at least 120 ps, at most 280 ps  200.0 pass  290.0 miss" \
-    "skew_ps         no limit                         4.0         5.0" \
-    "reset_pulse_ps  at least 150 ps, at most 600 ps  700.0 miss  none miss" \
-    [list {pfd reset_pulse_ps ss_cold 700.0 {at least 150 ps, at most 600 ps}} \
-        {pfd reset_pulse_ps {ss_cold temp=125} none {at least 150 ps, at most 600 ps}} \
-        {pfd window_ps {ss_cold temp=125} 290.0 {at least 120 ps, at most 280 ps}}]]
+test table-2 {a missed and a not measured verdict are misses, whichever comes first, and a met one is not} -body {
+    lassign [crossings::bench_table pfd [pfd_records]] lines misses
+    lassign [crossings::bench_table pfd [lreverse [pfd_records]]] reversed_lines reversed
+    list [lsort $misses] [expr {[lsort $misses] eq [lsort $reversed]}]
+} -result [list [list \
+    {pfd pfd_reset_pulse ff_hot_low {not measured: 1 of 1 runs gave no value}} \
+    {pfd pfd_window ss_cold {missed on the schematic: 290 ps (at least 120, at most 280) at ss_cold temp=125}}] 1]
 
-test table-3 {a mismatch row left out is compared on the nominal run, a typical row is not} -body {
-    set record [dict create bench buffer corner ff_hot_low status 0 cpu_s 5 state ran values {} \
-        conditions [dict create ff_hot_low [dict create where ff_hot_low figures [dict create duty_pct 53.4 swing_mv 410.8]]]]
-    set duty [row name duty_cycle figure buffer.duty_pct min 47 max 53 unit % samples 10 corners {["tt"]}]
-    set swing [row name swing figure buffer.swing_mv min 500 corners {["tt"]}]
-    lassign [crossings::bench_table buffer [list $record] [list $duty $swing]] lines
-    lrange $lines 3 4
+test table-3 {signoff's verdicts are printed as it wrote them} -body {
+    lassign [crossings::bench_table pfd [pfd_records]] lines
+    lsearch -all -inline -glob $lines "pfd_* *"
 } -result [list \
-    "duty_pct  at least 47 %, at most 53 %, 10 samples  53.4 miss (nominal)" \
-    "swing_mv  at least 500, tt only                    410.8"]
-
-test table-4 {a plain row holds at every condition, a crossing row only where it was run} -body {
-    set figures_base [dict create knee_offset 0.8 stress_v 1.9]
-    set figures_cold [dict create knee_offset 0.8 stress_v 2.0]
-    set record [dict create bench startup corner ss_passive_low status 1 cpu_s 20 state ran \
-        conditions [dict create \
-            ss_passive_low [dict create where ss_passive_low figures $figures_base] \
-            ss_passive_low_temp_-40 [dict create where "ss_passive_low temp=-40" figures $figures_cold]] \
-        values [list [row row knee where ss_passive_low value 0.8] [row row knee_cold where "ss_passive_low temp=-40" value 0.8] \
-            [row row stress where ss_passive_low value 1.9]]]
-    set knee [row name knee figure startup.knee_offset min -1 max 1]
-    set knee_cold [row name knee_cold figure startup.knee_offset min -0.5 max 0.5 corners {["slow_hot"]} at {{temp = [-40]}}]
-    set stress [row name stress figure startup.stress_v max 1.95 unit V]
-    lassign [crossings::bench_table startup [list $record] [list $knee $knee_cold $stress]] lines
-    lrange $lines 3 4
-} -result [list \
-    "knee_offset  at least -1, at most 1; at least -0.5, at most 0.5  0.8 pass        0.8 miss" \
-    "stress_v     at most 1.95 V                                      1.9 pass        2.0 miss"]
+    "pfd_window       ss_cold     missed on the schematic: 290 ps (at least 120, at most 280) at ss_cold temp=125" \
+    "pfd_reset_pulse  ss_cold     met on the schematic: 300 ps (at least 150, at most 600) at ss_cold" \
+    "pfd_window       ff_hot_low  met on the schematic: 150 ps (at least 120, at most 280) at ff_hot_low" \
+    "pfd_reset_pulse  ff_hot_low  not measured: 1 of 1 runs gave no value"]
 
 # GATHERING
 
@@ -225,15 +174,14 @@ set work [makeDirectory crossings_runs]
 
 test gather-1 {conditions of a run, their names and a condition without figures} -body {
     set out [file join $work pfd_ss_cold]
-    write $out.log "pfd ss_cold: window_ps=200\nexit 0\n0m0.0s 0m0.0s\n0m12.5s 0m0.5s\n"
-    write [file join $out spec values.csv] "row,where,value,unit,netlist\npfd_window,ss_cold,200.0,ps,schematic\n"
+    write $out.log "pfd ss_cold: window_ps=200\nrow pfd_window, met on the schematic: 200 ps (at least 120, at most 280) at ss_cold\nexit 0\n0m0.0s 0m0.0s\n0m12.5s 0m0.5s\n"
     write [file join $out spec pfd ss_cold post.log] "window_ps = 200.0\nskew_ps = 4.0\n"
     write [file join $out spec pfd ss_cold_temp_125_vdd_1.71 run.log] "Circuit: pfd testbench\n"
     set record [crossings::gather_run $out pfd ss_cold]
     list [dict get $record state] [dict get $record detail] [dict get $record cpu_s] \
         [lmap condition [dict values [dict get $record conditions]] {dict get $condition where}] \
-        [dict get $record conditions ss_cold figures]
-} -result {{no figures} {no figures in ss_cold_temp_125_vdd_1.71} 13.0 {ss_cold {ss_cold temp=125 vdd=1.71}} {window_ps 200.0 skew_ps 4.0}}
+        [dict get $record conditions ss_cold figures] [lmap verdict [dict get $record verdicts] {dict get $verdict row}]
+} -result {{no figures} {no figures in ss_cold_temp_125_vdd_1.71} 13.0 {ss_cold {ss_cold temp=125 vdd=1.71}} {window_ps 200.0 skew_ps 4.0} pfd_window}
 
 test gather-2 {a run without its log is a crash} -body {
     set record [crossings::gather_run [file join $work osc_ss_cold] osc ss_cold]
@@ -255,5 +203,13 @@ test gather-4 {a failed run keeps its reason} -body {
     set record [crossings::gather_run $out pump ss_cold]
     list [dict get $record state] [dict get $record detail]
 } -match glob -result {failed {pump ss_cold: ngspice: Timestep too small; see *}}
+
+test gather-5 {a garbled verdict line makes the run unreadable} -body {
+    set out [file join $work tail_ss_cold]
+    write $out.log "row tail_step_min met\nexit 0\n0m0.0s 0m0.0s\n0m2.0s 0m0.1s\n"
+    write [file join $out spec tail ss_cold post.log] "step_min = 0.9\n"
+    set record [crossings::gather_run $out tail ss_cold]
+    list [dict get $record state] [dict get $record detail]
+} -match glob -result {unreadable {*line 1 is garbled: row tail_step_min met}}
 
 cleanupTests
