@@ -1,25 +1,42 @@
 div testbench
 
 .include circuits/divider.spice
+.include circuits/vco.spice
 
-.param fin=4.9g swing=1.0        $ above band 0 at fast_cold, 4841 MHz at vctrl 0.45 V
-.param settle=12n stop=42n
+.param settle=20n stop=50n
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vchain vdd_chain 0 {vdd}
 iref vdd iref 20u
-xbias iref 0 ib1 ib2 ib3 0 0 vdd 0 bias     $ feeds for other blocks go to ground
+xbias iref ib_tail ib1 ib2 ib3 ib_peak ib_buf vdd 0 bias
 
-* TANK STAND-IN
-* A differential sine at the top band, at the tank's common mode and the low
-* end of its swing (1.0 V peak differential), drives the chain through half
-* the tank's 350 ohm parallel resistance on each side. It stands in for the
-* oscillator's top band, and is listed as open until the oscillator drives it.
-vtankp tank_p 0 sin({vdd/2} {swing/2} {fin} 0 0 0)
-vtankn tank_n 0 sin({vdd/2} {swing/2} {fin} 0 0 180)
-rtankp tank_p p 175
-rtankn tank_n n 175
+* OSCILLATOR
+* Band 0 with vctrl at the pump's low end (0.45 V) is the fastest the tank
+* runs in lock. Tail code 15 is the lowest code that calibration chose at any
+* corner, so the chain sees the least swing that it meets in lock.
+xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco
+vvctrl vctrl 0 0.45
+vband b0 0 0
+rb1 b1 b0 1k
+rb2 b2 b0 1k
+rb3 b3 b0 1k
+vtail t0 0 {vdd}
+rt1 t1 t0 1k
+rt2 t2 t0 1k
+rt3 t3 t0 1k
+vtail4 t4 0 0
+
+* A noiseless transient does not leave the balanced point, so a 0.4 pC pulse
+* across the tank starts the oscillator, as in the osc bench.
+ikick p n pulse(0 2m 0.1n 0.05n 0.05n 0.2n 1)
+
+* TANK LOADS
+xbuf p n out_p out_n ib_buf vdd 0 outbuf
+coutp out_p 0 100f
+coutn out_n 0 100f
+xpeak p n 0 pd_out ib_peak vdd 0 peak
+cpd pd_out 0 7.3f      $ synchroniser input and 50 um to the logic
 
 * CHAIN
 xdiv p n fb ib1 ib2 ib3 vdd_chain 0 divider
