@@ -14,7 +14,7 @@ NEEDS_loop = $(OSDI)
 NEEDS_model = $(OSDI) $(COSIM)
 NEEDS_logic = $(OSDI) $(COSIM)
 
-.PHONY: test unit lock bench plots model rtl reset-test dr7 layout layout-plot crossings clean
+.PHONY: test unit lock bench plots model rtl reset-test flow dr3 dr7 layout layout-plot crossings clean
 
 # tests, the builds, then the whole sign-off of the loop and of the drawn bank
 test: unit rtl model layout-plot
@@ -43,6 +43,12 @@ plots: $(NEEDS_lock) $(NEEDS_logic) $(LAYOUT)
 	tclsh plots/make_plots.tcl
 	test -f build/signoff/pll.sim.gain/spec/gain/fast_cold/bode.txt || $(SIGNOFF) sim signoff/pll.toml gain
 	tclsh plots/bode.tcl
+
+# DR-3, outside CI: the loop bench at tt again with the ten cycles' vctrl preset moved by 5 mV
+dr3: $(NEEDS_loop) $(LAYOUT)
+	$(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/dr3/base -j 1
+	LOOP_PRESET_SHIFT=5e-3 $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/dr3/shifted -j 1
+	tclsh measure/preset_post.tcl build/dr3/base/spec/loop/tt/command.log build/dr3/shifted/spec/loop/tt/command.log
 
 # DR-7, outside CI: the fast_cold cold start again at reltol 1e-7 on the parameters of the 1e-6 run
 dr7: $(NEEDS_model) $(LAYOUT)
@@ -90,6 +96,12 @@ rtl:
 
 reset-test:
 	tclsh tests/reset/run.tcl
+
+# the logic through the kit's OpenROAD flow, rerun only when a source is newer than the routed design
+flow: build/flow/results/sky130hd/pll_ctrl/base/6_final.odb
+
+build/flow/results/sky130hd/pll_ctrl/base/6_final.odb: $(wildcard rtl/*.sv) flow/flow.tcl flow/config.mk flow/pll_ctrl.sdc flow/clock_root.tcl flow/clock_tree.tcl flow/power.tcl
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build

@@ -696,6 +696,19 @@ proc settle::anchor {folder context state lift cpu} {
     return $result
 }
 
+# An extra shift of the ten cycles' vctrl preset, from LOOP_PRESET_SHIFT in volts, for the design
+# review's check that the difference figures do not follow the preset. It is 0 in sign-off.
+proc settle::preset_shift {} {
+    if {![info exists ::env(LOOP_PRESET_SHIFT)] || $::env(LOOP_PRESET_SHIFT) eq ""} {
+        return 0.0
+    }
+    set shift $::env(LOOP_PRESET_SHIFT)
+    if {![string is double -strict $shift] || abs($shift) > 0.05} {
+        return -code error "LOOP_PRESET_SHIFT \"$shift\" is not a number of volts within 50 mV"
+    }
+    return [expr {double($shift)}]
+}
+
 proc settle::bench {} {
     variable root
     variable starts
@@ -724,6 +737,7 @@ proc settle::bench {} {
     }
     set cpu 0.0
     set filter_nodes [filter_nodes [file join $root circuits filter.spice]]
+    set preset_shift [preset_shift]
 
     # CALIBRATED CODE
     # Calibration keeps the lowest code whose decision is high in band 8 at VDD/2. The codes next
@@ -817,6 +831,10 @@ proc settle::bench {} {
     set correction [expr {($target - $loop_frequency) / [slope $curve $vctrl]}]
     Note [format "vctrl preset moved by %.2f mV" [expr {$correction * 1e3}]]
     set vctrl [expr {$vctrl + $correction}]
+    if {$preset_shift != 0.0} {
+        Note [format "vctrl preset moved by a further %.2f mV (LOOP_PRESET_SHIFT)" [expr {$preset_shift * 1e3}]]
+        set vctrl [expr {$vctrl + $preset_shift}]
+    }
     dict set state vctrl $vctrl
     set first [expr {$first * $loop_frequency / $target}]
 
@@ -928,6 +946,12 @@ proc settle::bench {} {
     puts [format "trim_error_mhz = %.4f" [expr {([lindex $trials end 1] - $target) / 1e6}]]
     puts [format "drift_ps = %.2f" [expr {[drift $unstepped] * 1e12}]]
     puts [format "step_error_pct = %.2f" [step_error_pct $model $transistor]]
+    puts [format "preset_shift_mv = %.2f" [expr {$preset_shift * 1e3}]]
+    puts [format "step_ps = %.1f" [expr {$step_size * 1e12}]]
+    set index 0
+    foreach value $transistor {
+        puts [format "response_%d_ps = %.3f" [incr index] [expr {$value * 1e12}]]
+    }
     puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
     puts [format "power_fallback_mw = %.3f" [expr {$fallback_power * 1e3}]]
     puts [format "cpu_s = %.1f" $cpu]
