@@ -81,6 +81,8 @@ let tau_first = 0
 let charge_first = 0
 let converged = 0
 let tau_zero = 0
+let tau_last = 0
+let charge_last = 0
 let current_ma = 0
 let last_run = 0
 let supply = 0
@@ -167,7 +169,9 @@ end
 * tau, so each step moves tau by the charge over that slope, and once two runs lie 2 ps apart
 * the slope is taken between the first and the latest. The search stops when the charge left
 * stands for less than 0.25 ps, half the numerical noise of the charge at reltol 1e-4, and the
-* zero lies at that run's tau less its charge over the slope. A search that has not stopped
+* zero lies at that run's tau less its charge over the slope. Where that noise is larger, two
+* runs under 1 ps apart can straddle the zero and the steps cycle between them, so the search
+* also stops on such a pair and takes the zero between them. A search that has not stopped
 * after six runs prints no static error and fails the run.
 * In a nominal run every run after the first goes on to 45 ns, so that the run that stops the
 * search also gives the ripple, at a tau less than 0.25 ps from the zero. The spur is a nominal
@@ -201,8 +205,17 @@ while count < 6
     let last_run = count
     let count = 6
   else
-    let middle = middle - charge/slope
-    let count = count + 1
+    if count > 0 & charge*charge_last < 0 & abs(middle - tau_last) < 1e-12
+      let converged = 1
+      let tau_zero = tau_last - charge_last*(middle - tau_last)/(charge - charge_last)
+      let last_run = 0
+      let count = 6
+    else
+      let tau_last = middle
+      let charge_last = charge
+      let middle = middle - charge/slope
+      let count = count + 1
+    end
   end
 end
 if converged = 0

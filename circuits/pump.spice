@@ -65,70 +65,75 @@ xcpref vdd pref sky130_fd_pr__cap_mim_m3_1 w=30 l=30            $ 1.8 pF, domina
 
 * NMOS BIAS
 xbias_p vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58          $ copy of the reference unit
-xbias_n vbn vbn bias_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 50 uA unit of the sinks
+xbias_n vbn vbn bias_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 50 uA unit of the sinks
 xbias_switch bias_s vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ an eighth of a leg switch, same drop
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30              $ 1.8 pF, holds vbn while the legs switch
 
 * SINK
 * Each side has an output leg and a dummy leg, switched at their sources, so the bias lines
 * see the same load whichever leg conducts. Eight 50 uA units a leg.
-xsink_on1 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ Vdsat near 0.2 V leaves room down to cp = 0.45 V
-xsink_on2 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_on3 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_on4 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_on5 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_on6 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_on7 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_on8 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The units are 0.75 um long because at 0.5 um the sink lost 5 % of its current between
+* cp = 0.9 and 0.45 V at ff, 1.89 V, -40 C. Their width keeps vbn where it was, because vbn
+* also biases the clamp and the amplifier tails.
+xsink_on1 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ Vdsat under 0.2 V, output resistance for cp = 0.45 V
+xsink_on2 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_on3 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_on4 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_on5 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_on6 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_on7 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_on8 cp vbn sn_on vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink_on_switch sn_on up_on vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gate load equal to the PMOS switch
-xsink_off1 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ dummy leg, same as the output leg
-xsink_off2 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_off3 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_off4 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_off5 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_off6 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_off7 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_off8 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_off1 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ dummy leg, same as the output leg
+xsink_off2 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_off3 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_off4 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_off5 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_off6 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_off7 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink_off8 dummy vbn sn_off vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink_off_switch sn_off up_off vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * SOURCE
-xsource_on1 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ short, so its channel charge matches the sink's
-xsource_on2 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_on3 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_on4 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_on5 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_on6 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_on7 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_on8 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The source units are lengthened with the sink's. A longer sink alone left the switched charge
+* unmatched and took the static phase error past 50 ps at ss, 1.71 V, -40 C.
+xsource_on1 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ gate area and overdrive of the sink unit
+xsource_on2 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_on3 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_on4 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_on5 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_on6 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_on7 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_on8 cp vbp sp_on vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_on_switch sp_on dn_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58    $ 40 mV at 400 uA, keeps cp = 1.35 V at slow_hot
-xsource_off1 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ dummy leg
-xsource_off2 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_off3 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_off4 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_off5 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_off6 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_off7 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource_off8 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_off1 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ dummy leg
+xsource_off2 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_off3 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_off4 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_off5 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_off6 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_off7 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_off8 dummy vbp sp_off vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_off_switch sp_off dn_off_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * REPLICA
-xreplica_sink1 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ full-size copy of a leg
-xreplica_sink2 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_sink3 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_sink4 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_sink5 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_sink6 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_sink7 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_sink8 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_sink1 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ full-size copy of a leg
+xreplica_sink2 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_sink3 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_sink4 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_sink5 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_sink6 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_sink7 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_sink8 replica vbn sn_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreplica_nswitch sn_replica vdd vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ always on, copies the switch drop
-xreplica_source1 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source2 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source3 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source4 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source5 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source6 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source7 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_source8 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_source1 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source2 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source3 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source4 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source5 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source6 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source7 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_source8 replica vbp sp_replica vdd sky130_fd_pr__pfet_01v8 w=10 l=0.375 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xreplica_pswitch sp_replica vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * AMPLIFIERS
@@ -218,14 +223,14 @@ cw_ref_tail ref_tail vss 1f
 cw_ref_d1 ref_d1 vss 1f
 cw_pref pref vss 15f          $ to the reference mirror and both amplifier tails
 cw_bias_s bias_s vss 0.5f
-cw_vbn vbn vss 20f            $ along the sinks and the replica
-cw_vbp vbp vss 20f
-cw_sn_on sn_on vss 3f
-cw_sn_off sn_off vss 3f
-cw_sn_replica sn_replica vss 3f
-cw_sp_on sp_on vss 5f
-cw_sp_off sp_off vss 5f
-cw_sp_replica sp_replica vss 5f
+cw_vbn vbn vss 25f            $ along the sinks and the replica
+cw_vbp vbp vss 25f
+cw_sn_on sn_on vss 3.7f
+cw_sn_off sn_off vss 3.7f
+cw_sn_replica sn_replica vss 3.7f
+cw_sp_on sp_on vss 6.2f
+cw_sp_off sp_off vss 6.2f
+cw_sp_replica sp_replica vss 6.2f
 cw_replica replica vss 5f
 cw_dummy dummy vss 5f
 cw_up_n up_n vss 1f

@@ -99,12 +99,33 @@ Calibration target at the passive crossings (open)
 - Low resistors lower the coil's series resistance, so the swing rises at every code, while the target, taken from one res_high_po string and a low-threshold diode fed through 126 kΩ, rises much less. The target must follow the coil's loss as well as temperature and supply.
 - A passive crossing cannot be a row, because ``at`` sets only the supply, the temperature and parameters, so these misses stay listed (``crossing_passive_knee``).
 
-Pump sink at ff_passive_high (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Pump sink at ff_passive_high (mended)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The sink current at cp = 0.45 V is 0.9494 of that at 0.9 V (limit 0.95). It is 0.9517 to 0.9560 at the other crossings, so the row has little margin anywhere.
-- In a scratch copy of the pump with the sink, dummy, replica and bias units at L = 0.75 µm and w = 6 µm, the ratio was 0.964 to 0.968, but the static phase error grew to 53.2 ps at ss_cold (limit 50 ps) and the spur to −49.0 to −54.1 dBc, because the source legs' channel charge no longer matched.
-- Lengthening the source and sink legs together is the mend, with the static error under mismatch at every corner. It is not built, and the miss stays listed (``crossing_passive_pump_sink``).
+- In the crossings run the sink current at cp = 0.45 V was 0.9494 of that at 0.9 V at ff_passive_high (limit 0.95), and 0.9517 to 0.9560 at the other crossings. The sink units' Vdsat there is 0.14 V, so the current was lost to their output resistance at L = 0.5 µm and not to triode.
+- A first mend lengthened the sink, dummy, replica and bias units alone, to w = 6 µm and L = 0.75 µm. The ratio rose to 0.964 to 0.968, but the static phase error reached 53.2 ps at ss_cold (limit 50 ps) and the spur −49.0 to −54.1 dBc, because the source legs' channel charge no longer matched.
+- The source and sink legs are now lengthened together. Every NMOS unit (sink, dummy, replica and bias) is 5 µm by 0.75 µm and every PMOS unit (source, dummy and replica) 10 µm by 0.375 µm, so both have 3.75 µm² of gate and their W/L stay 1 to 4 as before. The width holds vbn within 2 mV of its old value in the pump, because vbn also biases the clamp and the amplifiers' tails, and the top rail moved by 0.4 mV at most.
+- A unit alone at 47.5 µA with its bias diode and switch (DC, schematic) gave a ratio of 0.950 at L = 0.5 µm, 0.966 at 0.75 µm and 0.969 at 1 µm (w = 6 µm) at ff_passive_high, with little more beyond 1 µm. We kept 0.75 µm, which doubles a sink unit's gate charge (9.3 to 18.6 fC at tt) where 1 µm would more than triple it.
+
+The pump bench gave the figures below, on the schematic. The corners ran on ``signoff/pll.toml`` with the static phase error's ten samples each. The crossings ran on a copy of ``build/crossings/crossings.toml`` with ``--samples 0``, and ss_cold once more with ``--samples 10``. These runs were made apart from ``make crossings``, so the tables at the end of this note still hold the earlier run.
+
+===============  ==========================  ===============  ==========  ========  ============  ==========
+Corner           Static error, worst sample  Offset, nominal  Spur        Top rail  Source ratio  Sink ratio
+===============  ==========================  ===============  ==========  ========  ============  ==========
+tt               12.60 ps                    −6.44 ps         −67.51 dBc  1.4977 V  1.0183        0.9675
+slow_hot         15.48 ps                    −7.83 ps         −66.26 dBc  1.4264 V  1.0166        0.9685
+fast_cold        9.16 ps                     −4.53 ps         −66.14 dBc  1.5617 V  1.0208        0.9663
+ss_cold          35.83 ps                    −25.15 ps        −61.83 dBc  1.4271 V  1.0004        0.9667
+ff_hot_low       not run                     +8.20 ps         −72.15 dBc  1.4147 V  1.0171        0.9656
+ss_passive_low   not run                     −10.57 ps        −62.74 dBc  1.4306 V  1.0142        0.9658
+ff_passive_high  not run                     −2.14 ps         −68.09 dBc  1.5578 V  1.0234        0.9657
+===============  ==========================  ===============  ==========  ========  ============  ==========
+
+- Every pump row is met at the three corners, and the sink ratio is 0.9656 to 0.9685 everywhere.
+- The static error moved by about −7 ps at the corners (tt from +0.64 to −6.44 ps) and from −17.1 to −25.1 ps at ss_cold. A sink unit's gate charge doubled while a source unit's grew by half (13.0 to 19.4 fC at tt), and lengthening the sink alone had raised the error further. The switch drivers were not trimmed again.
+- In the first run at ss_cold the tenth sample gave no static error. The bench's search alternated between −28.13 and −28.42 ps, where the net charge changed sign (−1.73 and +1.75 × 10⁻¹⁶ C), a step close to its stop tolerance (about 1.6 × 10⁻¹⁶ C), and stopped after six runs. The search now also stops on two runs under 1 ps apart that straddle the zero and takes the zero between them, and the run again with ten samples measured all ten (20.78 to 35.83 ps).
+- The gain bench at tt gave a bandwidth of 2.845 MHz and a phase margin of 66.73° with 396.06 µA of pump current, against 2.850 MHz at tt in the clean-clone CI run on 8012c06.
+- The runs used about 23 CPU minutes. The loop, lock and model benches, mismatch samples at the other three crossings and the clamp's overshoot after a dn pulse were not run again. The clamp and its bias are unchanged.
 
 Other observations
 ~~~~~~~~~~~~~~~~~~

@@ -91,6 +91,12 @@ Charge pump and filter
 - At reltol 1e-3 the zero-charge point moved by about 5 ps. The pump bench runs at reltol 1e-4.
 - ``vc_hold`` held cp 39 mV short of VDD/2 after 1.2 µs through a 2 kΩ divider.
   The divider now has a 1 kΩ source resistance and a larger transmission gate.
+- At ff, 1.89 V, −40 °C with high resistors and capacitors (a crossing outside CI) the sink current at cp = 0.45 V was 0.9494 of that at 0.9 V (limit 0.95), lost to the output resistance of the 0.5 µm sink units.
+  Lengthening the sink, dummy, replica and bias units alone to 6 µm by 0.75 µm raised the ratio to 0.964 to 0.968, but the source's channel charge no longer matched, and the static phase error reached 53.2 ps at ss, 1.71 V, −40 °C with the spur at −49 to −54 dBc.
+  The source and sink units are now lengthened together, 10 µm by 0.375 µm and 5 µm by 0.75 µm with equal gate areas, and the width keeps vbn, which also biases the clamp, within 2 mV.
+  The ratio is 0.966 to 0.969 at the corners and crossings, and the worst static error of ten samples is 15.5 ps at slow_hot and 35.8 ps at ss, 1.71 V, −40 °C.
+- At ss, 1.71 V, −40 °C one mismatch sample's search for zero net charge cycled between two runs 0.29 ps apart that straddled the zero, because the charge's numerical noise there was larger than the stop tolerance, and the sample gave no figure.
+  The search now also stops on such a pair and takes the zero between them.
 
 Loop bring-up
 -------------
