@@ -380,3 +380,17 @@ CPU budget
   The loop bench (43.6 CPU minutes, of which the two ten-cycle runs, the settling run and the anchor are about two thirds) and the pump's thirty samples are the largest items left.
   After the loop and lock benches came to share one trim and one anchor procedure (7c898e5, one trim run more in the lock bench), the clean-clone CI job used 178.2 CPU minutes in 27.9 minutes, within the 180 allowed.
   The two runs did nearly the same work and differ by 8 %, so the budget holds with little margin.
+
+Logic flow
+----------
+
+The figures below are from OpenROAD flow runs of ``pll_ctrl`` and from OpenSTA on the routed design at the slow and fast Liberty, one corner a session, with the 5 % derate.
+
+- The first buffer after the divide-by-two flop was a ``sky130_fd_sc_hd__clkbuf_2``, and the tree builder skipped the logic clock's net because a clock buffer already drove it (CTS-0105).
+  The buffer alone drove all 121 logic-clock flops with 1.1 to 1.2 ns of latency, and the worst hold slack at the fast corner was −0.24 ns, at ``auto_restart`` on the logic clock.
+  The buffer is now a plain ``sky130_fd_sc_hd__buf_2``, the tree builder buffers the net, and the worst hold slack at the fast corner is 0.119 ns.
+- The root buffer was first marked do-not-touch to keep it from the repairs, and ``global_connect`` then skipped it, so its VPWR and VGND pins were connected to no net in the final database.
+  The mark is gone. The buffer survives every step, and its supplies are on VDD and VSS.
+- The bounds from ``pd_out`` and ``phase_bad`` to their synchronisers were not timed, because OpenSTA starts no path at an unclocked input, and check_setup listed both first stages as unconstrained endpoints.
+  An input delay of 0 on the logic clock gave them a start but added the generated clock's 1.7 ns of source latency to the arrival, even with ``-ignore_clock_latency``.
+  The inputs and ``rst_n`` now take their input delay on ``ref``, whose port has no latency, and check_setup is clean.

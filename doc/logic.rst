@@ -325,6 +325,155 @@ Oscillator and divider facts
 - While the oscillator is stopped or starting, the CML dividers can free-run and toggle ``fb`` on their own, so band search must not count ``fb`` before the swing has settled.
 - The TSPC divider is dynamic and loses its state when its clock stops for long. Any state is valid once the clock runs again.
 
+Physical design
+---------------
+
+We take ``pll_ctrl`` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with ``make flow``.
+It runs ``flow/flow.tcl``, which builds in a fresh ``build/flow/`` with ``flow/config.mk`` and ``flow/pll_ctrl.sdc`` and then writes the power report at typical.
+Make reruns it only when the RTL or a flow file is newer than the routed design.
+NUM_CORES comes from ``nproc`` and OR_SEED is 1, so a rerun routes the same design.
+Note that ``nproc`` gives 1 under ``signoff``, which sets OMP_NUM_THREADS to 1, so the flow bench routes on one thread.
+
+Yosys reads the RTL with ``read_slang`` and synthesises it with ``-noabc``, because otherwise the adders become ripple chains on sky130hd.
+The synthesised netlist has 1,008 cells (9,747 µm²).
+The die is 180 µm by 180 µm with the core 10 µm inside it, and the routed core is 47 % full.
+The flow repairs at two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), with 0.1 ns of setup and hold margin.
+
+Two hooks serve the clock tree:
+
+- ``flow/clock_root.tcl`` runs after synthesis. It puts a buffer (``logic_clock_root1``) after the divide-by-two flop and reads the SDC again, so that the logic clock starts at the buffer's output. The tree builder crashes on a generated clock at a divider's own output.
+- ``flow/clock_tree.tcl`` replaces the flow's repair after the tree. It reads the SDC again once the tree is built, so that the register port's budgets count from the tree's mean arrival, then repairs timing and legalises.
+
+The flow times both corners in one session, so the divided clock gets the slow corner's latency up to its divider at the fast corner too.
+Its repair after the tree therefore ends with hold misses of up to 0.6 ns that the timing at one corner doesn't show (RSZ-0064 in the tree's log).
+
+Clocks and constraints
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty, and every delay a derate of 0.95 early and 1.05 late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Clock
+     - Defined on
+     - Period
+     - Note
+   * - ``ref``
+     - port ``ref``
+     - 8.0 ns
+     - 125 MHz reference
+   * - ``logic_clock``
+     - ``logic_clock_root1/X``, ``ref`` divided by 2
+     - 16.0 ns
+     - Generated clock on the buffer after the divider
+   * - ``fb``
+     - port ``fb``
+     - 7.4 ns
+     - Above the top band's 132 MHz at slow_hot, both edges used
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Ports
+     - Constraint
+     - Reason
+   * - ``reg_addr``, ``reg_wdata``, ``reg_write``
+     - Input delay 4.0 ns (max) and 0.5 ns (min) on ``ref``
+     - The host launches the bus from its own flops on ``ref`` and takes half the period
+   * - ``reg_rdata``, ``reg_ready``
+     - Output delay 4.0 ns (max) and 0 ns (min) on ``ref``
+     - The host captures on ``ref`` and takes half the period
+   * - ``pd_out``, ``phase_bad``
+     - At most 8.0 ns to the synchroniser's first stage, no hold check
+     - Asynchronous, read three logic edges after the synchroniser at the earliest
+   * - ``rst_n``
+     - At most 8.0 ns to both reset synchronisers, no hold check
+     - Asserted asynchronously, released in each domain
+   * - ``band``, ``tail``, ``cp_en``, ``vc_hold``, ``pd_clk``, ``locked``, ``lost_lock``, ``cal_failed``
+     - At most 4.0 ns from the flop
+     - Levels on no clock, which must settle well inside a logic cycle
+   * - ``phase_early``
+     - None
+     - Not read
+
+The register port's delays count from the mean arrival of ``ref`` at the registers once the tree is built, as for a host whose clock is balanced with this tree.
+The ``fb`` driver is the divider's ``sky130_fd_sc_hd__inv_4``, every other input is driven by ``sky130_fd_sc_hd__buf_4``, and every output carries 10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 22 32
+
+   * - From
+     - To
+     - Exception
+     - Reason
+   * - ``window`` (logic clock)
+     - ``rise_first`` and ``fall_first`` (``fb``)
+     - At most 3.7 ns, no hold check
+     - Two-flop synchroniser on each edge, and half an ``fb`` period keeps the two windows on neighbouring edges
+   * - ``counter_run`` (logic clock)
+     - Clear of every ``fb`` flop
+     - At most 16 ns, no removal check
+     - Released three logic cycles before the window opens, while every flop holds its reset value
+   * - ``rise_count``, ``fall_count`` (``fb``)
+     - Logic clock flops
+     - At most 16 ns, no hold check
+     - Read four logic cycles after the window closes, when the count has stood still for about 30 ns
+   * - ``ref``
+     - Logic clock, and back
+     - None
+     - Synchronous, because the logic clock is made from ``ref``
+
+Results
+~~~~~~~
+
+The figures come from the ``flow`` bench (``signoff sim`` on a scratch copy of ``signoff/pll.toml`` with the bench's entry, into ``build/work/flow/sim``), which read the design routed by ``make flow`` on the working tree after 18acca9.
+The bench reads ``6_final.odb`` with its extracted parasitics at the slow Liberty alone and then at the fast Liberty alone, with the 5 % derate.
+A second routing of the same sources on a fresh clone, on one thread inside ``signoff sim``, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 42
+
+   * - Figure
+     - Value
+     - Where
+   * - Worst setup slack, slow
+     - 0.905 ns
+     - ``reg_addr[0]`` to ``reg_rdata[2]``
+   * - Worst hold slack, slow
+     - 0.279 ns
+     - Removal of the ``ref`` domain's reset at ``reg_rdata``
+   * - Worst setup slack, fast
+     - 2.862 ns
+     - ``reg_addr[0]`` to ``reg_rdata[2]``
+   * - Worst hold slack, fast
+     - 0.119 ns
+     - Removal of the logic domain's reset, and ``fall_first`` to ``fall_window``
+   * - Routing DRC and antenna violations
+     - 0
+     - Router's check and ``check_antennas`` on the final database
+   * - Cells, without fill and tap cells
+     - 1,136
+     - Of which 25 clock buffers and 122 repair buffers
+   * - Core area
+     - 25,182 µm²
+     - Die 32,400 µm²
+   * - Logic power at typical (``tt_025C_1v80``)
+     - 1.97 mW
+     - Flops 0.74 mW, clock trees 0.64 mW, other logic 0.60 mW
+
+The power report assumes OpenSTA's default activity, which ``flow/power.tcl`` sets explicitly: every data input makes 0.1 transitions in each cycle of the fastest clock (``fb`` at 135 MHz), and every clock runs throughout at its constrained frequency.
+In lock ``fb`` runs at 125 MHz and the counters are held clear, so the figure errs high.
+It is about four times the architecture's estimate of 0.5 mW, mostly in the clock trees and the flops, which every clock edge reaches.
+
+``make flow`` took 147 s on eight threads (301 CPU seconds).
+In ``signoff sim`` on a fresh clone the flow bench took 289 s of wall time and 289 CPU seconds on one thread, and about 5 s once the design was routed.
+The routing DRC figure covers the router's rules only. KLayout's DRC and LVS of the GDS are not run.
+
 Verification
 ------------
 
@@ -377,5 +526,5 @@ It checks the reset codes, the calibrated, nearer-neighbour, fallback, failed-ca
    * - Generic Yosys cells (flops)
      - 937 (166)
 
-These figures come from RTL simulation and generic synthesis only.
-The logic has not yet been run against the model in ngspice or through the OpenROAD flow.
+These figures come from RTL simulation and generic synthesis.
+The logic bench runs the same RTL against the model in ngspice, and the flow's figures are under Physical design.
