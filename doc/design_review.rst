@@ -60,7 +60,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The register port was timed on ref/2, a clock made inside ``pll_ctrl``, so half of the one-cycle writes were lost.
      - medium
      - The port is sampled on ref, and writes cross to the 62.5 MHz domain through a toggle handshake.
-     - Logic bench case ``registers`` (writes in both phases of the divided clock, each read back). The flow timing reg_* on ref is not built yet.
+     - Logic bench case ``registers`` (writes in both phases of the divided clock, each read back). The ``flow`` bench times the routed port on ``ref``, with 4.0 ns of the 8 ns period given to the host each way, at the slow and fast Liberty (rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast``). Its worst setup path is ``reg_addr`` to ``reg_rdata``, with 0.905 ns of slack at the slow corner.
    * - R2-1
      - ``pd_clk`` rises at logic edge n, the two synchroniser flops take the new ``pd_out`` at n+1 and n+2, so a read at n+2 takes the previous trial's decision. With codes from 21 up reaching the target, the second calibration keeps code 16, about 24 % short of the swing, and ``cal_failed`` stays clear. A model that gives the decision directly hides it.
      - high
