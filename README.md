@@ -212,3 +212,4 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, the kit and the K
 - `doc/model.rst`: the behavioural model's equations, its fits at each corner, the loop equations and its co-simulation.
 - `doc/layout.rst`: the bank's floorplan, its capacitance estimated before drawing and extracted, and the re-centring of the bands.
 - `doc/crossings.rst`: every block's shortest bench at the four corner crossings, run outside CI.
+- `doc/datasheet.rst`: the datasheet for integrators, calibrated and fallback modes at every corner, with its tables written by `doc/datasheet.tcl` from a sign-off run.
