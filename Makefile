@@ -21,9 +21,10 @@ test: unit rtl model layout-plot
 	$(SIGNOFF) run signoff/pll.toml
 	$(SIGNOFF) run signoff/bank.toml
 
-# measurement tests, the RTL testbench and the reset test
+# measurement tests in Tcl and Python, the RTL testbench and the reset test
 unit:
 	tclsh tests/run.tcl
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
 	mkdir -p build
 	tclsh tests/logic/run.tcl > build/logic_testbench.log || (cat build/logic_testbench.log; exit 1)
 	grep '^failures' build/logic_testbench.log
