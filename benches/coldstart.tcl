@@ -1,6 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] .. measure wave.tcl]
 source [file join [file dirname [file normalize [info script]]] .. measure logic_post.tcl]
 source [file join [file dirname [file normalize [info script]]] .. measure startup_post.tcl]
+source [file join [file dirname [file normalize [info script]]] loop_noise.tcl]
+source [file join [file dirname [file normalize [info script]]] oscillator_noise.tcl]
 
 namespace eval coldstart {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -860,9 +862,19 @@ proc coldstart::bench {} {
     set saving [core_saving [dict get $currents $calibrated $lock_band $half_supply] [dict get $currents $fallback_tail $lock_band $half_supply]]
     write_trace [file join $folder cold_start_$corner.txt] $run
 
+    # FALLBACK COLD START
+    # The mode bit set with enable, so that no calibration runs and FALLBACK_TAIL holds throughout.
+    lassign [cold_start $folder $parameters $run_reltol fallback] fallback_run fallback_windows fallback_enable fallback_lock
+    dict set cpu cold_start_fallback [dict get $fallback_run seconds]
+    set fallback_lock_tail [vcd::number [dict get $fallback_run digital] {tail4 tail3 tail2 tail1 tail0} $fallback_lock]
+    if {$fallback_lock_tail != $fallback_tail} {
+        return -code error "the model locked in fallback mode at tail code $fallback_lock_tail, not FALLBACK_TAIL $fallback_tail"
+    }
+
     # FIGURES
     set total [tcl::mathop::+ {*}[dict values $cpu]]
     puts [format "lock_time_us = %.3f" [expr {1e6 * ($lock - $enable)}]]
+    puts [format "lock_time_fallback_us = %.3f" [expr {1e6 * ($fallback_lock - $fallback_enable)}]]
     puts "band = $lock_band"
     puts "tail_code = $lock_tail"
     puts [format "phase_max_rad = %.1f" [logic::largest [dict get $run analog v(phase)]]]
@@ -892,6 +904,172 @@ proc coldstart::bench {} {
     if {1e6 * ($lock - $enable) > 1e6 * $lock_limit} {
         puts stderr [format "model: lock after %.2f us, above %.0f us" [expr {1e6 * ($lock - $enable)}] [expr {1e6 * $lock_limit}]]
     }
+
+    set settled [logic::mean $t [dict get $run analog v(vctrl)] [expr {[lindex $t end] - 0.5e-6}] [lindex $t end]]
+    jitter_budget $context $folder $parameters $lock_band $calibrated $settled
+}
+
+# JITTER
+
+# Centre and span of a band's fitted curve at a tail code, as logic::frequency forms them.
+proc coldstart::curve_terms {parameters band code} {
+    set steps [expr {$code - [dict get $parameters tail_reference]}]
+    set centre [expr {[dict get $parameters f_centre_$band] + $steps * [dict get $parameters f_centre_code_$band]}]
+    set span [expr {[dict get $parameters f_span_$band] + $steps * [dict get $parameters f_span_code_$band]}]
+    if {$span <= 0} {
+        return -code error "coldstart::curve_terms: band $band has no span at code $code"
+    }
+    list $centre $span
+}
+
+# vctrl where a band's fitted curve at a tail code reaches frequency, and the gain there.
+proc coldstart::curve_point {parameters band code frequency} {
+    lassign [curve_terms $parameters $band $code] centre span
+    set x [expr {($centre - $frequency) / $span}]
+    if {abs($x) >= 1.0} {
+        return -code error "coldstart::curve_point: band $band at code $code does not reach [format %.6g $frequency] Hz"
+    }
+    set vctrl [expr {[dict get $parameters v_centre] + [dict get $parameters v_shift]
+        + [dict get $parameters v_width] * 0.5 * log((1.0 + $x) / (1.0 - $x))}]
+    list $vctrl [curve_gain $parameters $band $code $vctrl]
+}
+
+# df/dvctrl in Hz/V, negative, as a higher vctrl lowers the frequency.
+proc coldstart::curve_gain {parameters band code vctrl} {
+    lassign [curve_terms $parameters $band $code] centre span
+    set width [dict get $parameters v_width]
+    set t [expr {tanh(($vctrl - [dict get $parameters v_shift] - [dict get $parameters v_centre]) / $width)}]
+    expr {-$span / $width * (1.0 - $t * $t)}
+}
+
+# The "name = number" lines of a script's output, as a dict. Every name in required must be there.
+proc coldstart::figure_lines {text required} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value] || [regexp -nocase {nan|inf|^[-+]?0x} $value]} {
+            return -code error "coldstart::figure_lines: \"$line\" is not name = number"
+        }
+        if {[dict exists $result $name]} {
+            return -code error "coldstart::figure_lines: $name is given twice"
+        }
+        dict set result $name $value
+    }
+    foreach name $required {
+        if {![dict exists $result $name]} {
+            return -code error "coldstart::figure_lines: no $name"
+        }
+    }
+    return $result
+}
+
+# Code of the least phase noise in {code pn_1mhz_dbc ...} pairs.
+proc coldstart::quietest_code {pairs} {
+    if {[catch {llength $pairs} count] || $count < 2 || $count % 2} {
+        return -code error "coldstart::quietest_code: \"$pairs\" is not {code pn_1mhz_dbc ...} pairs"
+    }
+    set best ""
+    foreach {code level} $pairs {
+        if {![string is integer -strict $code] || ![string is double -strict $level]} {
+            return -code error "coldstart::quietest_code: code \"$code\" with \"$level\""
+        }
+        if {$best eq "" || $level < $best_level} {
+            set best $code
+            set best_level $level
+        }
+    }
+    return $best
+}
+
+# Random jitter of both modes: the oscillator's phase noise at its lock point, the loop side at
+# the corner and model/jitter.py, which shapes every source by the loop and integrates it. The
+# calibrated mode runs at the cold start's lock point, the fallback mode at FALLBACK_TAIL in the
+# band that the search chooses at that code, where its own curve reaches 4.0 GHz.
+proc coldstart::jitter_budget {context folder parameters lock_band calibrated settled} {
+    variable root
+    variable fallback_tail
+    set budget [file join $folder jitter]
+    file mkdir $budget
+    set cpu [dict create oscillator 0.0 loop 0.0 sweep 0.0]
+    set edges [loopnoise::edges [file join $budget edges] $context]
+    dict set cpu loop [dict get $edges cpu]
+
+    set fallback_band [logic::search_band $parameters $fallback_tail]
+    lassign [curve_point $parameters $fallback_band $fallback_tail $logic::target_frequency] fallback_vctrl fallback_gain
+    set modes [list calibrated $lock_band $calibrated $settled [curve_gain $parameters $lock_band $calibrated $settled] \
+        fallback $fallback_band $fallback_tail $fallback_vctrl $fallback_gain]
+    set names {rj_ps pn_1mhz_dbc pn_10mhz_dbc rj_oscillator_ps rj_filter_ps rj_pump_ps rj_pfd_ps rj_divider_ps
+        rj_buffer_ps bandwidth_mhz phase_margin_deg}
+    foreach {mode band code vctrl gain} $modes {
+        set oscillator [oscnoise::measure [file join $budget $mode oscillator] $band $code $vctrl]
+        set loop [loopnoise::loop_side [file join $budget $mode loop] $context $vctrl [dict get $parameters varactor_load]]
+        dict set cpu oscillator [expr {[dict get $cpu oscillator] + [dict get $oscillator cpu]}]
+        dict set cpu loop [expr {[dict get $cpu loop] + [dict get $loop cpu]}]
+        set table [file join $budget $mode loop_noise.txt]
+        set values [file join $budget $mode loop_parameters.txt]
+        loopnoise::write $table $values $loop $edges
+        set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+        set command [list $python [file join $root model jitter.py] --oscillator [dict get $oscillator table] \
+            --loop $table --parameters $values --kvco [expr {abs($gain)}] --amplitude [dict get $oscillator swing_v] \
+            --output [file join $folder phase_noise_$mode.txt]]
+        if {[catch {exec {*}$command 2>@1} output]} {
+            return -code error "model/jitter.py failed in $mode mode: $output"
+        }
+        set figures($mode) [figure_lines $output $names]
+        set point($mode) [list $band $code $vctrl $gain $oscillator]
+    }
+
+    # CODE SWEEP
+    # The oscillator bench's codes, with the calibrated mode's own run where they leave out the
+    # calibrated code.
+    set sweep ""
+    if {[dict get $context corner] eq "tt"} {
+        set pairs [oscnoise::code_sweep [file join $budget sweep] $lock_band $oscnoise::sweep_codes $settled]
+        foreach result $oscnoise::last_sweep {
+            dict set cpu sweep [expr {[dict get $cpu sweep] + [dict get $result cpu]}]
+        }
+        if {$calibrated ni $oscnoise::sweep_codes} {
+            lassign $point(calibrated) band code vctrl gain oscillator
+            lappend pairs $calibrated [dict get $oscillator pn_1mhz_dbc]
+        }
+        set pairs [lsort -integer -stride 2 -index 0 $pairs]
+        oscnoise::write_sweep [file join $folder phase_noise_code.txt] $pairs \
+            "Free-running L(1 MHz) by tail code, band $lock_band at [format %.4f $settled] V, tt, model bench (estimate)"
+        set sweep [quietest_code $pairs]
+        if {$sweep == [lindex $pairs 0] || $sweep == [lindex $pairs end-1]} {
+            puts stderr "model: the least phase noise of the code sweep lies at its end, code $sweep"
+        }
+    }
+
+    # FIGURES
+    # Every figure here is an estimate from .noise and the oscillator's sensitivity, since the
+    # devices are silent in a transient.
+    foreach {mode prefix} {calibrated "" fallback fallback_} {
+        lassign $point($mode) band code vctrl gain oscillator
+        puts [format "rj_%sps = %.4f" $prefix [dict get $figures($mode) rj_ps]]
+        foreach offset {1mhz 10mhz} {
+            puts [format "pn_%s%s_dbc = %.2f" $prefix $offset [dict get $figures($mode) pn_${offset}_dbc]]
+        }
+        foreach source {oscillator filter pump pfd divider buffer} {
+            puts [format "rj_%s%s_ps = %.4f" $prefix $source [dict get $figures($mode) rj_${source}_ps]]
+        }
+        puts [format "osc_%spn_1mhz_dbc = %.2f" $prefix [dict get $oscillator pn_1mhz_dbc]]
+        puts [format "jitter_%sband = %d" $prefix $band]
+        puts [format "jitter_%stail_code = %d" $prefix $code]
+        puts [format "jitter_%svctrl_v = %.4f" $prefix $vctrl]
+        puts [format "jitter_%skvco_mhz_per_v = %.2f" $prefix [expr {abs($gain) / 1e6}]]
+        puts [format "jitter_%sbandwidth_mhz = %.3f" $prefix [dict get $figures($mode) bandwidth_mhz]]
+        puts [format "jitter_%sphase_margin_deg = %.2f" $prefix [dict get $figures($mode) phase_margin_deg]]
+    }
+    if {$sweep ne ""} {
+        puts "pn_code_min = $sweep"
+        puts "pn_code_offset = [expr {$calibrated - $sweep}]"
+    }
+    puts [format "cpu_jitter_s = %.0f" [tcl::mathop::+ {*}[dict values $cpu]]]
+    dict for {part seconds} $cpu {
+        puts [format "cpu_jitter_%s_s = %.0f" $part $seconds]
+    }
 }
 
 # Band, tail code, vctrl, locked and frequency of a cold start, one line a sample.
@@ -908,13 +1086,19 @@ proc coldstart::write_trace {path run} {
     close $channel
 }
 
-# The normal cold start from reset to locked, as {run windows enable lock}.
-proc coldstart::cold_start {folder parameters run_reltol} {
+# A cold start from reset to locked, as {run windows enable lock}, in the normal mode or with the
+# mode bit (CTRL bit 1) set for fallback mode.
+proc coldstart::cold_start {folder parameters run_reltol {mode normal}} {
     variable stop
     variable edge_cycles
     set windows [edge_windows $stop $edge_cycles]
-    set steps {{read 1 0 3} {write 0 1} {locked} {read 3 0 3}}
-    set run [run_case [file join $folder cold_start] $parameters $steps $stop -reltol $run_reltol -edges $windows]
+    switch -- $mode {
+        normal { set control 1; set name cold_start }
+        fallback { set control 3; set name cold_start_fallback }
+        default { return -code error "coldstart::cold_start: unknown mode \"$mode\"" }
+    }
+    set steps [list {read 1 0 3} [list write 0 $control] {locked} {read 3 0 3}]
+    set run [run_case [file join $folder $name] $parameters $steps $stop -reltol $run_reltol -edges $windows]
     set enable [enable_time $run]
     if {$enable eq ""} {
         return -code error "the enable write was never taken"

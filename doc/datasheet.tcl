@@ -11,12 +11,7 @@ namespace eval datasheet {
 
     # Figures that the benches do not print yet. Each is written as "not
     # measured yet" where it is missing, and any other missing figure fails.
-    variable unmeasured {
-        model.rj_ps model.rj_fallback_ps
-        model.pn_1mhz_dbc model.pn_10mhz_dbc model.pn_fallback_1mhz_dbc model.pn_fallback_10mhz_dbc
-        model.lock_time_fallback_us model.loop_bandwidth_fallback_mhz model.phase_margin_fallback_deg
-        flow.logic_power_uw
-    }
+    variable unmeasured {}
 
     # PERFORMANCE TABLE
     # Key, label, format, calibrated source, fallback source and the source
@@ -50,11 +45,11 @@ namespace eval datasheet {
             {figure model.lock_time_us} {figure model.lock_time_fallback_us}
             "model bench, fitted model with the logic"}
         {bandwidth "Loop bandwidth (MHz)" %.2f
-            {figure gain.bandwidth_mhz} {figure model.loop_bandwidth_fallback_mhz}
-            "gain bench (calibrated) and model bench (fallback), fitted model"}
+            {figure gain.bandwidth_mhz} {figure model.jitter_fallback_bandwidth_mhz}
+            "gain bench (calibrated) and the model bench's jitter budget (fallback), fitted gains"}
         {margin "Phase margin (degrees)" %.1f
-            {figure gain.phase_margin_deg} {figure model.phase_margin_fallback_deg}
-            "gain bench (calibrated) and model bench (fallback), fitted model"}
+            {figure gain.phase_margin_deg} {figure model.jitter_fallback_phase_margin_deg}
+            "gain bench (calibrated) and the model bench's jitter budget (fallback), fitted gains"}
         {spur "Reference spur (dBc)" %.1f
             {figure pump.spur_dbc} {same}
             "pump bench, schematic, both modes"}

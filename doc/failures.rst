@@ -394,3 +394,45 @@ The figures below are from OpenROAD flow runs of ``pll_ctrl`` and from OpenSTA o
 - The bounds from ``pd_out`` and ``phase_bad`` to their synchronisers were not timed, because OpenSTA starts no path at an unclocked input, and check_setup listed both first stages as unconstrained endpoints.
   An input delay of 0 on the logic clock gave them a start but added the generated clock's 1.7 ns of source latency to the arrival, even with ``-ignore_clock_latency``.
   The inputs and ``rst_n`` now take their input delay on ``ref``, whose port has no latency, and check_setup is clean.
+
+Oscillator phase noise
+----------------------
+
+The figures below are from runs of ``benches/oscillator_noise.tcl`` at tt in band 6 at vctrl 0.9 V, tail code 16, with the extracted bank.
+
+- The first kicks were ``pulse`` sources with a width of 0, and each one held its 5 mA across the tank for the rest of the run.
+  ngspice takes a zero pulse width as its default, so every kick added 17 mV of differential offset through the coil, and the first kick moved the phase by 110 to 155 mrad against the 9 mrad that 10 fC can give.
+  Each kick is now a ``pwl`` triangle of 2 ps rise and fall.
+- Without a reference run, the drift of the kicked run was fitted as a polynomial in time beside the steps.
+  Kicks of zero charge then read up to 12 mrad at degree 7 and up to 129 mrad at degree 3, because equal steps at even spacing make a ramp that the drift takes over, and the ISF's mean went with it.
+  The kicked run's phase is now read against a run without kicks at the 5 ps frequency step, less a line fitted before the first kick.
+- A fit with a second, slower settling mode for each kick (the tail node and the varactor gates, about 4 ns) could not be resolved at six cycles between kicks.
+  Its time constant ran to the end of its search range, and on synthetic signals the steps came out 5 to 10 % low.
+  The fit keeps the amplitude mode alone, and the slow part that it leaves out is about 2 % of the ISF's rms.
+- The flicker term first took the square root of each device's density without a sign.
+  For the tail mirror and the bias block, whose noise reaches the tank through the tail node and changes sign each half cycle, the term was then set by the error in the ISF's mean, and read L(1 MHz) of −127.5 and −124.4 dBc/Hz.
+  An .ac run at each bias point now gives the sign of the tail node's transfer, and the same sources read −102.9 and −98.0 dBc/Hz.
+- model/oscillator_noise.py took 142 s to read the 48 noise tables of one measurement, because it checked every column name against every device and mechanism.
+  The names are now looked up in a set, and the script takes 2 s.
+
+Jitter budget, loop side
+------------------------
+
+The figures below are from runs of ``benches/loop_noise.tcl`` and the ``model`` bench at tt and slow_hot, with the extracted bank.
+
+- With its clock held at VDD, each PFD side came out disarmed at the operating point (``up_n`` at VDD, the driver's NMOS pulling ``up`` down with 1.8 mA), whatever the ``.nodeset``, because the keeper held the armed node low.
+  With the clock at three quarters of VDD the precharge device was still too weak against the keeper.
+  The clock is now held at VDD/2, where the precharge device wins, and the bench fails unless the hold's current flows out of the node and the driver's gate sits under a tenth of VDD.
+- ``.noise`` with its input source lacking an AC value stopped with "Too many iterations without convergence" and wrote nothing.
+  Every input source of a ``.noise`` run now has ``ac 1``.
+- The first deck held every part of the loop side in one circuit, and ``.noise`` with a per-device summary then wrote 21,328 vectors for the filter alone.
+  The filter, pump, PFD, divider and buffer now have decks of their own.
+- At slow_hot the ``.ac`` and ``.noise`` runs that followed the operating point in one ngspice process missed their own operating points and fell back on the transient one.
+  The two divider ``.noise`` runs took about 4 minutes each, and in both div4's flip-flops came out in the other state (the output inverter's PMOS at 1.8e-12 A against 9.0e-5 A at the operating point), so the divider read three times its tt figure.
+  A fresh process for each analysis still lost div4's state in its ``.noise`` run, and the TSPC stage that loads ``cml2cmos``, with its clock at mid-swing, took minutes to converge.
+  Each analysis now runs in its own process and writes every pull-up's drain current, which must be within 5 % of the operating point's, div4's output stage is its kit ``inv_4`` alone with its input driven low, and the TSPC load gets a mid-swing guess. The edge decks now take 18 CPU seconds at slow_hot.
+- The pump's noise while up and dn both conduct was first scaled by their share of the period, d = 0.04, at every offset.
+  Slow noise changes every pulse's charge alike, so its mean density goes as d², and the first scaling overstated the pump's share by about three times (0.38 ps against 0.13 ps on a test table of the oscillator).
+  The white part (the mean from 1 to 10 GHz) is now scaled by d and the rest by d².
+- The first reset width was 0.32 ns, the widest overlap of up and dn at the corner crossings, while the ``pfd`` bench gives 327.2 ps at slow_hot itself.
+  The width is now 0.33 ns.

@@ -338,3 +338,252 @@ The ``model`` bench fits the model at each corner and runs the normal cold start
      - 36.65
 
 The calibrated codes and the chosen bands are the transistors' at every corner (startup, gain and loop benches of the same run).
+
+Oscillator phase noise
+----------------------
+
+``benches/oscillator_noise.tcl`` estimates the phase noise of the free-running transistor oscillator by source, and ``model/oscillator_noise.py`` turns its runs into the table that ``model/jitter.py`` reads.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from the oscillator's impulse sensitivity function (ISF) and the devices' ``.noise``.
+The deck is the oscillator of ``fit::tuning``: ``circuits/vco.spice`` with the extracted bank, both CML dividers, the output buffer and the peak detector on the tank, the bias block, code lines behind 1 kΩ and vctrl from a source.
+
+``oscnoise::measure`` makes three ngspice runs at one band, tail code and vctrl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it does
+   * - reference
+     - the oscillator without kicks at the 5 ps frequency step, as long as the kicked run would be at 3.5 GHz
+   * - kicked
+     - the same oscillator at 1/200 of its period, with 24 kicks from 12 ns on, six cycles apart
+   * - noise
+     - at 24 bias points, ``.noise`` from 1 kHz to 100 MHz and at the tank frequency, and an ``.ac`` run of a current into the tail node, all in one process
+
+The reference's frequency, corrected for the trapezoidal rule's lag of (ωh)²/12 at its step, places the kicks and sets the kicked run's step.
+It reads within 0.03 MHz of the kicked run.
+
+Kicks
+~~~~~
+
+Each kick is a triangle of current from n to p with 2 ps rise and fall, carrying 20 fC.
+At tt in band 6 at code 16 that is 1.8 % of the tank's charge swing C·A = 1.107 pC, with C from the frequency and the coil's 1.4 nH and A the differential amplitude.
+Successive kicks fall a golden share of a cycle later in the cycle, which spreads them evenly for any count.
+On an exploration deck with kicks seven cycles apart, 40 fC gave the same ISF rms as 20 fC to 0.1 %.
+
+Every zero crossing of v(p) − v(n) in the kicked run is paired with the reference's, and their time difference gives the phase, an advance being positive.
+Successive crossings are averaged in pairs, so that an offset of the tank's DC level cancels.
+A line fitted over the twelve cycles before the first kick removes the two runs' different lag.
+The rest is fitted by least squares as a step for each kick plus a term that decays with the amplitude, whose time constant (0.53 ns at code 16) is shared by all kicks.
+The step over the kick's charge is h(x) in rad/C, where x is the kick's phase, 0 a quarter cycle after the rising zero crossing (the positive peak of a sine), and a Fourier series of five harmonics through the 24 samples gives h at the bias points.
+
+Against a reference at the kicked run's own step (an exploration run with zero-charge kicks), the ISF rms moved by 0.35 % and L(1 MHz) by 0.08 dB.
+Bias settling of the tail node and the varactor gates follows the amplitude with about 4 ns, which six cycles between kicks can't resolve.
+Fitted as a second mode with kicks seven cycles apart and the fine reference, it adds about 2 % to the ISF's rms, and it is left out.
+
+Bias points
+~~~~~~~~~~~
+
+The bias points are spaced evenly over the kicked run's last whole cycle, five cycles after its last kick.
+At each point p and n are held by sources at the cycle's values, and the tail node is held through 1 H to a source at its value, so its DC value is the cycle's and it moves freely at every noise frequency.
+vctrl stays on its source.
+The noise output is half the difference of the currents into the two holding sources, the floating current that a kick stands for.
+Flicker (the ``1overf`` part of each device) is read at the offset frequency, and every other mechanism at the tank frequency, where the bank's MIM capacitors pass the noise of the varactor gates' resistors and the switches, and where the coil's series resistance gives the short-circuit current of its parallel equivalent.
+At code 16, in an earlier version that took the points before the first kick, 48 points gave L(1 MHz) within 0.01 dB of 24, and 100 H in place of 1 H gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+   * - nmos_pair, pmos_pair
+     - the core's cross-coupled pairs
+   * - tail
+     - the tail array with its switches and reference
+   * - bias
+     - the bias block and the cml2cmos diode of ``fit::supplies``
+   * - bank
+     - every device of the extracted bank
+   * - coil
+     - the coil's series resistance
+   * - loads
+     - both CML dividers, the output buffer and the peak detector
+   * - lines
+     - the code lines' 1 kΩ and the clock line's resistor
+
+Phase noise
+~~~~~~~~~~~
+
+Each device d contributes
+
+.. math::
+
+   S_{\phi,d}(f) = \frac{\overline{h^2 S_{w,d}}}{(2\pi f)^2}
+                 + \frac{\left[\,\overline{h\, s_d \sqrt{S_{f,d}(f)}}\,\right]^2}{(2\pi f)^2}
+
+where the bars are means over the cycle's bias points, S_w and S_f are the device's single-sided white and flicker densities in A²/Hz, and S_φ is single-sided in rad²/Hz.
+A source is the sum of its devices, which are uncorrelated, and L = S_φ/2.
+With Γ = q_max·h this is the white and 1/f³ result of Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998): L = Γ_rms² (i²/Δf) / (2 q_max² Δω²) for white noise and L = c₀² (i²/Δf) / (8 q_max² Δω²) for flicker with c₀ = 2·mean(Γ), each with the noise's modulation folded into Γ.
+s_d is the sign of the device's transfer to the tank, which the form needs where the transfer changes sign over the cycle.
+It is +1 for the devices on the tank and the sign of the tail node's ``.ac`` transfer for the tail, the bias and the lines, whose noise reaches the pair through the tail node.
+
+What it leaves out
+~~~~~~~~~~~~~~~~~~
+
+- Common-mode kicks, and every path through the tank's common mode. The ISF's pushing of a current into the tail node, mean(h·a)/2π, is 21.3 MHz/mA at code 16, while the reference runs' frequencies fall by 8.55 MHz a code from code 13 to 19, about 63 MHz/mA at 135 µA a code. The tail and bias flicker may therefore be up to 9.5 dB higher than the table gives.
+- Cyclostationary noise at the tail node through its capacitance near twice the tank frequency, which the white reading at the tank frequency does not see.
+- Noise near the harmonics and at low frequency that differs from the noise at the tank frequency. The white density is taken as the same at all of them.
+- The slow bias settling after a kick (about 2 % of the ISF's rms), amplitude noise, and its conversion to phase beyond the ISF.
+- The cycle's swing on the varactor gates, the bank's switch nodes and the loads' inputs, which keep their DC bias at the bias points.
+- The reference current from the chip (an ideal 20 µA), vctrl's own noise (the filter's, which the loop side carries) and supply noise.
+
+Results at typical
+~~~~~~~~~~~~~~~~~~
+
+The figures come from ``oscnoise::measure`` and ``oscnoise::code_sweep`` through ``signoff sim`` at tt with the extracted bank, in band 6 at vctrl 0.9 V, on the working tree of 7a5bda1 outside CI. They are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail code
+     - 16 (calibrated)
+     - 25 (FALLBACK_TAIL)
+   * - Frequency (MHz)
+     - 4001.2
+     - 3941.5
+   * - Swing, half the differential peak-to-peak (V)
+     - 0.979
+     - 1.264
+   * - Kick over the tank's charge swing
+     - 1.81 %
+     - 1.36 %
+   * - ISF rms, mean and lag behind −sin, times the charge swing
+     - 0.768, 0.016, 26.0°
+     - 0.746, 0.020, 22.4°
+   * - L(1 MHz), L(10 MHz) (dBc/Hz)
+     - −96.75, −125.28
+     - −96.83, −125.42
+   * - L(1 MHz) by source: bias, tail, nmos_pair, pmos_pair, coil, bank, loads (dBc/Hz)
+     - −98.0, −102.9, −123.6, −125.0, −125.5, −135.7, −142.9
+     - −98.1, −103.0, −125.0, −126.3, −128.1, −138.5, −145.7
+   * - Leeson with F = 1, Q = 10, at 1 MHz (dBc/Hz)
+     - −126.1
+     - −128.6
+   * - CPU (s), reference, kicked and noise runs
+     - 81.3 (16.7, 56.9, 7.7)
+     - 78.0 (17.0, 53.6, 7.4)
+
+The ISF follows −sin with a lag of 22 to 26°, the share that the varactors convert from amplitude to phase, and its mean is under 2 % of its peak.
+The coil alone reads 0.7 dB above Leeson's form with F = 1, which is the ISF rms of 0.768 against the 0.707 of a pure sine.
+At code 16 the white sources (both pairs, coil, bank and loads) read −119.7 dBc/Hz together at 1 MHz, 5.8 dB above the coil alone, a noise factor of 3.8 in Leeson's form.
+Flicker of the bias block and the tail array, converted through the ISF's lag, sets L(1 MHz) and still leads at 10 MHz.
+
+The sweep runs 21 kicks and 16 bias points a code, which read L(1 MHz) at code 16 within 0.1 dB of ``oscnoise::measure``, and its four codes took 277.7 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail code
+     - 6
+     - 8
+     - 11
+     - 16
+   * - Swing (V)
+     - 0.385
+     - 0.544
+     - 0.742
+     - 0.979
+   * - ISF lag (°)
+     - 3.1
+     - 10.3
+     - 26.3
+     - 26.0
+   * - L(1 MHz) (dBc/Hz)
+     - −109.02
+     - −104.90
+     - −97.10
+     - −96.82
+
+Runs of ``oscnoise::measure`` outside the sweep read −96.50, −96.89 and −96.44 dBc/Hz at codes 13, 19 and 31.
+L(1 MHz) has no minimum near the knee in this estimate. It is within 0.5 dB from code 11 to 31 and falls towards the lowest codes, where the ISF's lag and with it the conversion of tail flicker vanish.
+Below 10 MHz the free-running noise is set by the bias and tail flicker, and the white noise alone would favour the highest codes.
+
+.. image:: ../plots/phase_noise_code.png
+
+Jitter budget
+-------------
+
+``model/jitter.py`` adds the free-running oscillator's phase noise and the loop side's sources, each shaped by the loop, and integrates the sum into random jitter.
+The ``model`` bench runs it once for each mode after its cold start, and every figure it gives is an estimate from ``.noise`` and the oscillator's sensitivity, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+Loop shaping
+~~~~~~~~~~~~
+
+The open loop is the ``gain`` bench's, L(s) = I_cp Z(s) K_vco e^{−sT/2} / (N s) with N = 32 and T = 8 ns, without the gate-bias doublet.
+Each source reaches the output through one of three paths:
+
+- the oscillator's own noise and any noise at vctrl through the high-pass 1/(1 + L), vctrl's noise first through the oscillator, S_φ = S_v (K_vco/f)²,
+- noise at the detector's inputs through the low-pass L/(1 + L) with gain N, a timing error δt at either input giving 2π·4.0 GHz·δt at the output,
+- the buffer's noise, added outside the loop.
+
+The pump's noise current i_n joins the detector's inputs as a phase of 2π i_n/I_cp.
+The loop values come from the corner's own runs: K_vco is the slope of the model's fitted curve at the lock point, I_cp the mean of the transistor pump's sink and source currents with cp held there, and Z the ``.ac`` impedance of ``circuits/filter.spice`` from cp current to vctrl, with the idle pump beside it and ``varactor_load`` on vctrl.
+
+Sources
+~~~~~~~
+
+``benches/loop_noise.tcl`` makes the loop side's runs at the corner, in decks of its own that include ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, from 1 kHz to 100 GHz at 20 points a decade.
+The ``.noise`` runs use the default sparse solver, because KLU gives wrong results there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Run
+     - Taken as
+   * - oscillator
+     - ``oscnoise::measure`` (section above)
+     - its total S_φ, through the high-pass
+   * - filter
+     - ``.noise`` at vctrl of the filter with the idle pump and the varactor load, summed over the filter's devices
+     - V²/Hz at vctrl
+   * - pump
+     - ``.noise`` of the current into a source holding cp at the lock point, up and dn both high; the idle pump's share of the filter run
+     - the white part (the mean from 1 to 10 GHz) times d, the rest times d², with d = t_r/T and t_r = 0.33 ns, and the idle share times 1 − d
+   * - pfd
+     - each side's output held at VDD/2 with its clock at VDD/2, the pump as its load
+     - edge jitter, both sides added
+   * - divider
+     - the output inverters of ``cml2cmos`` and of ``div4`` (its kit ``inv_4`` alone, driven low) held at VDD/2, each with its next stage as the load
+     - edge jitter, both stages added
+   * - buffer
+     - ``.noise`` of the differential output with its inputs balanced from sources, and its gain at 4.0 GHz
+     - σ_t = σ_v / (G·2π·4.0 GHz·A), once a carrier cycle
+
+t_r is the widest overlap of up and dn that the ``pfd`` bench gives at the three corners (327.2 ps at slow_hot, against 238.9 ps at tt and 172.6 ps at fast_cold), so the pump's share is on the high side at tt and fast_cold.
+White noise adds an independent charge in every pulse, so its mean current density is d·S, while slow noise changes every pulse's charge alike and counts as d²·S.
+
+An edge held at mid-swing gives its charging current I (the hold's current at the operating point), the node's capacitance C (from the hold's current in ``.ac`` at 1 GHz) and the noise current S_i into the hold.
+The edge takes t* = C·VDD/(2I) to reach mid-swing, and its white noise moves the crossing by σ_t² = S_w t*/(2I²), with S_w the mean of S_i from 1 to 10 GHz.
+Once a reference cycle this is white timing noise of 2σ_t²/f_ref, and the slow part moves every edge by t*·δI/I.
+This is a short, plain estimate of each stage's output edge alone.
+Each analysis runs in its own ngspice process, and each run must find every pull-up's drain current within 5 % of the operating point's, or the bench fails.
+
+A is the tank's differential amplitude that ``oscnoise::measure`` reads at the same point.
+The integral runs from 10 kHz to 62.5 MHz, each interval of a 200-point-a-decade grid taken as a power law, and the random jitter is σ_φ/(2π·4.0 GHz).
+Each source's share is the jitter that it alone would give (``rj_<source>_ps``), and the shares add in squares to the total.
+
+What it leaves out
+~~~~~~~~~~~~~~~~~~
+
+- The gate-bias doublet of the ``gain`` bench, which the ``model`` bench does not measure. Without it the loop reads about 71 to 73° of margin, against 65 to 70° in the ``gain`` bench.
+- The varactors' load at the corner. ``varactor_load`` keeps its typical value (0.42 pF) at every corner.
+- The reference's own noise, supply noise and the 20 µA from the chip.
+- The divider's two CML stages and its TSPC stage, the PFD's set path before its output driver, and the CML buffer's input coupling at low frequency. The CML latches and the TSPC stage have no DC state at their switching point, so the divider's share is low by theirs.
+- The sampled nature of the loop near f_ref/2, and the reference spur, which is deterministic.
+- The static phase error's unequal pulse widths, and the pump's noise outside the overlap of up and dn.
+
+The bench prints ``rj_ps``, ``pn_1mhz_dbc`` and ``pn_10mhz_dbc`` of the calibrated mode and ``rj_fallback_ps``, ``pn_fallback_1mhz_dbc`` and ``pn_fallback_10mhz_dbc`` of the fallback mode, each source's share, the band, code, vctrl, K_vco, bandwidth and margin of each mode's point, and ``cpu_jitter_s`` with its parts.
+The calibrated mode runs at the cold start's lock point (its band and code, vctrl over its last 0.5 µs), and the fallback mode at FALLBACK_TAIL in the band that the search chooses at that code, where its fitted curve reaches 4.0 GHz.
+It writes ``phase_noise_calibrated.txt`` and ``phase_noise_fallback.txt`` (S_φ by source) into its run folder, and at tt also ``phase_noise_code.txt``, the oscillator bench's code sweep in the lock band with ``pn_code_min`` (the code of least L(1 MHz)) and ``pn_code_offset`` (calibrated code less that code).
+``plots/phase_noise.tcl`` plots the two tables of a run folder.

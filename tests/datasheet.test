@@ -29,7 +29,19 @@ proc copy_run {name {replace {}} {remove {}}} {
     return $out
 }
 
+# The test run folder prints no figures at slow_hot but the power rows, so
+# these figures stand as not measured yet there.
+set unprinted {
+    model.rj_ps model.rj_fallback_ps
+    model.pn_1mhz_dbc model.pn_10mhz_dbc model.pn_fallback_1mhz_dbc model.pn_fallback_10mhz_dbc
+    model.lock_time_fallback_us model.jitter_fallback_bandwidth_mhz model.jitter_fallback_phase_margin_deg
+    flow.logic_power_uw
+}
+
 proc table_rows {out {listed ""}} {
+    if {$listed eq ""} {
+        set listed $::unprinted
+    }
     lassign [datasheet::table $out $::config $::limits $listed] text missing
     set rows [dict create]
     set row {}
@@ -182,7 +194,7 @@ test table-3 {fallback figures of their own, and limits of the project and of cr
     {pump bench, schematic, both modes}]
 
 test table-4 {figures not printed yet are listed with their corners} -body {
-    lassign [datasheet::table [case datasheet_run] $config $limits] text missing
+    lassign [datasheet::table [case datasheet_run] $config $limits $unprinted] text missing
     lrange $missing 0 2
 } -result {{model.rj_ps slow_hot} {model.rj_fallback_ps slow_hot} {model.pn_1mhz_dbc slow_hot}}
 
@@ -203,19 +215,19 @@ test table-8 {a value in values.csv that no log prints fails} -body {
 } -returnCodes error -match glob -result {*values.csv holds row random_jitter at slow_hot, but no log of the run prints model.rj_ps there}
 
 test table-9 {a missing run folder fails with the figure's name} -body {
-    datasheet::table [copy_run table_no_osc {} osc/slow_hot] $config $limits
+    datasheet::table [copy_run table_no_osc {} osc/slow_hot] $config $limits $unprinted
 } -returnCodes error -match glob -result {*row band_low_edge at slow_hot, but no log of the run prints osc.fmin_mhz there}
 
 test table-10 {a missing post.log fails with the figure's name} -body {
-    datasheet::table [copy_run table_no_post {} osc/tt/post.log] $config $limits
+    datasheet::table [copy_run table_no_post {} osc/tt/post.log] $config $limits $unprinted
 } -returnCodes error -match glob -result {*row band_low_edge at tt, but no log of the run prints osc.fmin_mhz there}
 
 test table-11 {a missing mismatch sample fails with the figure's name} -body {
-    datasheet::table [copy_run table_no_sample {} buffer/slow_hot_sample_3] $config $limits
+    datasheet::table [copy_run table_no_sample {} buffer/slow_hot_sample_3] $config $limits $unprinted
 } -returnCodes error -match glob -result {*row duty_cycle at slow_hot sample 3, but no log of the run prints buffer.duty_pct there}
 
 test table-12 {a garbled log fails the table} -body {
-    datasheet::table [copy_run table_garbled {datasheet_post_garbled.log osc/tt/post.log}] $config $limits
+    datasheet::table [copy_run table_garbled {datasheet_post_garbled.log osc/tt/post.log}] $config $limits $unprinted
 } -returnCodes error -match glob -result {*gives "low" where a number belongs}
 
 # RUN
