@@ -108,21 +108,46 @@ proc loopnoise::hold {out name node level} {
     puts $out "h_sense_$name sense_$name 0 v_sense_$name 1"
 }
 
-# Each PFD side's driver caught halfway through its rising edge, with the pump as its load. Its clock
-# is held near mid-swing (pfd_clock_share of VDD), where the precharge device outpulls the keeper, so
-# that the flip-flop is armed and the set path holds the driver's gate low. Returns {name gate pull-up ...}.
+# circuits/pfd.spice with each side's driver input brought out as a port, so that a bench can hold it.
+proc loopnoise::held_pfd {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root circuits pfd.spice]
+    }
+    if {![file isfile $path]} {
+        return -code error "loopnoise::held_pfd: no file $path"
+    }
+    set text [read [set channel [open $path]]][close $channel]
+    set header ".subckt pfd ref fb up dn phase_bad phase_early vdd vss"
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne $header} {
+        return -code error "loopnoise::held_pfd: $path does not begin with \"$header\""
+    }
+    foreach node {up_n dn_n} {
+        if {![regexp "\\m$node\\M" $text]} {
+            return -code error "loopnoise::held_pfd: $path has no node $node"
+        }
+    }
+    join [lreplace $lines 0 0 "$header up_n dn_n" ] \n
+}
+
+# Each PFD side's output driver caught halfway through its rising edge, with its input held low and
+# the pump as its load. The flip-flop keeps either state with its clock static (at fast_cold the
+# keeper held it disarmed with the clock anywhere from 0.2 to 0.5 of VDD), so the driver's input is
+# held from outside, where the armed flip-flop's set path holds it in the edge. Returns
+# {name gate pull-up ...}.
 proc loopnoise::pfd_circuit {out context} {
-    variable pfd_clock_share
     set vdd [dict get $context vdd]
     set middle [expr {$vdd / 2.0}]
-    set clock [expr {$pfd_clock_share * $vdd}]
+    puts $out [string map {".subckt pfd " ".subckt pfd_held "} [held_pfd]]
     puts $out "\n* PFD AND PUMP"
-    foreach {side ref fb} [list up $clock 0 dn 0 $clock] {
+    foreach {side ref fb} [list up $vdd 0 dn 0 $vdd] {
         line $out ref_$side $ref
         line $out fb_$side $fb
         line $out cp_en_$side $vdd
         line $out vc_hold_$side 0
-        puts $out "xpfd_$side ref_$side fb_$side up_$side dn_$side bad_$side early_$side vdd 0 pfd"
+        puts $out "v_${side}_n_$side ${side}_n_$side 0 0"
+        puts $out "xpfd_$side ref_$side fb_$side up_$side dn_$side bad_$side early_$side vdd 0 up_n_$side dn_n_$side pfd_held"
         puts $out "xpump_$side up_$side dn_$side cp_en_$side vc_hold_$side cp_$side vdd 0 pump"
         puts $out "v_cp_$side cp_$side 0 $middle"
         puts $out "x_bad_$side bad_$side 0 0 vdd vdd bad_load_$side sky130_fd_sc_hd__inv_1"
@@ -132,8 +157,8 @@ proc loopnoise::pfd_circuit {out context} {
     }
     hold $out pfd_up up_up $middle
     hold $out pfd_dn dn_dn $middle
-    list pfd_up xpfd_up.up_n m.xpfd_up.xup_drive_p.msky130_fd_pr__pfet_01v8 \
-        pfd_dn xpfd_dn.dn_n m.xpfd_dn.xdn_drive_p.msky130_fd_pr__pfet_01v8
+    list pfd_up up_n_up m.xpfd_up.xup_drive_p.msky130_fd_pr__pfet_01v8 \
+        pfd_dn dn_n_dn m.xpfd_dn.xdn_drive_p.msky130_fd_pr__pfet_01v8
 }
 
 # The last stage of each static block of the divider chain caught halfway through the rising edge
@@ -275,13 +300,58 @@ proc loopnoise::spectrum {path frequencies {column onoise_spectrum}} {
     lmap value $values {expr {$value * $value}}
 }
 
+# A copy of a per-device .noise file with the scale, onoise_spectrum and each device's total, and
+# without the components. At fast_cold an off device in the pump gave its id component as nan while
+# its total was a number, and a check on the totals against onoise_spectrum still holds them.
+proc loopnoise::Totals {path} {
+    if {![file isfile $path]} {
+        return -code error "loopnoise::Totals: no such file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set outputs [lsearch -all -inline -glob [lrange $names 1 end] onoise*]
+    set keep [list 0]
+    set index 0
+    foreach name $names {
+        if {$index > 0 && [string match onoise* $name]} {
+            set component 0
+            foreach other $outputs {
+                if {$other ne $name && $other ne "onoise_spectrum"
+                        && ([string first ${other}_ $name] == 0 || [string first $other. $name] == 0)} {
+                    set component 1
+                    break
+                }
+            }
+            if {!$component} {
+                lappend keep $index
+            }
+        }
+        incr index
+    }
+    set copy [file rootname $path]_totals.txt
+    set channel [open $copy w]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        if {[llength $words] != [llength $names]} {
+            close $channel
+            return -code error "loopnoise::Totals: $path has a row of [llength $words] values under [llength $names] names"
+        }
+        puts $channel [join [lmap index $keep {lindex $words $index}] " "]
+    }
+    close $channel
+    return $copy
+}
+
 # Sums the squared densities of the devices whose names hold each pattern in the per-device
 # output of .noise. A device's total is a name that no shorter name leads into with "_" or ".",
 # whose components (thermal, 1overf, id ...) are left out. Every device must fall in one group,
 # and the groups must add up to onoise_spectrum within 1 %. groups is {name pattern ...}, and a
 # pattern of "" takes the rest.
 proc loopnoise::device_groups {path groups} {
-    set data [wave::read $path]
+    set data [wave::read [Totals $path]]
     set total [Column $data onoise_spectrum $path]
     set names [lsearch -all -inline -glob [dict keys $data] onoise*]
     set names [lsearch -all -inline -not -exact $names onoise_spectrum]

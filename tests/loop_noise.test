@@ -93,6 +93,28 @@ test edge-missing {a missing run fails} -body {
     loopnoise::edge_figures [file join $cases jitter_edges] divider divider_div4 1.8 {1.0e3 1.0e4}
 } -returnCodes error -match glob -result {*no such file*}
 
+# HELD PFD
+
+test held-pfd {the PFD with its driver inputs as ports, every other line as in circuits/pfd.spice} -body {
+    set held [split [loopnoise::held_pfd] \n]
+    set channel [open [file join $root circuits pfd.spice]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [lindex $held 0] [expr {[lrange $held 1 end] eq [lrange $lines 1 end]}]
+} -result {{.subckt pfd ref fb up dn phase_bad phase_early vdd vss up_n dn_n} 1}
+
+test held-pfd-ports {a PFD of other ports fails} -body {
+    loopnoise::held_pfd [file join $cases jitter_pfd_ports.spice]
+} -returnCodes error -match glob -result {*does not begin with*}
+
+test held-pfd-node {a PFD without up_n fails} -body {
+    loopnoise::held_pfd [file join $cases jitter_pfd_no_node.spice]
+} -returnCodes error -match glob -result {*has no node up_n}
+
+test held-pfd-missing {a missing file fails} -body {
+    loopnoise::held_pfd [file join $cases jitter_no_such_file.spice]
+} -returnCodes error -match glob -result {*no file*}
+
 # TABLE
 
 test write-table {the loop table and its values are written by name} -body {
@@ -172,5 +194,19 @@ test curve-code {the tail code moves centre and span} -body {
 test curve-out-of-reach {a band that does not reach the frequency fails} -body {
     coldstart::curve_point $curve 5 16 4.2e9
 } -returnCodes error -match glob -result {*does not reach*}
+
+test totals-nan-component {a nan component is left out, and the totals still add up} -body {
+    set folder [makeDirectory loop_noise_totals]
+    file copy -force [file join $cases jitter_noise_nan.txt] [file join $folder noise.txt]
+    set data [wave::read [loopnoise::Totals [file join $folder noise.txt]]]
+    set groups [loopnoise::device_groups [file join $folder noise.txt] {first .xa. rest ""}]
+    list [lsort [dict keys $data]] [format %.3g [lindex [dict get $groups first] 0]] [format %.3g [lindex [dict get $groups rest] 0]]
+} -result {{onoise.m.xa.m1 onoise.r.xb.r1 onoise_spectrum time} 9e-18 1.6e-17}
+
+test totals-short-row {a row shorter than the header fails} -body {
+    set folder [makeDirectory loop_noise_totals_short]
+    file copy -force [file join $cases jitter_noise_short_row.txt] [file join $folder noise.txt]
+    loopnoise::Totals [file join $folder noise.txt]
+} -returnCodes error -match glob -result {*a row of 3 values under 4 names}
 
 cleanupTests

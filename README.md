@@ -172,7 +172,7 @@ signoff started the pump and osc runs and the buffer samples first, and the loop
 
 ## Set-up
 
-The project needs ngspice 45, the sign-off command `signoff`, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic and Netgen on the PATH, Tcl 8.6, GNU make, g++, the SKY130 PDK under `$PDK_ROOT`, and a Python with KLayout's module (`$PYTHON_EXE`) for the layout plot.
+The project needs ngspice 45, the sign-off command `signoff`, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic and Netgen on the PATH, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6, GNU make, g++, the SKY130 PDK under `$PDK_ROOT`, and a Python with NumPy and KLayout's module (`$PYTHON_EXE`) for the jitter budget and the layout plot.
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 The plots also need gnuplot (Debian's `gnuplot-nox`).
 
@@ -183,9 +183,9 @@ make lock    # whole transistor loop at typical, prints its frequency and phase 
 make test    # tests, the RTL, model and layout builds, then signoff run on signoff/pll.toml and signoff/bank.toml
 ```
 
-`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make layout` draws the bank in Magic into `build/layout/bank.gds` and `make layout-plot` makes its picture, `make crossings` runs every block's shortest bench at the four corner crossings outside CI (`doc/crossings.rst`), `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
+`make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make layout` draws the bank in Magic into `build/layout/bank.gds` and `make layout-plot` makes its picture, `make crossings` runs every block's shortest bench at the four corner crossings outside CI (`doc/crossings.rst`), `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make flow` takes `pll_ctrl` through the kit's OpenROAD flow into `build/flow/`, `make dr3` runs the loop bench at tt again with its ten cycles' preset moved by 5 mV, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
 Every target first builds the model files and the layout that its benches load, so `make lock` compiles the Verilog-A oscillator and draws the bank before its run.
-CI (`.ci/run`) installs its Debian packages, checks the tools, the kit and the KLayout module, prints `signoff/pending` and runs `make test`.
+CI (`.ci/run`) installs its Debian packages, checks the tools, the kit, the OpenROAD flow and the Python modules, prints `signoff/pending` and runs `make test`.
 
 ## Files
 
@@ -193,14 +193,15 @@ CI (`.ci/run`) installs its Debian packages, checks the tools, the kit and the K
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block; `vco.spice`, `divider.spice` and `pll.spice` only connect blocks |
 | `rtl/` | the control logic `pll_ctrl` in SystemVerilog, and its Yosys script |
-| `model/` | the behavioural model (Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the typical parameters `params_tt.spice`, the co-simulation wrapper of `pll_ctrl`) and `fit.tcl`, which fits it to the transistor blocks at a corner |
+| `model/` | the behavioural model (Verilog-A oscillator, XSPICE detector and comparator, pump, the loop's top, the typical parameters `params_tt.spice`, the co-simulation wrapper of `pll_ctrl`), `fit.tcl`, which fits it to the transistor blocks at a corner, and the jitter budget in Python (`oscillator_noise.py`, `jitter.py`) |
 | `benches/` | every testbench: ngspice decks, and Tcl command benches that write their own decks (`lock`, `logic`, and `model.tcl` with `gain.tcl`, `coldstart.tcl` and `settle.tcl` for `gain`, `model` and `loop`), and `crossings.tcl`, which runs the crossings |
+| `flow/` | the OpenROAD flow of `pll_ctrl`: `flow.tcl`, its configuration, SDC and hooks, and the `flow` bench's timing and layout scripts |
 | `layout/` | `bank.tcl`, the Magic script that draws the bank from the kit's device generators |
 | `measure/` | measurements that the benches' post scripts and command benches use, tested in `tests/` |
 | `tests/` | tests of the measurements on synthetic signals, the RTL testbench (`tests/logic/`), the Icarus reset test (`tests/reset/`), test inputs written here (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations `pll.toml` (every block, the bank extracted) and `bank.toml` (the drawn bank), the locked limits `pll.limits.toml` and `bank.limits.toml` (copies, never edited here) and the open items `pending` |
 | `doc/` | design notes: review findings, design failures, bring-up, logic, model, bank layout and corner crossings |
-| `plots/` | PNG plots with their generators (`make_plots.tcl`, `bode.tcl`, and `bank_layout.py` for the layout) |
+| `plots/` | PNG plots with their generators (`make_plots.tcl`, `bode.tcl`, `phase_noise.tcl`, `phase_noise_code.tcl`, and `bank_layout.py` for the layout) |
 | `build/` | everything built or simulated (not committed) |
 
 ## Documents
