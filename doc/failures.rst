@@ -421,8 +421,8 @@ Jitter budget, loop side
 The figures below are from runs of ``benches/loop_noise.tcl`` and the ``model`` bench at tt and slow_hot, with the extracted bank.
 
 - With its clock held at VDD, each PFD side came out disarmed at the operating point (``up_n`` at VDD, the driver's NMOS pulling ``up`` down with 1.8 mA), whatever the ``.nodeset``, because the keeper held the armed node low.
-  With the clock at three quarters of VDD the precharge device was still too weak against the keeper.
-  The clock is now held at VDD/2, where the precharge device wins, and the bench fails unless the hold's current flows out of the node and the driver's gate sits under a tenth of VDD.
+  A clock at VDD/2 let the precharge device win at tt and slow_hot, but at fast_cold the keeper held the flip-flop disarmed with the clock anywhere from 0.2 to 0.5 of VDD.
+  The bench now takes a copy of ``circuits/pfd.spice`` with each driver's input as a port and holds it low, and it fails unless the hold's current flows out of the node and the driver's gate sits under a tenth of VDD.
 - At fast_cold the clock at VDD/2 was not enough either (the armed node at 0.82 V, ``up_n`` at 1.67 V), so the model bench stopped there. A scan of the clock level found the set path holding the driver's gate low from 0.65 to 0.75 V only.
   The edge runs now step the clock down from VDD/2 by 0.05 VDD, to 0.35 VDD at the lowest, until both sides hold, and take 54 CPU seconds at fast_cold.
 - ``.noise`` with its input source lacking an AC value stopped with "Too many iterations without convergence" and wrote nothing.

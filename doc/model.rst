@@ -551,7 +551,7 @@ The ``.noise`` runs use the default sparse solver, because KLU gives wrong resul
      - ``.noise`` of the current into a source holding cp at the lock point, up and dn both high; the idle pump's share of the filter run
      - the white part (the mean from 1 to 10 GHz) times d, the rest times d², with d = t_r/T and t_r = 0.33 ns, and the idle share times 1 − d
    * - pfd
-     - each side's output held at VDD/2 with its clock at VDD/2, the pump as its load
+     - each side's output held at VDD/2 and its driver's input held low, the pump as its load
      - edge jitter, both sides added
    * - divider
      - the output inverters of ``cml2cmos`` and of ``div4`` (its kit ``inv_4`` alone, driven low) held at VDD/2, each with its next stage as the load
@@ -567,6 +567,7 @@ An edge held at mid-swing gives its charging current I (the hold's current at th
 The edge takes t* = C·VDD/(2I) to reach mid-swing, and its white noise moves the crossing by σ_t² = S_w t*/(2I²), with S_w the mean of S_i from 1 to 10 GHz.
 Once a reference cycle this is white timing noise of 2σ_t²/f_ref, and the slow part moves every edge by t*·δI/I.
 This is a short, plain estimate of each stage's output edge alone.
+The PFD's flip-flop keeps either state with its clock static, so the bench brings each driver's input out of a copy of ``circuits/pfd.spice`` as a port and holds it low, where the armed flip-flop's set path holds it during the edge.
 Each analysis runs in its own ngspice process, and each run must find every pull-up's drain current within 5 % of the operating point's, or the bench fails.
 
 A is the tank's differential amplitude that ``oscnoise::measure`` reads at the same point.

@@ -7,6 +7,14 @@ set cases [file join $root tests cases]
 source [file join $root model fit.tcl]
 source [file join $root benches coldstart.tcl]
 
+# A copy of a case in a folder of the test's own, because device_groups writes
+# its totals beside the file that it reads.
+proc work_copy {name} {
+    set folder [makeDirectory loop_noise_cases]
+    file copy -force [file join $::cases $name] [file join $folder $name]
+    file join $folder $name
+}
+
 proc within {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance * abs($expected)} {
         return ok
@@ -45,27 +53,27 @@ test spectrum-garbled {a garbled file fails} -body {
 # DEVICE GROUPS
 
 test groups-sum {device totals fall in their groups and their components are left out} -body {
-    set groups [loopnoise::device_groups [file join $cases jitter_devices.txt] {filter .xfilter. pump_idle .xpump. bench ""}]
+    set groups [loopnoise::device_groups [work_copy jitter_devices.txt] {filter .xfilter. pump_idle .xpump. bench ""}]
     list [within [lindex [dict get $groups filter] 0] 64e-18 1e-6] [within [lindex [dict get $groups filter] 1] 16e-18 1e-6] \
         [within [lindex [dict get $groups pump_idle] 0] 36e-18 1e-6] [within [lindex [dict get $groups bench] 1] 1e-18 1e-6]
 } -result {ok ok ok ok}
 
 test groups-order {the group named first in the list does not take the others' devices} -body {
-    set groups [loopnoise::device_groups [file join $cases jitter_devices.txt] {bench "" pump_idle .xpump. filter .xfilter.}]
+    set groups [loopnoise::device_groups [work_copy jitter_devices.txt] {bench "" pump_idle .xpump. filter .xfilter.}]
     list [within [lindex [dict get $groups filter] 1] 16e-18 1e-6] [within [lindex [dict get $groups pump_idle] 1] 9e-18 1e-6] \
         [within [lindex [dict get $groups bench] 1] 1e-18 1e-6]
 } -result {ok ok ok}
 
 test groups-mismatch {groups that do not add up to onoise_spectrum fail} -body {
-    loopnoise::device_groups [file join $cases jitter_devices_mismatch.txt] {filter .xfilter. pump_idle .xpump. bench ""}
+    loopnoise::device_groups [work_copy jitter_devices_mismatch.txt] {filter .xfilter. pump_idle .xpump. bench ""}
 } -returnCodes error -match glob -result {*add up to*}
 
 test groups-unowned {a device in no group fails} -body {
-    loopnoise::device_groups [file join $cases jitter_devices.txt] {filter .xfilter. pump_idle .xpump.}
+    loopnoise::device_groups [work_copy jitter_devices.txt] {filter .xfilter. pump_idle .xpump.}
 } -returnCodes error -match glob -result {*onoise_r_up falls in no group}
 
 test groups-none {a file without devices fails} -body {
-    loopnoise::device_groups [file join $cases jitter_devices_none.txt] {filter .xfilter.}
+    loopnoise::device_groups [work_copy jitter_devices_none.txt] {filter .xfilter.}
 } -returnCodes error -match glob -result {*no device's noise}
 
 # EDGES
