@@ -2,7 +2,6 @@ source [file join [file dirname [file normalize [info script]]] .. measure wave.
 
 namespace eval loopnoise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable pfd_clock_share 0.5    ;# PFD clock level of the edge runs, as a share of VDD
     variable sweep {dec 20 1k 100g}
     variable reset_width 0.33e-9    ;# widest up and dn overlap of the pfd bench, 327 ps at slow_hot
     variable reference_frequency 125e6
@@ -300,19 +299,23 @@ proc loopnoise::spectrum {path frequencies {column onoise_spectrum}} {
     lmap value $values {expr {$value * $value}}
 }
 
-# A copy of a per-device .noise file with the scale, onoise_spectrum and each device's total, and
-# without the components. At fast_cold an off device in the pump gave its id component as nan while
-# its total was a number, and a check on the totals against onoise_spectrum still holds them.
-proc loopnoise::Totals {path} {
+# The scale, onoise_spectrum and each device's total of a per-device .noise file, as a dict of
+# columns. A device's total is a name that no shorter name leads into with "_" or ".", and its
+# components (thermal, 1overf, id ...) are left unread, because at fast_cold an off device in the
+# pump gave its id component as -nan while its total was a number. Every column kept must be numbers.
+proc loopnoise::device_totals {path} {
     if {![file isfile $path]} {
-        return -code error "loopnoise::Totals: no such file $path"
+        return -code error "loopnoise::device_totals: no such file $path"
     }
     set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
     close $channel
+    if {[llength $lines] < 2} {
+        return -code error "loopnoise::device_totals: $path has no data"
+    }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set outputs [lsearch -all -inline -glob [lrange $names 1 end] onoise*]
-    set keep [list 0]
+    set outputs [lsearch -all -inline -glob $names onoise*]
+    set keep [dict create time 0]
     set index 0
     foreach name $names {
         if {$index > 0 && [string match onoise* $name]} {
@@ -325,24 +328,31 @@ proc loopnoise::Totals {path} {
                 }
             }
             if {!$component} {
-                lappend keep $index
+                if {[dict exists $keep $name]} {
+                    return -code error "loopnoise::device_totals: $path names $name twice"
+                }
+                dict set keep $name $index
             }
         }
         incr index
     }
-    set copy [file rootname $path]_totals.txt
-    set channel [open $copy w]
-    foreach line $lines {
+    set result [dict create]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
         set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} continue
         if {[llength $words] != [llength $names]} {
-            close $channel
-            return -code error "loopnoise::Totals: $path has a row of [llength $words] values under [llength $names] names"
+            return -code error "loopnoise::device_totals: $path line $row has [llength $words] values under [llength $names] names"
         }
-        puts $channel [join [lmap index $keep {lindex $words $index}] " "]
+        dict for {name column} $keep {
+            set value [lindex $words $column]
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf|^[-+]?0x} $value]} {
+                return -code error "loopnoise::device_totals: $path line $row gives $name as \"$value\""
+            }
+            dict lappend result $name $value
+        }
     }
-    close $channel
-    return $copy
+    return $result
 }
 
 # Sums the squared densities of the devices whose names hold each pattern in the per-device
@@ -350,22 +360,13 @@ proc loopnoise::Totals {path} {
 # whose components (thermal, 1overf, id ...) are left out. Every device must fall in one group,
 # and the groups must add up to onoise_spectrum within 1 %. groups is {name pattern ...}, and a
 # pattern of "" takes the rest.
-proc loopnoise::device_groups {path groups} {
-    set data [wave::read [Totals $path]]
-    set total [Column $data onoise_spectrum $path]
-    set names [lsearch -all -inline -glob [dict keys $data] onoise*]
-    set names [lsearch -all -inline -not -exact $names onoise_spectrum]
-    set devices {}
-    foreach name $names {
-        set component 0
-        foreach other $names {
-            if {$other ne $name && ([string first ${other}_ $name] == 0 || [string first $other. $name] == 0)} {
-                set component 1
-                break
-            }
-        }
-        if {!$component} { lappend devices $name }
+proc loopnoise::device_groups {path groups {frequencies ""}} {
+    set data [device_totals $path]
+    if {$frequencies ne "" && [dict get $data time] ne $frequencies} {
+        return -code error "loopnoise::device_groups: $path is not on the sweep of the impedance run"
     }
+    set total [Column $data onoise_spectrum $path]
+    set devices [lsearch -all -inline -not -exact [lrange [dict keys $data] 1 end] onoise_spectrum]
     if {![llength $devices]} {
         return -code error "loopnoise::device_groups: $path holds no device's noise"
     }
@@ -458,7 +459,7 @@ proc loopnoise::loop_side {folder context vctrl load} {
 
     set impedance [wave::read [file join $folder impedance.txt]]
     set frequencies [dict get $impedance time]
-    set groups [device_groups [file join $folder noise_filter.txt] {filter .xfilter. pump_idle .xpump. bench ""}]
+    set groups [device_groups [file join $folder noise_filter.txt] {filter .xfilter. pump_idle .xpump. bench ""} $frequencies]
     set noise [spectrum [file join $folder noise_pump.txt] $frequencies]
     set currents [row [file join $folder pump_currents.txt]]
     set up [expr {-[dict get $currents current_up]}]
@@ -477,21 +478,7 @@ proc loopnoise::edges {folder context} {
     file mkdir $folder
     set vdd [dict get $context vdd]
     set cpu 0.0
-    # At ff and -40 C the idle bleed outpulls the set path with the clock at VDD/2, so the clock
-    # is lowered in steps until the set path holds the driver's gate low.
-    variable pfd_clock_share
-    foreach share {0.5 0.45 0.4 0.35} {
-        set pfd_clock_share $share
-        set cpu [expr {$cpu + [edge_runs $folder $context pfd]}]
-        set operating [row [file join $folder operating_pfd.txt]]
-        set held 1
-        foreach name {pfd_up pfd_dn} {
-            if {[dict get $operating current_$name] <= 0 || [dict get $operating gate_$name] > 0.1 * $vdd} {
-                set held 0
-            }
-        }
-        if {$held} break
-    }
+    set cpu [expr {$cpu + [edge_runs $folder $context pfd]}]
     set cpu [expr {$cpu + [edge_runs $folder $context divider]}]
     buffer_deck [file join $folder buffer.sp] $context
     set cpu [expr {$cpu + [fit::run_deck $folder buffer]}]

@@ -418,13 +418,13 @@ The figures below are from runs of ``benches/oscillator_noise.tcl`` at tt in ban
 Jitter budget, loop side
 ------------------------
 
-The figures below are from runs of ``benches/loop_noise.tcl`` and the ``model`` bench at tt and slow_hot, with the extracted bank.
+The figures below are from runs of ``benches/loop_noise.tcl`` and the ``model`` bench at the three corners, with the extracted bank.
 
 - With its clock held at VDD, each PFD side came out disarmed at the operating point (``up_n`` at VDD, the driver's NMOS pulling ``up`` down with 1.8 mA), whatever the ``.nodeset``, because the keeper held the armed node low.
   A clock at VDD/2 let the precharge device win at tt and slow_hot, but at fast_cold the keeper held the flip-flop disarmed with the clock anywhere from 0.2 to 0.5 of VDD.
   The bench now takes a copy of ``circuits/pfd.spice`` with each driver's input as a port and holds it low, and it fails unless the hold's current flows out of the node and the driver's gate sits under a tenth of VDD.
 - At fast_cold the clock at VDD/2 was not enough either (the armed node at 0.82 V, ``up_n`` at 1.67 V), so the model bench stopped there. A scan of the clock level found the set path holding the driver's gate low from 0.65 to 0.75 V only.
-  The edge runs now step the clock down from VDD/2 by 0.05 VDD, to 0.35 VDD at the lowest, until both sides hold, and take 54 CPU seconds at fast_cold.
+  Stepping the clock down from VDD/2 by 0.05 VDD until both sides held served for one run and took 54 CPU seconds at fast_cold, and the held driver input above has replaced it.
 - ``.noise`` with its input source lacking an AC value stopped with "Too many iterations without convergence" and wrote nothing.
   Every input source of a ``.noise`` run now has ``ac 1``.
 - The first deck held every part of the loop side in one circuit, and ``.noise`` with a per-device summary then wrote 21,328 vectors for the filter alone.
@@ -438,3 +438,5 @@ The figures below are from runs of ``benches/loop_noise.tcl`` and the ``model`` 
   The white part (the mean from 1 to 10 GHz) is now scaled by d and the rest by d².
 - The first reset width was 0.32 ns, the widest overlap of up and dn at the corner crossings, while the ``pfd`` bench gives 327.2 ps at slow_hot itself.
   The width is now 0.33 ns.
+- At fast_cold the per-device output of the filter's ``.noise`` run gave the ``id`` component of an off device in the idle pump as ``-nan``, while the device's total was a number, and reading the whole file stopped the ``model`` bench.
+  The groups are now read from each device's total alone, and a total that is not a number still fails.

@@ -577,7 +577,7 @@ Each source's share is the jitter that it alone would give (``rj_<source>_ps``),
 What it leaves out
 ~~~~~~~~~~~~~~~~~~
 
-- The gate-bias doublet of the ``gain`` bench, which the ``model`` bench does not measure. Without it the loop reads about 71 to 73° of margin, against 65 to 70° in the ``gain`` bench.
+- The gate-bias doublet of the ``gain`` bench, which the ``model`` bench does not measure. Without it the loop reads 70.6 to 73.2° of margin at the six lock points below, where the ``gain`` bench, with it, reads 65.30° at its worst (fast_cold).
 - The varactors' load at the corner. ``varactor_load`` keeps its typical value (0.42 pF) at every corner.
 - The reference's own noise, supply noise and the 20 µA from the chip.
 - The divider's two CML stages and its TSPC stage, the PFD's set path before its output driver, and the CML buffer's input coupling at low frequency. The CML latches and the TSPC stage have no DC state at their switching point, so the divider's share is low by theirs.
@@ -588,3 +588,64 @@ The bench prints ``rj_ps``, ``pn_1mhz_dbc`` and ``pn_10mhz_dbc`` of the calibrat
 The calibrated mode runs at the cold start's lock point (its band and code, vctrl over its last 0.5 µs), and the fallback mode at FALLBACK_TAIL in the band that the search chooses at that code, where its fitted curve reaches 4.0 GHz.
 It writes ``phase_noise_calibrated.txt`` and ``phase_noise_fallback.txt`` (S_φ by source) into its run folder, and at tt also ``phase_noise_code.txt``, the oscillator bench's code sweep in the lock band with ``pn_code_min`` (the code of least L(1 MHz)) and ``pn_code_offset`` (calibrated code less that code).
 ``plots/phase_noise.tcl`` plots the two tables of a run folder.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/pll.toml model`` at each corner outside CI, on the extracted bank, at tt on the working tree after 3957831 and at slow_hot and fast_cold on the working tree after 2ac05c8. The loop side's code was the same in both. They are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Band, code, vctrl (V)
+     - K_vco (MHz/V), bandwidth (MHz), margin (°)
+     - rj (ps)
+     - oscillator, pump, filter, divider, pfd, buffer (ps)
+     - L(1 MHz), L(10 MHz) (dBc/Hz)
+   * - tt, calibrated
+     - 6, 16, 0.881
+     - 186.0, 2.878, 71.5
+     - 0.515
+     - 0.490, 0.141, 0.070, 0.014, 0.013, 0.004
+     - −105.34, −122.71
+   * - tt, fallback
+     - 5, 25, 0.821
+     - 153.9, 2.387, 72.1
+     - 0.621
+     - 0.603, 0.131, 0.063, 0.013, 0.012, 0.003
+     - −103.20, −122.84
+   * - slow_hot, calibrated
+     - 3, 16, 0.701
+     - 166.8, 2.443, 72.8
+     - 0.563
+     - 0.534, 0.157, 0.085, 0.020, 0.013, 0.005
+     - −104.53, −123.19
+   * - slow_hot, fallback
+     - 2, 25, 0.738
+     - 152.6, 2.245, 73.2
+     - 0.512
+     - 0.482, 0.152, 0.080, 0.019, 0.012, 0.004
+     - −105.20, −124.64
+   * - fast_cold, calibrated
+     - 10, 15, 0.842
+     - 171.9, 2.865, 70.6
+     - 0.598
+     - 0.583, 0.121, 0.052, 0.012, 0.014, 0.003
+     - −103.70, −121.68
+   * - fast_cold, fallback
+     - 8, 25, 0.895
+     - 163.0, 2.730, 70.6
+     - 0.694
+     - 0.681, 0.119, 0.051, 0.012, 0.014, 0.003
+     - −102.24, −120.86
+
+The worst calibrated figure is 0.598 ps at fast_cold, against the specification's 1.5 ps and its stretch of 1.2 ps.
+The oscillator's noise, high-passed by the loop, is most of every figure, and the pump is next.
+The fallback mode is worse than the calibrated mode at tt and fast_cold and better at slow_hot, where its free-running oscillator reads 1.4 dB quieter at 1 MHz (−98.71 against −97.27 dBc/Hz).
+At tt the code sweep gives ``pn_code_min`` = 6 and ``pn_code_offset`` = 10, since L(1 MHz) falls towards the lowest codes in this estimate (section above).
+
+The jitter part took 506, 237 and 241 CPU seconds at tt, slow_hot and fast_cold.
+At tt that is 175 s for the two ``oscnoise::measure`` runs, 20 s for the loop side and 311 s for the code sweep, and at the other corners the loop side took 30 and 23 s.
+
+.. image:: ../plots/phase_noise_tt.png

@@ -72,6 +72,23 @@ test groups-unowned {a device in no group fails} -body {
     loopnoise::device_groups [work_copy jitter_devices.txt] {filter .xfilter. pump_idle .xpump.}
 } -returnCodes error -match glob -result {*onoise_r_up falls in no group}
 
+test groups-nan-component {a component that is not a number is left unread} -body {
+    set groups [loopnoise::device_groups [file join $cases jitter_devices_nan_component.txt] {filter .xfilter. pump_idle .xpump. bench ""}]
+    list [within [lindex [dict get $groups pump_idle] 0] 36e-18 1e-6] [within [lindex [dict get $groups filter] 0] 64e-18 1e-6]
+} -result {ok ok}
+
+test groups-nan-total {a device total that is not a number fails} -body {
+    loopnoise::device_groups [file join $cases jitter_devices_nan_total.txt] {filter .xfilter. pump_idle .xpump. bench ""}
+} -returnCodes error -match glob -result {*line 3 gives onoise.m.xpump.xsink_on1.msky130_fd_pr__nfet_01v8 as "-nan"}
+
+test groups-sweep {a file on another sweep fails} -body {
+    loopnoise::device_groups [file join $cases jitter_devices.txt] {filter .xfilter. pump_idle .xpump. bench ""} {1.0e3 2.0e4}
+} -returnCodes error -match glob -result {*not on the sweep*}
+
+test groups-short-row {a short row fails} -body {
+    loopnoise::device_groups [file join $cases jitter_oscillator_short_row.txt] {filter .xfilter.}
+} -returnCodes error -match glob -result {*values under*}
+
 test groups-none {a file without devices fails} -body {
     loopnoise::device_groups [work_copy jitter_devices_none.txt] {filter .xfilter.}
 } -returnCodes error -match glob -result {*no device's noise}
@@ -204,17 +221,17 @@ test curve-out-of-reach {a band that does not reach the frequency fails} -body {
 } -returnCodes error -match glob -result {*does not reach*}
 
 test totals-nan-component {a nan component is left out, and the totals still add up} -body {
-    set folder [makeDirectory loop_noise_totals]
-    file copy -force [file join $cases jitter_noise_nan.txt] [file join $folder noise.txt]
-    set data [wave::read [loopnoise::Totals [file join $folder noise.txt]]]
-    set groups [loopnoise::device_groups [file join $folder noise.txt] {first .xa. rest ""}]
+    set data [loopnoise::device_totals [file join $cases jitter_noise_nan.txt]]
+    set groups [loopnoise::device_groups [file join $cases jitter_noise_nan.txt] {first .xa. rest ""}]
     list [lsort [dict keys $data]] [format %.3g [lindex [dict get $groups first] 0]] [format %.3g [lindex [dict get $groups rest] 0]]
 } -result {{onoise.m.xa.m1 onoise.r.xb.r1 onoise_spectrum time} 9e-18 1.6e-17}
 
 test totals-short-row {a row shorter than the header fails} -body {
-    set folder [makeDirectory loop_noise_totals_short]
-    file copy -force [file join $cases jitter_noise_short_row.txt] [file join $folder noise.txt]
-    loopnoise::Totals [file join $folder noise.txt]
-} -returnCodes error -match glob -result {*a row of 3 values under 4 names}
+    loopnoise::device_totals [file join $cases jitter_noise_short_row.txt]
+} -returnCodes error -match glob -result {*has 3 values under 4 names}
+
+test totals-missing {a missing file fails} -body {
+    loopnoise::device_totals [file join $cases jitter_no_such_file.txt]
+} -returnCodes error -match glob -result {*no such file*}
 
 cleanupTests
