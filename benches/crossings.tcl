@@ -595,27 +595,31 @@ proc crossings::results {corners start finish} {
     list [join $lines \n] $all_misses $records
 }
 
-proc crossings::splice {text} {
-    variable root
-    variable document
-    variable start_marker
-    variable end_marker
-    set path [file join $root $document]
+# Replaces what stands between the lines start and end of a document with text.
+proc crossings::splice_between {path start end text} {
     if {![file isfile $path]} {
-        return -code error "crossings: no such file $document"
+        return -code error "crossings: no such file $path"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    set first [lsearch -exact $lines $start_marker]
-    set last [lsearch -exact $lines $end_marker]
+    set first [lsearch -exact $lines $start]
+    set last [lsearch -exact $lines $end]
     if {$first < 0 || $last < $first} {
-        return -code error "crossings: $document lacks the lines $start_marker and $end_marker"
+        return -code error "crossings: $path lacks the lines $start and $end"
     }
     set lines [concat [lrange $lines 0 $first] [list "" $text] [lrange $lines $last end]]
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]
     close $channel
+}
+
+proc crossings::splice {text} {
+    variable root
+    variable document
+    variable start_marker
+    variable end_marker
+    splice_between [file join $root $document] $start_marker $end_marker $text
 }
 
 # MAIN

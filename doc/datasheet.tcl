@@ -536,21 +536,7 @@ proc datasheet::plot_block {folder} {
 
 # Replaces what stands between the marker comments, and keeps the rest.
 proc datasheet::splice {path marker text} {
-    if {![file isfile $path]} {
-        return -code error "datasheet: no such file $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set first [lsearch -exact $lines ".. $marker start"]
-    set last [lsearch -exact $lines ".. $marker end"]
-    if {$first < 0 || $last < $first} {
-        return -code error "datasheet: $path lacks the lines .. $marker start and .. $marker end"
-    }
-    set lines [concat [lrange $lines 0 $first] [list "" $text ""] [lrange $lines $last end]]
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
+    crossings::splice_between $path ".. $marker start" ".. $marker end" "$text\n"
 }
 
 proc datasheet::main {arguments} {
