@@ -7,7 +7,8 @@ Each finding below was checked by recomputing it, and the plan was fixed before 
 A second reading of the plan, also by hand, added the cases R2-1 and R2-2.
 The first cut was reviewed once the loop locked at typical, by reading every circuit, bench and CI result and by three short simulations, which gave the cases D-1 to D-6.
 The repaired oscillator, the logic and the fitted model were reviewed the same way, which gave D-7 to D-11, and a randomised test of the logic gave D-12 and D-13.
-The work plans were read against the specification before the work was filed, which gave WP-1 to WP-10.
+The drawn bank, the logic's flow and the jitter budget were reviewed from a clean-clone sign-off run and the reviewer's own decks (tail-current injection, ``.noise`` of the bias and tail, OpenSTA on the routed logic), which gave D-14 to D-18.
+The work plans were read against the specification before the work was filed, which gave WP-1 to WP-15.
 Where a repair changed the architecture, one more reviewer who had no part in it read the change against the specification before it was built and worked the worst corner through it. Its cases are A-1 onwards.
 
 Where the covering test belongs to a bench or part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
@@ -171,6 +172,31 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - medium
      - Not built yet (with the calibration rework of D-8).
      - Listed as open (``review_d13_retry_calibration`` in ``signoff/pending``).
+   * - D-14
+     - The budget converts the tail's and the bias chain's noise through the ISF's mean (21.3 MHz/mA at tt, band 6, code 16), while ±40 µA injected into the tail node moves the tank by −54.8 MHz/mA and a 40 µA sine at 3 and 10 MHz by about 62 MHz/mA, through the common-mode path that differential kicks miss. Baseband thermal noise of the bias chain is left out. With the injected pushing the budget gives 1.52 to 1.73 ps at tt against the 1.5 ps limit.
+     - high
+     - Not built yet: pushing measured by injection at every code that the budget uses, every baseband tail source (flicker and thermal, read at the offset frequency) converted through it, and a run with a known sine into the tail node that the conversion must predict within 1 dB.
+     - Listed as open (``review_d14_tail_pushing`` in ``signoff/pending``). Until then the ``random_jitter`` row is judged on the budget as built, which is known to understate the tail's share.
+   * - D-15
+     - At code 16, 79 % of the tail current's noise at 1 MHz is flicker of the bias reference (``xbias.xmn0`` and ``xmn1``) and of the tail's diode (``xtail.xmd``), multiplied by about 117 on the way to the array and unfiltered on ``ib``, so the noise grows with the square of the code and hides the knee at 1 and 10 MHz.
+     - high
+     - Not built yet: a filter of kit devices on the array's gate line, bypassed while the tail is calibrated, and the reference's flicker lowered at its source.
+     - Listed as open (``pll:spec:pn_code_offset`` in ``signoff/pending``, +10 codes at tt in the model bench).
+   * - D-16
+     - At ss, 1.71 V, −40 °C and at ff, 1.71 V, 125 °C the varactor curve moves off centre and the searched band misses 4.0 GHz, so lock rests on one retry whose direction a narrow miss can't decide (D-12).
+     - high
+     - Not built yet: a varactor gate bias that follows the device's threshold within the stress limit, and a window on vctrl that gives the retry its direction.
+     - Listed as open (``crossing_varactor_centre`` and ``review_d12_retry_direction`` in ``signoff/pending``). ``make crossings`` shows both points (corner crossings note).
+   * - D-17
+     - The loop bench's unstepped ten cycles drift 6.7 to 24.7 ps because vctrl and the varactor gates are still settling, and ``make lock`` ends with a phase trend of −32.6 ps over its last ten cycles.
+     - medium
+     - Not built yet: one settled warm-up a corner whose state starts both ten-cycle runs, and the lock bench's slow nodes preset at their settled values.
+     - Listed as open (``loop_drift`` and ``review_d17_lock_phase_trend`` in ``signoff/pending``). The ``loop`` bench prints ``drift_ps`` at every corner.
+   * - D-18
+     - The flow bench times setup at ``ss_100C_1v60`` alone (0.905 ns), while the same routed design has 0.344 ns at ``ss_n40C_1v60``.
+     - low
+     - Not built yet: the slow figures become the worst over both slow Liberty corners.
+     - Listed as open (``review_d18_slow_timing_corner`` in ``signoff/pending``). Both figures are positive, so the routed logic meets setup at both slow corners in the reviewer's OpenSTA run.
    * - WP-1
      - Calibration at the knee and a worst-case fallback could leave the saving row unreachable, because above the tail's saturation a larger code adds little current.
      - high
@@ -220,4 +246,29 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The CPU figure moves with the machine's load.
      - medium
      - The budget is judged on a quiet machine's ``times``.
+     - The README's cost table.
+   * - WP-11
+     - A 200 kΩ, 10 pF gate-line filter holds a turning-on group's channel charge (about 85 fC, 8 mV on ``ib``) for about 2.2 µs, while the comparator decides 64 ns after each step, so calibration would end about two codes off.
+     - high
+     - Not built yet: the filter's resistor is bypassed while the tail is calibrated, and the startup bench steps the codes with the filter in place.
+     - Listed with D-15.
+   * - WP-12
+     - The cold start has no room for a second retry (1122 cycles, 18.0 µs, with one).
+     - high
+     - Not built yet: a read of vctrl's window replaces the retry's count, and one retry is made.
+     - Listed with D-12.
+   * - WP-13
+     - The varactor bias rework checked only at codes up to 25 and the coil's nominal loss would miss the tightest stress case (coil at 0.61 of its resistance, code 31, fast_cold).
+     - high
+     - Not built yet: stress read at code 31 and the coil's extremes before the bank is redrawn.
+     - Listed with D-16.
+   * - WP-14
+     - A sweep converted with two codes' pushing favours the knee, and above the knee a code offset is set by the estimate's scatter.
+     - high
+     - Not built yet: pushing measured at every swept code, the calibrated code judged in dB at 10 MHz, and an injected-sine run that the conversion must predict within 1 dB.
+     - Listed with D-14 and D-15.
+   * - WP-15
+     - The tail-noise, lock-range and calibration work would add about 77 CPU-minutes to a quiet baseline near 152.
+     - medium
+     - Allowances of 10, 12 and 6 CPU-minutes net for the three pieces of work, with one warm-up shared by both ten-cycle runs and the slow and fast code sweeps outside CI.
      - The README's cost table.
