@@ -36,7 +36,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The ten-cycle transistor run measured the handover from the fitted curve (about 11 MHz off, 220 ps of drift in ten cycles) rather than the response to a 30 ps step.
      - high
      - Curves fitted on at least five points a band, the chain delay from the ``div`` bench, vctrl trimmed on the transistor oscillator to 4000 ± 0.1 MHz, two runs with and without a 200 ps step judged on their difference.
-     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (13.1 to 16.1 ps on the extracted bank in the clean-clone CI run on 8012c06, 13.5 to 22.3 ps on the schematic on 40b920c, 7.1 to 10.2 ps on ce1ac99 before the varactors changed) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). Outside CI, ``make dr3`` runs the bench at tt again with the ten cycles' vctrl preset moved by 5 mV (``LOOP_PRESET_SHIFT``) and compares the two step responses with ``measure/preset_post.tcl``. On a3f1633 the response moved by at most 0.27 % of the 200 ps step and ``step_error_pct`` by 0.19 points (7.62 to 7.43 %), within the 2 % asked, while the unstepped run's drift grew from 13.1 to 21.9 ps.
+     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (6.74 to 24.66 ps on the extracted bank in the clean-clone CI run on 571d6ca, 13.1 to 16.1 ps in the one on 8012c06, 13.5 to 22.3 ps on the schematic on 40b920c, 7.1 to 10.2 ps on ce1ac99 before the varactors changed) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). Outside CI, ``make dr3`` runs the bench at tt again with the ten cycles' vctrl preset moved by 5 mV (``LOOP_PRESET_SHIFT``) and compares the two step responses with ``measure/preset_post.tcl``. On a3f1633 the response moved by at most 0.27 % of the 200 ps step and ``step_error_pct`` by 0.19 points (7.62 to 7.43 %), within the 2 % asked, while the unstepped run's drift grew from 13.1 to 21.9 ps.
    * - DR-4
      - An inversion-mode pfet_01v8 with its gate on the tank forms no channel below vctrl of about 0.95 V, so VDD/2 sits at the top edge of every band.
      - high

@@ -62,11 +62,11 @@ It was chosen before the core saving was measured.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone of 8012c06 with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+Every figure is from `.ci/run` on a clean clone of 571d6ca with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
 The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C, and the div bench at the second.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
-The bank is drawn, and every bench that holds it (osc, startup, buffer, gain, model, loop and lock) simulates its layout as Magic extracts it, capacitance only, with the other blocks as schematics. The pfd, pump, div and tail benches hold no bank and are schematic.
-The gain, model and loop benches fit the behavioural model to the transistor blocks at each corner. The figures of the gain and model benches, the loop bench's settling run and its step agreement come from the model so fitted, and the logic bench runs `pll_ctrl` against the typical fit (`model/params_tt.spice`, fitted on the extracted bank).
+The bank is drawn, and every bench that holds it (osc, startup, buffer, div, gain, model, loop and lock) simulates its layout as Magic extracts it, capacitance only, with the other blocks as schematics. The pfd, pump and tail benches hold no bank and are schematic, and the flow bench times the routed logic.
+The gain, model and loop benches fit the behavioural model to the transistor blocks at each corner. The figures of the gain and model benches (the jitter budget's aside, which are estimates, below), the loop bench's settling run and its step agreement come from the model so fitted, and the logic bench runs `pll_ctrl` against the typical fit (`model/params_tt.spice`, fitted on the extracted bank).
 The From column says which.
 
 | Row | Limit | Worst | Where | Bench | From |
@@ -77,12 +77,14 @@ The From column says which.
 | f(VDD/2) inside the middle third of every band | 0.333 to 0.667 | 0.375 to 0.612 | slow_hot, fast_cold | osc | extracted bank |
 | Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 155.1 to 173.7 MHz/V | fast_cold, tt | osc | extracted bank |
 | Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.766 step | fast_cold | osc | extracted bank |
-| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.88 dBc | fast_cold | pump | schematic |
-| Static phase error before trim, mismatch | ≤ 50 ps | 8.73 ps | slow_hot | pump | schematic |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.14 dBc | fast_cold | pump | schematic |
+| Static phase error before trim, mismatch | ≤ 50 ps | 15.48 ps | slow_hot | pump | schematic |
 | Pump's top rail with dn held | ≤ 1.65 V | 1.562 V | fast_cold | pump | schematic |
-| Source current at 1.35 V, sink current at 0.45 V, over that at 0.9 V | ≥ 0.95 | 1.026 and 0.951 | slow_hot, fast_cold | pump | schematic |
+| Source current at 1.35 V, sink current at 0.45 V, over that at 0.9 V | ≥ 0.95 | 1.017 and 0.966 | slow_hot, fast_cold | pump | schematic |
 | Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.53 % | slow_hot | buffer | extracted bank |
-| Divide ratio, 4.9 GHz input | 32 | 32 | all, and ff at 1.71 V and 125 °C | div | schematic |
+| Divide ratio, oscillator at band 0, vctrl 0.45 V, tail code 15 (the top of the range) | 32 | 32 | all, and ff at 1.71 V and 125 °C | div | extracted bank |
+| Divider delay, tank crossing to fb edge (stretch row, no limit) | | 0.819 ns | slow_hot | div | extracted bank |
+| Skew of the PFD's outputs (stretch row, no limit) | | 1.6 ps | fast_cold | pfd | schematic |
 | Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd | schematic |
 | Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 7.42 mV | slow_hot | startup | extracted bank |
 | Start-up margin at the two crossings | ≥ 0 mV | 12.57 and 10.49 mV | crossings | startup | extracted bank |
@@ -100,20 +102,29 @@ The From column says which.
 | Logic bench failed checks (eight cases against the model) | 0 | 0 (one listed miss, below) | tt | logic | model |
 | Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic | RTL |
 | Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | tt | logic | model |
-| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.251 to 2.850 MHz | slow_hot, tt | gain | model |
-| Phase margin | ≥ 55° | 65.30° | fast_cold | gain | model |
-| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 63.79° at 220 MHz/V | fast_cold | gain | model |
+| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.255 to 2.845 MHz | slow_hot, tt | gain | model |
+| Phase margin | ≥ 55° | 65.23° | fast_cold | gain | model |
+| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 63.71° at 220 MHz/V | fast_cold | gain | model |
 | Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model | model |
+| Cold start to lock in fallback mode (no limit) | | 11.784 µs | all | model | model |
+| Random jitter, 10 kHz to 62.5 MHz, calibrated mode | ≤ 1.5 ps, stretch ≤ 1.2 ps | 0.598 ps (0.514 at tt) | fast_cold | model | estimate: impulse sensitivity and `.noise` of the extracted bank's oscillator, loop side shaped by the fitted loop |
+| Random jitter, fallback mode (stretch row, no limit) | | 0.694 ps (0.621 at tt) | fast_cold | model | estimate, as above |
+| Calibrated code less the quietest code of the budget's sweep, L(1 MHz) | within ±1 code | +10 (not met, open) | tt | model | estimate, as above |
 | Core current saved against FALLBACK_TAIL | ≥ 20 % | 32.91 % (codes 16 and 25, band 8) | tt | model | model |
-| Power in lock, calibrated mode | ≤ 40 mW | 14.86 mW (17.19 mW in fallback mode) | tt | loop | extracted bank |
-| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 4000.07 MHz | slow_hot | loop | model with transistor PFD, pump and filter |
-| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 22.6 ps | slow_hot | loop | model with transistor PFD, pump and filter |
+| Power in lock, calibrated mode | ≤ 40 mW, stretch ≤ 30 mW | 14.86 mW (17.17 mW in fallback mode) | tt | loop | extracted bank |
+| Power in lock at every corner (stretch rows, no limit) | | 13.76 to 16.16 mW calibrated, 15.93 to 18.85 mW fallback | all | loop | extracted bank |
+| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 4000.10 MHz | slow_hot | loop | model with transistor PFD, pump and filter |
+| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 11.48 ps | slow_hot | loop | model with transistor PFD, pump and filter |
 | Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop | extracted bank |
 | Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop | extracted bank |
-| Model against transistors after a 200 ps step | ≤ 20 % | 10.12 % | fast_cold | loop | model and extracted bank |
+| Model against transistors after a 200 ps step | ≤ 20 % | 10.17 % | fast_cold | loop | model and extracted bank |
 | Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4001.7 MHz | tt | lock | extracted bank |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 26.59 ps | tt | lock | extracted bank |
-| Lock, model against transistors over the whole run | ≤ 20 % | 4.55 % | tt | lock | model and extracted bank |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 17.04 ps | tt | lock | extracted bank |
+| Lock, model against transistors over the whole run | ≤ 20 % | 4.18 % | tt | lock | model and extracted bank |
+| Largest phase deviation of the model oscillator, logic bench (stretch row, no limit) | | 6391.8 rad | tt | logic | model |
+| Setup slack of the routed logic, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.905 and 2.862 ns | ss_100C_1v60, ff_n40C_1v95 | flow | routed logic |
+| Hold slack of the routed logic, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.279 and 0.119 ns | ss_100C_1v60, ff_n40C_1v95 | flow | routed logic |
+| Routing DRC and antenna violations of the routed logic | 0 | 0 | | flow | routed logic |
 
 `signoff run signoff/bank.toml` judges the drawn bank alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match against `circuits/bank.spice`, and the three band rows on the extracted bank with the same figures as above (3738.6 MHz, 4234.4 MHz, 40.72 %). It ends in SIGNOFF PASS, and its layout fault (a group of seven units in place of eight) is caught by LVS.
 The bank is 79.72 µm by 232.14 µm, 18,498 µm² (`bank.area_um2`). Its wiring adds 85 to 87 fF of differential capacitance at the top band, against about 29 fF estimated before drawing, and the fixed capacitors were resized to re-centre the bands on it (`doc/layout.rst`).
@@ -122,7 +133,9 @@ The lock bench starts the whole loop on transistors from band 6, tail code 16 (t
 The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter for 2 µs from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
 The settling run is 2 µs because the clamp on cp limits the current that reaches C1 while the loop slews, and the phase error left then decays with R1 and C1 (about 0.45 µs).
 The power row is the supply power of those transistor runs in lock at the calibrated code.
-The run without the step drifts 13.1 to 16.1 ps over its ten cycles, against the 3 ps that the design review asks, and this is listed as open.
+The run without the step drifts 6.74 to 24.66 ps over its ten cycles (tt and slow_hot), against the 3 ps that the design review asks, because vctrl and the varactor gates are still settling when the ten cycles start, and this is listed as open. The lock bench ends with a phase trend of −32.63 ps over its last ten cycles, a loop still about 425 ppm off lock, also listed as open.
+The jitter budget in the model bench is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so it builds the oscillator's phase noise from its impulse sensitivity (charge kicks in one transient on the transistor oscillator with the extracted bank) and the `.noise` of its devices at the cycle's bias points, and shapes the pump, PFD, filter, divider and buffer noise by the loop with the gain bench's fitted gains (`doc/model.rst`). It converts the tail's and the bias chain's noise through the mean of the impulse sensitivity, about a third of the pushing that current injected into the tail node shows, and reads only flicker of the bias chain; the design review (D-14) puts the random jitter at tt at 1.52 to 1.73 ps with the injected pushing, over the 1.5 ps limit. The random-jitter row is therefore met only on the budget as built, and the injected pushing is listed as open. The same tail noise, the bias reference's flicker multiplied on the tail's unfiltered gate line (D-15), makes code 6 the quietest code of the sweep at 1 MHz, ten codes under the calibrated code.
+The flow bench times setup at the slow Liberty corner `ss_100C_1v60`; the design review's OpenSTA run of the same routed design at `ss_n40C_1v60` gave 0.344 ns, positive but smaller, and taking the worse of the two is listed as open (D-18).
 The startup bench's knee row misses at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs and the trim on the extracted bank are recorded in the design-failure notes.
 The logic bench's shifted-curve case (the model's curve moved by 0.2 V) no longer locks on the typical fit of the extracted bank, through the retry mechanism of the review's D-12, and runs as a listed miss that the bench counts apart.
 The stress rows are read in two short runs of the startup bench with vctrl held at 0.45 V and at 1.65 V, the pump row's typed maximum, from the operating point, in band 8 and band 0, at the calibrated code and at FALLBACK_TAIL.
@@ -139,36 +152,41 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Layout of the bank, turned a quarter with the tank end on the right](plots/bank_layout.png)
 
-The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (extracted bank) and from the logic bench's normal case (model), and the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains). These four were made from the files of the clean-clone CI run on 8012c06. The layout plot is made by `plots/bank_layout.py` from the bank's GDS (`make layout-plot`).
+![Phase noise by source at tt, calibrated against fallback mode (estimate)](plots/phase_noise_tt.png)
+
+![Free-running L(1 MHz) against tail code at tt (estimate)](plots/phase_noise_code.png)
+
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (extracted bank) and from the logic bench's normal case (model), the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains), and the two phase-noise plots by `plots/phase_noise.tcl` and `plots/phase_noise_code.tcl` from the model bench at tt (estimates). These six were made from the files of the clean-clone CI run on 571d6ca. The layout plot is made by `plots/bank_layout.py` from the bank's GDS (`make layout-plot`).
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on 8012c06 on 8 cores, summed over its runs, on a machine that ran nothing else.
-Every run is one ngspice thread. The command benches also print their own CPU time (`cpu_s`), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, with at most eight runs at once.
+The table gives each bench's time in the clean-clone CI run on 571d6ca on 8 cores, summed over its runs, on a machine that ran nothing else.
+Every run is one ngspice thread. The command benches print their own CPU time (`cpu_s`, and the model bench `cpu_jitter_s` for its jitter budget), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, with at most eight runs at once.
 
 | Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
 |---|---|---|---|
-| loop | 3 | | 23.5 (447, 443 and 520 s at tt, slow_hot and fast_cold) |
-| model | 3 | | 21.2 (427, 416 and 427 s) |
-| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 20.8 | |
-| osc, `signoff/pll.toml` | 3 | 12.4 | |
-| osc, `signoff/bank.toml` | 3 | 12.0 | |
-| pump | 33 (3 corners and 30 mismatch samples) | 9.4 | |
-| gain | 3 | | 7.8 (155, 153 and 160 s) |
-| lock | 1 (transistor run of 280 ns and the model's run) | | 6.1 (365 s) |
-| buffer | 30 mismatch samples | 4.6 | |
-| logic | 1 (eight cases and the reset test) | | 3.4 (201 s) |
-| pfd | 3 | 2.2 | |
-| div | 4 (3 corners and ff at 1.71 V and 125 °C) | 1.4 | |
+| model | 3 (with the jitter budget; the code sweep at tt only) | | 45.0 (1116, 772 and 811 s at tt, slow_hot and fast_cold; the budget 564, 219 and 241 s of them) |
+| loop | 3 | | 32.6 (638, 601 and 715 s) |
+| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 23.6 | |
+| osc, `signoff/bank.toml` | 3 | 13.9 | |
+| osc, `signoff/pll.toml` | 3 | 13.1 | |
+| pump | 33 (3 corners and 30 mismatch samples) | 10.3 | |
+| gain | 3 | | 9.8 (197, 195 and 198 s) |
+| lock | 1 (transistor run of 280 ns and the model's run) | | 9.0 (543 s) |
+| flow | 1 (OpenROAD flow of `pll_ctrl`, OpenSTA at two corners) | | 5.9 (354 s) |
+| buffer | 30 mismatch samples | 5.3 | |
+| div | 4 (3 corners and ff at 1.71 V and 125 °C) | 5.0 | |
+| logic | 1 (eight cases and the reset test) | | 4.0 (242 s) |
+| pfd | 3 | 2.4 | |
 | tail | 3 | under 0.1 | |
 | bank DRC, LVS and extraction | 1 | 0.2 | |
-| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once; the bank's LVS once | 5.6 (wall time of the fault checks) | |
-| Total | | 136 for the benches and faults, the gain runs of the faults counted at about 8 CPU minutes | 134.0 CPU minutes for the whole CI job (bash's `times`: 132.5 user, 1.6 system) |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once; the bank's LVS once | | 10.3 (the gain runs 586 s, the logic run 32 s) |
+| Total | | about 190 for the benches and faults | 193.7 CPU minutes for the whole CI job (bash's `times`: 191.0 user, 2.7 system) |
 
-The whole job used 134.0 CPU minutes, within the 180 that the sign-off run is allowed, and took 25.6 minutes (1535 s) on 8 cores. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
-The budget is judged on a quiet machine, because a run's CPU time grows with the load: the same work used 178.2 CPU minutes on 7c898e5 in a CI run on a loaded machine, against 100.7 on a quiet one.
-Against the run on 40b920c (99.9 CPU minutes), the extracted bank made every bench that holds it slower (the osc bench from 7.6 to 12.4 minutes, startup from 13.5 to 20.8, model from 14.7 to 21.2), and the bank's own configuration added its osc runs (12.0 minutes).
-signoff started the pump and osc runs and the buffer samples first, and the loop bench, the longest, about 4 minutes in (listed as a tool row in `signoff/pending`). The loop bench then set the length of the first configuration. A 2-core machine runs two runs at a time, so the job should take about 70 minutes there, but this was not measured.
+The whole job used 193.7 CPU minutes and took 34.4 minutes (2065 s) on 8 cores. That is over the 180 CPU minutes that the sign-off run is allowed, and it is listed as open in `signoff/pending`. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
+The machine ran nothing else: the gain bench run alone at tt on it afterwards took 201.6 CPU seconds, against 197.0 in the CI run, so the CI job's own eight runs at once did not slow it. The same bench took 155 s in the run on 8012c06 on another machine, so this machine runs about 1.3 times slower, and the same work would have been near 150 CPU minutes there. A run's CPU time also grows with load: the same work used 178.2 CPU minutes on 7c898e5 in a CI run on a loaded machine, against 100.7 on a quiet one.
+Against the run on 8012c06 (134.0 CPU minutes), the jitter budget added about 17 CPU minutes to the model bench and the flow bench added 5.9; the div bench, now driven by the oscillator on the extracted bank, went from 1.4 to 5.0 minutes.
+signoff started the pump and osc runs and the buffer samples first, and the model bench, the longest, 3.2 minutes in (listed as a tool row in `signoff/pending`). The model and loop benches then set the length of the first configuration. A 2-core machine runs two runs at a time, so the job should take about 100 minutes there, but this was not measured.
 
 ## Set-up
 
