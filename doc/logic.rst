@@ -431,8 +431,11 @@ Results
 ~~~~~~~
 
 The figures come from the ``flow`` bench (``signoff sim`` on a scratch copy of ``signoff/pll.toml`` with the bench's entry, into ``build/work/flow/sim``), which read the design routed by ``make flow`` on the working tree after 18acca9.
-The bench reads ``6_final.odb`` with its extracted parasitics at the slow Liberty alone and then at the fast Liberty alone, with the 5 % derate.
+The bench reads ``6_final.odb`` with its extracted parasitics at one Liberty corner a session (``ss_100C_1v60``, ``ss_n40C_1v60`` and ``ff_n40C_1v95``), with the 5 % derate.
 A second routing of the same sources on a fresh clone, on one thread inside ``signoff sim``, gave the same figures.
+
+At 1.60 V some paths are slower at −40 °C than at 100 °C, so each slow figure is the worse of the two slow corners, and the bench prints the corner that sets it.
+Both slow figures of the routed design come from ``ss_n40C_1v60`` (``signoff sim`` on the working tree of 23 December 2026), where ``ss_100C_1v60`` gives 0.905 ns of setup and 0.279 ns of hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -442,11 +445,11 @@ A second routing of the same sources on a fresh clone, on one thread inside ``si
      - Value
      - Where
    * - Worst setup slack, slow
-     - 0.905 ns
-     - ``reg_addr[0]`` to ``reg_rdata[2]``
+     - 0.344 ns
+     - ``reg_addr[0]`` to ``reg_rdata[2]``, at ``ss_n40C_1v60``
    * - Worst hold slack, slow
-     - 0.279 ns
-     - Removal of the ``ref`` domain's reset at ``reg_rdata``
+     - 0.185 ns
+     - Removal of the ``ref`` domain's reset at ``reg_rdata``, at ``ss_n40C_1v60``
    * - Worst setup slack, fast
      - 2.862 ns
      - ``reg_addr[0]`` to ``reg_rdata[2]``

@@ -32,24 +32,48 @@ proc run {folder log command} {
 run [file join $rundir build] make.log "make -C '$root' flow"
 
 # TIMING AT EACH CORNER
-# One Liberty at a time, so that no generated clock's latency mixes corners.
+# One Liberty a session, so that no generated clock's latency mixes corners.
+# Both slow Liberty corners are timed. At 1.60 V some paths are slower cold
+# than hot, so neither corner bounds every path.
+set corners {
+    slow {ss_100C_1v60 ss_n40C_1v60}
+    fast {ff_n40C_1v95}
+}
 set env(STA_RESULTS) $results
 set env(STA_SDC) [file join $root flow pll_ctrl.sdc]
-foreach corner {slow fast} library {ss_100C_1v60 ff_n40C_1v95} {
-    set folder [file join $rundir $corner]
-    set env(STA_LIBERTY) [file join $kit_lib sky130_fd_sc_hd__$library.lib]
-    set env(STA_REPORTS) $folder
-    foreach report {check_setup violators setup hold} {
-        file delete [file join $folder $report.rpt]
+dict for {group libraries} $corners {
+    foreach check {setup hold} {
+        set reports($check,$group) [dict create]
     }
-    run $folder sta.log "openroad -no_init -exit '[file join $root flow sta.tcl]'"
-    if {[catch {
-        flow::clean [file join $folder check_setup.rpt] "check_setup at the $corner corner"
-        flow::clean [file join $folder violators.rpt] "the slew, capacitance, fanout and pulse width checks at the $corner corner"
-        set setup($corner) [flow::worst_slack [file join $folder setup.rpt]]
-        set hold($corner) [flow::worst_slack [file join $folder hold.rpt]]
-    } message]} {
-        fail $message
+    foreach library $libraries {
+        set folder [file join $rundir $library]
+        set env(STA_LIBERTY) [file join $kit_lib sky130_fd_sc_hd__$library.lib]
+        set env(STA_REPORTS) $folder
+        foreach report {check_setup violators setup hold} {
+            file delete [file join $folder $report.rpt]
+        }
+        run $folder sta.log "openroad -no_init -exit '[file join $root flow sta.tcl]'"
+        if {[catch {
+            flow::clean [file join $folder check_setup.rpt] "check_setup at $library"
+            flow::clean [file join $folder violators.rpt] "the slew, capacitance, fanout and pulse width checks at $library"
+        } message]} {
+            fail $message
+        }
+        foreach check {setup hold} {
+            dict set reports($check,$group) $library [file join $folder $check.rpt]
+        }
+    }
+}
+
+# WORST CORNER OF EACH FIGURE
+foreach group [dict keys $corners] {
+    foreach check {setup hold} {
+        if {[catch {
+            set figures($check,$group) [flow::corner_slacks $reports($check,$group)]
+            lassign [flow::worst_corner $figures($check,$group)] worst($check,$group) slack($check,$group)
+        } message]} {
+            fail $message
+        }
     }
 }
 
@@ -71,9 +95,16 @@ if {[catch {
 }
 
 # FIGURES
-foreach corner {slow fast} {
-    puts [format "setup_slack_%s_ns = %.3f" $corner $setup($corner)]
-    puts [format "hold_slack_%s_ns = %.3f" $corner $hold($corner)]
+foreach group [dict keys $corners] {
+    foreach check {setup hold} {
+        set figure [format "%s_slack_%s_ns" $check $group]
+        puts [format "%s = %.3f" $figure $slack($check,$group)]
+        set each {}
+        dict for {library value} $figures($check,$group) {
+            lappend each [format "%.3f at %s" $value $library]
+        }
+        puts "$figure is set at $worst($check,$group) ([join $each {, }])"
+    }
 }
 puts "violations = $violations"
 puts [format "logic_power_uw = %.1f" $power]

@@ -63,6 +63,39 @@ proc flow::worst_slack {path} {
     tcl::mathfunc::min {*}[dict values [group_slacks $path]]
 }
 
+# CORNERS
+
+# The least of a dict of corner to value, as a list of its corner and value.
+# A tie names the corner listed first.
+proc flow::worst_corner {figures} {
+    if {![dict size $figures]} {
+        return -code error "flow: no corner to compare"
+    }
+    set worst ""
+    dict for {corner value} $figures {
+        if {![string is double -strict $value]} {
+            return -code error "flow: the $corner corner gives \"$value\" where a number belongs"
+        }
+        if {$worst eq "" || $value < [dict get $figures $worst]} {
+            set worst $corner
+        }
+    }
+    list $worst [dict get $figures $worst]
+}
+
+# Worst slack of each corner's report, from a dict of corner to path, as a
+# dict of corner to slack. Every report must read.
+proc flow::corner_slacks {reports} {
+    set figures [dict create]
+    dict for {corner path} $reports {
+        if {[catch {worst_slack $path} value]} {
+            return -code error "$value (the $corner corner)"
+        }
+        dict set figures $corner $value
+    }
+    return $figures
+}
+
 # A report that is empty when nothing is wrong, such as check_setup or the
 # violators of report_check_types. It must exist, so that a check that never
 # ran does not read as clean.

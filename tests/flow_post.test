@@ -51,6 +51,70 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
+# WORST CORNER
+
+proc slow_reports {hot cold {order hot_first}} {
+    global cases
+    set hot [list ss_100C_1v60 [file join $cases $hot]]
+    set cold [list ss_n40C_1v60 [file join $cases $cold]]
+    if {$order eq "hot_first"} {
+        return [concat $hot $cold]
+    }
+    concat $cold $hot
+}
+
+test corner-1 {each slow corner's worst setup slack} -body {
+    flow::corner_slacks [slow_reports flow_setup.txt flow_setup_cold.txt]
+} -result {ss_100C_1v60 0.905 ss_n40C_1v60 0.344}
+
+test corner-2 {each slow corner's worst hold slack} -body {
+    flow::corner_slacks [slow_reports flow_hold_slow.txt flow_hold_cold.txt]
+} -result {ss_100C_1v60 0.279 ss_n40C_1v60 0.185}
+
+test corner-3 {the cold corner sets setup, listed second} -body {
+    flow::worst_corner [flow::corner_slacks [slow_reports flow_setup.txt flow_setup_cold.txt]]
+} -result {ss_n40C_1v60 0.344}
+
+test corner-4 {the cold corner sets setup, listed first} -body {
+    flow::worst_corner [flow::corner_slacks [slow_reports flow_setup.txt flow_setup_cold.txt cold_first]]
+} -result {ss_n40C_1v60 0.344}
+
+test corner-5 {the hot corner's negative slack, listed first} -body {
+    flow::worst_corner [flow::corner_slacks [slow_reports flow_slack_negative_first.txt flow_setup_cold.txt]]
+} -result {ss_100C_1v60 -0.240}
+
+test corner-6 {the hot corner's negative slack, listed second} -body {
+    flow::worst_corner [flow::corner_slacks [slow_reports flow_slack_negative_first.txt flow_setup_cold.txt cold_first]]
+} -result {ss_100C_1v60 -0.240}
+
+test corner-7 {a tie names the corner listed first} -body {
+    flow::worst_corner {ss_n40C_1v60 0.344 ss_100C_1v60 0.344}
+} -result {ss_n40C_1v60 0.344}
+
+test corner-8 {one corner alone} -body {
+    flow::worst_corner [flow::corner_slacks [list ff_n40C_1v95 [file join $cases flow_hold.txt]]]
+} -result {ff_n40C_1v95 0.119}
+
+foreach {name hot cold order message} {
+    9 flow_setup.txt no_such.txt hot_first {*no such report*(the ss_n40C_1v60 corner)}
+    10 flow_setup.txt no_such.txt cold_first {*no such report*(the ss_n40C_1v60 corner)}
+    11 flow_setup.txt flow_slack_garbled.txt hot_first {*"(MET)" where a number belongs*(the ss_n40C_1v60 corner)}
+    12 flow_slack_garbled.txt flow_setup_cold.txt cold_first {*"(MET)" where a number belongs*(the ss_100C_1v60 corner)}
+    13 flow_setup.txt flow_slack_none.txt hot_first {*holds no path*(the ss_n40C_1v60 corner)}
+} {
+    test corner-$name "a bad corner fails: $hot and $cold, $order" -body {
+        flow::worst_corner [flow::corner_slacks [slow_reports $hot $cold $order]]
+    } -returnCodes error -match glob -result $message
+}
+
+test corner-14 {no corner fails} -body {
+    flow::worst_corner {}
+} -returnCodes error -match glob -result {*no corner to compare*}
+
+test corner-15 {a value that is no number fails} -body {
+    flow::worst_corner {ss_100C_1v60 0.905 ss_n40C_1v60 (MET)}
+} -returnCodes error -match glob -result {*the ss_n40C_1v60 corner gives "(MET)" where a number belongs*}
+
 # CLEAN REPORTS
 
 test clean-1 {an empty report is clean} -body {
