@@ -36,7 +36,7 @@ vvctrl vctrl_drive 0 {vctrl}
 rvctrl vctrl_drive vctrl 2k    $ the filter's series resistor
 
 * OSCILLATOR
-xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco
+xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail 0 vdd 0 vco
 
 * A noiseless transient never leaves the symmetric balance point, so a 0.4 pC
 * pulse across the tank starts the oscillator near its swing, as in the osc bench.

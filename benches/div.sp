@@ -15,7 +15,7 @@ xbias iref ib_tail ib1 ib2 ib3 ib_peak ib_buf vdd 0 bias
 * Band 0 with vctrl at the pump's low end (0.45 V) is the fastest the tank
 * runs in lock. Tail code 15 is the lowest code that calibration chose at any
 * corner, so the chain sees the least swing that it meets in lock.
-xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco
+xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail 0 vdd 0 vco
 vvctrl vctrl 0 0.45
 vband b0 0 0
 rb1 b1 b0 1k

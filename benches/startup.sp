@@ -4,10 +4,14 @@ startup testbench
 
 * The running codes among 6 to 12 and 26 to 31 of the sweep set the two lines
 * of the knee fit, and the codes between them carry the decisions near the knee.
+* Those decisions come 64 ns after their code step, as in the calibration,
+* while the codes of the knee fit step every 32 ns.
 .param band_code=8 fallback_code=25 calibrated_code=16
-.param cycle=16n step={8*cycle} preset=64n
-.param first=60n dwell=32n
-.param sweep_end={first+12*dwell}
+.param cycle=16n step={8*cycle} preset=32n
+.param first=60n dwell=32n decide={4*cycle+2n} last=48n
+.param knee_end={first+2*dwell}
+.param decisions_end={knee_end+6*decide}
+.param sweep_end={decisions_end+2*dwell+last}
 .param rest_start={sweep_end+16n}
 .param rest_stop={rest_start+40n}
 .param fallback_start={rest_stop+16n}
@@ -53,54 +57,54 @@ rb3 b3_drive b3 1k
 
 * SWEEP CODES
 * Each tail code line has its own staircase in the second run, through codes
-* 6, 9, 12, 14 to 20, 22, 26 and 31, then 0, the calibrated code, 0 and the
-* fallback code. Each segment starts with a kick.
+* 6, 9, 12, 14 to 19, 22, 26 and 31, then 0, the calibrated code, 0 and the
+* fallback code. Each segment starts with a kick. Code 22 splits the step to
+* code 26, which would otherwise still be settling at its decision. Code 31
+* runs 48 ns, because the gate line settles slowest after the step to it.
 vsweep0 sweep0 0 pwl(0 0
 + {first} 0 {first+line_edge} 1
-+ {first+1*dwell} 1 {first+1*dwell+line_edge} 0
-+ {first+3*dwell} 0 {first+3*dwell+line_edge} 1
-+ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
-+ {first+5*dwell} 0 {first+5*dwell+line_edge} 1
-+ {first+6*dwell} 1 {first+6*dwell+line_edge} 0
-+ {first+7*dwell} 0 {first+7*dwell+line_edge} 1
-+ {first+8*dwell} 1 {first+8*dwell+line_edge} 0
-+ {first+11*dwell} 0 {first+11*dwell+line_edge} 1
++ {first+dwell} 1 {first+dwell+line_edge} 0
++ {knee_end+decide} 0 {knee_end+decide+line_edge} 1
++ {knee_end+2*decide} 1 {knee_end+2*decide+line_edge} 0
++ {knee_end+3*decide} 0 {knee_end+3*decide+line_edge} 1
++ {knee_end+4*decide} 1 {knee_end+4*decide+line_edge} 0
++ {knee_end+5*decide} 0 {knee_end+5*decide+line_edge} 1
++ {decisions_end} 1 {decisions_end+line_edge} 0
++ {decisions_end+2*dwell} 0 {decisions_end+2*dwell+line_edge} 1
 + {sweep_end} 1 {sweep_end+line_edge} 0
 + {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/1)-2*floor(calibrated_code/2)}
 + {rest_stop} {floor(calibrated_code/1)-2*floor(calibrated_code/2)} {rest_stop+line_edge} 0
 + {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/1)-2*floor(fallback_code/2)})
 vsweep1 sweep1 0 pwl(0 1
 + {first} 1 {first+line_edge} 0
-+ {first+2*dwell} 0 {first+2*dwell+line_edge} 1
-+ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
-+ {first+6*dwell} 0 {first+6*dwell+line_edge} 1
-+ {first+8*dwell} 1 {first+8*dwell+line_edge} 0
-+ {first+9*dwell} 0 {first+9*dwell+line_edge} 1
++ {knee_end} 0 {knee_end+line_edge} 1
++ {knee_end+2*decide} 1 {knee_end+2*decide+line_edge} 0
++ {knee_end+4*decide} 0 {knee_end+4*decide+line_edge} 1
 + {sweep_end} 1 {sweep_end+line_edge} 0
 + {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/2)-2*floor(calibrated_code/4)}
 + {rest_stop} {floor(calibrated_code/2)-2*floor(calibrated_code/4)} {rest_stop+line_edge} 0
 + {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/2)-2*floor(fallback_code/4)})
 vsweep2 sweep2 0 pwl(0 1
 + {first} 1 {first+line_edge} 0
-+ {first+1*dwell} 0 {first+1*dwell+line_edge} 1
-+ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
-+ {first+8*dwell} 0 {first+8*dwell+line_edge} 1
-+ {first+10*dwell} 1 {first+10*dwell+line_edge} 0
-+ {first+11*dwell} 0 {first+11*dwell+line_edge} 1
++ {first+dwell} 0 {first+dwell+line_edge} 1
++ {knee_end+2*decide} 1 {knee_end+2*decide+line_edge} 0
++ {decisions_end} 0 {decisions_end+line_edge} 1
++ {decisions_end+dwell} 1 {decisions_end+dwell+line_edge} 0
++ {decisions_end+2*dwell} 0 {decisions_end+2*dwell+line_edge} 1
 + {sweep_end} 1 {sweep_end+line_edge} 0
 + {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/4)-2*floor(calibrated_code/8)}
 + {rest_stop} {floor(calibrated_code/4)-2*floor(calibrated_code/8)} {rest_stop+line_edge} 0
 + {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/4)-2*floor(fallback_code/8)})
 vsweep3 sweep3 0 pwl(0 0
 + {first} 0 {first+line_edge} 1
-+ {first+4*dwell} 1 {first+4*dwell+line_edge} 0
-+ {first+10*dwell} 0 {first+10*dwell+line_edge} 1
++ {knee_end+2*decide} 1 {knee_end+2*decide+line_edge} 0
++ {decisions_end+dwell} 0 {decisions_end+dwell+line_edge} 1
 + {sweep_end} 1 {sweep_end+line_edge} 0
 + {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/8)-2*floor(calibrated_code/16)}
 + {rest_stop} {floor(calibrated_code/8)-2*floor(calibrated_code/16)} {rest_stop+line_edge} 0
 + {fallback_start} 0 {fallback_start+line_edge} {floor(fallback_code/8)-2*floor(fallback_code/16)})
 vsweep4 sweep4 0 pwl(0 0
-+ {first+4*dwell} 0 {first+4*dwell+line_edge} 1
++ {knee_end+2*decide} 0 {knee_end+2*decide+line_edge} 1
 + {sweep_end} 1 {sweep_end+line_edge} 0
 + {rest_start} 0 {rest_start+line_edge} {floor(calibrated_code/16)-2*floor(calibrated_code/32)}
 + {rest_stop} {floor(calibrated_code/16)-2*floor(calibrated_code/32)} {rest_stop+line_edge} 0
@@ -108,7 +112,8 @@ vsweep4 sweep4 0 pwl(0 0
 
 * CALIBRATION LOGIC
 * The logic holds FALLBACK_TAIL for 32 cycles after reset. The bench cuts this
-* preset to 64 ns, which is enough for the swing at that code to settle.
+* preset to 32 ns, by which the swing at that code is within 1 % of its level
+* 60 ns in.
 * The successive approximation then follows the logic's order and timing.
 * Bit b is tried in step 4-b. It is high during its own step, and afterwards
 * it keeps the trial when pd_out, read in step cycle 7 by a 1 ns
@@ -185,10 +190,30 @@ vhold hold 0 {stress*(top_rail*v_top+(1-top_rail)*v_bottom)+(1-stress)*vdd/2}
 xfilter hold vctrl 0 filter
 
 * OSCILLATOR
+* vc_hold stays asserted, as it is through the cold start's calibrations, so
+* the tail's gate-line filter is off the line.
 xcoil p n 0 coil
 xcore p n tail vdd_core 0 core
-xtail tail t0 t1 t2 t3 t4 ib_tail vdd 0 tail
+xtail tail t0 t1 t2 t3 t4 ib_tail vdd vdd 0 tail
 xbank p n vctrl b0 b1 b2 b3 vdd 0 bank
+
+* SETTLED UNIT
+* Two copies of one unit, their drains on the tail node and their switches on,
+* compare the gate line with its operating point, which it returns to at every
+* code. The operating point is held on 1 F through 1 Gohm. Every unit of the
+* array has the same gate, drain and switch drop, so a code's error in unit
+* steps is the code times the relative difference of the two currents.
+egate gate_copy 0 xtail.gate 0 1
+esettle settle_in 0 ib_tail 0 1
+rsettle settle_in settled 1g
+csettle settled 0 1
+eunit unit_drive 0 tail 0 1
+vunit unit_drive unit 0        $ unit on the gate line
+vsettled unit_drive unit_settled 0
+xunit_m unit gate_copy unit_s 0 sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xunit_s unit_s vdd 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsettled_m unit_settled settled settled_s 0 sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsettled_s settled_s vdd 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * KICKS
 * A noiseless transient does not restart a symmetric oscillator, so 5 fC
@@ -197,7 +222,9 @@ xbank p n vctrl b0 b1 b2 b3 vdd 0 bank
 * oscillator.
 ikick n p pulse(0 0.1m 0.5n 10p 10p 40p 1 1)
 ikick_step n p pulse(0 {0.1m*mode} {preset+0.5n} 10p 10p 40p {step} 5)
-ikick_sweep n p pulse(0 {0.1m*(1-mode-stress)} {first+0.5n} 10p 10p 40p {dwell} 12)
+ikick_knee n p pulse(0 {0.1m*(1-mode-stress)} {first+0.5n} 10p 10p 40p {dwell} 2)
+ikick_decide n p pulse(0 {0.1m*(1-mode-stress)} {knee_end+0.5n} 10p 10p 40p {decide} 6)
+ikick_top n p pulse(0 {0.1m*(1-mode-stress)} {decisions_end+0.5n} 10p 10p 40p {dwell} 3)
 ikick_rest n p pulse(0 {0.1m*(1-mode-stress)} {rest_start+0.5n} 10p 10p 40p {fallback_start-rest_start} 2)
 
 * TANK LOADS
@@ -212,7 +239,10 @@ con outn 0 100f
 * DETECTOR
 * In the sweep pd_clk rises 2 ns before each code ends and stays high for one
 * logic cycle. In the calibration it is high in step cycle 4.
-vclk_sweep clk_drive clk_step pulse(0 {vdd*(1-mode-stress)} {first-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 13)
+vclk_knee clk_drive clk_decide pulse(0 {vdd*(1-mode-stress)} {first-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 3)
+vclk_decide clk_decide clk_top pulse(0 {vdd*(1-mode-stress)} {knee_end+decide-2n} 0.1n 0.1n {cycle-0.1n} {decide} 6)
+vclk_top clk_top clk_last pulse(0 {vdd*(1-mode-stress)} {decisions_end+dwell-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 2)
+vclk_last clk_last clk_step pulse(0 {vdd*(1-mode-stress)} {sweep_end-2n} 0.1n 0.1n {cycle-0.1n} {dwell} 1)
 vclk_step clk_step 0 pulse(0 {vdd*mode} {preset+4*cycle} 0.1n 0.1n {cycle-0.1n} {step} 5)
 xclk clk_drive 0 0 vdd vdd pd_clk sky130_fd_sc_hd__buf_2
 xpeak p n pd_clk pd_out ib_peak vdd 0 peak
@@ -231,16 +261,18 @@ set wr_vecnames
 set numdgt=7
 
 * CALIBRATION
-save v(p) v(n) v(pd_out) v(pd_clk) v(t0) v(t1) v(t2) v(t3) v(t4) v(vdd)
+save v(p) v(n) v(pd_out) v(pd_clk) v(t0) v(t1) v(t2) v(t3) v(t4) v(vdd) i(vunit) i(vsettled)
 alterparam mode=1
 reset
-tran 10p 698n 0 10p
+tran 10p 666n 0 10p
 let vd = v(p) - v(n)
 let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
-wrdata calibration.txt vd v(pd_out) v(pd_clk) tail_code
-* The last trial is still applied at 697 ns, and a high pd_out clears its bit.
-meas tran trial find tail_code at=697n
-meas tran reached find v(pd_out) at=697n
+let unit_current = i(vunit)
+let settled_current = i(vsettled)
+wrdata calibration.txt vd v(pd_out) v(pd_clk) tail_code unit_current settled_current
+* The last trial is still applied at 665 ns, and a high pd_out clears its bit.
+meas tran trial find tail_code at=665n
+meas tran reached find v(pd_out) at=665n
 let next = trial + 1 - (reached gt 0.8)
 if next > 31
   let next = 31
@@ -249,15 +281,17 @@ alterparam calibrated_code = $&next
 destroy all
 
 * SWEEP AND STARTS
-save i(vcore) v(xpeak.peak) v(xpeak.ref)
+save i(vcore) v(xpeak.peak) v(xpeak.ref) i(vunit) i(vsettled)
 alterparam mode=0
 reset
-tran 10p 556n 0 10p
+tran 10p 744n 0 10p
 let vd = v(p) - v(n)
 let tail_code = (v(t0) gt vdd/2) + 2*(v(t1) gt vdd/2) + 4*(v(t2) gt vdd/2) + 8*(v(t3) gt vdd/2) + 16*(v(t4) gt vdd/2)
 let core_current = i(vcore)
 let margin = v(xpeak.peak) - v(xpeak.ref)
-wrdata sweep.txt vd v(pd_out) v(pd_clk) tail_code core_current margin
+let unit_current = i(vunit)
+let settled_current = i(vsettled)
+wrdata sweep.txt vd v(pd_out) v(pd_clk) tail_code core_current margin unit_current settled_current
 destroy all
 
 * STRESS AT THE RAILS OF VCTRL

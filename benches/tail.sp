@@ -19,13 +19,19 @@ xbt2 t2_drive 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
 xbt3 t3_drive 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
 xbt4 t4_drive 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
 
+* HOLD
+* vc_hold is asserted through the ladder and falls at 400 ns in the release
+* run, as the loop closes, through a kit buffer as the logic drives it.
+vrelease release_drive 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
+xbrelease release_drive 0 0 vdd vdd vc_hold sky130_fd_sc_hd__buf_2
+
 * TAIL ARRAY
 * The tail node is held at 0.3 V, near its mean in oscillation. At the core's
 * DC balance point it falls below Vdsat at high codes at ss and -40 C, which
 * would shrink the top steps of a correct array.
 vhold hold 0 0.3
 vsense hold tail 0             $ tail current
-xtail tail t0 t1 t2 t3 t4 ib_tail vdd 0 tail
+xtail tail t0 t1 t2 t3 t4 ib_tail vc_hold vdd 0 tail
 
 .control
 set wr_singlescale
@@ -33,5 +39,14 @@ set wr_vecnames
 dc vcode 0 31 1
 let tail_current = i(vsense)
 wrdata tail.txt tail_current
+destroy all
+
+* RELEASE AT CODE 31
+* Code 31 has the most transconductance on the gate line, so the switch's
+* charge moves its current most.
+alter vcode dc = 31
+tran 0.1n 900n 0 0.1n
+let tail_current = i(vsense)
+wrdata release.txt tail_current v(vc_hold)
 .endc
 .end

@@ -3,7 +3,7 @@ xbias iref ib_tail ib_div1 ib_div2 ib_c2c ib_peak ib_buf vdd vss bias
 xpfd ref fb up dn phase_bad phase_early vdd vss pfd
 xpump up dn cp_en vc_hold cp vdd vss pump
 xfilter cp vctrl vss filter
-xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd vss vco
+xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vc_hold vdd vss vco
 xdivider p n fb ib_div1 ib_div2 ib_c2c vdd vss divider
 xpeak p n pd_clk pd_out ib_peak vdd vss peak
 xoutbuf p n outp outn ib_buf vdd vss outbuf

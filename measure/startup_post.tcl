@@ -8,6 +8,8 @@ namespace eval startup {
     variable swing_window 4e-9    ;# settled swing ends here, at pd_clk or at the end of a start
     variable margin_window 1e-9
     variable hold_from 8e-9       ;# pd_out must not move from half a cycle after pd_clk
+    variable error_window 2e-9    ;# tail current averaged up to each pd_clk
+    variable logic_delay 60e-9    ;# a sweep decision this long after its code step is timed as the logic's
     variable low_codes 12         ;# knee fit: current-limited line up to this code
     variable high_codes 26        ;# and the voltage-limited line from this code
     variable rest_limit 0.02      ;# a stopped oscillator swings less than this
@@ -159,6 +161,24 @@ proc startup::Code {t codes x} {
     return $code
 }
 
+# Tail current at a decision less the settled current of its code, in unit
+# steps, from a unit on the gate line and a unit at its operating point, each
+# averaged over the error window before pd_clk.
+proc startup::current_error {data t code launch} {
+    variable error_window
+
+    if {$code < 1} {
+        return -code error "startup: a decision at code $code has no unit step"
+    }
+    set from [expr {$launch - $error_window}]
+    set unit [mean $t [dict get $data unit_current] $from $launch]
+    set settled [mean $t [dict get $data settled_current] $from $launch]
+    if {$settled <= 0} {
+        return -code error "startup: the settled unit carries [format %.4g $settled] A at code $code"
+    }
+    expr {$code * ($unit - $settled) / $settled}
+}
+
 # CALIBRATION
 
 # Replays the logic's successive approximation on the decisions read in the
@@ -169,7 +189,7 @@ proc startup::calibration {data vdd} {
     variable read_cycle
     variable steps
 
-    Columns $data calibration {time v(pd_out) v(pd_clk) tail_code}
+    Columns $data calibration {time v(pd_out) v(pd_clk) tail_code unit_current settled_current}
     set t [dict get $data time]
     set out [dict get $data v(pd_out)]
     set codes [dict get $data tail_code]
@@ -186,6 +206,7 @@ proc startup::calibration {data vdd} {
     set result 0
     set stable 1
     set trials {}
+    set errors {}
     set bit [expr {$steps - 1}]
     foreach launch $launches {
         set start [expr {$launch - $clock_cycle * $cycle}]
@@ -203,12 +224,22 @@ proc startup::calibration {data vdd} {
         if {!$held} {set stable 0}
         if {!$reached} {set result $trial}
         lappend trials $trial $reached
+        lappend errors [current_error $data $t $trial $launch]
         incr bit -1
     }
-    dict create calibrated_code [expr {$result + 1}] fallback_code $fallback stable $stable trials $trials
+    dict create calibrated_code [expr {$result + 1}] fallback_code $fallback stable $stable trials $trials \
+        errors $errors
 }
 
 # SWEEP
+
+# Time of the last change of the tail code before a time.
+proc startup::Step {t codes x} {
+    set i [Index $t $x]
+    set code [expr {round([lindex $codes $i])}]
+    while {$i > 0 && round([lindex $codes $i-1]) == $code} {incr i -1}
+    lindex $t $i
+}
 
 # Least-squares line through {x y} points, as {slope intercept}.
 proc startup::line {points} {
@@ -290,7 +321,7 @@ proc startup::sweep {data vdd} {
     variable swing_window
     variable margin_window
 
-    Columns $data sweep {time vd v(pd_out) v(pd_clk) tail_code margin}
+    Columns $data sweep {time vd v(pd_out) v(pd_clk) tail_code margin unit_current settled_current}
     set t [dict get $data time]
     set vd [dict get $data vd]
     set out [dict get $data v(pd_out)]
@@ -306,6 +337,8 @@ proc startup::sweep {data vdd} {
     set swings [dict create]
     set margins [dict create]
     set decisions [dict create]
+    set errors [dict create]
+    set delays [dict create]
     set stable 1
     set settle 0.0
     foreach launch $launches next [concat [lrange $launches 1 end] [list {}]] {
@@ -325,6 +358,8 @@ proc startup::sweep {data vdd} {
         }
         lassign [decision $t $out $launch [expr {$launch + $cycle}] $end $vdd] reached held
         dict set decisions $code $reached
+        dict set errors $code [current_error $data $t $code $launch]
+        dict set delays $code [expr {$launch - [Step $t [dict get $data tail_code] $launch]}]
         if {!$held} {set stable 0}
     }
 
@@ -343,7 +378,8 @@ proc startup::sweep {data vdd} {
     dict create knee [knee $swings] target $target swings $swings decisions $decisions \
         decision_code $decision_code swing_code $swing_code \
         code_gap [expr {abs($decision_code - $swing_code)}] \
-        monotonic $monotonic stable $stable settle $settle end [lindex $launches end]
+        monotonic $monotonic stable $stable settle $settle errors $errors delays $delays \
+        end [lindex $launches end]
 }
 
 # SEGMENTS
@@ -557,6 +593,7 @@ proc startup::stress {data name calibrated fallback target} {
 
 proc startup::figures {folder vdd} {
     variable classes
+    variable logic_delay
 
     if {![string is double -strict $vdd] || $vdd <= 0} {
         return -code error "startup: supply \"$vdd\" is not a positive number"
@@ -617,6 +654,23 @@ proc startup::figures {folder vdd} {
     dict for {code swing} [dict get $sweep swings] {
         dict set figures swing_mv_$code [expr {1e3 * $swing}]
     }
+
+    # TAIL CURRENT AT THE DECISIONS
+    # Every calibration decision counts, and the sweep's decisions that come as
+    # long after their code step as the logic's.
+    set worst 0.0
+    set step 1
+    foreach error [dict get $calibration errors] {
+        dict set figures calibration_error_$step $error
+        if {abs($error) > abs($worst)} {set worst $error}
+        incr step
+    }
+    dict for {code error} [dict get $sweep errors] {
+        dict set figures sweep_error_$code $error
+        if {[dict get $sweep delays $code] >= $logic_delay && abs($error) > abs($worst)} {set worst $error}
+    }
+    dict set figures decision_error [expr {abs($worst)}]
+    dict set figures decision_error_signed $worst
     return $figures
 }
 

@@ -24,13 +24,27 @@ proc swing_of {code} {
     expr {min(0.06 * $code, 0.88 + 0.005 * $code)}
 }
 
+set unit_current 140e-6
+set current_errors {}          ;# {from to error} in unit steps of the tail current
+
+proc error_at {time} {
+    set error 0.0
+    foreach window $::current_errors {
+        lassign $window from to value
+        if {$time >= $from && $time < $to} {set error [expr {$error + $value}]}
+    }
+    return $error
+}
+
 # Writes columns as ngspice wrdata does. Segments are {from code swing}
 # in time order, the tank a 1 GHz sine of that swing; clocks are {rise fall}
 # pairs of pd_clk; outs are {time level} steps of pd_out; extra maps a
-# column name to a command that gives its value at a time.
+# column name to a command that gives its value at a time. The settled unit
+# carries unit_current, and the unit on the gate line adds current_errors
+# shared among the code's units.
 proc write_run {path stop segments clocks outs {extra {}} {vdd 1.8}} {
-    global pi sample
-    set names [concat {time vd v(pd_out) v(pd_clk) tail_code} [dict keys $extra]]
+    global pi sample unit_current
+    set names [concat {time vd v(pd_out) v(pd_clk) tail_code} [dict keys $extra] {unit_current settled_current}]
     set channel [open $path w]
     puts $channel " [join $names {  }]"
     set steps [expr {int(round($stop / $sample))}]
@@ -53,6 +67,8 @@ proc write_run {path stop segments clocks outs {extra {}} {vdd 1.8}} {
         dict for {name command} $extra {
             lappend row [{*}$command $time]
         }
+        set share [expr {$code > 0 ? [error_at $time] / double($code) : 0.0}]
+        lappend row [expr {$unit_current * (1.0 + $share)}] $unit_current
         puts $channel [join [lmap value $row {format %.9e $value}] "  "]
     }
     close $channel
@@ -112,12 +128,13 @@ proc margin_at {segments target time} {
 
 # A whole sweep run. The options set the swing where the margin crosses
 # zero, the codes with a high decision (by default those at the target), the
-# swing while stopped, the two started codes and their swings, and swings
-# that replace those of swing_of at some codes.
+# swing while stopped, the two started codes and their swings, swings that
+# replace those of swing_of at some codes, and the codes decided 64 ns after
+# their step, as the logic decides, where the others step every 32 ns.
 proc sweep_run {path args} {
     global sweep_codes
     set options [dict merge {target 0.93 decide {} rest 0.0 calibrated 17 fallback 22
-        start_swings {0.95 1.0} swapped_clock 0 glitch 0 swings {}} $args]
+        start_swings {0.95 1.0} swapped_clock 0 glitch 0 swings {} timed {}} $args]
     set target [dict get $options target]
     set first 60e-9
     set dwell 32e-9
@@ -129,7 +146,8 @@ proc sweep_run {path args} {
         set swing [swing_of $code]
         if {[dict exists $options swings $code]} {set swing [dict get $options swings $code]}
         lappend segments [list $time $code $swing]
-        set end [expr {$time == 0.0 ? $first : $time + $dwell}]
+        set length [expr {$code in [dict get $options timed] ? 66e-9 : $dwell}]
+        set end [expr {$time == 0.0 ? $first : $time + $length}]
         lappend clocks [expr {$end - 2e-9}] [expr {$end + 14e-9}]
         if {[dict get $options decide] eq ""} {
             set reached [expr {$swing >= $target}]
@@ -552,6 +570,66 @@ test figures-10 {a supply that is not a number fails} -body {
     startup::figures $good {}
 } -returnCodes error -match glob -result {*not a positive number*}
 
+# TAIL CURRENT AT THE DECISIONS
+
+# In the known runs the calibration decides at 128, 256, 384, 512 and 640 ns
+# (trials 16, 24, 20, 18 and 17). With codes 15 to 17 timed as the logic's,
+# the sweep decides on code 16 at 318 ns and on code 19 at 448 ns.
+proc error_folder {name windows} {
+    set path [folder $name]
+    file copy -force {*}[glob -directory $::good stress_*.txt] $path
+    set ::current_errors $windows
+    write_run [file join $path calibration.txt] 706e-9 {*}[calibration_run 17 22]
+    sweep_run [file join $path sweep.txt] timed {15 16 17}
+    set ::current_errors {}
+    return $path
+}
+
+test error-1 {the known runs decide on settled currents} -body {
+    set figures [startup::figures $good 1.8]
+    list [dict get $figures decision_error] [dict get $figures calibration_error_3] [dict get $figures sweep_error_16]
+} -result {0.0 0.0 0.0}
+
+test error-2 {an error in unit steps is read at its decision and code} -body {
+    set figures [startup::figures [error_folder error_units {{100e-9 130e-9 0.2} {250e-9 260e-9 -0.1}}] 1.8]
+    list [within [dict get $figures calibration_error_1] 0.2 1e-6] [within [dict get $figures calibration_error_2] -0.1 1e-6] \
+        [within [dict get $figures calibration_error_3] 0.0 1e-9] [within [dict get $figures decision_error] 0.2 1e-6]
+} -result {ok ok ok ok}
+
+test error-3 {the largest error is kept from either run, whatever its sign} -body {
+    set first [startup::figures [error_folder error_sweep {{100e-9 130e-9 0.2} {310e-9 319e-9 -0.3}}] 1.8]
+    set second [startup::figures [error_folder error_calibration {{500e-9 515e-9 -0.25} {310e-9 319e-9 0.1}}] 1.8]
+    list [within [dict get $first decision_error] 0.3 1e-6] [within [dict get $first decision_error_signed] -0.3 1e-6] \
+        [within [dict get $first sweep_error_16] -0.3 1e-6] \
+        [within [dict get $second decision_error] 0.25 1e-6] [within [dict get $second decision_error_signed] -0.25 1e-6] \
+        [within [dict get $second sweep_error_16] 0.1 1e-6]
+} -result {ok ok ok ok ok ok}
+
+# Code 19 steps 32 ns before its decision, so its error is printed but is not
+# the logic's.
+test error-7 {a sweep decision sooner after its step than the logic's is left out} -body {
+    set figures [startup::figures [error_folder error_untimed {{100e-9 130e-9 0.2} {440e-9 449e-9 0.5}}] 1.8]
+    list [within [dict get $figures sweep_error_19] 0.5 1e-6] [within [dict get $figures decision_error] 0.2 1e-6]
+} -result {ok ok}
+
+test error-4 {only the window before pd_clk is read} -body {
+    set before [startup::figures [error_folder error_early {{100e-9 125e-9 0.4}}] 1.8]
+    set half [startup::figures [error_folder error_half {{127e-9 130e-9 0.4}}] 1.8]
+    list [within [dict get $before calibration_error_1] 0.0 1e-9] \
+        [within [dict get $half calibration_error_1] 0.2 0.01]
+} -result {ok ok}
+
+test error-5 {a missing current column fails} -body {
+    set data [dict remove [wave::read [file join $good sweep.txt]] settled_current]
+    startup::sweep $data 1.8
+} -returnCodes error -match glob -result {*no column settled_current*}
+
+test error-6 {a settled unit without current fails} -body {
+    set data [wave::read [file join $good calibration.txt]]
+    dict set data settled_current [lmap value [dict get $data settled_current] {expr {0.0}}]
+    startup::calibration $data 1.8
+} -returnCodes error -match glob -result {*settled unit carries 0 A at code 16*}
+
 # STRESS
 
 test extreme-1 {peaks and troughs between samples are read whole} -body {
@@ -792,8 +870,9 @@ test script-1 {the script prints the figures of a folder} -body {
     array unset ::env SIGNOFF_*
     array set ::env $saved
     list $code [regexp -line {^calibrated_code = 17$} $output] [regexp -line {^knee_code = 16$} $output] \
-        [llength [regexp -all -inline -line {^swing_mv_\d+ = } $output]]
-} -result {0 1 1 16}
+        [llength [regexp -all -inline -line {^swing_mv_\d+ = } $output]] \
+        [regexp -line {^decision_error = 0$} $output] [llength [regexp -all -inline -line {^sweep_error_\d+ = } $output]]
+} -result {0 1 1 16 1 16}
 
 test script-2 {the script fails without its folder} -body {
     set saved [array get ::env SIGNOFF_*]

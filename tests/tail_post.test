@@ -137,12 +137,83 @@ test figures-7 {a garbled row fails} -body {
     tail::figures $path
 } -returnCodes error -match glob -result {*garbled*tail.txt line 34*}
 
+# RELEASE
+
+# A release run as the deck writes it, on a 1 ns grid: vc_hold at 1.8 V falls
+# at release, the current sits at base and then moves by shift, plus spike for
+# the first 5 ns after the edge. Currents are in units of 150 uA.
+proc write_release {path args} {
+    set options [dict merge {stop 900e-9 release 400e-9 base 31.0 shift 0.0 spike 0.0 hold 1.8 rises 0
+        header " time  tail_current  v(vc_hold)"} $args]
+    dict with options {}
+    set channel [open $path w]
+    puts $channel $header
+    for {set k 0} {$k * 1e-9 <= $stop + 1e-15} {incr k} {
+        set time [expr {$k * 1e-9}]
+        set level [expr {$time < $release ? $hold : 0.0}]
+        if {$rises && $time >= $release + 200e-9} {set level $hold}
+        set units $base
+        if {$time >= $release} {set units [expr {$units + $shift}]}
+        if {$time >= $release && $time < $release + 5e-9} {set units [expr {$units + $spike}]}
+        puts $channel [format " %.10e  %.10e  %.10e" $time [expr {150e-6 * $units}] $level]
+    }
+    close $channel
+}
+
+foreach name {release_good release_up release_early release_short release_rises release_missing} {
+    file mkdir [file join $work $name]
+}
+write_release [file join $work release_good release.txt] shift -0.1 spike -0.4
+file copy -force [file join $work good tail.txt] [file join $work release_good tail.txt]
+
+test release-1 {a lasting shift is read apart from the spike at the edge} -body {
+    lassign [tail::release [file join $work release_good release.txt] 150e-6] shift peak
+    list [within $shift -0.1 1e-6] [within $peak -0.5 1e-6]
+} -result {ok ok}
+
+test release-2 {a rise and a spike of the other sign are read with their signs} -body {
+    set path [file join $work release_up release.txt]
+    write_release $path shift 0.2 spike 0.6
+    lassign [tail::release $path 150e-6] shift peak
+    list [within $shift 0.2 1e-6] [within $peak 0.8 1e-6]
+} -result {ok ok}
+
+test release-3 {a release too early to read the current before it fails} -body {
+    set path [file join $work release_early release.txt]
+    write_release $path release 50e-9
+    tail::release $path 150e-6
+} -returnCodes error -match glob -result {*releases vc_hold 49.5 ns in, too early*}
+
+test release-4 {a run that ends too soon after the release fails} -body {
+    set path [file join $work release_short release.txt]
+    write_release $path stop 600e-9
+    tail::release $path 150e-6
+} -returnCodes error -match glob -result {*ends 200 ns after the release, 300 ns are needed*}
+
+test release-5 {vc_hold that rises again fails} -body {
+    set path [file join $work release_rises release.txt]
+    write_release $path rises 1
+    tail::release $path 150e-6
+} -returnCodes error -match glob -result {*vc_hold rises again*}
+
+test release-6 {a missing column fails} -body {
+    set path [file join $work release_missing release.txt]
+    write_release $path header " time  tail_current  v(hold)"
+    tail::release $path 150e-6
+} -returnCodes error -match glob -result {*no column v(vc_hold)*}
+
 # SCRIPT
 
 test script-1 {the script prints the figures} -body {
+    lassign [run_script [file join $work release_good]] code output
+    list $code [regexp -line {^step_min = 1.0000$} $output] [regexp -line {^step_max_code = \d+$} $output] \
+        [regexp -line {^release_shift = 0.1000$} $output] [regexp -line {^release_shift_signed = -0.1000$} $output]
+} -result {0 1 1 1 1}
+
+test script-4 {the script fails without the release run} -body {
     lassign [run_script [file join $work good]] code output
-    list $code [regexp -line {^step_min = 1.0000$} $output] [regexp -line {^step_max_code = \d+$} $output]
-} -result {0 1 1}
+    list $code [string match "*no such file*release.txt*" $output]
+} -result {1 1}
 
 test script-2 {the script fails without its file} -body {
     lassign [run_script [file join $work]] code output
