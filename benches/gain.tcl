@@ -4,6 +4,7 @@ namespace eval gain {
     variable sampling_delay 4e-9        ;# half of the 8 ns reference period
     variable low_gain 110e6             ;# ends of the osc_gain row, Hz/V
     variable high_gain 220e6
+    variable tuning_options {-stop 12e-9 -settled 1}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
@@ -424,6 +425,7 @@ proc gain::write_bode {path response} {
 
 proc gain::bench {} {
     variable target
+    variable tuning_options
     set context [fit::context]
     set vdd [dict get $context vdd]
     set dir [dict get $context dir]
@@ -457,7 +459,7 @@ proc gain::bench {} {
     foreach offset {-0.2 -0.1 0.1 0.2} {
         lappend points [list $band $tail [format %.4f [expr {$centre + $offset}]]]
     }
-    set results [fit::tuning [file join $dir tuning] $points]
+    set results [fit::tuning [file join $dir tuning] $points {*}$tuning_options]
     set cpu [expr {$cpu + $fit::last_cpu}]
     lappend results [dict get $search_points $band]
     set pairs {}
@@ -469,8 +471,9 @@ proc gain::bench {} {
     set kvco [expr {abs([fit::gain_at $curve $target])}]
 
     # PUMP CURRENT
-    # The lock point is read on vctrl less the gate offset, 15 to 18 mV in the tuning runs, and the
-    # runs below hold vctrl there, which moves the pump current and the varactor load little.
+    # The lock point is read on vctrl less the gate offset, 17 to 24 mV at typical in the tuning
+    # runs, and the runs below hold vctrl there, which moves the pump current and the varactor load
+    # little.
     set currents [fit::pump_currents [file join $dir pump] [list $lock]]
     set cpu [expr {$cpu + $fit::last_cpu}]
     set up [lindex [dict get $currents up] 0]
@@ -481,9 +484,11 @@ proc gain::bench {} {
     set icp [expr {($up + $dn) / 2.0}]
 
     # STEP RESPONSE
-    # Two runs from the lock point, one with a 20 mV step towards VDD/2, one without.
-    set settle 12e-9
-    set after 64e-9
+    # Two runs from the lock point, one with a 20 mV step towards VDD/2, one without. The swing has
+    # settled 8 ns after the kick, and 56 ns after the step gave a doublet time constant of 30.0 ns
+    # at typical, against 30.8 ns with 12 and 64 ns.
+    set settle 8e-9
+    set after 56e-9
     set delta [expr {$lock > $middle ? -0.02 : 0.02}]
     foreach {name size} [list still 0.0 step $delta] {
         set folder [file join $dir $name]
@@ -545,7 +550,8 @@ proc gain::tail_decision {dir vctrl tail} {
 proc gain::band_frequency {dir tail vctrl band} {
     variable search_points
     variable search_cpu
-    set result [lindex [fit::tuning [file join $dir band_$band] [list [list $band $tail $vctrl]]] 0]
+    variable tuning_options
+    set result [lindex [fit::tuning [file join $dir band_$band] [list [list $band $tail $vctrl]] {*}$tuning_options] 0]
     dict set search_points $band $result
     set search_cpu [expr {$search_cpu + $fit::last_cpu}]
     dict get $result frequency

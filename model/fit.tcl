@@ -9,9 +9,10 @@ namespace eval fit {
     variable vctrl_edge 50e-12
     variable logic_cycle 16e-9
     variable clock_lead 2e-9        ;# pd_clk rises this long before its segment ends
+    variable decision_wait 5e-9     ;# pd_clk's rise to the reading of pd_out
     variable least_points 5
     variable charge_window 2e-9     ;# 16 ripple cycles at 4 GHz
-    variable tuning_stop 24e-9      ;# within 0.3 MHz of a 40 ns run at each corner, band 8, code 15
+    variable tuning_stop 24e-9      ;# default length of a tuning run
     variable tuning_window 4e-9     ;# late window of each tuning run
     variable least_swing 0.1        ;# V, half the peak-to-peak tank swing
     variable swing_drift 0.01       ;# share of the swing, window's first half to its second
@@ -539,6 +540,7 @@ proc fit::oscillator {folder segments args} {
     variable vctrl_edge
     variable logic_cycle
     variable clock_lead
+    variable decision_wait
     variable line_resistance
 
     if {[llength $args] % 2} {
@@ -556,7 +558,9 @@ proc fit::oscillator {folder segments args} {
     set decision [dict get $options -decision]
     set table [Segments $segments $vdd $decision]
     set end [dict get [lindex $table end] stop]
-    set stop [expr {$decision ? $end + $logic_cycle - $clock_lead + 0.5e-9 : $end}]
+    # The latch holds pd_out between pulses, so it is read 5 ns after pd_clk rises rather than at
+    # the logic's reading three cycles later. It settled 1.4 ns after the rise at typical.
+    set stop [expr {$decision ? $end - $clock_lead + $decision_wait + 0.5e-9 : $end}]
 
     file mkdir $folder
     kit_cells $folder {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1}
@@ -605,7 +609,9 @@ proc fit::oscillator {folder segments args} {
     puts $out "v_sense vctrl_drive vctrl 0"
 
     puts $out "\n* OSCILLATOR"
-    puts $out "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco_sensed"
+    puts $out "* vc_hold is asserted, as in calibration, so the tail's gate-line filter is bypassed when a"
+    puts $out "* segment steps the code."
+    puts $out "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd vdd 0 vco_sensed"
 
     start_kick $out
     if {[dict get $options -kick]} {
@@ -664,8 +670,8 @@ proc fit::oscillator {folder segments args} {
 
 # Figures of each segment from the oscillator run's columns.
 proc fit::measure_segments {data table vdd decision} {
-    variable logic_cycle
     variable clock_lead
+    variable decision_wait
     foreach column {vd v(vctrl) gate_offset charge_current supply_current core_current v(pd_out)} {
         if {![dict exists $data $column]} {
             return -code error "fit::oscillator: the run has no column $column"
@@ -698,7 +704,7 @@ proc fit::measure_segments {data table vdd decision} {
             supply_current [wave::mean $times [dict get $values supply_current] $half $stop] \
             charge $charge]
         if {$decision} {
-            set read [expr {$stop - $clock_lead + $logic_cycle}]
+            set read [expr {$stop - $clock_lead + $decision_wait}]
             set level [wave::value $t [dict get $data v(pd_out)] $read]
             if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
                 return -code error "fit::oscillator: pd_out is at [format %.3f $level] V, between the rails, when segment $index's decision is read"
@@ -789,10 +795,16 @@ proc fit::frequency_trace {folder index} {
 # point: band tail vctrl frequency swing core_current supply_current gate_offset vctrl_effective.
 # The varactor gates start at their bias, but the growing swing still moves their mean, by 18 mV
 # at typical in band 8, and that offset decays through the gate resistors for longer than a run.
-# Fit curves on vctrl_effective (vctrl less the gate offset). There the frequency of a 24 ns run is
-# within 0.3 MHz of a 40 ns run, while at the applied vctrl it is still falling. In runs of 150 and
-# 200 ns at typical (four points in band 9) the offset decays to zero, and the frequency ends within
-# 1.3 MHz of the curve on vctrl_effective but up to 4.9 MHz below the 24 ns figure.
+# Fit curves on vctrl_effective (vctrl less the gate offset), where the frequency settles far
+# sooner than at the applied vctrl. In runs of 150 and 200 ns at typical (four points in band 9)
+# the offset decays to zero, and the frequency ends within 1.3 MHz of the curve on vctrl_effective
+# but up to 4.9 MHz below the 24 ns figure.
+# The swing lifts the bias node vg as well, and -settled 1 reads the offset against vg's operating
+# point instead of vg itself. A 12 ns run (-stop 12e-9) then gives the curve of a 40 ns run within
+# 0.15 MHz at typical and 0.33 MHz at fast_cold, in the band and code that the gain bench chooses,
+# where 24 ns runs read against vg itself were 0.65 MHz off at fast_cold. At slow_hot the tail's
+# gate line drifts through its filter, and the 12 ns curve lies up to 1.0 MHz above the 40 ns one,
+# against 0.5 MHz for 24 ns.
 proc fit::tuning {folder points args} {
     variable step
     variable tuning_stop
@@ -800,13 +812,18 @@ proc fit::tuning {folder points args} {
     if {[llength $args] % 2} {
         return -code error "fit::tuning: option without a value"
     }
-    set options [dict create -kick 0]
+    set options [dict create -kick 0 -settled 0 -stop $tuning_stop]
     foreach {key value} $args {
-        if {![dict exists $options $key] || ![string is boolean -strict $value]} {
-            return -code error "fit::tuning: unknown option \"$key $value\" (use -kick 0|1)"
+        if {$key in {-kick -settled} && [string is boolean -strict $value]} {
+            dict set options $key [string is true $value]
+        } elseif {$key eq "-stop" && [string is double -strict $value] && $value >= 2 * $tuning_window && $value <= 1e-6} {
+            dict set options $key [expr {double($value)}]
+        } else {
+            return -code error "fit::tuning: unknown option \"$key $value\" (use -kick 0|1, -settled 0|1, -stop [format %g [expr {2 * $tuning_window}]] to 1e-6 s)"
         }
-        dict set options $key [string is true $value]
     }
+    set stop [dict get $options -stop]
+    set offset_column [expr {[dict get $options -settled] ? "settled_offset" : "gate_offset"}]
     if {[catch {llength $points} count] || $count == 0} {
         return -code error "fit::tuning: no points"
     }
@@ -817,7 +834,7 @@ proc fit::tuning {folder points args} {
     }
     set context [context]
     set vdd [dict get $context vdd]
-    if {[catch {Segments [lmap point $points {concat $point $tuning_stop}] $vdd 0} table]} {
+    if {[catch {Segments [lmap point $points {concat $point $stop}] $vdd 0} table]} {
         return -code error [string map {fit::oscillator: fit::tuning: segment point} $table]
     }
 
@@ -841,7 +858,7 @@ proc fit::tuning {folder points args} {
     puts $out "v_sense vctrl_drive vctrl 0"
 
     puts $out "\n* OSCILLATOR"
-    puts $out "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco_sensed"
+    puts $out "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail 0 vdd 0 vco_sensed"
     start_kick $out
     if {[dict get $options -kick]} {
         puts $out "* The 5 fC kick that fit::oscillator gives each segment, 0.5 ns after the start."
@@ -867,12 +884,13 @@ proc fit::tuning {folder points args} {
         }
         puts $out "alterparam level_vctrl=[dict get $point vctrl]"
         puts $out "reset"
-        puts $out [format "tran %g %.6g 0 %g" $step $tuning_stop $step]
+        puts $out [format "tran %g %.6g 0 %g" $step $stop $step]
         puts $out "let vd = v(p) - v(n)"
         puts $out "let gate_offset = (v(xvco.xbank.gp) + v(xvco.xbank.gn)) / 2 - v(xvco.xbank.vg)"
+        puts $out "let settled_offset = (v(xvco.xbank.gp) + v(xvco.xbank.gn)) / 2 - v(xvco.xbank.vg)\[0\]"
         puts $out "let supply_current = -i(vdd)"
         puts $out "let core_current = i(v.xvco.vcore)"
-        puts $out "wrdata tuning_$index.txt vd gate_offset supply_current core_current"
+        puts $out "wrdata tuning_$index.txt vd gate_offset settled_offset supply_current core_current"
         puts $out "destroy all"
         incr index
     }
@@ -891,8 +909,8 @@ proc fit::tuning {folder points args} {
     set index 0
     foreach point $table {
         set path [file join $folder tuning_$index.txt]
-        set from [expr {$tuning_stop - $tuning_window}]
-        if {[catch {measure_point $path $from $tuning_stop} figures]} {
+        set from [expr {$stop - $tuning_window}]
+        if {[catch {measure_point $path $from $stop $offset_column} figures]} {
             return -code error "fit::tuning: point $index (band [dict get $point band], tail [dict get $point tail], vctrl [dict get $point vctrl]): $figures"
         }
         set vctrl [dict get $point vctrl]
@@ -903,13 +921,14 @@ proc fit::tuning {folder points args} {
     return $results
 }
 
-# Figures of one tuning run over the window [from, to]. A run whose swing is small or still
-# changing fails, because its frequency is not that of the running oscillator.
-proc fit::measure_point {path from to} {
+# Figures of one tuning run over the window [from, to], its gate offset read from offset_column.
+# A run whose swing is small or still changing fails, because its frequency is not that of the
+# running oscillator.
+proc fit::measure_point {path from to {offset_column gate_offset}} {
     variable least_swing
     variable swing_drift
     set data [wave::read $path]
-    foreach column {vd gate_offset supply_current core_current} {
+    foreach column [list vd $offset_column supply_current core_current] {
         if {![dict exists $data $column]} {
             return -code error "fit::measure_point: $path has no column $column"
         }
@@ -935,7 +954,7 @@ proc fit::measure_point {path from to} {
         swing $swing \
         core_current [wave::mean $t [dict get $data core_current] $from $to] \
         supply_current [wave::mean $t [dict get $data supply_current] $from $to] \
-        gate_offset [wave::mean $t [dict get $data gate_offset] $from $to]
+        gate_offset [wave::mean $t [dict get $data $offset_column] $from $to]
 }
 
 # DIVIDER DELAY
@@ -988,7 +1007,7 @@ proc fit::divider_delay {folder args} {
     puts $out "v_vctrl vctrl 0 [dict get $options -vctrl]"
 
     puts $out "\n* OSCILLATOR AND CHAIN"
-    puts $out "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco"
+    puts $out "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail 0 vdd 0 vco"
     puts $out "xdivider p n fb ib_div1 ib_div2 ib_c2c vdd 0 divider"
     puts $out "* A noiseless transient does not leave the balanced point, so a 0.4 pC pulse across the tank"
     puts $out "* starts the oscillator, as in the osc bench."

@@ -298,6 +298,35 @@ test charge-2 {a short current column fails} -body {
     fit::segment_charges $times [lrange $current 1 end] [fit::Segments {{8 15 0.9 20e-9}} 1.8 0]
 } -returnCodes error -match glob -result {*4001 times but 4000 currents*}
 
+# DECISION
+
+# One 20 ns segment at 4 GHz whose pd_out steps to level at the given time, as the run of a
+# clocked segment writes it.
+proc decision_run {rise level} {
+    set columns {time vd v(vctrl) gate_offset charge_current supply_current core_current v(pd_out)}
+    set data [dict create]
+    for {set i 0} {$i <= 4700} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set values [list $t [expr {0.5 * sin(2 * acos(-1.0) * 4e9 * $t)}] 0.9 0.01 0.0 0.012 0.005 \
+            [expr {$t < $rise ? 0.0 : $level}]]
+        foreach column $columns value $values {
+            dict lappend data $column $value
+        }
+    }
+    return $data
+}
+
+test decision-1 {pd_out is read 3 ns after the segment ends, rises before and after that} -body {
+    set table [fit::Segments {{8 16 0.9 20e-9}} 1.8 1]
+    lmap rise {19.5e-9 22.9e-9 23.1e-9 30e-9} {
+        dict get [lindex [fit::measure_segments [decision_run $rise 1.8] $table 1.8 1] 0] decision
+    }
+} -result {1 1 0 0}
+
+test decision-2 {pd_out between the rails when it is read fails} -body {
+    fit::measure_segments [decision_run 19.5e-9 0.9] [fit::Segments {{8 16 0.9 20e-9}} 1.8 1] 1.8 1
+} -returnCodes error -match glob -result {*pd_out is at 0.900 V, between the rails*}
+
 test charge-3 {segments that do not start with the run fail} -body {
     lassign [charge_run 17e-15] times current
     fit::segment_charges [lmap t $times {expr {$t + 1e-9}}] $current [fit::Segments {{8 15 0.9 20e-9}} 1.8 0]
@@ -373,6 +402,16 @@ test point-error-6 {a window outside the run fails} -body {
     fit::measure_point [file join $cases fit_point.txt] 2e-9 6e-9
 } -returnCodes error -match glob -result {*outside the data*}
 
+test point-3 {the offset is read from the column that is named, the settled one against the running one} -body {
+    set path [file join $cases fit_point_settled.txt]
+    list [within [dict get [fit::measure_point $path 0.0 4e-9 settled_offset] gate_offset] 0.021 1e-9] \
+        [within [dict get [fit::measure_point $path 0.0 4e-9] gate_offset] 0.012 1e-9]
+} -result {ok ok}
+
+test point-error-7 {a run without the settled offset fails when it is asked for} -body {
+    fit::measure_point [file join $cases fit_point.txt] 0.0 4e-9 settled_offset
+} -returnCodes error -match glob -result {*no column settled_offset*}
+
 # DECK LINES
 
 proc deck_text {script} {
@@ -409,5 +448,11 @@ test tuning-error-1 {a point that is not {band tail vctrl} fails before any run}
 test tuning-error-2 {an unknown option fails} -body {
     fit::tuning $scratch {{8 15 0.9}} -decision 1
 } -returnCodes error -match glob -result {*unknown option*}
+
+foreach {name option} {3 {-stop 6e-9} 4 {-stop 2e-6} 5 {-stop soon} 6 {-settled maybe}} {
+    test tuning-error-$name "a bad option fails before any run ($option)" -body {
+        fit::tuning $scratch {{8 15 0.9}} {*}$option
+    } -returnCodes error -match glob -result {*unknown option*}
+}
 
 cleanupTests
