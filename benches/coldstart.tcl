@@ -17,6 +17,7 @@ namespace eval coldstart {
     variable fallback_shares {0.33 0.5 0.67}
     variable shape_bands {0 8 15}   ;# full curves at both codes, the ends and middle of the bank
     variable pump_shares {0.5}
+    variable tuning_options {-stop 12e-9 -settled 1}
     variable stop 21e-6
     variable lock_limit 20e-6
     variable edge_cycles 10
@@ -639,8 +640,9 @@ proc coldstart::core_saving {calibrated fallback} {
 # frequency} pairs), currents (code band vctrl: core current) and offsets (gate offsets) in the
 # caller. Returns fit::tuning's results.
 proc coldstart::measure_points {folder requests curves_name currents_name offsets_name} {
+    variable tuning_options
     upvar 1 $curves_name curves $currents_name currents $offsets_name offsets
-    set results [fit::tuning $folder $requests]
+    set results [fit::tuning $folder $requests {*}$tuning_options]
     if {[llength $results] != [llength $requests]} {
         return -code error "fit::tuning returned [llength $results] points for [llength $requests]"
     }
@@ -714,8 +716,8 @@ proc coldstart::bench {} {
     # At the calibrated code, five vctrl points in each shape band and one at VDD/2 in every other.
     # The shape bands fix the shared v_centre and v_width, and their spans a quadratic in the
     # centre, which gives each other band its span and so, from its one point, its centre. The
-    # curves are fitted on vctrl less the varactor gates' offset, which a short run has not yet
-    # lost through the gate resistors.
+    # curves are fitted on vctrl less the varactor gates' offset from vg's operating point, which a
+    # 12 ns run has not yet lost through the gate resistors.
     set half_supply [format %.4f [expr {0.5 * $vdd}]]
     set requests {}
     for {set band 0} {$band < 16} {incr band} {
@@ -964,6 +966,52 @@ proc coldstart::figure_lines {text required} {
     return $result
 }
 
+# Tail codes of the noise sweep: from three codes under the knee of the fitted swing curve to three
+# over it. The knee is taken as the startup bench takes it, where the lines through the curve's
+# values up to code 12 and from code 26 cross. The curve's own ceiling lies far above the swing
+# with its soft knee (swing_knee near 1 at tt), so it can't stand for the knee.
+proc coldstart::noise_codes {parameters} {
+    foreach name {tail_start swing_offset swing_slope swing_ceiling swing_knee} {
+        if {![dict exists $parameters $name] || ![string is double -strict [dict get $parameters $name]]} {
+            return -code error "coldstart::noise_codes: no number $name"
+        }
+    }
+    set swings [dict create]
+    for {set code [dict get $parameters tail_start]} {$code <= 31} {incr code} {
+        dict set swings $code [swing_model $parameters $code]
+    }
+    set knee [startup::knee $swings]
+    set middle [expr {round($knee)}]
+    if {$middle < 4 || $middle > 28} {
+        return -code error "coldstart::noise_codes: the knee at code [format %.2f $knee] leaves no three codes on both sides"
+    }
+    list $knee [lmap step {-3 -2 -1 0 1 2 3} {expr {$middle + $step}}]
+}
+
+# How far the calibrated code's level in column lies above the lowest level of the sweep's
+# results, in dB.
+proc coldstart::calibrated_excess {results calibrated column} {
+    set best ""
+    set own ""
+    foreach result $results {
+        if {![dict exists $result code] || ![dict exists $result $column]
+                || ![string is double -strict [dict get $result $column]]} {
+            return -code error "coldstart::calibrated_excess: a result has no code or no number $column"
+        }
+        set level [dict get $result $column]
+        if {$best eq "" || $level < $best} {
+            set best $level
+        }
+        if {[dict get $result code] == $calibrated} {
+            set own $level
+        }
+    }
+    if {$own eq ""} {
+        return -code error "coldstart::calibrated_excess: the sweep has no calibrated code $calibrated"
+    }
+    expr {$own - $best}
+}
+
 # Code of the least phase noise in {code pn_1mhz_dbc ...} pairs.
 proc coldstart::quietest_code {pairs} {
     if {[catch {llength $pairs} count] || $count < 2 || $count % 2} {
@@ -991,7 +1039,7 @@ proc coldstart::jitter_budget {context folder parameters lock_band calibrated se
     variable fallback_tail
     set budget [file join $folder jitter]
     file mkdir $budget
-    set cpu [dict create oscillator 0.0 loop 0.0 sweep 0.0]
+    set cpu [dict create oscillator 0.0 loop 0.0 sine 0.0 sweep 0.0]
     set edges [loopnoise::edges [file join $budget edges] $context]
     dict set cpu loop [dict get $edges cpu]
 
@@ -1020,26 +1068,38 @@ proc coldstart::jitter_budget {context folder parameters lock_band calibrated se
         set point($mode) [list $band $code $vctrl $gain $oscillator]
     }
 
+    # SINE INTO THE TAIL NODE
+    # At the calibrated point, against the pushing that its budget used.
+    lassign $point(calibrated) band code vctrl gain oscillator
+    set sine [oscnoise::sine_check [file join $budget calibrated sine] $band $code $vctrl \
+        [dict get $oscillator pushing_hz_per_a]]
+    dict set cpu sine [dict get $sine cpu]
+
     # CODE SWEEP
-    # The oscillator bench's codes, with the calibrated mode's own run where they leave out the
-    # calibrated code.
+    # Seven codes around the knee in the lock band at the settled vctrl, where the calibrated
+    # mode's own run stands for its code.
     set sweep ""
     if {[dict get $context corner] eq "tt"} {
-        set pairs [oscnoise::code_sweep [file join $budget sweep] $lock_band $oscnoise::sweep_codes $settled]
-        foreach result $oscnoise::last_sweep {
-            dict set cpu sweep [expr {[dict get $cpu sweep] + [dict get $result cpu]}]
+        lassign [noise_codes $parameters] knee codes
+        set results [oscnoise::code_sweep [file join $budget sweep] $lock_band $codes $settled \
+            [dict create $calibrated $oscillator]]
+        foreach code $codes result $results {
+            if {$code != $calibrated} {
+                dict set cpu sweep [expr {[dict get $cpu sweep] + [dict get $result cpu]}]
+            }
         }
-        if {$calibrated ni $oscnoise::sweep_codes} {
-            lassign $point(calibrated) band code vctrl gain oscillator
-            lappend pairs $calibrated [dict get $oscillator pn_1mhz_dbc]
+        if {$calibrated ni $codes} {
+            lappend results $oscillator
         }
-        set pairs [lsort -integer -stride 2 -index 0 $pairs]
-        oscnoise::write_sweep [file join $folder phase_noise_code.txt] $pairs \
-            "Free-running L(1 MHz) by tail code, band $lock_band at [format %.4f $settled] V, tt, model bench (estimate)"
+        oscnoise::write_sweep [file join $folder phase_noise_code.txt] $results \
+            "Free-running phase noise by tail code, band $lock_band at [format %.4f $settled] V, tt, model bench (estimate)"
+        set pairs [concat {*}[lmap result $results {list [dict get $result code] [dict get $result pn_1mhz_dbc]}]]
         set sweep [quietest_code $pairs]
-        if {$sweep == [lindex $pairs 0] || $sweep == [lindex $pairs end-1]} {
+        if {$sweep == [lindex $codes 0] || $sweep == [lindex $codes end]} {
             puts stderr "model: the least phase noise of the code sweep lies at its end, code $sweep"
         }
+        set excess_10mhz [calibrated_excess $results $calibrated pn_10mhz_dbc]
+        set excess_1mhz [calibrated_excess $results $calibrated pn_1mhz_dbc]
     }
 
     # FIGURES
@@ -1055,6 +1115,17 @@ proc coldstart::jitter_budget {context folder parameters lock_band calibrated se
             puts [format "rj_%s%s_ps = %.4f" $prefix $source [dict get $figures($mode) rj_${source}_ps]]
         }
         puts [format "osc_%spn_1mhz_dbc = %.2f" $prefix [dict get $oscillator pn_1mhz_dbc]]
+        puts [format "osc_%spn_10mhz_dbc = %.2f" $prefix [dict get $oscillator pn_10mhz_dbc]]
+        foreach source {tail bias nmos_pair pmos_pair coil} {
+            foreach offset {1mhz 10mhz} {
+                set name pn_${offset}_${source}_dbc
+                if {[dict exists $oscillator $name]} {
+                    puts [format "osc_%s%s = %.2f" $prefix $name [dict get $oscillator $name]]
+                }
+            }
+        }
+        puts [format "pushing_%smhz_per_ma = %.3f" $prefix [dict get $oscillator pushing_mhz_per_ma]]
+        puts [format "isf_pushing_%smhz_per_ma = %.3f" $prefix [dict get $oscillator isf_pushing_mhz_per_ma]]
         puts [format "jitter_%sband = %d" $prefix $band]
         puts [format "jitter_%stail_code = %d" $prefix $code]
         puts [format "jitter_%svctrl_v = %.4f" $prefix $vctrl]
@@ -1062,9 +1133,15 @@ proc coldstart::jitter_budget {context folder parameters lock_band calibrated se
         puts [format "jitter_%sbandwidth_mhz = %.3f" $prefix [dict get $figures($mode) bandwidth_mhz]]
         puts [format "jitter_%sphase_margin_deg = %.2f" $prefix [dict get $figures($mode) phase_margin_deg]]
     }
+    foreach name {sine_error_db sine_pushing_mhz_per_ma sine_lag_deg sine_deviation_khz} {
+        puts "$name = [dict get $sine $name]"
+    }
     if {$sweep ne ""} {
+        puts [format "pn_knee_code = %.2f" $knee]
         puts "pn_code_min = $sweep"
         puts "pn_code_offset = [expr {$calibrated - $sweep}]"
+        puts [format "pn_calibrated_excess_10mhz = %.2f" $excess_10mhz]
+        puts [format "pn_calibrated_excess_1mhz = %.2f" $excess_1mhz]
     }
     puts [format "cpu_jitter_s = %.0f" [tcl::mathop::+ {*}[dict values $cpu]]]
     dict for {part seconds} $cpu {

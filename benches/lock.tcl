@@ -236,8 +236,7 @@ proc lock_figures {waves} {
     puts "phase_error_ps = [format %.2f [expr {$worst * 1e12}]]"
     puts "phase_mean_ps = [format %.2f [expr {$mean * 1e12}]]"
     puts "phase_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
-    # The last of the ten phases less the first, the trend that the run leaves.
-    puts "phase_trend_ps = [format %.2f [expr {([lindex $offsets end] - [lindex $offsets 0]) * 1e12}]]"
+    puts "phase_trend_ps = [format %.2f [expr {[settle::trend $offsets] * 1e12}]]"
     puts "vctrl_v = [format %.4f $vctrl]"
     puts "power_mw = [format %.2f [expr {$power * 1e3}]]"
 

@@ -4,20 +4,25 @@ if {![namespace exists ::fit]} {
 
 namespace eval oscnoise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable kicks 24
+    variable kicks 20
     variable kick_charge 20e-15     ;# about 2 % of the tank's charge swing at tt
     variable kick_rise 2e-12
     variable settle 12e-9           ;# before the first kick, amplitude within 1 % at tt
-    variable spacing 6              ;# cycles from one kick to the next
+    variable spacing 5              ;# cycles from one kick to the next
     variable steps_per_cycle 200
     variable lowest_frequency 3.5e9 ;# sizes the reference run, under the lowest band (3.74 GHz at fast_cold)
-    variable bias_points 24
+    variable bias_points 16
     variable hold_inductance 1.0    ;# H, 6 kohm at the lowest flicker frequency
     variable flicker_sweep {dec 5 1e3 1e8}
     variable golden 0.6180339887498949
-    variable sweep_codes {6 8 11 16}     ;# from the lowest running code in band 6 at tt to the calibrated code
-    variable sweep_kicks 21
-    variable sweep_bias_points 16
+    variable push_current 40e-6      ;# about 2 MHz of pull at tt, 4 % of the current at code 6
+    variable push_settle 3e-9        ;# the tail node and the swing settle within 2 ns at tt
+    variable push_read 3e-9
+    variable sine_current 40e-6
+    variable sine_frequency 10e6
+    variable sine_delay 12e-9
+    variable sine_lead 5e-9          ;# from the sine's start to its read-out
+    variable sine_periods 2
     variable python python3
 }
 
@@ -53,12 +58,17 @@ proc oscnoise::measure {folder band code vctrl} {
     # REFERENCE
     # The same oscillator without kicks at the frequency step. Its phase is the drift that the kicked
     # run's is read against, and its frequency places the kicks.
+    # Steps of current into the tail node follow the part that the kicked run pairs with, and
+    # give the pushing that baseband tail noise is converted with.
     set reference [file join $folder reference]
-    set stop [expr {[run_length $lowest_frequency] + 1e-9}]
-    oscillator_deck $reference reference $context $band $code $vctrl {} $fit::step $stop
+    set push_begin [expr {[run_length $lowest_frequency] + 1e-9}]
+    set push [push_schedule $reference $push_begin]
+    oscillator_deck $reference reference $context $band $code $vctrl {} $fit::step \
+        [dict get $push stop] [dict get $push source]
     set cpu_reference [fit::run_deck $reference reference]
     set cpu [expr {$cpu + $cpu_reference}]
-    set frequency [reference_frequency [file join $reference reference.txt]]
+    set frequency [reference_frequency [file join $reference reference.txt] $push_begin]
+    set core_current [core_current [file join $reference reference.txt] $push_begin]
 
     # KICKS
     set kicked [file join $folder kicked]
@@ -81,20 +91,21 @@ proc oscnoise::measure {folder band code vctrl} {
     file delete -force $table
     set command [list $python [file join $root model oscillator_noise.py] \
         --kicked [file join $kicked kicked.txt] --reference [file join $reference reference.txt] \
-        --kicks [file join $kicked kicks.txt] \
+        --kicks [file join $kicked kicks.txt] --pushes [file join $reference pushes.txt] \
         --points [file join $noise points.txt] --noise [file join $noise] \
         --temperature [dict get $context temp] --table $table --isf [file join $folder isf.txt]]
     if {[catch {exec {*}$command 2>@1} output]} {
         return -code error "oscnoise::measure: model/oscillator_noise.py failed: $output"
     }
     set result [dict create table $table cpu $cpu cpu_reference $cpu_reference cpu_kicked $cpu_kicked \
-        cpu_noise $cpu_noise band $band code $code vctrl $vctrl]
+        cpu_noise $cpu_noise band $band code $code vctrl $vctrl core_current_a $core_current \
+        core_power_w [expr {$core_current * $vdd}]]
     foreach line [split $output \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set result $name $value
         }
     }
-    foreach name {frequency_hz swing_v kicks pn_1mhz_dbc pn_10mhz_dbc} {
+    foreach name {frequency_hz swing_v kicks pn_1mhz_dbc pn_10mhz_dbc pushing_hz_per_a} {
         if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
             return -code error "oscnoise::measure: model/oscillator_noise.py gave no number $name"
         }
@@ -105,44 +116,139 @@ proc oscnoise::measure {folder band code vctrl} {
     return $result
 }
 
-# L(1 MHz) at each tail code, as {code pn_1mhz_dbc ...} pairs. Each code runs 21 kicks and 16 bias
-# points, to keep four codes within 6 CPU minutes. At code 16 in band 6 at tt they read L(1 MHz)
-# within 0.1 dB of the 24 kicks and 24 points of measure.
-proc oscnoise::code_sweep {folder band codes vctrl} {
-    variable kicks
-    variable bias_points
-    variable sweep_kicks
-    variable sweep_bias_points
-    variable last_sweep {}
+# The frequency modulation that a sine of sine_current at sine_frequency into the tail node gives,
+# read over sine_periods from the zero crossings, against the prediction of the budget's conversion
+# through pushing (Hz/A). Returns a dict of model/oscillator_noise.py's sine figures and cpu.
+proc oscnoise::sine_check {folder band code vctrl pushing} {
+    variable root
+    variable python
+    variable sine_current
+    variable sine_frequency
+    variable sine_delay
+    variable sine_lead
+    variable sine_periods
+    set context [fit::context]
+    check_point $band $code $vctrl [dict get $context vdd]
+    if {![string is double -strict $pushing] || $pushing == 0} {
+        return -code error "oscnoise::sine_check: pushing \"$pushing\" is not a number other than zero"
+    }
+    set folder [file normalize $folder]
+    set start [expr {$sine_delay + $sine_lead}]
+    set stop [expr {$start + $sine_periods / double($sine_frequency)}]
+    set source [format "sin(0 %g %g %g)" $sine_current $sine_frequency $sine_delay]
+    oscillator_deck $folder sine $context $band $code $vctrl {} $fit::step [expr {$stop + 0.5e-9}] $source
+    set cpu [fit::run_deck $folder sine]
+
+    set command [list $python [file join $root model oscillator_noise.py] sine --record [file join $folder sine.txt] \
+        --current $sine_current --frequency $sine_frequency --delay $sine_delay --start $start --stop $stop \
+        --pushing=$pushing]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        return -code error "oscnoise::sine_check: model/oscillator_noise.py failed: $output"
+    }
+    set result [dict create cpu $cpu]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    foreach name {sine_error_db sine_pushing_mhz_per_ma sine_lag_deg} {
+        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+            return -code error "oscnoise::sine_check: model/oscillator_noise.py gave no number $name"
+        }
+    }
+    return $result
+}
+
+# Pushing at one point from current steps, and the sine's reading at each of frequencies, outside
+# CI. Returns a dict: pushing_mhz_per_ma, and sine, a dict from frequency to sine_check's result.
+proc oscnoise::pushing_response {folder band code vctrl frequencies} {
+    variable root
+    variable python
+    variable settle
+    variable sine_frequency
+    set context [fit::context]
+    check_point $band $code $vctrl [dict get $context vdd]
+    set folder [file normalize [file join $folder steps]]
+    set push [push_schedule $folder $settle]
+    oscillator_deck $folder steps $context $band $code $vctrl {} $fit::step [dict get $push stop] [dict get $push source]
+    set cpu [fit::run_deck $folder steps]
+    set command [list $python [file join $root model oscillator_noise.py] pushing --record [file join $folder steps.txt] \
+        --pushes [file join $folder pushes.txt]]
+    if {[catch {exec {*}$command 2>@1} output] || ![regexp {pushing_hz_per_a = (\S+)} $output -> pushing]} {
+        return -code error "oscnoise::pushing_response: model/oscillator_noise.py failed: $output"
+    }
+    set result [dict create pushing_mhz_per_ma [expr {$pushing * 1e-9}] cpu $cpu sine {}]
+    set saved $sine_frequency
+    try {
+        foreach frequency $frequencies {
+            set sine_frequency $frequency
+            set reading [sine_check [file join [file dirname $folder] sine_[format %g $frequency]] $band $code $vctrl $pushing]
+            dict set result sine $frequency $reading
+            dict set result cpu [expr {[dict get $result cpu] + [dict get $reading cpu]}]
+        }
+    } finally {
+        set sine_frequency $saved
+    }
+    return $result
+}
+
+# oscnoise::measure at each tail code, as a list of its results. known maps a code to a result
+# already measured at the same band and vctrl, which is taken as it is.
+proc oscnoise::code_sweep {folder band codes vctrl {known {}}} {
     if {[catch {llength $codes} count] || $count == 0} {
         return -code error "oscnoise::code_sweep: no codes"
     }
-    set saved [list $kicks $bias_points]
-    set kicks $sweep_kicks
-    set bias_points $sweep_bias_points
-    try {
-        set pairs {}
-        foreach code $codes {
-            set result [measure [file join $folder code_$code] $band $code $vctrl]
-            lappend pairs $code [dict get $result pn_1mhz_dbc]
-            lappend last_sweep $result
+    set results {}
+    foreach code $codes {
+        if {[dict exists $known $code]} {
+            lappend results [dict get $known $code]
+        } else {
+            lappend results [measure [file join $folder code_$code] $band $code $vctrl]
         }
-    } finally {
-        lassign $saved kicks bias_points
     }
-    return $pairs
+    return $results
 }
 
-# Writes code_sweep's pairs for plots/phase_noise_code.tcl under two comment lines.
-proc oscnoise::write_sweep {path pairs comment} {
-    if {[catch {llength $pairs} count] || $count < 2 || $count % 2} {
-        return -code error "oscnoise::write_sweep: \"$pairs\" is not {code pn_1mhz_dbc ...} pairs"
+# Figure of merit in dB of a phase noise level (dBc/Hz) at offset from a carrier, at the core's power.
+proc oscnoise::figure_of_merit {level carrier offset power} {
+    foreach {name value} [list level $level carrier $carrier offset $offset power $power] {
+        if {![string is double -strict $value]} {
+            return -code error "oscnoise::figure_of_merit: $name \"$value\" is not a number"
+        }
+    }
+    if {$carrier <= 0 || $offset <= 0 || $power <= 0} {
+        return -code error "oscnoise::figure_of_merit: carrier, offset and power must be positive"
+    }
+    expr {-$level + 20.0 * log10($carrier / $offset) - 10.0 * log10($power / 1e-3)}
+}
+
+# Writes code_sweep's results for plots/phase_noise_code.tcl, a row a code under two comment lines
+# and a header.
+proc oscnoise::write_sweep {path results comment} {
+    if {[catch {llength $results} count] || $count < 1} {
+        return -code error "oscnoise::write_sweep: no results"
+    }
+    set names {code pn_1mhz_dbc pn_10mhz_dbc fom_1mhz_db fom_10mhz_db pushing_mhz_per_ma frequency_mhz core_power_mw}
+    set rows {}
+    foreach result $results {
+        foreach name {code pn_1mhz_dbc pn_10mhz_dbc pushing_mhz_per_ma frequency_hz core_power_w} {
+            if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+                return -code error "oscnoise::write_sweep: a result has no number $name"
+            }
+        }
+        set carrier [dict get $result frequency_hz]
+        set power [dict get $result core_power_w]
+        lappend rows [list [dict get $result code] [dict get $result pn_1mhz_dbc] [dict get $result pn_10mhz_dbc] \
+            [figure_of_merit [dict get $result pn_1mhz_dbc] $carrier 1e6 $power] \
+            [figure_of_merit [dict get $result pn_10mhz_dbc] $carrier 1e7 $power] \
+            [dict get $result pushing_mhz_per_ma] [expr {$carrier * 1e-6}] [expr {$power * 1e3}]]
     }
     set channel [open $path w]
     puts $channel "# Generated by oscnoise::write_sweep in benches/oscillator_noise.tcl"
     puts $channel "# $comment"
-    foreach {code value} $pairs {
-        puts $channel [format "%d %.2f" $code $value]
+    puts $channel [join $names]
+    foreach row [lsort -integer -index 0 $rows] {
+        puts $channel [format "%d %.2f %.2f %.2f %.2f %.3f %.3f %.3f" {*}$row]
     }
     close $channel
     return $path
@@ -176,29 +282,81 @@ proc oscnoise::loads {out} {
     fit::detector $out 0
 }
 
-# Time from the start to the end of the last kick's interval.
+# Time from the start to seven cycles after the last kick's interval begins, so that the bias
+# points' cycle lies five cycles after the last kick.
 proc oscnoise::run_length {frequency} {
     variable kicks
     variable spacing
     variable settle
-    expr {$settle + ($kicks * $spacing + 1) / double($frequency)}
+    expr {$settle + (($kicks - 1) * $spacing + 7) / double($frequency)}
 }
 
-# Frequency of the reference run over its last 4 ns, moved to the kicked run's time step. The
+# Frequency of the reference run over the 4 ns before stop, moved to the kicked run's time step. The
 # trapezoidal rule lags a resonance of angular frequency w by (w h)^2 / 12 of its frequency at step h.
-proc oscnoise::reference_frequency {path} {
+proc oscnoise::reference_frequency {path stop} {
     variable steps_per_cycle
     set data [wave::read $path]
     if {![dict exists $data vd]} {
         return -code error "oscnoise: the reference run has no column vd"
     }
     set t [dict get $data time]
-    set stop [lindex $t end]
+    if {[lindex $t end] < $stop} {
+        return -code error "oscnoise: the reference run ends before [format %.6g $stop] s"
+    }
     set frequency [wave::frequency $t [dict get $data vd] 0.0 [expr {$stop - 4e-9}] $stop]
     set pi [expr {acos(-1)}]
     set coarse [expr {(2 * $pi * $frequency * $fit::step) ** 2 / 12.0}]
     set fine [expr {(2 * $pi / $steps_per_cycle) ** 2 / 12.0}]
     expr {$frequency * (1.0 + $coarse - $fine)}
+}
+
+# Mean current from the supply into the core over the 4 ns before stop.
+proc oscnoise::core_current {path stop} {
+    set data [wave::read $path]
+    if {![dict exists $data core_current]} {
+        return -code error "oscnoise: the reference run has no column core_current"
+    }
+    set current [wave::mean [dict get $data time] [dict get $data core_current] [expr {$stop - 4e-9}] $stop]
+    if {![string is double -strict $current] || $current <= 0} {
+        return -code error "oscnoise: the core draws \"$current\" A from the supply"
+    }
+    return $current
+}
+
+# Levels of current into the tail node from begin on: none, then up and down by push_current, each
+# read after push_settle for push_read. Writes pushes.txt in folder (begin_s start_s stop_s
+# current_a a level) and returns a dict: source, the PWL of the injection, and stop.
+proc oscnoise::push_schedule {folder begin} {
+    variable push_current
+    variable push_settle
+    variable push_read
+    if {![string is double -strict $begin] || $begin <= 0} {
+        return -code error "oscnoise::push_schedule: begin \"$begin\" is not a time"
+    }
+    set ramp 0.1e-9
+    set levels [list [list $begin $begin [expr {$begin + $push_read}] 0.0]]
+    set time [expr {$begin + $push_read}]
+    foreach current [list $push_current [expr {-$push_current}]] {
+        lappend levels [list $time [expr {$time + $push_settle}] [expr {$time + $push_settle + $push_read}] $current]
+        set time [expr {$time + $push_settle + $push_read}]
+    }
+    set points [list 0 0]
+    set previous 0.0
+    foreach level $levels {
+        lassign $level start read_start read_stop current
+        lappend points [format %.6e $start] [format %.4e $previous] [format %.6e [expr {$start + $ramp}]] \
+            [format %.4e $current]
+        set previous $current
+    }
+    file mkdir $folder
+    set channel [open [file join $folder pushes.txt] w]
+    puts $channel "# Generated by oscnoise::push_schedule in benches/oscillator_noise.tcl"
+    puts $channel "# begin_s start_s stop_s current_a, the current into the tail node"
+    foreach level $levels {
+        puts $channel [format "%.6e %.6e %.6e %.4e" {*}$level]
+    }
+    close $channel
+    dict create source "pwl([join $points])" stop [expr {$time + 0.1e-9}]
 }
 
 # Kick centres and charges, written to kicks.txt in folder (time_s charge_c rise_s, a charge
@@ -234,18 +392,22 @@ proc oscnoise::kick_schedule {folder frequency} {
 }
 
 # The oscillator with its loads and a triangle of current across the tank for each kick
-# {centre charge}, run from the operating point to stop at the largest step given.
-proc oscnoise::oscillator_deck {folder name context band code vctrl kicks step stop} {
+# {centre charge}, run from the operating point to stop at the largest step given. push is the
+# waveform of a current source into the tail node (pwl or sin), if any.
+proc oscnoise::oscillator_deck {folder name context band code vctrl kicks step stop {push ""}} {
     variable kick_rise
     file mkdir $folder
     set out [open [file join $folder $name.sp] w]
     puts $out "oscillator $name testbench"
     puts $out ".include [dict get $context header]"
     puts $out ".include [dict get $context netlist]"
-    puts $out [fit::sensed_vco]
+    puts $out [held_vco]
     oscillator_lines $out $context $band $code $vctrl \
-        "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 vco_sensed"
+        "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail 0 vdd 0 tail vco_held"
     fit::start_kick $out
+    if {$push ne ""} {
+        puts $out "ipush 0 tail $push"
+    }
     set index 0
     foreach kick $kicks {
         lassign $kick centre charge
@@ -257,14 +419,15 @@ proc oscnoise::oscillator_deck {folder name context band code vctrl kicks step s
 
     puts $out "\n* RUN"
     puts $out ".options method=trap klu reltol=1e-4"
-    puts $out ".save v(p) v(n) v(xvco.tail)"
+    puts $out ".save v(p) v(n) v(tail) i(v.xvco.vcore)"
     puts $out ".control"
     puts $out "set wr_singlescale"
     puts $out "set wr_vecnames"
     puts $out "set numdgt=12"
     puts $out [format "tran %.6g %.9g 0 %.6g" $step $stop $step]
     puts $out "let vd = v(p) - v(n)"
-    puts $out "wrdata $name.txt vd v(p) v(n) v(xvco.tail)"
+    puts $out "let core_current = i(v.xvco.vcore)"
+    puts $out "wrdata $name.txt vd v(p) v(n) v(tail) core_current"
     puts $out ".endc"
     puts $out ".end"
     close $out
@@ -277,7 +440,7 @@ proc oscnoise::oscillator_deck {folder name context band code vctrl kicks step s
 proc oscnoise::bias_points {folder last period} {
     variable bias_points
     set data [wave::read [file join $folder kicked.txt]]
-    foreach column {vd v(p) v(n) v(xvco.tail)} {
+    foreach column {vd v(p) v(n) v(tail)} {
         if {![dict exists $data $column]} {
             return -code error "oscnoise::bias_points: the kicked run has no column $column"
         }
@@ -294,7 +457,7 @@ proc oscnoise::bias_points {folder last period} {
     for {set m 0} {$m < $bias_points} {incr m} {
         set time [expr {$start + $m * $cycle / $bias_points}]
         set point [dict create time $time]
-        foreach {key column} {p v(p) n v(n) tail v(xvco.tail)} {
+        foreach {key column} {p v(p) n v(n) tail v(tail)} {
             dict set point $key [wave::value $t [dict get $data $column] $time]
         }
         lappend points $point
@@ -313,9 +476,9 @@ proc oscnoise::held_vco {} {
     return $text
 }
 
-# Two .noise runs and an .ac run at each bias point in one ngspice process, because loading the
-# kit's models is the slow part. Writes points.txt and, for point i, flicker_i.txt, white_i.txt
-# and tail_i.txt.
+# Three .noise runs and an .ac run at each bias point in one ngspice process, because loading the
+# kit's models is the slow part. Writes points.txt and, for point i, flicker_i.txt, white_i.txt,
+# tail_i.txt and current_i.txt.
 proc oscnoise::noise_deck {folder context band code vctrl bias} {
     variable hold_inductance
     variable flicker_sweep
@@ -342,7 +505,7 @@ proc oscnoise::noise_deck {folder context band code vctrl bias} {
     set first [lindex $points 0]
     puts $out ".param hold_p=[dict get $first p] hold_n=[dict get $first n] hold_tail=[dict get $first tail]"
     oscillator_lines $out $context $band $code $vctrl \
-        "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail vdd 0 tail vco_held"
+        "xvco p n vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_tail 0 vdd 0 tail vco_held"
     loads $out
 
     puts $out "\n* HOLDS"
@@ -357,6 +520,8 @@ proc oscnoise::noise_deck {folder context band code vctrl bias} {
     puts $out [format "lhold_tail tail_drive tail %g" $hold_inductance]
     puts $out "* The probe's .ac run gives the sign of the transfer from the tail node to sense."
     puts $out "iprobe_tail 0 tail dc 0 ac 0"
+    puts $out "* With the inductor shorted, current reads the noise current into the held tail node at 1 V/A."
+    puts $out "hcurrent current 0 vhold_tail 1"
 
     puts $out "\n* RUNS"
     puts $out "* Flicker is read at the offset frequencies and the rest near the tank's frequency, where"
@@ -385,12 +550,18 @@ proc oscnoise::noise_deck {folder context band code vctrl bias} {
         puts $out "let transfer = real(v(sense))"
         puts $out "wrdata tail_$index.txt transfer"
         puts $out "destroy all"
+        puts $out "alter lhold_tail = 1e-12"
+        puts $out "noise v(current) vhold_p $flicker_sweep 1"
+        puts $out "setplot noise1"
+        puts $out "wrdata current_$index.txt all"
+        puts $out "destroy all"
+        puts $out [format "alter lhold_tail = %g" $hold_inductance]
         incr index
     }
     puts $out ".endc"
     puts $out ".end"
     close $out
-    foreach path [glob -nocomplain -directory $folder flicker_*.txt white_*.txt tail_*.txt] {
+    foreach path [glob -nocomplain -directory $folder flicker_*.txt white_*.txt tail_*.txt current_*.txt] {
         file delete $path
     }
 }

@@ -157,6 +157,15 @@ proc settle::drift {phases} {
     return $largest
 }
 
+# Last phase less the first, the trend that a run leaves over its phases.
+proc settle::trend {phases} {
+    Numbers settle::trend phases $phases
+    if {[llength $phases] < 2} {
+        return -code error "settle::trend: [llength $phases] phases, two are needed"
+    }
+    expr {[lindex $phases end] - [lindex $phases 0]}
+}
+
 # Offset of a preset that cancels the phases of a late window, by least squares on two runs that
 # differ only in that preset: phases without it, and with it moved by step.
 proc settle::preset_offset {unmoved moved step} {
@@ -239,6 +248,20 @@ proc settle::gate_lift {times offsets} {
     }
     set time_constant [expr {8e-9 / log($early_offset / $late_offset)}]
     list [expr {$late_offset * exp(($late - 2e-9) / $time_constant)}] $time_constant
+}
+
+# Mean offset of the varactor gates from their bias over a window of a run of the whole loop.
+proc settle::gate_offset {data from to} {
+    foreach column {time v(xpll.xvco.xbank.gp) v(xpll.xvco.xbank.gn) v(xpll.xvco.xbank.vg)} {
+        if {![dict exists $data $column]} {
+            return -code error "settle::gate_offset: the run has no column $column"
+        }
+        Numbers settle::gate_offset $column [dict get $data $column]
+    }
+    set offsets [lmap p [dict get $data v(xpll.xvco.xbank.gp)] n [dict get $data v(xpll.xvco.xbank.gn)] g [dict get $data v(xpll.xvco.xbank.vg)] {
+        expr {($p + $n) / 2.0 - $g}
+    }]
+    wave::mean [dict get $data time] $offsets $from $to
 }
 
 # FILTER NODES
@@ -413,7 +436,7 @@ proc settle::write_transistor_deck {path context state rises stop cp_en} {
         return
     }
     variable chain_nodes
-    Control $out [concat {v(ref) v(fb) v(xpll.p) v(xpll.n) v(xpll.vctrl) v(xpll.xvco.xbank.gp) v(xpll.xvco.xbank.gn) v(xpll.xvco.xbank.vg) i(vdd)} \
+    Control $out [concat {v(ref) v(fb) v(xpll.p) v(xpll.n) v(xpll.vctrl) v(xpll.xvco.xbank.gp) v(xpll.xvco.xbank.gn) v(xpll.xvco.xbank.vg) v(xpll.xvco.xtail.gate) i(vdd)} \
         [dict values $chain_nodes] $divider_nodes] $transistor_step $stop 1e-3
     close $out
 }
@@ -693,6 +716,13 @@ proc settle::anchor {folder context state lift cpu} {
     Note [format "anchor fb edges (ns): %s, ref buffer delay %.1f ps, divider delay %.1f ps, tank %.4f MHz from 12 to 24 ns" \
         [lmap edge $fb { format %.4f [expr {$edge * 1e9}] }] [expr {[dict get $result buffer_delay] * 1e12}] \
         [expr {[dict get $result divider_delay] * 1e12}] [expr {[dict get $result loop_frequency] / 1e6}]]
+
+    # The tail's gate line starts at its operating point, and its filter holds any kick far longer than a run.
+    set tail_gate [dict get $data v(xpll.xvco.xtail.gate)]
+    Note [format "anchor gate offset %.2f mV from 4 to 8 ns and %.2f mV from 24 to 31 ns, tail gate line %.2f and %.2f mV from its operating point" \
+        [expr {[gate_offset $data 4e-9 8e-9] * 1e3}] [expr {[gate_offset $data 24e-9 31e-9] * 1e3}] \
+        [expr {([wave::mean $t $tail_gate 4e-9 8e-9] - [lindex $tail_gate 0]) * 1e3}] \
+        [expr {([wave::mean $t $tail_gate 24e-9 31e-9] - [lindex $tail_gate 0]) * 1e3}]]
     return $result
 }
 

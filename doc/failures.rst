@@ -28,6 +28,14 @@ Measurements
   The window mean is removed first, which gives 3.0001 mV.
 - At ff, 1.71 V and 125 °C with high passives (startup bench at the corner crossings) the oscillator did not start at code 6 (7.65 mV), and the knee fit still drew its current-limited line through that code, which read the knee 3.2 codes low (offset +2.619).
   The fit leaves out codes under the 20 mV rest limit and fails with fewer than two running codes on a line. The same run now reads +0.45.
+- Kicks five cycles apart, in place of six, ended the kicked run at 101 cycles, so the cycle of the bias points began fewer than five cycles after the last kick and the bench refused it.
+  The run now lasts seven cycles from the start of the last kick's interval, whatever the spacing.
+- Kicks four cycles apart left fewer than six phase samples between most kicks, and only 10 of 20 kicks were read.
+  Five cycles apart is kept, which reads L(1 MHz) and L(10 MHz) within 0.01 dB of six cycles apart at code 16.
+- At fast_cold the pushing fit on single cycles left an rms residual of 166 kHz against a step of 3.07 MHz at code 25 and failed, because the dividers on the tank make successive cycles alternate.
+  The fit now reads the frequency over runs of four cycles, which leaves 38 kHz and moves the typical pushing by 0.2 % at code 16.
+- The sine check passed the budget's pushing to ``model/oscillator_noise.py`` as ``--pushing -5.45e10``, which the argument parser took for an option.
+  It is now passed as ``--pushing=-5.45e10``.
 
 TSPC divider and divide-by-4
 ----------------------------
@@ -248,6 +256,28 @@ The diode went from 82 to 90 µm when the stress repairs raised the target by ab
 On the extracted bank the decisions at code 16 fell 0.4 and 2.8 mV short at slow_hot and at ff, 1.71 V, 125 °C, so both calibrated a code high.
 At 100 µm the target is about 1 % lower, and the knee row holds at the three corners and at ff, 1.71 V, 125 °C, while ss at 1.71 V and −40 °C stays two codes high.
 
+Tail gate-line filter
+---------------------
+
+The figures below are from scratch decks of the bias and tail blocks with the tail node held at 0.3 V, and from tail and startup bench runs, the startup bench with the extracted bank.
+
+- The first filter, 200 kΩ and 9.8 pF, left half of the tail current's noise at 1 MHz in its own resistor once that noise was counted (153.5 pA/√Hz against 1022.6 without a filter, tt, code 16).
+  The kit's res_xhigh_po body is a behavioural resistor, which ``.noise`` leaves silent, so the noise deck puts a linear resistor of the same value in its place.
+  Above the corner the resistor's share falls as 1/(C·√R), and the filter is now 1.99 MΩ and 10.1 pF.
+- A 3 µm switch across the resistor left the tail current 0.84 of a unit step high at the first calibration decision (code 25 to 16) at ss, 1.71 V, −40 °C, because the switch's source sits near 0.79 V there and body effect leaves it weak.
+  At 20 µm the error was 0.13 of a step, but that switch alone moved the current at code 31 by 0.75 of a step when hold fell at ff, 1.89 V, −40 °C, and a dummy of half its width was needed to take its charge back.
+- With the filter's capacitor left on the gate line through calibration, even with that 20 µm switch and the tail's feed doubled to 160 µA, the sweep's codes 26 and 31 read 0.45 of a unit step low 30 ns after their steps, and the start from rest at ss, 1.71 V, −40 °C fell 1.3 mV short of the target (startup bench).
+  The filter now leaves the gate line while hold is asserted, a weak switch keeps it at ib, and the feed is back at 80 µA.
+  The filter's switch turns on as the line's switch turns off, and at 15 µm against 20 µm its channel charge takes back most of what the line's switch leaves.
+- That switch stays in series with the gate line in operation, and its channel noise is 13 % of the tail current's noise at 1 MHz and 42 % at 10 MHz (97.1 and 53.6 pA/√Hz in all, tt, code 16).
+  Twice the width of both switches cut this to 7 and 27 %, but their charges then no longer cancel, and the current at code 31 moved by 0.25 of a unit step at ss, 1.71 V, −40 °C.
+- With code 22 left out of the sweep, code 26 followed code 19 and was still settling 30 ns after the step, and its swing moved by 6.8 and 7.1 mV between the two windows at slow_hot and at ss, 1.71 V, −40 °C (1.2 mV at tt before).
+  Code 22 is back in the sweep.
+  Code 31 then still moved by 5.3 mV at ss, 1.71 V, −40 °C (1.3 mV without the filter), because the line's switch adds its resistance to the gate line's source there, and code 31 now runs 48 ns (0.7 mV).
+- The first settled copy in the startup bench held a whole array, and its source nodes took the names q0 to q4, which the bench's decision latches already use.
+  The calibration then tried code 4 after trial 8, where the logic tries 12.
+  The copy is now a pair of single units with names of their own.
+
 Bank layout
 -----------
 
@@ -364,6 +394,20 @@ The figures below are from schematic runs of the gain, loop and model benches th
   The run is 2 µs, which ends at 7 ps.
 - The logic bench's retry case stepped the model's curve by 0.5 V as the loop closed. With the clamp's rail near 1.5 V in the model, no step of 0.5 V took 4.0 GHz out of band 8, and a step of 0.75 V left band 7 holding 4.0 GHz only 0.4 MHz from its flat end, where the loop never locked.
   The case pushes the frequency instead, by the smallest of a half, three quarters and one band step that the searched band can't follow while a neighbour holds 4.0 GHz 0.1 V inside the pump's window.
+- A warm-up shared by both ten-cycle runs was built on ngspice's ``snsave`` and ``snload``: the warm-up paused and saved its state, and each run loaded it with its own reference and resumed.
+  A snapshot saved under KLU crashed ngspice with a segmentation fault on loading, so the warm-up and the resumed runs used the default sparse solver.
+  At tt a resumed run followed the uninterrupted one within 0.03 ps over 112 tank cycles, but the sparse solver made each ten-cycle run cost 128 to 194 CPU-s against 94 to 128 CPU-s under KLU.
+  At slow_hot the resumed runs did not continue the warm-up: at the reload the tank's swing rose from 0.98 to 1.33 V and its frequency fell from 4000.5 to 3919 MHz, and the run without the step lost an fb edge.
+  The cause was not found, and the ten-cycle runs again start from the preset, each on its own.
+- On that warm-up, five closed cycles from the anchor's preset, with the gates started lower by the offset that the anchor showed from 4 to 8 ns, left the gates within 0.1 mV of their bias, but the run without the step drifted 13.73 ps at tt, a steady ramp from a frequency about 0.75 MHz low.
+  Setting C1 and cp through switches to the vctrl that the warm-up's last period called for, and moving the later ref edges onto the settling run's static phase error, gave 19.2 ps after three warm-up cycles and 6.34 ps after five, against 8.85 ps for runs from the preset on the same tree.
+  Whatever error of phase or C1 is left decays with the loop's slow mode (R1 and C1, about 0.4 µs), so a warm-up of a few cycles does not settle it.
+- The growing swing kicks the tail's gate line 4.5 to 4.9 mV above its operating point within 5 ns of the start (tt and slow_hot), and the first-cut filter (200 kΩ, 9.8 pF) then holds the kick for about 2 µs.
+  Presetting the line that much lower raised the loop's frequency about 2 MHz above the trim's, whose tuning runs carry the same kick, and the warm-up's phase ran to −76 ps in five cycles.
+  The line starts at its operating point, and the anchor reports the kick.
+- Holding the varactor gates, cp, vctrl and C1 through switches while the swing grew (scratch deck at tt, released at 10 ns) moved the tank by 10 MHz while held and left the gates 6 mV off their bias after the release, decaying over about 25 ns.
+- Starting the lock run's gates lower by the anchor's early gate offset, and its filter from the anchor's frequency corrected for the gates, moved the last ten cycles' trend from −46.62 to −52.69 ps and raised the phase error from 38.44 to 46.50 ps at tt, so the lock bench keeps its preset.
+  The model's run of the same start shows −75 ps over those cycles, because the phase is still recovering from the 1 ns error at 280 ns, with a time constant near 50 ns.
 
 CPU budget
 ----------

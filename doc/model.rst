@@ -343,8 +343,9 @@ Oscillator phase noise
 ----------------------
 
 ``benches/oscillator_noise.tcl`` estimates the phase noise of the free-running transistor oscillator by source, and ``model/oscillator_noise.py`` turns its runs into the table that ``model/jitter.py`` reads.
-ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from the oscillator's impulse sensitivity function (ISF) and the devices' ``.noise``.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from the oscillator's impulse sensitivity function (ISF), the pushing of its tail current and the devices' ``.noise``.
 The deck is the oscillator of ``fit::tuning``: ``circuits/vco.spice`` with the extracted bank, both CML dividers, the output buffer and the peak detector on the tank, the bias block, code lines behind 1 kΩ and vctrl from a source.
+The tail's gate-line filter is in place (``hold`` low), as in the running loop, and the tail node is brought out of the oscillator level so that a current can be injected into it.
 
 ``oscnoise::measure`` makes three ngspice runs at one band, tail code and vctrl.
 
@@ -354,32 +355,49 @@ The deck is the oscillator of ``fit::tuning``: ``circuits/vco.spice`` with the e
    * - Run
      - What it does
    * - reference
-     - the oscillator without kicks at the 5 ps frequency step, as long as the kicked run would be at 3.5 GHz
+     - the oscillator without kicks at the 5 ps frequency step, as long as the kicked run would be at 3.5 GHz, followed by steps of current into the tail node
    * - kicked
-     - the same oscillator at 1/200 of its period, with 24 kicks from 12 ns on, six cycles apart
+     - the same oscillator at 1/200 of its period, with 20 kicks from 12 ns on, five cycles apart
    * - noise
-     - at 24 bias points, ``.noise`` from 1 kHz to 100 MHz and at the tank frequency, and an ``.ac`` run of a current into the tail node, all in one process
+     - at 16 bias points, ``.noise`` from 1 kHz to 100 MHz and at the tank frequency, an ``.ac`` run of a current into the tail node, and ``.noise`` of the current into the held tail node from 1 kHz to 100 MHz, all in one process
 
-The reference's frequency, corrected for the trapezoidal rule's lag of (ωh)²/12 at its step, places the kicks and sets the kicked run's step.
-It reads within 0.03 MHz of the kicked run.
+The reference's frequency over the 4 ns before its steps, corrected for the trapezoidal rule's lag of (ωh)²/12 at its step, places the kicks and sets the kicked run's step.
+It also gives the core's supply current, which the code sweep's figure of merit uses.
 
 Kicks
 ~~~~~
 
 Each kick is a triangle of current from n to p with 2 ps rise and fall, carrying 20 fC.
-At tt in band 6 at code 16 that is 1.8 % of the tank's charge swing C·A = 1.107 pC, with C from the frequency and the coil's 1.4 nH and A the differential amplitude.
+At the calibrated point at tt (band 6, code 16) that is 1.76 % of the tank's charge swing C·A = 1.138 pC, with C from the frequency and the coil's 1.4 nH and A the differential amplitude.
 Successive kicks fall a golden share of a cycle later in the cycle, which spreads them evenly for any count.
 On an exploration deck with kicks seven cycles apart, 40 fC gave the same ISF rms as 20 fC to 0.1 %.
 
 Every zero crossing of v(p) − v(n) in the kicked run is paired with the reference's, and their time difference gives the phase, an advance being positive.
 Successive crossings are averaged in pairs, so that an offset of the tank's DC level cancels.
 A line fitted over the twelve cycles before the first kick removes the two runs' different lag.
-The rest is fitted by least squares as a step for each kick plus a term that decays with the amplitude, whose time constant (0.53 ns at code 16) is shared by all kicks.
-The step over the kick's charge is h(x) in rad/C, where x is the kick's phase, 0 a quarter cycle after the rising zero crossing (the positive peak of a sine), and a Fourier series of five harmonics through the 24 samples gives h at the bias points.
+The rest is fitted by least squares as a step for each kick plus a term that decays with the amplitude, whose time constant (0.55 ns at code 16) is shared by all kicks.
+The step over the kick's charge is h(x) in rad/C, where x is the kick's phase, 0 a quarter cycle after the rising zero crossing (the positive peak of a sine), and a Fourier series of five harmonics through the samples gives h at the bias points.
 
-Against a reference at the kicked run's own step (an exploration run with zero-charge kicks), the ISF rms moved by 0.35 % and L(1 MHz) by 0.08 dB.
-Bias settling of the tail node and the varactor gates follows the amplitude with about 4 ns, which six cycles between kicks can't resolve.
-Fitted as a second mode with kicks seven cycles apart and the fine reference, it adds about 2 % to the ISF's rms, and it is left out.
+At tt in band 6 at code 16 and vctrl 0.9 V, 20 kicks five cycles apart with 16 bias points read L(1 MHz) and L(10 MHz) within 0.01 dB of 24 kicks six cycles apart with 24 points, and the ISF rms within 0.2 %.
+Kicks four cycles apart leave too few phase samples between kicks, and only 10 of the 20 were read.
+Bias settling of the tail node and the varactor gates follows the amplitude with about 4 ns, which the kicks can't resolve.
+Fitted as a second mode with kicks seven cycles apart, it adds about 2 % to the ISF's rms, and it is left out.
+
+Pushing
+~~~~~~~
+
+Charge kicks across the tank move it differentially and miss the common-mode path by which the tail current moves the frequency.
+The noise of the tail current is therefore converted with a pushing measured by injection.
+After the part of the reference run that the kicked run is paired with, a source holds the current into the tail node at 0, then +40 µA, then −40 µA, each level for 3 ns after a 0.1 ns ramp and 3 ns of settling.
+The frequency over every run of four whole cycles in the three windows is fitted as a line in time, shared by the windows, plus the pushing times each window's current.
+The line takes out the slow drift of the varactor gates' bias, and the runs of four cycles average out the dividers' load, which makes single cycles alternate by some 100 kHz at fast_cold.
+A fit whose rms residual exceeds 5 % of the step between the two currents fails.
+
+Current injected into the tail node lowers the core's current by as much, so the pushing K of the tail current is minus the slope against the injected current.
+In exploration runs at tt in band 6 at code 16 and vctrl 0.9 V, K was −54.5 MHz/mA, against −21.3 MHz/mA that the ISF's mean gives through the tail node's transfer to the tank (``isf_pushing_mhz_per_ma``).
+The same steps read −55.5 MHz/mA at a 1.25 ps step, and −55.2 MHz/mA with 17 ns windows and a quadratic drift, so 3 ns windows at the reference's 5 ps step are kept.
+
+The sine check below reads the pushing at 10 MHz at the calibrated point of each corner, and ``oscnoise::pushing_response`` reads it at other frequencies and codes outside CI.
 
 Bias points
 ~~~~~~~~~~~
@@ -389,7 +407,10 @@ At each point p and n are held by sources at the cycle's values, and the tail no
 vctrl stays on its source.
 The noise output is half the difference of the currents into the two holding sources, the floating current that a kick stands for.
 Flicker (the ``1overf`` part of each device) is read at the offset frequency, and every other mechanism at the tank frequency, where the bank's MIM capacitors pass the noise of the varactor gates' resistors and the switches, and where the coil's series resistance gives the short-circuit current of its parallel equivalent.
-At code 16, in an earlier version that took the points before the first kick, 48 points gave L(1 MHz) within 0.01 dB of 24, and 100 H in place of 1 H gave the same figures.
+
+For the baseband current, the 1 H is altered to 1 pH, which holds the tail node at every noise frequency, and ``.noise`` reads the current into the holding source at 1 V/A from 1 kHz to 100 MHz.
+Every mechanism of a device behind the tail node is kept, flicker and thermal, each read at the offset frequency.
+The amplitude of each device's current is averaged over the points, since the array's gain from its gate to the tail node follows the cycle.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +420,7 @@ At code 16, in an earlier version that took the points before the first kick, 48
    * - nmos_pair, pmos_pair
      - the core's cross-coupled pairs
    * - tail
-     - the tail array with its switches and reference
+     - the tail array with its switches, reference and gate-line filter
    * - bias
      - the bias block and the cml2cmos diode of ``fit::supplies``
    * - bank
@@ -414,33 +435,53 @@ At code 16, in an earlier version that took the points before the first kick, 48
 Phase noise
 ~~~~~~~~~~~
 
-Each device d contributes
+A device d on the tank contributes
 
 .. math::
 
    S_{\phi,d}(f) = \frac{\overline{h^2 S_{w,d}}}{(2\pi f)^2}
-                 + \frac{\left[\,\overline{h\, s_d \sqrt{S_{f,d}(f)}}\,\right]^2}{(2\pi f)^2}
+                 + \frac{\left[\,\overline{h \sqrt{S_{f,d}(f)}}\,\right]^2}{(2\pi f)^2}
 
 where the bars are means over the cycle's bias points, S_w and S_f are the device's single-sided white and flicker densities in A²/Hz, and S_φ is single-sided in rad²/Hz.
 A source is the sum of its devices, which are uncorrelated, and L = S_φ/2.
 With Γ = q_max·h this is the white and 1/f³ result of Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998): L = Γ_rms² (i²/Δf) / (2 q_max² Δω²) for white noise and L = c₀² (i²/Δf) / (8 q_max² Δω²) for flicker with c₀ = 2·mean(Γ), each with the noise's modulation folded into Γ.
-s_d is the sign of the device's transfer to the tank, which the form needs where the transfer changes sign over the cycle.
-It is +1 for the devices on the tank and the sign of the tail node's ``.ac`` transfer for the tail, the bias and the lines, whose noise reaches the pair through the tail node.
+
+A device behind the tail node (the tail, the bias and the lines) contributes
+
+.. math::
+
+   S_{\phi,d}(f) = \frac{K^2 S_{i,d}(f)}{f^2}
+                 + \frac{\overline{h^2 S_{w,d}} - \left[\,\overline{h\, s \sqrt{S_{w,d}}}\,\right]^2}{(2\pi f)^2}
+
+where K is the pushing in Hz/A and S_i the device's single-sided baseband current density in A²/Hz at the offset f.
+A current i moves the frequency by K·i, so the frequency's density is K² S_i in Hz²/Hz, and the phase, 2π times its integral, has the density K² S_i / f² with no factor of 2π left.
+The second term is the device's white noise near the harmonics.
+Its weighted mean, with s the sign of the tail node's ``.ac`` transfer to the tank, is the baseband part that the first term already counts, so it is taken out.
+
+Sine check
+~~~~~~~~~~
+
+A sine of 40 µA at 10 MHz into the tail node, from 12 ns on at the 5 ps step, checks the conversion at each corner's calibrated point.
+The frequency of every cycle from 17 ns over two periods of the sine is fitted with a quadratic in time, for the slow settling, and a sine and cosine at 10 MHz.
+The conversion above turns the sine, a line of power I²/2, into a phase line of K² I² / (2 f²), with K the pushing that the budget used at that point, and the measured line is (Δf/f)²/2 for a deviation Δf.
+``sine_error_db`` is the measured line over the predicted one, and the ``pushing_sine_error`` row holds it within 1 dB.
+A modulation more than 90° from the pushing's sign fails the check.
 
 What it leaves out
 ~~~~~~~~~~~~~~~~~~
 
-- Common-mode kicks, and every path through the tank's common mode. The ISF's pushing of a current into the tail node, mean(h·a)/2π, is 21.3 MHz/mA at code 16, while the reference runs' frequencies fall by 8.55 MHz a code from code 13 to 19, about 63 MHz/mA at 135 µA a code. The tail and bias flicker may therefore be up to 9.5 dB higher than the table gives.
-- Cyclostationary noise at the tail node through its capacitance near twice the tank frequency, which the white reading at the tank frequency does not see.
-- Noise near the harmonics and at low frequency that differs from the noise at the tank frequency. The white density is taken as the same at all of them.
-- The slow bias settling after a kick (about 2 % of the ISF's rms), amplitude noise, and its conversion to phase beyond the ISF.
+- The common-mode path of the devices on the tank. The pairs' flicker moves the tail node as the tail's noise does, and only its differential path through the ISF is counted.
+- The slow part of the pushing. The steps are read 3 ns after each step, and the varactor gates' bias follows the swing more slowly with the opposite sign, so the pushing at a few MHz is lower than the steps give (table below). The budget's tail share is on the high side there.
+- Cyclostationary noise at the tail node near twice the tank frequency, which the white reading at the tank frequency does not see.
+- Noise near the harmonics that differs from the noise at the tank frequency. The white density is taken as the same at all of them.
+- The slow bias settling after a kick (about 2 % of the ISF's rms), amplitude noise, and its conversion to phase beyond the ISF and the pushing.
 - The cycle's swing on the varactor gates, the bank's switch nodes and the loads' inputs, which keep their DC bias at the bias points.
 - The reference current from the chip (an ideal 20 µA), vctrl's own noise (the filter's, which the loop side carries) and supply noise.
 
 Results at typical
 ~~~~~~~~~~~~~~~~~~
 
-The figures come from ``oscnoise::measure`` and ``oscnoise::code_sweep`` through ``signoff sim`` at tt with the extracted bank, in band 6 at vctrl 0.9 V, on the working tree of 7a5bda1 outside CI. They are estimates.
+The figures come from ``signoff sim signoff/pll.toml model --corner tt`` outside CI, on the extracted bank with the tail's gate-line filter, on the working tree of 2026-12-23 after 7c6d685, at the cold start's lock point (band 6, vctrl 0.8237 V) and at FALLBACK_TAIL in its band. They are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -448,65 +489,134 @@ The figures come from ``oscnoise::measure`` and ``oscnoise::code_sweep`` through
    * - Tail code
      - 16 (calibrated)
      - 25 (FALLBACK_TAIL)
+   * - Band, vctrl (V)
+     - 6, 0.8237
+     - 5, 0.7842
    * - Frequency (MHz)
-     - 4001.2
-     - 3941.5
+     - 4008.2
+     - 4005.3
    * - Swing, half the differential peak-to-peak (V)
-     - 0.979
-     - 1.264
+     - 1.011
+     - 1.301
    * - Kick over the tank's charge swing
-     - 1.81 %
+     - 1.76 %
      - 1.36 %
    * - ISF rms, mean and lag behind −sin, times the charge swing
-     - 0.768, 0.016, 26.0°
-     - 0.746, 0.020, 22.4°
+     - 0.762, 0.002, 27.4°
+     - 0.760, 0.006, 26.7°
+   * - Pushing from the steps, and the ISF's own (MHz/mA)
+     - −56.9, −21.6
+     - −38.5, −16.6
+   * - Tail current noise at 1 MHz and 10 MHz (pA/√Hz)
+     - 97.2, 56.8
+     - 122.0, 75.9
    * - L(1 MHz), L(10 MHz) (dBc/Hz)
-     - −96.75, −125.28
-     - −96.83, −125.42
-   * - L(1 MHz) by source: bias, tail, nmos_pair, pmos_pair, coil, bank, loads (dBc/Hz)
-     - −98.0, −102.9, −123.6, −125.0, −125.5, −135.7, −142.9
-     - −98.1, −103.0, −125.0, −126.3, −128.1, −138.5, −145.7
+     - −107.86, −132.02
+     - −109.25, −132.91
+   * - L(1 MHz) by source: tail, nmos_pair, pmos_pair, coil, bias, bank (dBc/Hz)
+     - −108.17, −123.70, −125.09, −125.79, −131.55, −135.95
+     - −109.57, −124.61, −125.89, −128.00, −131.55, −138.50
+   * - L(10 MHz) by source: tail, nmos_pair, pmos_pair, coil, bias (dBc/Hz)
+     - −132.79, −143.71, −145.24, −145.79, −176.25
+     - −133.62, −144.62, −146.01, −148.00, −176.24
    * - Leeson with F = 1, Q = 10, at 1 MHz (dBc/Hz)
-     - −126.1
+     - −126.4
      - −128.6
-   * - CPU (s), reference, kicked and noise runs
-     - 81.3 (16.7, 56.9, 7.7)
-     - 78.0 (17.0, 53.6, 7.4)
 
-The ISF follows −sin with a lag of 22 to 26°, the share that the varactors convert from amplitude to phase, and its mean is under 2 % of its peak.
-The coil alone reads 0.7 dB above Leeson's form with F = 1, which is the ISF rms of 0.768 against the 0.707 of a pure sine.
-At code 16 the white sources (both pairs, coil, bank and loads) read −119.7 dBc/Hz together at 1 MHz, 5.8 dB above the coil alone, a noise factor of 3.8 in Leeson's form.
-Flicker of the bias block and the tail array, converted through the ISF's lag, sets L(1 MHz) and still leads at 10 MHz.
+The tail current's noise sets L at both offsets.
+At code 16, flicker of the array's own group 4 gives 76 % of that noise at 1 MHz, and the channel noise of the filter's series switch (``xsf``) 14 %.
+At 10 MHz the switch gives 42 %, the group's flicker 32 % and its thermal noise 20 %.
+The bias chain's flicker, which the gate-line filter now holds back, reads −131.6 dBc/Hz at 1 MHz, under 1 % of the total.
+The fallback code reads 1.4 dB quieter than the calibrated code at 1 MHz, because its pushing is 3.4 dB lower while its current noise is 2.0 dB higher.
 
-The sweep runs 21 kicks and 16 bias points a code, which read L(1 MHz) at code 16 within 0.1 dB of ``oscnoise::measure``, and its four codes took 277.7 CPU seconds.
+Pushing against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``oscnoise::pushing_response`` measured the pushing with steps and with sines of 40 µA in band 6 at vctrl 0.9 V at tt, outside CI, on the header and netlist that ``signoff sim`` wrote for a gain bench run at tt on the same tree with an earlier cut of the gate-line filter (about 200 kΩ), which does not load the tail node.
+The error is the sine's line against the level that the steps' pushing predicts.
 
 .. list-table::
    :header-rows: 1
 
-   * - Tail code
-     - 6
-     - 8
-     - 11
-     - 16
-   * - Swing (V)
-     - 0.385
-     - 0.544
-     - 0.742
-     - 0.979
-   * - ISF lag (°)
-     - 3.1
-     - 10.3
-     - 26.3
-     - 26.0
-   * - L(1 MHz) (dBc/Hz)
-     - −109.02
-     - −104.90
-     - −97.10
-     - −96.82
+   * - Code
+     - Steps (MHz/mA)
+     - 3 MHz sine (MHz/mA), error (dB)
+     - 10 MHz sine (MHz/mA), error (dB)
+   * - 16
+     - −54.50
+     - −49.89, −0.77
+     - −55.92, +0.22
+   * - 25
+     - −35.71
+     - −32.16, −0.91
+     - −35.53, −0.04
 
-Runs of ``oscnoise::measure`` outside the sweep read −96.50, −96.89 and −96.44 dBc/Hz at codes 13, 19 and 31.
-L(1 MHz) has no minimum near the knee in this estimate. It is within 0.5 dB from code 11 to 31 and falls towards the lowest codes, where the ISF's lag and with it the conversion of tail flicker vanish.
-Below 10 MHz the free-running noise is set by the bias and tail flicker, and the white noise alone would favour the highest codes.
+The modulation lags the current by 2° at 10 MHz and 6 to 8° at 3 MHz.
+At 3 MHz the two periods of the read-out span 667 ns, over which the varactor gates' bias settles, so part of the lower reading can be the quadratic that stands for that settling.
+Either way the steps' pushing is at most 0.9 dB high at 3 MHz and within 0.25 dB at 10 MHz, so the budget's conversion errs towards more noise.
+
+Code sweep at typical
+~~~~~~~~~~~~~~~~~~~~~
+
+The same run swept codes 13 to 19 around the fitted curve's knee at code 15.76, in band 6 at 0.8237 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - L(1 MHz) (dBc/Hz)
+     - L(10 MHz) (dBc/Hz)
+     - FOM at 1 MHz, 10 MHz (dB)
+     - Pushing (MHz/mA)
+     - Core power (mW)
+   * - 13
+     - −107.00
+     - −131.34
+     - 173.44, 177.78
+     - −70.06
+     - 3.70
+   * - 14
+     - −107.29
+     - −131.57
+     - 173.41, 177.69
+     - −65.23
+     - 3.96
+   * - 15
+     - −107.59
+     - −131.81
+     - 173.42, 177.64
+     - −60.73
+     - 4.21
+   * - 16 (calibrated)
+     - −107.86
+     - −132.02
+     - 173.42, 177.58
+     - −56.90
+     - 4.46
+   * - 17
+     - −108.10
+     - −132.19
+     - 173.41, 177.50
+     - −53.64
+     - 4.71
+   * - 18
+     - −108.38
+     - −132.42
+     - 173.47, 177.51
+     - −50.39
+     - 4.94
+   * - 19
+     - −108.60
+     - −132.57
+     - 173.47, 177.44
+     - −47.76
+     - 5.18
+
+L falls by about 0.27 dB a code at 1 MHz and 0.2 dB a code at 10 MHz, with no minimum near the knee.
+The array's flicker current grows with the code while the pushing falls by some 7 % a code, and the second wins.
+The figure of merit stays within 0.35 dB over the sweep, so above the knee the extra current buys about as much as it costs.
+The calibrated code reads 0.55 dB over the sweep's best at 10 MHz (code 19) and 0.74 dB at 1 MHz, and ``pn_code_offset`` is −3, the sweep's top code.
+The six codes besides the calibrated one took 591 CPU seconds.
 
 .. image:: ../plots/phase_noise_code.png
 
@@ -577,22 +687,48 @@ Each source's share is the jitter that it alone would give (``rj_<source>_ps``),
 What it leaves out
 ~~~~~~~~~~~~~~~~~~
 
-- The gate-bias doublet of the ``gain`` bench, which the ``model`` bench does not measure. Without it the loop reads 70.6 to 73.2° of margin at the six lock points below, where the ``gain`` bench, with it, reads 65.30° at its worst (fast_cold).
+- The gate-bias doublet of the ``gain`` bench, which the ``model`` bench does not measure. Without it the loop reads 70.6 to 73.1° of margin at the six lock points below, where the ``gain`` bench, with it, reads 65.30° at its worst (fast_cold).
 - The varactors' load at the corner. ``varactor_load`` keeps its typical value (0.42 pF) at every corner.
 - The reference's own noise, supply noise and the 20 µA from the chip.
 - The divider's two CML stages and its TSPC stage, the PFD's set path before its output driver, and the CML buffer's input coupling at low frequency. The CML latches and the TSPC stage have no DC state at their switching point, so the divider's share is low by theirs.
 - The sampled nature of the loop near f_ref/2, and the reference spur, which is deterministic.
 - The static phase error's unequal pulse widths, and the pump's noise outside the overlap of up and dn.
 
-The bench prints ``rj_ps``, ``pn_1mhz_dbc`` and ``pn_10mhz_dbc`` of the calibrated mode and ``rj_fallback_ps``, ``pn_fallback_1mhz_dbc`` and ``pn_fallback_10mhz_dbc`` of the fallback mode, each source's share, the band, code, vctrl, K_vco, bandwidth and margin of each mode's point, and ``cpu_jitter_s`` with its parts.
+The bench prints ``rj_ps``, ``pn_1mhz_dbc`` and ``pn_10mhz_dbc`` of the calibrated mode and ``rj_fallback_ps``, ``pn_fallback_1mhz_dbc`` and ``pn_fallback_10mhz_dbc`` of the fallback mode, each source's share, the free-running levels of the tail, bias, pairs and coil, the pushing of each mode's point (``pushing_mhz_per_ma``, ``pushing_fallback_mhz_per_ma``) beside the ISF's own, the band, code, vctrl, K_vco, bandwidth and margin of each mode's point, the sine check's ``sine_error_db``, and ``cpu_jitter_s`` with its parts.
 The calibrated mode runs at the cold start's lock point (its band and code, vctrl over its last 0.5 µs), and the fallback mode at FALLBACK_TAIL in the band that the search chooses at that code, where its fitted curve reaches 4.0 GHz.
-It writes ``phase_noise_calibrated.txt`` and ``phase_noise_fallback.txt`` (S_φ by source) into its run folder, and at tt also ``phase_noise_code.txt``, the oscillator bench's code sweep in the lock band with ``pn_code_min`` (the code of least L(1 MHz)) and ``pn_code_offset`` (calibrated code less that code).
+The sine check runs at the calibrated mode's point with that point's pushing.
+It writes ``phase_noise_calibrated.txt`` and ``phase_noise_fallback.txt`` (S_φ by source) into its run folder.
 ``plots/phase_noise.tcl`` plots the two tables of a run folder.
+
+Code sweep
+~~~~~~~~~~
+
+At tt the bench measures the free-running oscillator at seven tail codes in the lock band at the settled vctrl, from three codes under the knee of the fitted swing curve to three over it.
+The knee is taken as the startup bench takes it, where the lines through the curve's values up to code 12 and from code 26 cross, and the calibrated mode's own run stands for its code.
+Every code has its own pushing, so no code is favoured by another's conversion.
+The sweep is written to ``phase_noise_code.txt`` with L(1 MHz), L(10 MHz), the figure of merit at both offsets, the pushing, the frequency and the core's power, and the bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``pn_knee_code``
+     - the knee of the fitted swing curve
+   * - ``pn_code_min``, ``pn_code_offset``
+     - the code of least L(1 MHz), and the calibrated code less that code
+   * - ``pn_calibrated_excess_10mhz``
+     - L(10 MHz) of the calibrated code less the sweep's lowest L(10 MHz), at most 1 dB
+   * - ``pn_calibrated_excess_1mhz``
+     - the same at 1 MHz, with no limit
+
+The figure of merit is FOM = −L + 20 log₁₀(f₀/Δf) − 10 log₁₀(P/1 mW), with P the core's power from the reference run's supply current.
+``plots/phase_noise_code.tcl`` plots L(1 MHz), L(10 MHz) and both figures of merit against the code, with the calibrated code marked.
 
 Results
 ~~~~~~~
 
-The figures come from ``signoff sim signoff/pll.toml model`` at each corner outside CI, on the extracted bank, at tt on the working tree after 3957831 and at slow_hot and fast_cold on the working tree after 2ac05c8. The loop side's code was the same in both. They are estimates.
+The figures come from ``signoff sim signoff/pll.toml model`` at each corner outside CI, on the extracted bank with the tail's gate-line filter, on the working tree of 2026-12-23 after 7c6d685. They are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -600,52 +736,115 @@ The figures come from ``signoff sim signoff/pll.toml model`` at each corner outs
    * - Corner, mode
      - Band, code, vctrl (V)
      - K_vco (MHz/V), bandwidth (MHz), margin (°)
+     - Pushing (MHz/mA)
      - rj (ps)
      - oscillator, pump, filter, divider, pfd, buffer (ps)
      - L(1 MHz), L(10 MHz) (dBc/Hz)
    * - tt, calibrated
-     - 6, 16, 0.881
-     - 186.0, 2.878, 71.5
-     - 0.515
-     - 0.490, 0.141, 0.070, 0.014, 0.013, 0.004
-     - −105.34, −122.71
+     - 6, 16, 0.824
+     - 173.7, 2.685, 71.9
+     - −56.90
+     - 0.221
+     - 0.159, 0.137, 0.067, 0.014, 0.012, 0.004
+     - −113.88, −127.37
    * - tt, fallback
-     - 5, 25, 0.821
-     - 153.9, 2.387, 72.1
-     - 0.621
-     - 0.603, 0.131, 0.063, 0.013, 0.012, 0.003
-     - −103.20, −122.84
+     - 5, 25, 0.784
+     - 145.3, 2.253, 72.2
+     - −38.50
+     - 0.211
+     - 0.155, 0.128, 0.061, 0.013, 0.011, 0.003
+     - −113.77, −128.80
    * - slow_hot, calibrated
-     - 3, 16, 0.701
-     - 166.8, 2.443, 72.8
-     - 0.563
-     - 0.534, 0.157, 0.085, 0.020, 0.013, 0.005
-     - −104.53, −123.19
+     - 2, 16, 1.069
+     - 98.1, 1.484, 73.1
+     - −46.27
+     - 0.234
+     - 0.184, 0.129, 0.063, 0.016, 0.010, 0.004
+     - −112.11, −130.00
    * - slow_hot, fallback
-     - 2, 25, 0.738
-     - 152.6, 2.245, 73.2
-     - 0.512
-     - 0.482, 0.152, 0.080, 0.019, 0.012, 0.004
-     - −105.20, −124.64
+     - 2, 25, 0.734
+     - 153.1, 2.252, 73.1
+     - −29.60
+     - 0.209
+     - 0.117, 0.152, 0.081, 0.019, 0.012, 0.004
+     - −114.37, −128.09
    * - fast_cold, calibrated
-     - 10, 15, 0.842
-     - 171.9, 2.865, 70.6
-     - 0.598
-     - 0.583, 0.121, 0.052, 0.012, 0.014, 0.003
-     - −103.70, −121.68
+     - 9, 15, 1.015
+     - 170.8, 2.874, 70.7
+     - −52.15
+     - 0.204
+     - 0.154, 0.121, 0.052, 0.012, 0.014, 0.003
+     - −114.29, −128.57
    * - fast_cold, fallback
-     - 8, 25, 0.895
-     - 163.0, 2.730, 70.6
-     - 0.694
-     - 0.681, 0.119, 0.051, 0.012, 0.014, 0.003
-     - −102.24, −120.86
+     - 8, 25, 0.854
+     - 153.9, 2.578, 70.6
+     - −38.54
+     - 0.204
+     - 0.159, 0.117, 0.049, 0.011, 0.013, 0.003
+     - −113.96, −129.25
 
-The worst calibrated figure is 0.598 ps at fast_cold, against the specification's 1.5 ps and its stretch of 1.2 ps.
-The oscillator's noise, high-passed by the loop, is most of every figure, and the pump is next.
-The fallback mode is worse than the calibrated mode at tt and fast_cold and better at slow_hot, where its free-running oscillator reads 1.4 dB quieter at 1 MHz (−98.71 against −97.27 dBc/Hz).
-At tt the code sweep gives ``pn_code_min`` = 6 and ``pn_code_offset`` = 10, since L(1 MHz) falls towards the lowest codes in this estimate (section above).
+The worst figure is 0.234 ps, in calibrated mode at slow_hot, against the specification's 1.5 ps and its stretch of 1.2 ps.
+The oscillator's noise, high-passed by the loop, is the largest share in every case but the fallback mode at slow_hot, and within it the tail current through the measured pushing.
+The pump is next, and leads in the fallback mode at slow_hot.
+The gate-line filter keeps the bias chain's flicker, which the pushing multiplies as it does the array's own noise, out of the tail current.
 
-The jitter part took 506, 237 and 241 CPU seconds at tt, slow_hot and fast_cold.
-At tt that is 175 s for the two ``oscnoise::measure`` runs, 20 s for the loop side and 311 s for the code sweep, and at the other corners the loop side took 30 and 23 s.
+The sine check at each corner's calibrated point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pushing from the steps (MHz/mA)
+     - 10 MHz sine (MHz/mA)
+     - Lag (°)
+     - ``sine_error_db``
+   * - tt
+     - −56.90
+     - −58.37
+     - 1.3
+     - 0.222
+   * - slow_hot
+     - −46.27
+     - −46.14
+     - 0.0
+     - −0.025
+   * - fast_cold
+     - −52.15
+     - −53.74
+     - 2.5
+     - 0.261
+
+The jitter part took these CPU seconds, on a machine that ran other simulations at the same time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Both modes' oscillator runs
+     - Loop side
+     - Sine check
+     - Code sweep, six codes
+     - Total
+   * - tt
+     - 199
+     - 21
+     - 95
+     - 591
+     - 907
+   * - slow_hot
+     - 190
+     - 35
+     - 87
+     -
+     - 312
+   * - fast_cold
+     - 208
+     - 27
+     - 103
+     -
+     - 337
+
+One ``oscnoise::measure`` takes about 95 s with the pushing steps.
+The 20 kicks five cycles apart and 16 bias points, against 24 kicks six cycles apart and 24 points before, pay for the steps, so a code costs about what it did, and the three codes added to the sweep and the three sine checks are the growth.
 
 .. image:: ../plots/phase_noise_tt.png

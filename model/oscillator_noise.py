@@ -15,6 +15,11 @@ HARMONICS = 5
 OFFSETS = 10.0 ** (3.0 + np.arange(101) / 20.0)     # 1 kHz to 100 MHz, 20 a decade
 FLICKER = '1overf'
 TAIL_NODE = ('tail', 'bias', 'lines')      # sources that reach the tank through the tail node
+LEAST_WINDOW_CYCLES = 8         # carrier cycles that read one level of the pushing steps
+SPAN = 4                        # cycles a pushing frequency is read over, for the dividers' pattern
+WORST_PUSH_FIT = 0.05           # rms residual of the pushing fit over the largest step
+LEAST_SINE_PERIODS = 1.9        # sine periods that the FM read-out must span
+WORST_SINE_LAG = 90.0           # degrees, beyond which the sine moves the frequency the other way
 
 # Each device's instance path (without its type letter) is matched against these prefixes.
 SOURCES = (
@@ -276,6 +281,94 @@ def phase_steps(kicked, reference, kick_times, kick_rises):
                 ahead=ahead, settling=settling)
 
 
+# PUSHING
+
+def read_pushes(path):
+    """Levels of the current into the tail node: (begin, start, stop, current) each, where the
+    level begins at begin and the frequency is read from start to stop."""
+    names, rows = read_numbers(path, header=False)
+    if rows.shape[1] != 4:
+        raise NoiseError('%s has %d columns, begin_s start_s stop_s current_a are needed' % (path, rows.shape[1]))
+    if len(rows) < 2 or len(set(rows[:, 3])) < 2:
+        raise NoiseError('%s needs at least two levels of different current' % path)
+    begin, start, stop, current = rows.T
+    if np.any(start < begin) or np.any(stop <= start) or np.any(np.diff(begin) <= 0) or np.any(begin[1:] < stop[:-1]):
+        raise NoiseError('%s has levels whose windows overlap or run backwards' % path)
+    return rows
+
+
+def cycle_frequencies(time, voltage, span=1):
+    """Frequency over each run of span whole cycles from rising crossings span apart, with the
+    run's first and last crossings."""
+    times, rises = crossings(time, voltage)
+    rising = times[rises]
+    return rising[:-span], rising[span:], span / (rising[span:] - rising[:-span])
+
+
+def pushing(time, voltage, levels):
+    """Pushing of the tail current in Hz/A from steps of the current injected into the tail node.
+
+    Injected current lowers the core's current by as much, so the pushing is minus the slope of
+    frequency against the injected current. The frequency over every run of SPAN cycles inside a
+    window is fitted as a line in time, shared by all windows, plus the slope times each window's
+    current. The dividers load the tank once every four cycles, and single cycles alternate by
+    some 100 kHz at fast_cold, which runs of four cycles average out."""
+    first, last, frequencies = cycle_frequencies(time, voltage, SPAN)
+    moments = 0.5 * (first + last)
+    columns = []
+    values = []
+    for begin, start, stop, current in levels:
+        inside = (first >= start) & (last <= stop)
+        if np.count_nonzero(inside) + SPAN - 1 < LEAST_WINDOW_CYCLES:
+            raise NoiseError('%d cycles between %.6g and %.6g s, at least %d are needed to read the pushing'
+                             % (max(np.count_nonzero(inside) + SPAN - 1, 0), start, stop, LEAST_WINDOW_CYCLES))
+        for moment, frequency in zip(moments[inside], frequencies[inside]):
+            columns.append([1.0, (moment - levels[0][1]) * 1e8, current])
+            values.append(frequency)
+    matrix = np.array(columns)
+    values = np.array(values)
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    residual = float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+    step = abs(solution[2]) * (levels[:, 3].max() - levels[:, 3].min())
+    if residual > WORST_PUSH_FIT * step:
+        raise NoiseError('the frequency does not follow the current steps (rms residual %.4g Hz against a step of %.4g Hz)'
+                         % (residual, step))
+    return dict(pushing=-float(solution[2]), frequency=float(solution[0]), residual=residual)
+
+
+def baseband_phase(pushing_hz_per_a, current_density, offsets):
+    """Single-sided S_phi in rad^2/Hz of a single-sided current density (A^2/Hz) at the offsets,
+    through a pushing in Hz/A: the frequency's density is K^2 S_i and the phase's that over f^2."""
+    return pushing_hz_per_a ** 2 * np.asarray(current_density) / np.asarray(offsets) ** 2
+
+
+def sine_deviation(time, voltage, frequency, delay, start, stop):
+    """Frequency modulation by a sine current of frequency and delay, read from start to stop.
+
+    Returns the in-phase and quadrature parts of the cycle frequency (Hz) against sin(2 pi
+    frequency (t - delay)), after a quadratic in time is taken out for the slow settling."""
+    if frequency <= 0 or stop <= start:
+        raise NoiseError('the sine needs a positive frequency and a window that rises')
+    if (stop - start) * frequency < LEAST_SINE_PERIODS:
+        raise NoiseError('the window holds %.2f periods of the sine, at least %.1f are needed'
+                         % ((stop - start) * frequency, LEAST_SINE_PERIODS))
+    if time[0] > start or time[-1] < stop:
+        raise NoiseError('the record runs from %.6g to %.6g s and does not cover %.6g to %.6g s'
+                         % (time[0], time[-1], start, stop))
+    first, last, frequencies = cycle_frequencies(time, voltage)
+    moments = 0.5 * (first + last)
+    inside = (moments >= start) & (moments <= stop)
+    moments, frequencies = moments[inside], frequencies[inside]
+    angle = 2.0 * math.pi * frequency * (moments - delay)
+    middle = 0.5 * (start + stop)
+    span = (moments - middle) / (stop - start)
+    matrix = np.array([np.ones_like(span), span, span ** 2, np.sin(angle), np.cos(angle)]).T
+    solution = np.linalg.lstsq(matrix, frequencies, rcond=None)[0]
+    residual = float(np.sqrt(np.mean((frequencies - matrix @ solution) ** 2)))
+    return dict(in_phase=float(solution[3]), quadrature=float(solution[4]), carrier=float(solution[0]),
+                residual=residual, cycles=int(len(moments)))
+
+
 # IMPULSE SENSITIVITY
 
 def fourier_fit(phases, values, harmonics):
@@ -327,10 +420,13 @@ def read_points(path):
 
 def point_noise(folder, count):
     """White density at the tank frequency, flicker density at the offsets, by device and point,
-    and the tail node's transfer to the tank at each point."""
+    the tail node's transfer to the tank at each point, and the baseband current into the held
+    tail node at the offsets of every device behind it (all mechanisms), as a mean amplitude over
+    the points."""
     white = {}
     flicker = {}
     transfer = []
+    baseband = {}
     devices = None
     for index in range(count):
         frequencies, contributions = read_noise(os.path.join(folder, 'white_%d.txt' % index))
@@ -353,8 +449,19 @@ def point_noise(folder, count):
         if names != ['frequency', 'transfer'] or len(rows) != 1:
             raise NoiseError('tail_%d.txt is not one row of frequency and transfer' % index)
         transfer.append(rows[0, 1])
+
+        held, current = read_noise(os.path.join(folder, 'current_%d.txt' % index))
+        if len(held) < 2 or np.any(np.diff(held) <= 0) or held[0] > OFFSETS[0] * 1.0001 or held[-1] < OFFSETS[-1] / 1.0001:
+            raise NoiseError('current_%d.txt does not sweep %g to %g Hz' % (index, OFFSETS[0], OFFSETS[-1]))
+        if sorted(current) != devices:
+            raise NoiseError('current_%d.txt has other devices than point 0' % index)
+        for device in devices:
+            if source_of(device) in TAIL_NODE:
+                density = sum(value ** 2 for value in current[device].values())
+                baseband.setdefault(device, []).append(np.sqrt(log_interpolate(held, density, OFFSETS)))
+    baseband = {device: np.mean(values, axis=0) ** 2 for device, values in baseband.items()}
     return ({device: np.array(values) for device, values in white.items()},
-            {device: np.array(values) for device, values in flicker.items()}, np.array(transfer))
+            {device: np.array(values) for device, values in flicker.items()}, np.array(transfer), baseband)
 
 
 def log_interpolate(x, y, at):
@@ -363,21 +470,26 @@ def log_interpolate(x, y, at):
     return np.interp(at, x, y)
 
 
-def phase_noise(isf_at_points, white, flicker, transfer):
+def phase_noise(isf_at_points, white, flicker, transfer, pushing_hz_per_a, baseband):
     """S_phi(f) by source, single-sided in rad^2/Hz, from the ISF (rad/C) at the bias points and
     each device's white density (A^2/Hz) and flicker density (A^2/Hz at each offset).
 
-    A device's flicker amplitude takes the sign of its transfer to the tank. That sign is fixed over
-    the cycle for a device on the tank, and is the tail node's for the sources behind it."""
+    A device on the tank has its flicker amplitude weighted by the ISF. A device behind the tail
+    node reaches the tank at baseband through the measured pushing instead, with its whole current
+    density at the offset, and its white noise through the ISF keeps only the part near the
+    harmonics, since the mean of its weighted amplitude is that same baseband path."""
     omega = 2.0 * math.pi * OFFSETS
     result = {source: np.zeros_like(OFFSETS) for source, prefixes in SOURCES}
     tail_sign = np.sign(transfer)
     for device in white:
         source = source_of(device)
-        sign = tail_sign if source in TAIL_NODE else np.ones_like(transfer)
         white_part = np.mean(isf_at_points ** 2 * white[device])
-        flicker_part = np.mean((isf_at_points * sign)[:, None] * np.sqrt(flicker[device]), axis=0) ** 2
-        result[source] += (white_part + flicker_part) / omega ** 2
+        if source in TAIL_NODE:
+            white_part = max(white_part - np.mean(isf_at_points * tail_sign * np.sqrt(white[device])) ** 2, 0.0)
+            result[source] += white_part / omega ** 2 + baseband_phase(pushing_hz_per_a, baseband[device], OFFSETS)
+        else:
+            flicker_part = np.mean(isf_at_points[:, None] * np.sqrt(flicker[device]), axis=0) ** 2
+            result[source] += (white_part + flicker_part) / omega ** 2
     return result
 
 
@@ -422,7 +534,9 @@ def main(arguments=None):
     parser.add_argument('--reference', required=True, help='wrdata of the run without kicks (time, vd)')
     parser.add_argument('--kicks', required=True, help='kick centres, charges and rise times')
     parser.add_argument('--points', required=True, help='bias points: index and time')
-    parser.add_argument('--noise', required=True, help='folder of flicker_I.txt, white_I.txt and tail_I.txt')
+    parser.add_argument('--noise', required=True,
+                        help='folder of flicker_I.txt, white_I.txt, tail_I.txt and current_I.txt')
+    parser.add_argument('--pushes', required=True, help='levels of current into the tail node in the reference run')
     parser.add_argument('--temperature', type=float, required=True, help='degrees C, for the Leeson check')
     parser.add_argument('--table', required=True)
     parser.add_argument('--isf')
@@ -433,7 +547,14 @@ def main(arguments=None):
     kicked = read_wave(options.kicked)
     reference = read_wave(options.reference)
     kick_times, kick_charges, kick_rises = read_kicks(options.kicks)
+    levels = read_pushes(options.pushes)
+    if levels[0, 0] < kicked[0][-1]:
+        raise NoiseError('the reference is pushed from %.6g s, before the kicked run ends at %.6g s'
+                         % (levels[0, 0], kicked[0][-1]))
+    if reference[0][-1] < levels[-1, 2]:
+        raise NoiseError('the reference ends at %.6g s, before its last pushing window' % reference[0][-1])
     fit = impulse_sensitivity(kicked, reference, kick_times, kick_charges, kick_rises)
+    push = pushing(reference[0], reference[1], levels)
 
     point_times = read_points(options.points)
     times, rises = fit['crossings']
@@ -442,9 +563,10 @@ def main(arguments=None):
     gaps = np.diff(np.append(point_phases[order], point_phases[order][0] + 2.0 * math.pi))
     if np.max(np.abs(gaps * len(gaps) / (2.0 * math.pi) - 1.0)) > 0.05:
         raise NoiseError('the bias points are not evenly spread over one cycle')
-    white, flicker, transfer = point_noise(options.noise, len(point_times))
+    white, flicker, transfer, baseband = point_noise(options.noise, len(point_times))
     isf_at_points = fourier_value(fit['coefficients'], point_phases)
-    noise = phase_noise(isf_at_points, white, flicker, transfer)
+    noise = phase_noise(isf_at_points, white, flicker, transfer, push['pushing'], baseband)
+    tail_current = sum(baseband.values(), np.zeros_like(OFFSETS))
 
     # FIGURES
     frequency, swing = fit['frequency'], fit['swing']
@@ -463,7 +585,9 @@ def main(arguments=None):
     notes = ['Estimate: ISF from %d charge kicks of %.3g C in one transient, device noise from .noise at %d bias points.'
              % (np.count_nonzero(fit['read']), kick_charge, len(point_times)),
              'Single-sided S_phi in rad^2/Hz of the free-running oscillator at %.6g Hz, swing %.4g V; L = S_phi/2.'
-             % (frequency, swing)]
+             % (frequency, swing),
+             'Noise behind the tail node is converted at baseband through the pushing of %.4g MHz/mA from current steps.'
+             % (push['pushing'] * 1e-9)]
     if options.isf:
         write_isf(options.isf, fit)
     total = write_table(options.table, noise, notes)
@@ -484,18 +608,88 @@ def main(arguments=None):
         ('pn_1mhz_dbc', '%.2f' % dbc(at_offset(total, 1e6))),
         ('pn_10mhz_dbc', '%.2f' % dbc(at_offset(total, 1e7))),
         ('leeson_1mhz_dbc', '%.2f' % (10.0 * math.log10(leeson))),
-        ('tail_pushing_mhz_per_ma', '%.3f' % (np.mean(isf_at_points * transfer) / (2.0 * math.pi) * 1e-9)),
+        ('isf_pushing_mhz_per_ma', '%.3f' % (-np.mean(isf_at_points * transfer) / (2.0 * math.pi) * 1e-9)),
+        ('pushing_mhz_per_ma', '%.3f' % (push['pushing'] * 1e-9)),
+        ('pushing_hz_per_a', '%.6e' % push['pushing']),
+        ('pushing_fit_khz', '%.3f' % (push['residual'] * 1e-3)),
     ]
+    if np.all(tail_current > 0):
+        figures += [('tail_current_1mhz_pa', '%.3f' % (1e12 * math.sqrt(at_offset(tail_current, 1e6)))),
+                    ('tail_current_10mhz_pa', '%.3f' % (1e12 * math.sqrt(at_offset(tail_current, 1e7))))]
     for source, prefixes in SOURCES:
         if np.all(noise[source] > 0):
             figures.append(('pn_1mhz_%s_dbc' % source, '%.2f' % dbc(at_offset(noise[source], 1e6))))
+            figures.append(('pn_10mhz_%s_dbc' % source, '%.2f' % dbc(at_offset(noise[source], 1e7))))
     for name, value in figures:
         print('%s = %s' % (name, value))
 
 
+def sine_main(arguments=None):
+    parser = argparse.ArgumentParser(description='Frequency modulation of the oscillator by a sine current '
+                                                 'into the tail node, against the pushing.')
+    parser.add_argument('--record', required=True, help='wrdata of the run (time, vd)')
+    parser.add_argument('--current', type=float, required=True, help='peak of the sine injected into the tail node, A')
+    parser.add_argument('--frequency', type=float, required=True, help='frequency of the sine, Hz')
+    parser.add_argument('--delay', type=float, required=True, help='time at which the sine starts, s')
+    parser.add_argument('--start', type=float, required=True, help='start of the read-out, s')
+    parser.add_argument('--stop', type=float, required=True, help='end of the read-out, s')
+    parser.add_argument('--pushing', type=float, required=True, help='pushing of the tail current, Hz/A')
+    options = parser.parse_args(arguments)
+    if options.current <= 0 or options.pushing == 0:
+        raise NoiseError('the sine needs a positive current and the pushing a value other than zero')
+
+    time, voltage = read_wave(options.record)
+    reading = sine_deviation(time, voltage, options.frequency, options.delay, options.start, options.stop)
+
+    # PREDICTION
+    # The sine is a line of power I^2/2 at its frequency, converted as the budget converts noise,
+    # and the measured line is the phase modulation (deviation / frequency)^2 / 2.
+    predicted = float(baseband_phase(options.pushing, 0.5 * options.current ** 2, options.frequency))
+    deviation = math.hypot(reading['in_phase'], reading['quadrature'])
+    measured = 0.5 * (deviation / options.frequency) ** 2
+    signed = -complex(reading['in_phase'], reading['quadrature']) / options.current
+    lag = math.degrees(math.atan2(signed.imag, signed.real) - math.atan2(0.0, options.pushing))
+    lag = (lag + 180.0) % 360.0 - 180.0
+    if abs(lag) > WORST_SINE_LAG:
+        raise NoiseError('the sine moves the frequency against the pushing (%.1f degrees from it)' % lag)
+
+    figures = [
+        ('sine_deviation_khz', '%.3f' % (deviation * 1e-3)),
+        ('sine_pushing_mhz_per_ma', '%.3f' % (abs(signed) * math.copysign(1.0, options.pushing) * 1e-9)),
+        ('sine_lag_deg', '%.2f' % lag),
+        ('sine_fit_khz', '%.3f' % (reading['residual'] * 1e-3)),
+        ('sine_cycles', '%d' % reading['cycles']),
+        ('sine_predicted_dbc', '%.2f' % dbc(predicted)),
+        ('sine_measured_dbc', '%.2f' % dbc(measured)),
+        ('sine_error_db', '%.3f' % (10.0 * math.log10(measured / predicted))),
+    ]
+    for name, value in figures:
+        print('%s = %s' % (name, value))
+
+
+def pushing_main(arguments=None):
+    parser = argparse.ArgumentParser(description='Pushing of the tail current from steps of current into the tail node.')
+    parser.add_argument('--record', required=True, help='wrdata of the run (time, vd)')
+    parser.add_argument('--pushes', required=True, help='levels of current into the tail node')
+    options = parser.parse_args(arguments)
+    time, voltage = read_wave(options.record)
+    levels = read_pushes(options.pushes)
+    if time[-1] < levels[-1, 2]:
+        raise NoiseError('the record ends at %.6g s, before its last pushing window' % time[-1])
+    push = pushing(time, voltage, levels)
+    print('pushing_mhz_per_ma = %.3f' % (push['pushing'] * 1e-9))
+    print('pushing_hz_per_a = %.6e' % push['pushing'])
+    print('pushing_fit_khz = %.3f' % (push['residual'] * 1e-3))
+
+
 if __name__ == '__main__':
     try:
-        main()
+        if sys.argv[1:2] == ['sine']:
+            sine_main(sys.argv[2:])
+        elif sys.argv[1:2] == ['pushing']:
+            pushing_main(sys.argv[2:])
+        else:
+            main()
     except NoiseError as error:
         sys.stderr.write('oscillator_noise: %s\n' % error)
         sys.exit(1)

@@ -267,4 +267,104 @@ test cpu-2 {a garbled times output fails} -body {
     coldstart::cpu_seconds "0m0.01s 0m0.00s\n"
 } -returnCodes error -match glob -result {*no run time*}
 
+# NOISE SWEEP
+
+test knee-1 {seven codes around the knee of the fitted curve, the typical fit} -body {
+    lassign [coldstart::noise_codes {tail_start 6 swing_offset 2.47204 swing_slope 0.11837 swing_ceiling 2.29715
+        swing_knee 0.977863}] knee codes
+    list [within $knee 16.138 0.001] $codes
+} -result {ok {13 14 15 16 17 18 19}}
+
+test knee-2 {a sharp knee sits where the rising line meets the ceiling} -body {
+    lassign [coldstart::noise_codes {tail_start 4 swing_offset 2.0 swing_slope 0.1 swing_ceiling 1.04
+        swing_knee 40}] knee codes
+    list [within $knee 12.4 0.05] $codes
+} -result {ok {9 10 11 12 13 14 15}}
+
+test knee-3 {a curve that flattens only past code 28 fails} -body {
+    coldstart::noise_codes {tail_start 4 swing_offset 2.0 swing_slope 0.05 swing_ceiling 5.0 swing_knee 40}
+} -returnCodes error -match glob -result {*leaves no three codes*}
+
+test knee-4 {a missing ceiling fails} -body {
+    coldstart::noise_codes {tail_start 6 swing_offset 2.0 swing_slope 0.1 swing_knee 2}
+} -returnCodes error -match glob -result {*no number swing_ceiling*}
+
+proc sweep_results {levels} {
+    lmap {code level} $levels {dict create code $code pn_10mhz_dbc $level}
+}
+
+test excess-1 {the calibrated code above the sweep's best} -body {
+    within [coldstart::calibrated_excess [sweep_results {14 -131.2 15 -132.0 16 -131.4}] 16 pn_10mhz_dbc] 0.6 1e-9
+} -result ok
+
+test excess-2 {the same levels in the other order} -body {
+    within [coldstart::calibrated_excess [sweep_results {16 -131.4 15 -132.0 14 -131.2}] 16 pn_10mhz_dbc] 0.6 1e-9
+} -result ok
+
+test excess-3 {the calibrated code at the best gives zero} -body {
+    within [coldstart::calibrated_excess [sweep_results {15 -130.0 16 -132.5 17 -131.0}] 16 pn_10mhz_dbc] 0.0 1e-9
+} -result ok
+
+test excess-4 {a sweep without the calibrated code fails} -body {
+    coldstart::calibrated_excess [sweep_results {14 -131.2 15 -132.0}] 16 pn_10mhz_dbc
+} -returnCodes error -match glob -result {*no calibrated code 16*}
+
+test excess-5 {a garbled level fails} -body {
+    coldstart::calibrated_excess [sweep_results {15 -132.0 16 n/a}] 16 pn_10mhz_dbc
+} -returnCodes error -match glob -result {*no number pn_10mhz_dbc*}
+
+test quietest-1 {the code of the least level} -body {
+    list [coldstart::quietest_code {13 -104.2 14 -106.9 15 -105.0}] [coldstart::quietest_code {15 -105.0 14 -106.9 13 -104.2}]
+} -result {14 14}
+
+test quietest-2 {odd pairs fail} -body {
+    coldstart::quietest_code {13 -104.2 14}
+} -returnCodes error -match glob -result {*is not*pairs*}
+
+test merit-1 {figure of merit of a known oscillator} -body {
+    within [oscnoise::figure_of_merit -110.0 4e9 1e6 5e-3] 175.05 0.01
+} -result ok
+
+test merit-2 {ten times the power costs 10 dB} -body {
+    within [expr {[oscnoise::figure_of_merit -110.0 4e9 1e6 5e-3] - [oscnoise::figure_of_merit -110.0 4e9 1e6 5e-2]}] 10.0 1e-9
+} -result ok
+
+test merit-3 {no power fails} -body {
+    oscnoise::figure_of_merit -110.0 4e9 1e6 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+proc sweep_result {code level} {
+    dict create code $code pn_1mhz_dbc $level pn_10mhz_dbc [expr {$level - 27.0}] pushing_mhz_per_ma -54.5 \
+        frequency_hz 4e9 core_power_w 5e-3
+}
+
+test sweep-1 {the sweep table in code order with its figures of merit} -body {
+    set path [makeFile {} sweep_table.txt]
+    oscnoise::write_sweep $path [list [sweep_result 17 -106.0] [sweep_result 16 -110.0]] "test sweep"
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    lrange $lines 1 end
+} -result {{# test sweep} {code pn_1mhz_dbc pn_10mhz_dbc fom_1mhz_db fom_10mhz_db pushing_mhz_per_ma frequency_mhz core_power_mw} {16 -110.00 -137.00 175.05 182.05 -54.500 4000.000 5.000} {17 -106.00 -133.00 171.05 178.05 -54.500 4000.000 5.000}}
+
+test sweep-2 {a result without its power fails} -body {
+    oscnoise::write_sweep [makeFile {} sweep_bad.txt] [list [dict remove [sweep_result 16 -110.0] core_power_w]] "test"
+} -returnCodes error -match glob -result {*no number core_power_w*}
+
+test push-1 {levels none, up and down, each read after the settling} -body {
+    set folder [makeDirectory push_schedule]
+    set schedule [oscnoise::push_schedule $folder 50e-9]
+    set channel [open [file join $folder pushes.txt]]
+    set rows [lmap line [split [string trim [read $channel]] \n] {
+        if {[string match #* $line]} continue
+        lmap value $line {format %.4g $value}
+    }]
+    close $channel
+    list $rows [within [dict get $schedule stop] 65.1e-9 1e-15] [dict get $schedule source]
+} -result {{{5e-08 5e-08 5.3e-08 0} {5.3e-08 5.6e-08 5.9e-08 4e-05} {5.9e-08 6.2e-08 6.5e-08 -4e-05}} ok {pwl(0 0 5.000000e-08 0.0000e+00 5.010000e-08 0.0000e+00 5.300000e-08 0.0000e+00 5.310000e-08 4.0000e-05 5.900000e-08 4.0000e-05 5.910000e-08 -4.0000e-05)}}
+
+test push-2 {a garbled start fails} -body {
+    oscnoise::push_schedule [makeDirectory push_bad] 50ns
+} -returnCodes error -match glob -result {*is not a time*}
+
 cleanupTests

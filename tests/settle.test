@@ -173,6 +173,34 @@ test drift-empty {no phases fail} -body {
     settle::drift {}
 } -returnCodes error -match glob -result {*no phases*}
 
+test drift-ramp {a phase that moves 0.5 ps a cycle drifts 5 ps over eleven edges, either way} -body {
+    set rising [lmap k {0 1 2 3 4 5 6 7 8 9 10} { expr {3e-12 + 0.5e-12 * $k} }]
+    set falling [lmap phase $rising { expr {-$phase} }]
+    list [within [settle::drift $rising] 5e-12 1e-18] [within [settle::drift $falling] 5e-12 1e-18]
+} -result {ok ok}
+
+test drift-garbled {a garbled phase fails} -body {
+    settle::drift {1e-12 2e-1x2}
+} -returnCodes error -match glob -result {*not a number*}
+
+# TREND
+
+test trend-known {last phase less the first of a record with a known trend} -body {
+    within [settle::trend [lmap k {0 1 2 3 4 5 6 7 8 9} { expr {10e-12 - 3.6e-12 * $k + ($k % 2 ? 1e-12 : 0.0)} }]] -31.4e-12 1e-18
+} -result ok
+
+test trend-sign {a record run backwards has the opposite trend} -body {
+    list [within [settle::trend {-5e-12 -1e-12 2e-12}] 7e-12 1e-18] [within [settle::trend {2e-12 -1e-12 -5e-12}] -7e-12 1e-18]
+} -result {ok ok}
+
+test trend-short {one phase fails} -body {
+    settle::trend {1e-12}
+} -returnCodes error -match glob -result {*two are needed*}
+
+test trend-garbled {a garbled phase fails} -body {
+    settle::trend {1e-12 abc 3e-12}
+} -returnCodes error -match glob -result {*not a number*}
+
 # BAND AND TRIM
 
 test band-nearest {the band nearest 4.0 GHz, in both orders} -body {
@@ -234,6 +262,39 @@ test lift-garbled {a garbled offset fails} -body {
 test lift-short {a run shorter than 12 ns fails} -body {
     settle::gate_lift {0 5e-9} {1 2}
 } -returnCodes error -match glob -result {*shorter than 12 ns*}
+
+# GATE OFFSET
+
+# gp and gn swinging in antiphase about vg plus an offset that steps from early to late at 10 ns.
+proc gate_run {early late} {
+    set data [dict create]
+    foreach column {time v(xpll.xvco.xbank.gp) v(xpll.xvco.xbank.gn) v(xpll.xvco.xbank.vg)} { dict set data $column {} }
+    for {set i 0} {$i <= 2000} {incr i} {
+        set time [expr {$i * 10e-12}]
+        set offset [expr {$time < 10e-9 ? $early : $late}]
+        set swing [expr {0.3 * sin(2 * acos(-1) * 4e9 * $time)}]
+        dict lappend data time $time
+        dict lappend data v(xpll.xvco.xbank.gp) [expr {0.37 + $offset + $swing}]
+        dict lappend data v(xpll.xvco.xbank.gn) [expr {0.37 + $offset - $swing}]
+        dict lappend data v(xpll.xvco.xbank.vg) 0.37
+    }
+    return $data
+}
+
+test gate-offset-known {the gates' mean less vg over each window} -body {
+    set data [gate_run 12e-3 -2e-3]
+    list [within [settle::gate_offset $data 4e-9 8e-9] 12e-3 1e-6] [within [settle::gate_offset $data 12e-9 20e-9] -2e-3 1e-6]
+} -result {ok ok}
+
+test gate-offset-missing {a run without vg fails} -body {
+    settle::gate_offset [dict remove [gate_run 1e-3 1e-3] v(xpll.xvco.xbank.vg)] 4e-9 8e-9
+} -returnCodes error -match glob -result {*no column v(xpll.xvco.xbank.vg)*}
+
+test gate-offset-garbled {a gate value that is not a number fails} -body {
+    set data [gate_run 1e-3 1e-3]
+    dict set data v(xpll.xvco.xbank.gn) [lreplace [dict get $data v(xpll.xvco.xbank.gn)] 5 5 0.3.7]
+    settle::gate_offset $data 4e-9 8e-9
+} -returnCodes error -match glob -result {*not a number*}
 
 # FILTER NODES
 
