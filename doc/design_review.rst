@@ -36,7 +36,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The ten-cycle transistor run measured the handover from the fitted curve (about 11 MHz off, 220 ps of drift in ten cycles) rather than the response to a 30 ps step.
      - high
      - Curves fitted on at least five points a band, the chain delay from the ``div`` bench, vctrl trimmed on the transistor oscillator to 4000 ± 0.1 MHz, two runs with and without a 200 ps step judged on their difference.
-     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). It prints the unstepped run's drift (``drift_ps``), which is above the 3 ps asked (6.74 to 24.66 ps on the extracted bank in the clean-clone CI run on 571d6ca, 13.1 to 16.1 ps in the one on 8012c06, 13.5 to 22.3 ps on the schematic on 40b920c, 7.1 to 10.2 ps on ce1ac99 before the varactors changed) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). Outside CI, ``make dr3`` runs the bench at tt again with the ten cycles' vctrl preset moved by 5 mV (``LOOP_PRESET_SHIFT``) and compares the two step responses with ``measure/preset_post.tcl``. On a3f1633 the response moved by at most 0.27 % of the 200 ps step and ``step_error_pct`` by 0.19 points (7.62 to 7.43 %), within the 2 % asked, while the unstepped run's drift grew from 13.1 to 21.9 ps.
+     - ``loop`` bench at three corners: curve on five points in the chosen band, chain delay, vctrl trimmed to 4000 ± 0.1 MHz on the transistor oscillator, two ten-cycle runs judged on their difference (rows ``ten_cycle_count``, ``ten_cycle_correction`` and ``model_agreement``). Its row ``loop_drift`` holds the unstepped run's drift to the 3 ps asked and fails (5.32 to 12.41 ps on the extracted bank in the clean-clone CI run on 508dda0, 6.74 to 24.66 ps in the one on 571d6ca, 13.1 to 16.1 ps in the one on 8012c06, 13.5 to 22.3 ps on the schematic on 40b920c, 7.1 to 10.2 ps on ce1ac99 before the varactors changed) and listed as open. vctrl reaches 4000 ± 0.1 MHz in two trials at every corner (``trim_trials``, ``trim_error_mhz``). Outside CI, ``make dr3`` runs the bench at tt again with the ten cycles' vctrl preset moved by 5 mV (``LOOP_PRESET_SHIFT``) and compares the two step responses with ``measure/preset_post.tcl``. On a3f1633 the response moved by at most 0.27 % of the 200 ps step and ``step_error_pct`` by 0.19 points (7.62 to 7.43 %), within the 2 % asked, while the unstepped run's drift grew from 13.1 to 21.9 ps.
    * - DR-4
      - An inversion-mode pfet_01v8 with its gate on the tank forms no channel below vctrl of about 0.95 V, so VDD/2 sits at the top edge of every band.
      - high
@@ -61,7 +61,7 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
      - The register port was timed on ref/2, a clock made inside ``pll_ctrl``, so half of the one-cycle writes were lost.
      - medium
      - The port is sampled on ref, and writes cross to the 62.5 MHz domain through a toggle handshake.
-     - Logic bench case ``registers`` (writes in both phases of the divided clock, each read back). The ``flow`` bench times the routed port on ``ref``, with 4.0 ns of the 8 ns period given to the host each way, at the slow and fast Liberty (rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast``). Its worst setup path is ``reg_addr`` to ``reg_rdata``, with 0.905 ns of slack at the slow corner.
+     - Logic bench case ``registers`` (writes in both phases of the divided clock, each read back). The ``flow`` bench times the routed port on ``ref``, with 4.0 ns of the 8 ns period given to the host each way, at both slow Liberty corners and the fast one (rows ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast``). Its worst setup path is ``reg_addr`` to ``reg_rdata``, with 0.344 ns of slack at ``ss_n40C_1v60``, the worse of the two slow corners.
    * - R2-1
      - ``pd_clk`` rises at logic edge n, the two synchroniser flops take the new ``pd_out`` at n+1 and n+2, so a read at n+2 takes the previous trial's decision. With codes from 21 up reaching the target, the second calibration keeps code 16, about 24 % short of the swing, and ``cal_failed`` stays clear. A model that gives the decision directly hides it.
      - high
@@ -105,8 +105,8 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - A-1
      - With four times the tail's gate area, a group that turns on draws its gate charge from ``ib``. At ss, −40 °C the tail reached only 38 % of its new current 48 ns after a code step, so calibration would judge trial 24 on the current of code 20.
      - high
-     - Every group keeps its gate on ``ib`` and is switched at its source, with a switch of the same drop under the diode, which runs at 80 µA. The sweep settles within 4.2 mV at every condition.
-     - ``startup`` bench, which steps the codes in the calibration's timing at three corners and two crossings and prints the sweep's settling.
+     - Every group keeps its gate on the gate line and is switched at its source, with a switch of the same drop under the diode, which runs at 80 µA. While ``vc_hold`` is asserted the gate line's filter is off the line, so a group's channel charge settles within a step.
+     - ``startup`` bench, which steps the codes in the calibration's timing at three corners and two crossings, prints the sweep's settling and the tail current's error at each decision (``startup_decision_error``).
    * - A-2
      - A current ladder taken with the core at its DC balance point shrinks its top steps to 0.45 of a unit at ss, −40 °C, because the tail node falls under Vdsat, so a ladder row fails with no fault present.
      - high
@@ -175,13 +175,13 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - D-14
      - The budget converts the tail's and the bias chain's noise through the ISF's mean (21.3 MHz/mA at tt, band 6, code 16), while ±40 µA injected into the tail node moves the tank by −54.8 MHz/mA and a 40 µA sine at 3 and 10 MHz by about 62 MHz/mA, through the common-mode path that differential kicks miss. Baseband thermal noise of the bias chain is left out. With the injected pushing the budget gives 1.52 to 1.73 ps at tt against the 1.5 ps limit.
      - high
-     - Not built yet: pushing measured by injection at every code that the budget uses, every baseband tail source (flicker and thermal, read at the offset frequency) converted through it, and a run with a known sine into the tail node that the conversion must predict within 1 dB.
-     - Listed as open (``review_d14_tail_pushing`` in ``signoff/pending``). Until then the ``random_jitter`` row is judged on the budget as built, which is known to understate the tail's share.
+     - Every baseband source behind the tail node (array, mirror, bias chain and the gate-line filter's devices, flicker and thermal, read at the offset frequency) is converted through the pushing that ±40 µA steps into the tail node show at the end of each code's reference run, at every code that the budget uses. A 40 µA sine at 10 MHz into the tail node, read from the zero crossings over two periods, checks the conversion at the calibrated point of every corner.
+     - ``model`` bench rows ``pushing_sine_error`` at every corner (+0.222, −0.025 and +0.261 dB at tt, slow_hot and fast_cold, pushing −56.9, −46.3 and −52.2 MHz/mA, clean-clone CI run on 508dda0) and ``random_jitter`` (0.204 to 0.234 ps, estimate). Outside CI, ``oscnoise::pushing_response`` read the steps' pushing 0.8 and 0.9 dB above a 3 MHz sine at codes 16 and 25, with an earlier cut of the filter. The filter's resistor is silent in the budget's ``.noise`` runs and is listed as open (``budget_filter_resistor_noise``).
    * - D-15
      - At code 16, 79 % of the tail current's noise at 1 MHz is flicker of the bias reference (``xbias.xmn0`` and ``xmn1``) and of the tail's diode (``xtail.xmd``), multiplied by about 117 on the way to the array and unfiltered on ``ib``, so the noise grows with the square of the code and hides the knee at 1 and 10 MHz.
      - high
-     - Not built yet: a filter of kit devices on the array's gate line, bypassed while the tail is calibrated, and the reference's flicker lowered at its source.
-     - Listed as open (``pll:spec:pn_code_offset`` in ``signoff/pending``, +10 codes at tt in the model bench).
+     - The array's gate line is filtered by 1.99 MΩ of res_xhigh_po and 10.1 pF of MIM (a corner near 7 kHz). While ``vc_hold`` is asserted the line sits on the diode and the filter is off it, kept at the diode's level by a weak switch, and a switch that joins them when ``vc_hold`` falls takes back the charge that the line's switch leaves. In a scratch ``.noise`` deck of bias and tail at tt, code 16, the tail current's noise fell by 20.5 dB at 1 and 10 MHz, and the reference's devices now give under 0.5 % of it.
+     - ``startup`` bench row ``startup_decision_error`` (at most 0.053 of a unit step at a decision, three corners and both crossings), ``tail`` bench row ``tail_release_shift`` (at most 0.212 of a step, fast_cold), and ``model`` bench row ``pn_calibrated_excess_10mhz`` (0.55 dB at tt), all met in the clean-clone CI run on 508dda0. ``pn_code_offset`` stays open at −3: with the line filtered L falls by about 0.27 dB a code over codes 13 to 19 with no minimum at the knee, while the figure of merit stays within 0.34 dB.
    * - D-16
      - At ss, 1.71 V, −40 °C and at ff, 1.71 V, 125 °C the varactor curve moves off centre and the searched band misses 4.0 GHz, so lock rests on one retry whose direction a narrow miss can't decide (D-12).
      - high
@@ -190,13 +190,13 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - D-17
      - The loop bench's unstepped ten cycles drift 6.7 to 24.7 ps because vctrl and the varactor gates are still settling, and ``make lock`` ends with a phase trend of −32.6 ps over its last ten cycles.
      - medium
-     - Not built yet: one settled warm-up a corner whose state starts both ten-cycle runs, and the lock bench's slow nodes preset at their settled values.
-     - Listed as open (``loop_drift`` and ``review_d17_lock_phase_trend`` in ``signoff/pending``). The ``loop`` bench prints ``drift_ps`` at every corner.
+     - Not built: a warm-up shared by both ten-cycle runs through ngspice's ``snsave`` and ``snload``, warm-ups of three and five cycles with the filter set through switches, and the lock bench's slow nodes preset from the anchor were tried, and none held the drift under 3 ps or the trend under 5 ps (design-failure notes, loop filter and model fits).
+     - Rows ``loop_drift`` (5.32 to 12.41 ps) and ``lock_phase_trend`` (−44.14 ps), both failing in the clean-clone CI run on 508dda0 and listed as open.
    * - D-18
      - The flow bench times setup at ``ss_100C_1v60`` alone (0.905 ns), while the same routed design has 0.344 ns at ``ss_n40C_1v60``.
      - low
-     - Not built yet: the slow figures become the worst over both slow Liberty corners.
-     - Listed as open (``review_d18_slow_timing_corner`` in ``signoff/pending``). Both figures are positive, so the routed logic meets setup at both slow corners in the reviewer's OpenSTA run.
+     - The flow bench times the routed logic at both slow Liberty corners and takes each slow figure as the worse, printing the corner that sets it.
+     - ``flow`` bench rows ``setup_slow`` (0.344 ns) and ``hold_slow`` (0.185 ns), both set at ``ss_n40C_1v60`` in the clean-clone CI run on 508dda0.
    * - WP-1
      - Calibration at the knee and a worst-case fallback could leave the saving row unreachable, because above the tail's saturation a larger code adds little current.
      - high
@@ -250,8 +250,8 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - WP-11
      - A 200 kΩ, 10 pF gate-line filter holds a turning-on group's channel charge (about 85 fC, 8 mV on ``ib``) for about 2.2 µs, while the comparator decides 64 ns after each step, so calibration would end about two codes off.
      - high
-     - Not built yet: the filter's resistor is bypassed while the tail is calibrated, and the startup bench steps the codes with the filter in place.
-     - Listed with D-15.
+     - The filter is kept off the gate line while ``vc_hold`` is asserted, and the startup bench decides the near-knee codes 64 ns after their step with the filter in place.
+     - ``startup_decision_error`` and ``tail_release_shift`` (D-15).
    * - WP-12
      - The cold start has no room for a second retry (1122 cycles, 18.0 µs, with one).
      - high
@@ -265,10 +265,10 @@ Where the covering test belongs to a bench or part that is not built yet, the ta
    * - WP-14
      - A sweep converted with two codes' pushing favours the knee, and above the knee a code offset is set by the estimate's scatter.
      - high
-     - Not built yet: pushing measured at every swept code, the calibrated code judged in dB at 10 MHz, and an injected-sine run that the conversion must predict within 1 dB.
-     - Listed with D-14 and D-15.
+     - Pushing measured at every swept code, the calibrated code judged in dB against the sweep's best at 10 MHz, and an injected-sine run that the conversion must predict within 1 dB. The sweep at slow_hot and fast_cold, where the knee moves with the coil's loss, comes with the calibration rework.
+     - ``pn_calibrated_excess_10mhz`` and ``pushing_sine_error`` (D-14, D-15).
    * - WP-15
      - The tail-noise, lock-range and calibration work would add about 77 CPU-minutes to a quiet baseline near 152.
      - medium
      - Allowances of 10, 12 and 6 CPU-minutes net for the three pieces of work, with one warm-up shared by both ten-cycle runs and the slow and fast code sweeps outside CI.
-     - The README's cost table.
+     - The README's cost table. The clean-clone CI run on 508dda0 used 184.8 CPU minutes, 8.9 less than on 571d6ca but still over the 180 allowed (``ci_cpu_budget`` in ``signoff/pending``).

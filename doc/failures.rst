@@ -105,6 +105,8 @@ Charge pump and filter
   The ratio is 0.966 to 0.969 at the corners and crossings, and the worst static error of ten samples is 15.5 ps at slow_hot and 35.8 ps at ss, 1.71 V, −40 °C.
 - At ss, 1.71 V, −40 °C one mismatch sample's search for zero net charge cycled between two runs 0.29 ps apart that straddled the zero, because the charge's numerical noise there was larger than the stop tolerance, and the sample gave no figure.
   The search now also stops on such a pair and takes the zero between them.
+- The pump bench kept 0.845 pF for the varactors' load on vctrl, the smallest that the gain bench measured on the schematic bank, after the drawn bank brought the measured load down to 0.386 to 0.437 pF (clean-clone CI run on 571d6ca), so the spur row read too small a ripple.
+  The bench now uses 0.386 pF, and the spur at slow_hot went from −66.26 to −62.17 dBc (``signoff sim pump --corner slow_hot`` on the working tree of 2026-12-23).
 
 Loop bring-up
 -------------
@@ -262,7 +264,7 @@ Tail gate-line filter
 The figures below are from scratch decks of the bias and tail blocks with the tail node held at 0.3 V, and from tail and startup bench runs, the startup bench with the extracted bank.
 
 - The first filter, 200 kΩ and 9.8 pF, left half of the tail current's noise at 1 MHz in its own resistor once that noise was counted (153.5 pA/√Hz against 1022.6 without a filter, tt, code 16).
-  The kit's res_xhigh_po body is a behavioural resistor, which ``.noise`` leaves silent, so the noise deck puts a linear resistor of the same value in its place.
+  The kit's res_xhigh_po body is a behavioural resistor, which ``.noise`` leaves silent, so the scratch noise deck puts a linear resistor of the same value in its place. The jitter budget's own ``.noise`` runs do not yet, and the resistor is listed as open there.
   Above the corner the resistor's share falls as 1/(C·√R), and the filter is now 1.99 MΩ and 10.1 pF.
 - A 3 µm switch across the resistor left the tail current 0.84 of a unit step high at the first calibration decision (code 25 to 16) at ss, 1.71 V, −40 °C, because the switch's source sits near 0.79 V there and body effect leaves it weak.
   At 20 µm the error was 0.13 of a step, but that switch alone moved the current at code 31 by 0.75 of a step when hold fell at ff, 1.89 V, −40 °C, and a dummy of half its width was needed to take its charge back.

@@ -394,7 +394,7 @@ The line takes out the slow drift of the varactor gates' bias, and the runs of f
 A fit whose rms residual exceeds 5 % of the step between the two currents fails.
 
 Current injected into the tail node lowers the core's current by as much, so the pushing K of the tail current is minus the slope against the injected current.
-In exploration runs at tt in band 6 at code 16 and vctrl 0.9 V, K was −54.5 MHz/mA, against −21.3 MHz/mA that the ISF's mean gives through the tail node's transfer to the tank (``isf_pushing_mhz_per_ma``).
+In runs of the reference deck outside CI (working tree of 2026-12-23, extracted bank), at tt in band 6 at code 16 and vctrl 0.9 V, K was −54.5 MHz/mA, against −21.3 MHz/mA that the ISF's mean gives through the tail node's transfer to the tank (``isf_pushing_mhz_per_ma``).
 The same steps read −55.5 MHz/mA at a 1.25 ps step, and −55.2 MHz/mA with 17 ns windows and a quadratic drift, so 3 ns windows at the reference's 5 ps step are kept.
 
 The sine check below reads the pushing at 10 MHz at the calibrated point of each corner, and ``oscnoise::pushing_response`` reads it at other frequencies and codes outside CI.

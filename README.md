@@ -62,7 +62,7 @@ It was chosen before the core saving was measured.
 
 ## Results
 
-Every figure is from `.ci/run` on a clean clone of 571d6ca with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
+Every figure is from `.ci/run` on a clean clone of 508dda0 with an empty HOME, at the three corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 125 °C, R and C high) and fast_cold (ff, 1.89 V, −40 °C, R and C low).
 The startup bench also runs at two crossings, ss at 1.71 V and −40 °C, and ff at 1.71 V and 125 °C, and the div bench at the second.
 Where a row takes mismatch samples, the worst of ten samples at each corner is given.
 The bank is drawn, and every bench that holds it (osc, startup, buffer, div, gain, model, loop and lock) simulates its layout as Magic extracts it, capacitance only, with the other blocks as schematics. The pfd, pump and tail benches hold no bank and are schematic, and the flow bench times the routed logic.
@@ -71,71 +71,78 @@ The From column says which.
 
 | Row | Limit | Worst | Where | Bench | From |
 |---|---|---|---|---|---|
-| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3738.6 MHz | fast_cold | osc | extracted bank |
-| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4234.4 MHz | slow_hot | osc | extracted bank |
-| Least overlap of adjacent bands | ≥ 30 % | 40.72 % | slow_hot | osc | extracted bank |
-| f(VDD/2) inside the middle third of every band | 0.333 to 0.667 | 0.375 to 0.612 | slow_hot, fast_cold | osc | extracted bank |
-| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 155.1 to 173.7 MHz/V | fast_cold, tt | osc | extracted bank |
-| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.766 step | fast_cold | osc | extracted bank |
-| Reference spur, at 220 MHz/V | ≤ −40 dBc | −66.14 dBc | fast_cold | pump | schematic |
-| Static phase error before trim, mismatch | ≤ 50 ps | 15.48 ps | slow_hot | pump | schematic |
+| Lowest band frequency over vctrl 0.45 to 1.35 V | ≤ 3900 MHz | 3728.6 MHz | fast_cold | osc | extracted bank |
+| Highest band frequency over vctrl 0.45 to 1.35 V | ≥ 4100 MHz | 4232.4 MHz | slow_hot | osc | extracted bank |
+| Least overlap of adjacent bands | ≥ 30 % | 42.01 % | slow_hot | osc | extracted bank |
+| f(VDD/2) inside the middle third of every band | 0.333 to 0.667 | 0.373 to 0.600 | slow_hot, fast_cold | osc | extracted bank |
+| Oscillator gain at 4.0 GHz | 110 to 220 MHz/V | 126.6 to 166.1 MHz/V | fast_cold, tt | osc | extracted bank |
+| Margin of 4.0 GHz in the chosen band | ≥ 0.2 band step | 0.519 step | fast_cold | osc | extracted bank |
+| Reference spur, at 220 MHz/V | ≤ −40 dBc | −62.17 dBc | slow_hot | pump | schematic |
+| Static phase error before trim, mismatch | ≤ 50 ps | 15.18 ps | slow_hot | pump | schematic |
 | Pump's top rail with dn held | ≤ 1.65 V | 1.562 V | fast_cold | pump | schematic |
 | Source current at 1.35 V, sink current at 0.45 V, over that at 0.9 V | ≥ 0.95 | 1.017 and 0.966 | slow_hot, fast_cold | pump | schematic |
-| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.53 % | slow_hot | buffer | extracted bank |
+| Output duty cycle, 100 fF per side, mismatch | 47 to 53 % | 49.66 % | slow_hot | buffer | extracted bank |
 | Divide ratio, oscillator at band 0, vctrl 0.45 V, tail code 15 (the top of the range) | 32 | 32 | all, and ff at 1.71 V and 125 °C | div | extracted bank |
 | Divider delay, tank crossing to fb edge (stretch row, no limit) | | 0.819 ns | slow_hot | div | extracted bank |
 | Skew of the PFD's outputs (stretch row, no limit) | | 1.6 ps | fast_cold | pfd | schematic |
 | Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd | schematic |
-| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 7.42 mV | slow_hot | startup | extracted bank |
-| Start-up margin at the two crossings | ≥ 0 mV | 12.57 and 10.49 mV | crossings | startup | extracted bank |
-| Calibrated code less knee | within ±1 code | −0.118 to +0.255 | fast_cold, tt | startup | extracted bank |
-| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +2.163 (not met, open) | crossing | startup | extracted bank |
-| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.210 | crossing | startup | extracted bank |
+| Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 6.65 mV | slow_hot | startup | extracted bank |
+| Start-up margin at the two crossings | ≥ 0 mV | 12.85 and 10.15 mV | crossings | startup | extracted bank |
+| Calibrated code less knee | within ±1 code | −0.073 to +0.291 | fast_cold, tt | startup | extracted bank |
+| Calibrated code less knee, ss at 1.71 V and −40 °C | within ±1 code | +2.258 (not met, open) | crossing | startup | extracted bank |
+| Calibrated code less knee, ff at 1.71 V and 125 °C | within ±1 code | +0.305 | crossing | startup | extracted bank |
 | Core current, calibrated over fallback code | ≤ 0.8 | 0.670 (codes 16 and 25) | tt | startup | extracted bank |
 | Calibration decision against measured swing | ≤ 1 code | 0 codes | all | startup | extracted bank |
-| Largest NMOS pair voltage at vctrl 0.45 and 1.65 V, bands 8 and 0 | ≤ 1.95 V | 1.903 V | fast_cold | startup | extracted bank |
+| Largest NMOS pair voltage at vctrl 0.45 and 1.65 V, bands 8 and 0 | ≤ 1.95 V | 1.902 V | fast_cold | startup | extracted bank |
 | Largest varactor voltage (gate to channel and to n-well) at vctrl 0.45 and 1.65 V | ≤ 1.95 V | 1.788 V | slow_hot | startup | extracted bank |
 | Largest voltage across an off bank switch | ≤ 1.95 V | 1.604 V | fast_cold | startup | extracted bank |
 | Largest voltage across an on bank switch | ≤ 1.95 V | 1.902 V | fast_cold | startup | extracted bank |
 | Lowest node of an off bank switch, settled | ≥ 0 V | 0.399 V | slow_hot | startup | extracted bank |
 | Tail step per code, tail node at 0.3 V | 0.8 to 1.2 of the mean | 1.000 | all | tail | schematic |
+| Tail current's error at a calibration or sweep decision, vc_hold asserted | ≤ 0.25 unit step | 0.053 step | slow_hot | startup | extracted bank |
+| Tail current's shift when vc_hold falls and the gate-line filter joins, code 31 | ≤ 0.25 unit step | 0.212 step | fast_cold | tail | schematic |
 | Logic bench failed checks (eight cases against the model) | 0 | 0 (one listed miss, below) | tt | logic | model |
 | Unknown outputs after reset (Icarus) | 0 | 0 | RTL | logic | RTL |
 | Cold start to lock, normal case | ≤ 20 µs | 13.06 µs (18.01 µs with the band retry) | tt | logic | model |
-| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 2.255 to 2.845 MHz | slow_hot, tt | gain | model |
-| Phase margin | ≥ 55° | 65.23° | fast_cold | gain | model |
-| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 63.71° at 220 MHz/V | fast_cold | gain | model |
-| Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.064 µs | all | model | model |
+| Loop bandwidth (open-loop unity gain) | 1.5 to 4.5 MHz | 1.600 to 2.883 MHz | slow_hot, fast_cold | gain | model |
+| Phase margin | ≥ 55° | 66.05° | fast_cold | gain | model |
+| Phase margin at 110 and 220 MHz/V, the ends of the oscillator gain row | ≥ 60° (D-2) | 64.03° at 220 MHz/V | slow_hot | gain | model |
+| Cold start to lock, fitted model with the logic | ≤ 20 µs | 13.256 µs | slow_hot | model | model |
 | Cold start to lock in fallback mode (no limit) | | 11.784 µs | all | model | model |
-| Random jitter, 10 kHz to 62.5 MHz, calibrated mode | ≤ 1.5 ps, stretch ≤ 1.2 ps | 0.598 ps (0.514 at tt) | fast_cold | model | estimate: impulse sensitivity and `.noise` of the extracted bank's oscillator, loop side shaped by the fitted loop |
-| Random jitter, fallback mode (stretch row, no limit) | | 0.694 ps (0.621 at tt) | fast_cold | model | estimate, as above |
-| Calibrated code less the quietest code of the budget's sweep, L(1 MHz) | within ±1 code | +10 (not met, open) | tt | model | estimate, as above |
-| Core current saved against FALLBACK_TAIL | ≥ 20 % | 32.91 % (codes 16 and 25, band 8) | tt | model | model |
-| Power in lock, calibrated mode | ≤ 40 mW, stretch ≤ 30 mW | 14.86 mW (17.17 mW in fallback mode) | tt | loop | extracted bank |
-| Power in lock at every corner (stretch rows, no limit) | | 13.76 to 16.16 mW calibrated, 15.93 to 18.85 mW fallback | all | loop | extracted bank |
-| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 4000.10 MHz | slow_hot | loop | model with transistor PFD, pump and filter |
-| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 11.48 ps | slow_hot | loop | model with transistor PFD, pump and filter |
+| Random jitter, 10 kHz to 62.5 MHz, calibrated mode | ≤ 1.5 ps, stretch ≤ 1.2 ps | 0.234 ps (0.221 at tt) | slow_hot | model | estimate: impulse sensitivity, tail pushing and `.noise` of the extracted bank's oscillator, loop side shaped by the fitted loop |
+| Random jitter, fallback mode (stretch row, no limit) | | 0.211 ps | tt | model | estimate, as above |
+| Injected 10 MHz sine into the tail node against the budget's conversion | within ±1 dB | +0.261 dB | fast_cold | model | extracted bank's oscillator |
+| Calibrated code less the quietest code of the budget's sweep, L(1 MHz) | within ±1 code | −3 (not met, open) | tt | model | estimate, as above |
+| Calibrated code's L(10 MHz) over the lowest of the seven-code sweep | ≤ 1 dB | 0.55 dB (0.74 dB at 1 MHz) | tt | model | estimate, as above |
+| Core current saved against FALLBACK_TAIL | ≥ 20 % | 31.34 % (codes 16 and 25, band 8) | tt | model | model |
+| Power in lock, calibrated mode | ≤ 40 mW, stretch ≤ 30 mW | 15.12 mW (17.35 mW in fallback mode) | tt | loop | extracted bank |
+| Power in lock at every corner (stretch rows, no limit) | | 13.89 to 16.54 mW calibrated, 15.78 to 19.09 mW fallback | all | loop | extracted bank |
+| Settling run: frequency, last ten cycles | 3996 to 4004 MHz | 3999.84 MHz | slow_hot | loop | model with transistor PFD, pump and filter |
+| Settling run: largest phase error, last ten cycles | ≤ 50 ps | 18.90 ps | slow_hot | loop | model with transistor PFD, pump and filter |
 | Ten cycles on transistors: tank cycles in each fb cycle | 32 | 32 | all | loop | extracted bank |
 | Ten cycles on transistors: sign of the correction of a 200 ps step | +1 | +1 | all | loop | extracted bank |
-| Model against transistors after a 200 ps step | ≤ 20 % | 10.17 % | fast_cold | loop | model and extracted bank |
-| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4001.7 MHz | tt | lock | extracted bank |
-| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 17.04 ps | tt | lock | extracted bank |
-| Lock, model against transistors over the whole run | ≤ 20 % | 4.18 % | tt | lock | model and extracted bank |
+| Model against transistors after a 200 ps step | ≤ 20 % | 8.60 % | tt | loop |
+| Ten cycles on transistors without the step: drift | ≤ 3 ps (DR-3) | 12.41 ps (not met, open) | fast_cold | loop | extracted bank | model and extracted bank |
+| Lock, whole transistor loop: frequency | 3996 to 4004 MHz | 4002.5 MHz | tt | lock | extracted bank |
+| Lock, whole transistor loop: largest phase error, last ten cycles | ≤ 50 ps | 46.27 ps | tt | lock |
+| Lock, whole transistor loop: phase trend over the last ten cycles | within ±5 ps (D-17) | −44.14 ps (not met, open) | tt | lock | extracted bank | extracted bank |
+| Lock, model against transistors over the whole run | ≤ 20 % | 8.34 % | tt | lock | model and extracted bank |
 | Largest phase deviation of the model oscillator, logic bench (stretch row, no limit) | | 6391.8 rad | tt | logic | model |
-| Setup slack of the routed logic, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.905 and 2.862 ns | ss_100C_1v60, ff_n40C_1v95 | flow | routed logic |
-| Hold slack of the routed logic, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.279 and 0.119 ns | ss_100C_1v60, ff_n40C_1v95 | flow | routed logic |
+| Setup slack of the routed logic, worse of the two slow Liberty corners and fast, 5 % derate | ≥ 0 ns | 0.344 and 2.862 ns | ss_n40C_1v60, ff_n40C_1v95 | flow | routed logic |
+| Hold slack of the routed logic, worse of the two slow Liberty corners and fast, 5 % derate | ≥ 0 ns | 0.185 and 0.119 ns | ss_n40C_1v60, ff_n40C_1v95 | flow | routed logic |
 | Routing DRC and antenna violations of the routed logic | 0 | 0 | | flow | routed logic |
 
-`signoff run signoff/bank.toml` judges the drawn bank alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match against `circuits/bank.spice`, and the three band rows on the extracted bank with the same figures as above (3738.6 MHz, 4234.4 MHz, 40.72 %). It ends in SIGNOFF PASS, and its layout fault (a group of seven units in place of eight) is caught by LVS.
+`signoff run signoff/bank.toml` judges the drawn bank alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match against `circuits/bank.spice`, and the three band rows on the extracted bank with the same figures as above (3728.6 MHz, 4232.4 MHz, 42.01 %). It ends in SIGNOFF PASS, and its layout fault (a group of seven units in place of eight) is caught by LVS.
 The bank is 79.72 µm by 232.14 µm, 18,498 µm² (`bank.area_um2`). Its wiring adds 85 to 87 fF of differential capacitance at the top band, against about 29 fF estimated before drawing, and the fixed capacitors were resized to re-centre the bands on it (`doc/layout.rst`).
 
 The lock bench starts the whole loop on transistors from band 6, tail code 16 (the codes that the search and the calibration choose at tt on the extracted bank) and a 1 ns phase error at the PFD, and runs 280 ns at 5 ps steps. Its filter is preset short of lock by the charge that the phase error pumps in, found by two short model runs, so that the error settles on the loop's fast response (`doc/model.rst`). It then runs the same start on the model fitted at tt.
 The loop bench settles the fitted oscillator and dividers with the transistor PFD, pump and filter for 2 µs from the state that the cold start hands over, then trims vctrl on the transistor oscillator to 4000 ± 0.1 MHz and runs ten reference cycles on transistors twice, with and without a 200 ps step of ref, judged on their difference (the runs are described in `doc/model.rst`).
 The settling run is 2 µs because the clamp on cp limits the current that reaches C1 while the loop slews, and the phase error left then decays with R1 and C1 (about 0.45 µs).
 The power row is the supply power of those transistor runs in lock at the calibrated code.
-The run without the step drifts 6.74 to 24.66 ps over its ten cycles (tt and slow_hot), against the 3 ps that the design review asks, because vctrl and the varactor gates are still settling when the ten cycles start, and this is listed as open. The lock bench ends with a phase trend of −32.63 ps over its last ten cycles, a loop still about 425 ppm off lock, also listed as open.
-The jitter budget in the model bench is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so it builds the oscillator's phase noise from its impulse sensitivity (charge kicks in one transient on the transistor oscillator with the extracted bank) and the `.noise` of its devices at the cycle's bias points, and shapes the pump, PFD, filter, divider and buffer noise by the loop with the gain bench's fitted gains (`doc/model.rst`). It converts the tail's and the bias chain's noise through the mean of the impulse sensitivity, about a third of the pushing that current injected into the tail node shows, and reads only flicker of the bias chain; the design review (D-14) puts the random jitter at tt at 1.52 to 1.73 ps with the injected pushing, over the 1.5 ps limit. The random-jitter row is therefore met only on the budget as built, and the injected pushing is listed as open. The same tail noise, the bias reference's flicker multiplied on the tail's unfiltered gate line (D-15), makes code 6 the quietest code of the sweep at 1 MHz, ten codes under the calibrated code.
-The flow bench times setup at the slow Liberty corner `ss_100C_1v60`; the design review's OpenSTA run of the same routed design at `ss_n40C_1v60` gave 0.344 ns, positive but smaller, and taking the worse of the two is listed as open (D-18).
+The run without the step drifts 5.32 to 12.41 ps over its ten cycles (slow_hot and fast_cold), against the 3 ps that the design review asks, because the loop is still settling when the ten cycles start, and the lock bench ends with a phase trend of −44.14 ps over its last ten cycles, the phase still recovering from its 1 ns start. Both rows are listed as open with the warm-ups and presets that were tried (design-failure notes). The lock bench's largest phase error is 46.27 ps of its 50 ps limit, against 17.04 ps in the clean-clone CI run on 571d6ca. The rise came with the tail's gate-line filter and the shorter fitting runs, and its cause has not been traced.
+The jitter budget in the model bench is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so it builds the oscillator's phase noise from its impulse sensitivity (charge kicks in one transient on the transistor oscillator with the extracted bank), the pushing of its tail current and the `.noise` of its devices at the cycle's bias points, and shapes the pump, PFD, filter, divider and buffer noise by the loop with the gain bench's fitted gains (`doc/model.rst`). Every baseband source behind the tail node is converted through the pushing that ±40 µA steps into the tail node show at the end of each code's reference run (−56.9 MHz/mA at tt, code 16, about 2.6 times what the kicks give), and a 10 MHz sine into the tail node checks that conversion within 0.27 dB at every corner. The gate-line filter's resistor is silent in the budget's `.noise` runs and is listed as open.
+The tail's gate line is filtered (1.99 MΩ and 10.1 pF), so the bias reference's flicker, which the mirror multiplies about 117 times, no longer reaches the array, and the tail current's noise fell by 20.5 dB at 1 and 10 MHz in a scratch `.noise` deck of bias and tail at tt. The filter is kept off the line while `vc_hold` is asserted, so that calibration steps settle. In the sweep at tt over the seven codes around the knee, L falls by about 0.27 dB a code with no minimum at the knee, while the figure of merit stays within 0.34 dB. The calibration buys core power at an unchanged figure of merit, and the calibrated code is 0.55 dB over the sweep's quietest at 10 MHz.
+The flow bench takes each slow figure as the worse of `ss_100C_1v60` and `ss_n40C_1v60`, and both come from `ss_n40C_1v60`.
 The startup bench's knee row misses at ss, 1.71 V and −40 °C, because the calibration target follows temperature but not the supply. Three target designs and the trim on the extracted bank are recorded in the design-failure notes.
 The logic bench's shifted-curve case (the model's curve moved by 0.2 V) no longer locks on the typical fit of the extracted bank, through the retry mechanism of the review's D-12, and runs as a listed miss that the bench counts apart.
 The stress rows are read in two short runs of the startup bench with vctrl held at 0.45 V and at 1.65 V, the pump row's typed maximum, from the operating point, in band 8 and band 0, at the calibrated code and at FALLBACK_TAIL.
@@ -154,39 +161,38 @@ Every row that is not met, and every bench, cell and fault of the specification 
 
 ![Phase noise by source at tt, calibrated against fallback mode (estimate)](plots/phase_noise_tt.png)
 
-![Free-running L(1 MHz) against tail code at tt (estimate)](plots/phase_noise_code.png)
+![Free-running L(1 MHz), L(10 MHz) and figure of merit against tail code at tt (estimate)](plots/phase_noise_code.png)
 
-The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (extracted bank) and from the logic bench's normal case (model), the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains), and the two phase-noise plots by `plots/phase_noise.tcl` and `plots/phase_noise_code.tcl` from the model bench at tt (estimates). These six were made from the files of the clean-clone CI run on 571d6ca. The layout plot is made by `plots/bank_layout.py` from the bank's GDS (`make layout-plot`).
+The first three plots are made by `plots/make_plots.tcl` from the osc and lock benches at tt (extracted bank) and from the logic bench's normal case (model), the Bode plot by `plots/bode.tcl` from the gain bench at each corner (model with bench-fitted gains), and the two phase-noise plots by `plots/phase_noise.tcl` and `plots/phase_noise_code.tcl` from the model bench at tt (estimates). These six were made from the files of the clean-clone CI run on 508dda0. The layout plot is made by `plots/bank_layout.py` from the bank's GDS (`make layout-plot`).
 
 ## Cost
 
-The table gives each bench's time in the clean-clone CI run on 571d6ca on 8 cores, summed over its runs, on a machine that ran nothing else.
+The table gives each bench's time in the clean-clone CI run on 508dda0 on 8 cores, summed over its runs, on a machine that ran nothing else.
 Every run is one ngspice thread. The command benches print their own CPU time (`cpu_s`, and the model bench `cpu_jitter_s` for its jitter budget), which is given where they do. For the others the figure is the wall time of each run, from its first to its last file, with at most eight runs at once.
 
 | Bench | Runs | Minutes, all runs | CPU minutes printed by the bench |
 |---|---|---|---|
-| model | 3 (with the jitter budget; the code sweep at tt only) | | 45.0 (1116, 772 and 811 s at tt, slow_hot and fast_cold; the budget 564, 219 and 241 s of them) |
-| loop | 3 | | 32.6 (638, 601 and 715 s) |
-| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 23.6 | |
-| osc, `signoff/bank.toml` | 3 | 13.9 | |
-| osc, `signoff/pll.toml` | 3 | 13.1 | |
-| pump | 33 (3 corners and 30 mismatch samples) | 10.3 | |
-| gain | 3 | | 9.8 (197, 195 and 198 s) |
-| lock | 1 (transistor run of 280 ns and the model's run) | | 9.0 (543 s) |
-| flow | 1 (OpenROAD flow of `pll_ctrl`, OpenSTA at two corners) | | 5.9 (354 s) |
-| buffer | 30 mismatch samples | 5.3 | |
-| div | 4 (3 corners and ff at 1.71 V and 125 °C) | 5.0 | |
-| logic | 1 (eight cases and the reset test) | | 4.0 (242 s) |
-| pfd | 3 | 2.4 | |
-| tail | 3 | under 0.1 | |
+| model | 3 (with the jitter budget and its sine check; the code sweep at tt only) | | 43.1 (1211, 667 and 705 s at tt, slow_hot and fast_cold; the budget 820, 307 and 325 s of them, the tt sweep 506 s and each sine check 84 to 89 s) |
+| loop | 3 | | 30.1 (542, 587 and 675 s) |
+| startup | 5 (3 corners and 2 crossings, each with two stress runs) | 28.5 | |
+| osc, `signoff/pll.toml` | 3 | 12.7 | |
+| osc, `signoff/bank.toml` | 3 | 11.8 | |
+| pump | 33 (3 corners and 30 mismatch samples) | 10.5 | |
+| lock | 1 (transistor run of 280 ns and the model's run) | | 8.2 (490 s) |
+| gain | 3 | | 6.5 (131, 125 and 136 s) |
+| flow | 1 (OpenROAD flow of `pll_ctrl`, OpenSTA at three Liberty corners) | | 6.1 (365 s) |
+| buffer | 30 mismatch samples | 5.4 | |
+| div | 4 (3 corners and ff at 1.71 V and 125 °C) | 4.1 | |
+| logic | 1 (eight cases and the reset test) | | 3.9 (234 s) |
+| pfd | 3 | 2.6 | |
+| tail | 3 | 0.2 | |
 | bank DRC, LVS and extraction | 1 | 0.2 | |
-| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once; the bank's LVS once | | 10.3 (the gain runs 586 s, the logic run 32 s) |
-| Total | | about 190 for the benches and faults | 193.7 CPU minutes for the whole CI job (bash's `times`: 191.0 user, 2.7 system) |
+| faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once; the bank's LVS once | | 7.1 (the gain runs 397 s, the logic run 32 s) |
+| Total | | about 181 for the benches and faults | 184.8 CPU minutes for the whole CI job (bash's `times`: 182.2 user, 2.6 system) |
 
-The whole job used 193.7 CPU minutes and took 34.4 minutes (2065 s) on 8 cores. That is over the 180 CPU minutes that the sign-off run is allowed, and it is listed as open in `signoff/pending`. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
-The machine ran nothing else: the gain bench run alone at tt on it afterwards took 201.6 CPU seconds, against 197.0 in the CI run, so the CI job's own eight runs at once did not slow it. The same bench took 155 s in the run on 8012c06 on another machine, so this machine runs about 1.3 times slower, and the same work would have been near 150 CPU minutes there. A run's CPU time also grows with load: the same work used 178.2 CPU minutes on 7c898e5 in a CI run on a loaded machine, against 100.7 on a quiet one.
-Against the run on 8012c06 (134.0 CPU minutes), the jitter budget added about 17 CPU minutes to the model bench and the flow bench added 5.9; the div bench, now driven by the oscillator on the extracted bank, went from 1.4 to 5.0 minutes.
-signoff started the pump and osc runs and the buffer samples first, and the model bench, the longest, 3.2 minutes in (listed as a tool row in `signoff/pending`). The model and loop benches then set the length of the first configuration. A 2-core machine runs two runs at a time, so the job should take about 100 minutes there, but this was not measured.
+The whole job used 184.8 CPU minutes and took 33.5 minutes (2011 s) on 8 cores. That is still over the 180 CPU minutes that the sign-off run is allowed, and it stays listed as open in `signoff/pending`. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
+Against the clean-clone CI run on 571d6ca (193.7 CPU minutes on the same machine), the fits' shorter tuning and decision runs saved about 9 minutes in the model bench's fitting part, 3.3 in the gain bench and 3.2 in its fault reruns, the osc ramp about 2.5 over both configurations, and the pump's mismatch samples little. The loop and lock benches read 2.5 and 0.8 minutes less, the loop bench partly from its shorter decision runs. The jitter budget grew by 7.1 minutes for the pushing steps, the seven-code sweep and the three sine checks, net of fewer kicks and bias points a code, and the startup bench by 4.9 for the sweep's decisions 64 ns after each step and the tail's new devices.
+signoff started the pump and osc runs and the buffer samples first, and the model bench, the longest, 3.2 minutes in (listed as a tool row in `signoff/pending`). The model and loop benches then set the length of the first configuration. A 2-core machine runs two runs at a time, so the job should take about 95 minutes there, but this was not measured.
 
 ## Set-up
 
