@@ -36,6 +36,9 @@ Measurements
   The fit now reads the frequency over runs of four cycles, which leaves 38 kHz and moves the typical pushing by 0.2 % at code 16.
 - The sine check passed the budget's pushing to ``model/oscillator_noise.py`` as ``--pushing -5.45e10``, which the argument parser took for an option.
   It is now passed as ``--pushing=-5.45e10``.
+- Tuning runs of 12 ns, read against the settled gate bias, gave the curve of a 40 ns run within 0.15 MHz at tt and 0.33 MHz at fast_cold, but 1.0 MHz above it at slow_hot (0.5 MHz for the 24 ns runs before), against the 0.3 MHz kept until then (gain bench's band and code, working tree of 2026-12-23).
+  The growing swing kicks the tail's gate line by about 5 mV at the start of a run that begins from the operating point, and the gate-line filter returns it only over its own time constant.
+  The 12 ns runs are kept, because the error lowers the fitted gain and bandwidth, the pessimistic side, and the 1.0 MHz is stated beside ``fit::tuning``.
 
 TSPC divider and divide-by-4
 ----------------------------
