@@ -100,18 +100,26 @@ proc oscnoise::measure {folder band code vctrl} {
     set result [dict create table $table cpu $cpu cpu_reference $cpu_reference cpu_kicked $cpu_kicked \
         cpu_noise $cpu_noise band $band code $code vctrl $vctrl core_current_a $core_current \
         core_power_w [expr {$core_current * $vdd}]]
+    set result [script_figures oscnoise::measure $output \
+        {frequency_hz swing_v kicks pn_1mhz_dbc pn_10mhz_dbc pushing_hz_per_a} $result]
+    if {![file isfile $table]} {
+        return -code error "oscnoise::measure: model/oscillator_noise.py wrote no $table"
+    }
+    return $result
+}
+
+# Figures that model/oscillator_noise.py prints as name = value, added to result. Every one of
+# names must be there as a number.
+proc oscnoise::script_figures {caller output names {result {}}} {
     foreach line [split $output \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set result $name $value
         }
     }
-    foreach name {frequency_hz swing_v kicks pn_1mhz_dbc pn_10mhz_dbc pushing_hz_per_a} {
+    foreach name $names {
         if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
-            return -code error "oscnoise::measure: model/oscillator_noise.py gave no number $name"
+            return -code error "$caller: model/oscillator_noise.py gave no number $name"
         }
-    }
-    if {![file isfile $table]} {
-        return -code error "oscnoise::measure: model/oscillator_noise.py wrote no $table"
     }
     return $result
 }
@@ -145,18 +153,8 @@ proc oscnoise::sine_check {folder band code vctrl pushing} {
     if {[catch {exec {*}$command 2>@1} output]} {
         return -code error "oscnoise::sine_check: model/oscillator_noise.py failed: $output"
     }
-    set result [dict create cpu $cpu]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    foreach name {sine_error_db sine_pushing_mhz_per_ma sine_lag_deg} {
-        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
-            return -code error "oscnoise::sine_check: model/oscillator_noise.py gave no number $name"
-        }
-    }
-    return $result
+    return [script_figures oscnoise::sine_check $output {sine_error_db sine_pushing_mhz_per_ma sine_lag_deg} \
+        [dict create cpu $cpu]]
 }
 
 # Pushing at one point from current steps, and the sine's reading at each of frequencies, outside

@@ -367,4 +367,19 @@ test push-2 {a garbled start fails} -body {
     oscnoise::push_schedule [makeDirectory push_bad] 50ns
 } -returnCodes error -match glob -result {*is not a time*}
 
+# SCRIPT FIGURES
+test script_figures-1 {numbers printed as name = value join the result} -body {
+    set figures [oscnoise::script_figures caller "note\nsine_error_db = 0.25\n  sine_lag_deg=-1.5  \n" \
+        {sine_error_db sine_lag_deg} [dict create cpu 12]]
+    list [dict get $figures cpu] [dict get $figures sine_error_db] [dict get $figures sine_lag_deg]
+} -result {12 0.25 -1.5}
+
+test script_figures-2 {a missing figure fails and names its caller} -body {
+    oscnoise::script_figures oscnoise::sine_check "sine_error_db = 0.25" {sine_error_db sine_lag_deg}
+} -returnCodes error -result {oscnoise::sine_check: model/oscillator_noise.py gave no number sine_lag_deg}
+
+test script_figures-3 {a garbled figure fails} -body {
+    oscnoise::script_figures caller "sine_error_db = 0.2x5" {sine_error_db}
+} -returnCodes error -result {caller: model/oscillator_noise.py gave no number sine_error_db}
+
 cleanupTests
