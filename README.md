@@ -209,6 +209,7 @@ make test    # tests, the RTL, model and layout builds, then signoff run on sign
 
 `make bench BENCH=osc CORNER=slow_hot` runs one bench at one corner while designing, `make layout` draws the bank in Magic into `build/layout/bank.gds` and `make layout-plot` makes its picture, `make crossings` runs every block's shortest bench at the four corner crossings outside CI (`doc/crossings.rst`), `make rtl` synthesises the logic with Yosys, `make model` builds the Verilog-A oscillator and the co-simulated logic, `make flow` takes `pll_ctrl` through the kit's OpenROAD flow into `build/flow/`, `make dr3` runs the loop bench at tt again with its ten cycles' preset moved by 5 mV, `make dr7` repeats the model's fast_cold cold start at a ten times tighter reltol, and `make plots` remakes the plots in `plots/`.
 Every target first builds the model files and the layout that its benches load, so `make lock` compiles the Verilog-A oscillator and draws the bank before its run.
+`make lock` runs the lock bench's four rows and exits with an error while one of them misses. On a fresh clone of 3dc6625 with an empty HOME it met the frequency (4002.5 MHz), phase error (46.27 ps) and model agreement (8.34 %) rows and missed `lock_phase_trend` (−44.14 ps), which is listed in `signoff/pending`, so it exited with status 2.
 CI (`.ci/run`) installs its Debian packages, checks the tools, the kit, the OpenROAD flow and the Python modules, prints `signoff/pending` and runs `make test`.
 
 ## Files
