@@ -67,7 +67,7 @@ The sign-off judges every figure at three corners.
      - low
 
 The coil is not drawn.
-The netlist holds it as a pi model of 1.4 nH with Q = 10 at 4 GHz at tt, whose series resistance follows the resistor corner and the temperature.
+The netlist holds it as a pi model of 1.4 nH whose series resistance is a fixed 3.52 Ω, so every figure holds for Q = 10 at 4 GHz at every corner and temperature, and none covers a coil whose loss moves.
 
 Ports
 -----
@@ -267,6 +267,9 @@ Modes
 In calibrated mode (mode = 0, the reset value) a cold start calibrates the tail at band 8, searches the band by counting ``fb``, calibrates again in the chosen band and closes the loop.
 Calibration keeps the lowest code whose swing reaches the detector's target.
 RESULT then holds the band and the tail code in use.
+The band and the tail code do not follow the die temperature once the loop is closed.
+A die calibrated at room temperature that then warms to 125 °C, or one calibrated at one end of the temperature range that then moves to the other, loses lock: ``locked`` falls and lost_lock is set.
+A host whose die temperature can move that far while the PLL runs must set auto_restart, which starts a new cold start on loss of lock, or write restart.
 
 In fallback mode (mode = 1) both calibrations are skipped and the tail holds the code in FALLBACK_TAIL throughout, band search included.
 The logic also falls back on its own, and sets ``cal_failed``, when code 31 does not reach the target.

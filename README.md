@@ -85,7 +85,7 @@ The From column says which.
 | Divide ratio, oscillator at band 0, vctrl 0.45 V, tail code 15 (the top of the range) | 32 | 32 | all, and ff at 1.71 V and 125 °C | div | extracted bank |
 | Divider delay, tank crossing to fb edge (stretch row, no limit) | | 0.819 ns | slow_hot | div | extracted bank |
 | Skew of the PFD's outputs (stretch row, no limit) | | 1.6 ps | fast_cold | pfd | schematic |
-| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 | all | pfd | schematic |
+| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 at tt and fast_cold; at slow_hot the test points hold on the kit's cell netlists, but with the cells' own junctions and wiring a 300 ps error reads as inside the window | all | pfd | schematic |
 | Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 6.65 mV | slow_hot | startup | extracted bank |
 | Start-up margin at the two crossings | ≥ 0 mV | 12.85 and 10.15 mV | crossings | startup | extracted bank |
 | Calibrated code less knee | within ±1 code | −0.073 to +0.291 | fast_cold, tt | startup | extracted bank |
