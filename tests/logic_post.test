@@ -145,7 +145,8 @@ test lines-2 {a garbled line fails} -body {
 
 # SIGNALS
 
-set data [vcd::read [file join $cases logic_port.vcd]]
+source [file join $cases vcd_cases.tcl]
+set data [vcd::read [makeFile [dict get $vcd_cases logic_port.vcd] logic_port.vcd [makeDirectory logic_post_vcd]]]
 
 test writes-1 {a write is taken where reg_write and reg_ready are both high} -body {
     lmap t [logic::accepted_writes $data] { expr {round($t * 1e9)} }

@@ -5,10 +5,14 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure vcd.tcl]
 set cases [file join $root tests cases]
+source [file join $cases vcd_cases.tcl]
+# The VCD texts are written to scratch files, read from there by name.
+set scratch [makeDirectory vcd_cases]
+dict for {name text} $vcd_cases { makeFile $text $name $scratch }
 
 proc near {a b} { expr {abs($a - $b) < 1e-18} }
 
-set data [vcd::read [file join $cases logic_port.vcd]]
+set data [vcd::read [file join $scratch logic_port.vcd]]
 
 # READING
 
@@ -21,7 +25,7 @@ test vcd-read-2 {femtosecond stamps become seconds} -body {
 } -result 1
 
 test vcd-read-3 {a missing file fails} -body {
-    vcd::read [file join $cases no_such.vcd]
+    vcd::read [file join $scratch no_such.vcd]
 } -returnCodes error -match glob -result {*no such file*}
 
 test vcd-read-4 {an empty file fails} -body {
@@ -29,19 +33,19 @@ test vcd-read-4 {an empty file fails} -body {
 } -returnCodes error -match glob -result {*is empty*}
 
 test vcd-read-5 {a file without a timescale fails} -body {
-    vcd::read [file join $cases vcd_no_timescale.vcd]
+    vcd::read [file join $scratch vcd_no_timescale.vcd]
 } -returnCodes error -match glob -result {*no timescale*}
 
 test vcd-read-6 {a garbled line fails} -body {
-    vcd::read [file join $cases vcd_garbled.vcd]
+    vcd::read [file join $scratch vcd_garbled.vcd]
 } -returnCodes error -match glob -result {*line 6 cannot be read*}
 
 test vcd-read-7 {time going backwards fails} -body {
-    vcd::read [file join $cases vcd_backwards.vcd]
+    vcd::read [file join $scratch vcd_backwards.vcd]
 } -returnCodes error -match glob -result {*goes back in time*}
 
 test vcd-read-8 {a vector variable fails} -body {
-    vcd::read [file join $cases vcd_wide.vcd]
+    vcd::read [file join $scratch vcd_wide.vcd]
 } -returnCodes error -match glob -result {*4 bits wide*}
 
 test vcd-read-9 {a file of blank lines fails} -body {
@@ -49,7 +53,7 @@ test vcd-read-9 {a file of blank lines fails} -body {
 } -returnCodes error -match glob -result {*is empty*}
 
 test vcd-read-10 {a file with no one-bit signal fails} -body {
-    vcd::read [file join $cases vcd_real_only.vcd]
+    vcd::read [file join $scratch vcd_real_only.vcd]
 } -returnCodes error -match glob -result {*no one-bit signal*}
 
 # QUERIES
