@@ -268,7 +268,7 @@ In calibrated mode (mode = 0, the reset value) a cold start calibrates the tail 
 Calibration keeps the lowest code whose swing reaches the detector's target.
 RESULT then holds the band and the tail code in use.
 The band and the tail code do not follow the die temperature once the loop is closed.
-A die calibrated at room temperature that then warms to 125 °C, or one calibrated at one end of the temperature range that then moves to the other, loses lock: ``locked`` falls and lost_lock is set.
+A die calibrated at room temperature that then warms to 125 °C, or one calibrated at one end of the temperature range that then moves to the other, holds a band that no longer reaches 4.0 GHz (open-loop run at tt and 1.8 V with the extracted bank at tail code 15 over vctrl 0.3 to 1.45 V, outside CI), and the loop loses lock: ``locked`` falls and ``lost_lock`` is set.
 A host whose die temperature can move that far while the PLL runs must set auto_restart, which starts a new cold start on loss of lock, or write restart.
 
 In fallback mode (mode = 1) both calibrations are skipped and the tail holds the code in FALLBACK_TAIL throughout, band search included.

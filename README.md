@@ -85,7 +85,7 @@ The From column says which.
 | Divide ratio, oscillator at band 0, vctrl 0.45 V, tail code 15 (the top of the range) | 32 | 32 | all, and ff at 1.71 V and 125 °C | div | extracted bank |
 | Divider delay, tank crossing to fb edge (stretch row, no limit) | | 0.819 ns | slow_hot | div | extracted bank |
 | Skew of the PFD's outputs (stretch row, no limit) | | 1.6 ps | fast_cold | pfd | schematic |
-| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 at tt and fast_cold; at slow_hot the test points hold on the kit's cell netlists, but with the cells' own junctions and wiring a 300 ps error reads as inside the window | all | pfd | schematic |
+| Lock window errors (fb ±100, ±300, ±3000 ps, ±1 %) | 0 | 0 at tt and fast_cold; at slow_hot the test points hold on the kit's cell netlists, but with the cells' own junctions and wiring a 300 ps error reads as inside the window (PFD alone with the kit's cells as their layouts extract, a run outside CI) | all | pfd | schematic |
 | Start-up margin over the target, calibrated and fallback codes | ≥ 0 mV | 6.65 mV | slow_hot | startup | extracted bank |
 | Start-up margin at the two crossings | ≥ 0 mV | 12.85 and 10.15 mV | crossings | startup | extracted bank |
 | Calibrated code less knee | within ±1 code | −0.073 to +0.291 | fast_cold, tt | startup | extracted bank |
@@ -190,7 +190,7 @@ Every run is one ngspice thread. The command benches print their own CPU time (`
 | faults | gain bench at 3 corners, tail bench at 3 corners, logic bench once; the bank's LVS once | | 7.1 (the gain runs 397 s, the logic run 32 s) |
 | Total | | about 181 for the benches and faults | 184.8 CPU minutes for the whole CI job (bash's `times`: 182.2 user, 2.6 system) |
 
-The whole job used 184.8 CPU minutes and took 33.5 minutes (2011 s) on 8 cores. That is still over the 180 CPU minutes that the sign-off run is allowed, and it stays listed as open in `signoff/pending`. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
+The whole job used 184.8 CPU minutes and took 33.5 minutes (2011 s) on 8 cores. That is still over the 180 CPU minutes that the sign-off run is allowed, and it stays listed as open in `signoff/pending`. A later clean-clone CI run, on afb2e7f, which changed documents only, used 179.3 CPU minutes (177.8 user, 1.5 system) and took 1972 s, so the same circuits and benches sit within run-to-run spread of the limit and the row stays open. `signoff/pll.toml` ended in SIGNOFF OPEN with all three faults caught, and `signoff/bank.toml` in SIGNOFF PASS with its fault caught.
 Against the clean-clone CI run on 571d6ca (193.7 CPU minutes on the same machine), the fits' shorter tuning and decision runs saved about 9 minutes in the model bench's fitting part, 3.3 in the gain bench and 3.2 in its fault reruns, the osc ramp about 2.5 over both configurations, and the pump's mismatch samples little. The loop and lock benches read 2.5 and 0.8 minutes less, the loop bench partly from its shorter decision runs. The jitter budget grew by 7.1 minutes for the pushing steps, the seven-code sweep and the three sine checks, net of fewer kicks and bias points a code, and the startup bench by 4.9 for the sweep's decisions 64 ns after each step and the tail's new devices.
 signoff started the pump and osc runs and the buffer samples first, and the model bench, the longest, 3.2 minutes in (listed as a tool row in `signoff/pending`). The model and loop benches then set the length of the first configuration. A 2-core machine runs two runs at a time, so the job should take about 95 minutes there, but this was not measured.
 
